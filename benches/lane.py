@@ -1,0 +1,105 @@
+"""Lane bench: the ring and detector at the corner, then the whole transistor lane carrying PRBS7."""
+
+import argparse
+import os
+import sys
+
+import numpy
+
+from caulix import lane, spice, waveform
+from caulix.prbs import ComparisonError, compare, prbs
+
+TARGET = 4.0e9
+PROBE = 2.5e-9          # short runs that measure the ring with its real load
+STOP = 20e-9
+SETTLE = 6e-9
+LEAST_BITS = 128
+
+
+def probe(folder, state, name, data=False):
+    """A short run of the whole slice: the ring's frequency, and the phase when data is sent."""
+    bits = prbs(7, int(PROBE / lane.UNIT) + 8)
+    output = f"{name}.txt"
+    spice.run(name, lane.deck(state, bits, PROBE, output, data=data), folder, [output])
+    columns = lane.read(folder / output)
+    frequency = lane.frequency(columns["time"], columns["clock_i"], 1.0e-9, PROBE)
+    phase = lane.phase_error(columns, 1.0e-9, PROBE) if data else None
+    return frequency, phase
+
+
+def choose(folder):
+    """Band and loop voltage for 4.000 GHz, from the ring as loaded in the slice."""
+    state = lane.State(mode="hold")
+    tried = {}
+    for _ in range(4):
+        frequency, _ = probe(folder, state, f"ring_band{state.band}")
+        tried[state.band] = frequency
+        print(f"ring_band{state.band}_ghz = {frequency / 1e9:.4f}")
+        step = -1 if frequency > TARGET * 1.03 else 1 if frequency < TARGET * 0.97 else 0
+        if step == 0 or not 0 <= state.band + step <= 7 or state.band + step in tried:
+            break
+        state.band += step
+    low = lane.State(band=state.band, vctrl=0.30, mode="hold")
+    high = lane.State(band=state.band, vctrl=0.40, mode="hold")
+    f_low, _ = probe(folder, low, "ring_low")
+    f_high, _ = probe(folder, high, "ring_high")
+    gain = (f_high - f_low) / 0.10
+    if gain <= 0:
+        raise waveform.MeasurementError(f"the ring does not speed up with VCTRL ({gain / 1e9:.3f} GHz/V)")
+    state.vctrl = 0.30 + (TARGET - f_low) / gain
+    print(f"ring_gain_ghz_per_v = {gain / 1e9:.4f}")
+    if not 0.20 <= state.vctrl <= 0.50:
+        raise waveform.MeasurementError(f"4 GHz needs VCTRL {state.vctrl:.3f} V, outside 0.20 to 0.50 V in band {state.band}")
+    return state, gain
+
+
+def main():
+    options = argparse.ArgumentParser()
+    options.add_argument("--eye", help="write the eye at the buffer output to this PNG")
+    arguments = options.parse_args()
+    folder = spice.workdir()
+    volts = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+
+    # RING AND HAND-OVER
+    state, gain = choose(folder)
+    frequency, phase = probe(folder, state, "handover", data=True)
+    print(f"band = {state.band}")
+    print(f"trim = {state.trim}")
+    print(f"vctrl_start_v = {state.vctrl:.4f}")
+    print(f"handover_error_mv = {1e3 * (frequency - TARGET) / gain:.3f}")
+    state.delay = (state.delay + phase * lane.UNIT) % lane.UNIT
+    state.mode = "pd"
+
+    # WHOLE LANE
+    bits = prbs(7, int(STOP / lane.UNIT) + 8)
+    spice.run("lane", lane.deck(state, bits, STOP, "lane.txt"), folder, ["lane.txt"])
+    columns = lane.read(folder / "lane.txt")
+    words, times = lane.words(columns, volts)
+    result = compare(words, times, bits, state.delay, lane.UNIT, SETTLE, least=LEAST_BITS)
+    start, stop = times[result.first_word] - lane.WORD * lane.UNIT, times[-1]
+    time = columns["time"]
+    print(f"bit_errors = {result.bit_errors}")
+    print(f"bits_compared = {result.bits_compared}")
+    print(f"latency_ui = {result.latency_ui:.2f}")
+    print(f"mean_phase_error_ui = {lane.phase_error(columns, start, stop):.4f}")
+    print(f"ring_ghz = {lane.frequency(time, columns['clock_i'], start, stop) / 1e9:.4f}")
+    print(f"vctrl_end_v = {numpy.interp(stop, time, columns['vctrl']):.4f}")
+    joules = waveform.energy_per_bit(time, columns["supply"], volts, start, stop, (stop - start) / lane.UNIT)
+    print(f"energy_pj_per_bit = {1e12 * joules:.4f}")
+    print(f"supply_ma = {1e3 * numpy.mean(waveform.window(time, columns['supply'], start, stop)[1]):.3f}")
+    width, _ = waveform.eye_width(time, columns["buffer"], lane.UNIT, start, stop)
+    print(f"eye_width_ui = {width:.4f}")
+    print(f"pad_mvppd = {1e3 * waveform.swing(time, columns['pad'], start, stop):.2f}")
+    print(f"buffer_mvppd = {1e3 * waveform.swing(time, columns['buffer'], start, stop):.2f}")
+    if arguments.eye:
+        from caulix.plots import eye
+        eye(time, columns["buffer"], lane.UNIT, start, stop, arguments.eye, "Buffer output, lane at tt (transistors, schematic)")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, waveform.MeasurementError, ComparisonError) as failure:
+        print(f"lane bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,1 @@
+"""Caulix receive slice: benches, measurements and link model."""

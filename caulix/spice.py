@@ -1,0 +1,68 @@
+"""Running ngspice decks for the command benches."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy
+
+FAILURES = re.compile(r"(?i)\berror\b|aborted|timestep too small|singular matrix|no convergence|simulation interrupted")
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or left out what the deck asked it to write."""
+
+
+def workdir():
+    """The folder of this run: signoff's, else a local build folder."""
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or "build/dev")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def header():
+    """Model, corner and cell includes that every deck starts with."""
+    lines = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(name)
+        if not path:
+            raise SimulationError(f"{name} is not set: run the bench through signoff")
+        lines.append(f".include {path}")
+    return "\n".join(lines)
+
+
+def run(name, body, folder=None, outputs=()):
+    """Write deck NAME.sp, run it, and fail unless it ends cleanly and writes every output."""
+    folder = pathlib.Path(folder or workdir())
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(f"{name}\n{header()}\n{body}\n.end\n")
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    failed = [line for line in text.splitlines() if FAILURES.search(line) and "warning" not in line.lower()]
+    if done.returncode != 0 or failed:
+        raise SimulationError(f"{deck}: ngspice failed ({failed[:3] or done.returncode}); see {log}")
+    for output in outputs:
+        if not (folder / output).is_file() or (folder / output).stat().st_size == 0:
+            raise SimulationError(f"{deck}: ngspice wrote no {output}; see {log}")
+    return text
+
+
+def table(path):
+    """Columns of a wrdata file: time (or frequency) and one column per vector."""
+    data = numpy.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2:
+        raise SimulationError(f"{path} holds fewer than two points")
+    return data
+
+
+def measures(text):
+    """Every 'name = number' line that ngspice printed."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text):
+        found[name.lower()] = float(value)
+    return found
