@@ -1,11 +1,11 @@
 """Channel bench: loss at 8 GHz, Nyquist swing at the pad, and pulse response against S21."""
 
-import argparse
 import sys
 
 import numpy
 
 from caulix import spice
+from caulix.plots import loss_plot
 from caulix.waveform import pulse, swing
 
 BIT = 62.5e-12
@@ -59,9 +59,6 @@ wrdata {name}.txt v(padp)-v(padn)
 
 
 def main():
-    options = argparse.ArgumentParser()
-    options.add_argument("--plot", help="write the channel's loss to this PNG")
-    arguments = options.parse_args()
     folder = spice.workdir()
 
     # INSERTION LOSS
@@ -90,20 +87,8 @@ def main():
     print(f"pulse_peak_mv = {1e3 * measured.max():.2f}")
     print(f"pulse_error_pct = {100 * error:.3f}")
 
-    if arguments.plot:
-        import matplotlib
-        matplotlib.use("Agg")
-        from matplotlib import pyplot
-        figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
-        keep = frequency <= 40e9
-        axes.plot(frequency[keep] / 1e9, -loss[keep])
-        axes.axvline(8, color="grey", linestyle=":")
-        axes.set_xlabel("frequency (GHz)")
-        axes.set_ylabel("S21 (dB)")
-        axes.set_title(f"Host channel with pad capacitance, {loss[numpy.argmin(abs(frequency - 8e9))]:.2f} dB at 8 GHz")
-        axes.grid(True, alpha=0.3)
-        figure.tight_layout()
-        figure.savefig(arguments.plot)
+    loss_plot(frequency, loss, folder / "channel_loss.png",
+              f"Host channel with pad capacitance, channel bench ({numpy.interp(8e9, frequency, loss):.2f} dB at 8 GHz)")
     return 0
 
 

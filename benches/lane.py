@@ -1,78 +1,93 @@
 """Lane bench: the ring and detector at the corner, then the whole transistor lane carrying PRBS7."""
 
-import argparse
 import os
 import sys
 
 import numpy
 
 from caulix import lane, spice, waveform
+from caulix.plots import eye
 from caulix.prbs import ComparisonError, compare, prbs
 
 TARGET = 4.0e9
-PROBE = 2.5e-9          # short runs that measure the ring with its real load
+PROBE = 3.0e-9          # short runs that measure the ring with its real load
 STOP = 20e-9
 SETTLE = 6e-9
 LEAST_BITS = 128
+SECANT_STEPS = 5
+HANDOVER_VOLTS = 0.3e-3
 
 
-def probe(folder, state, name, data=False):
-    """A short run of the whole slice: the ring's frequency, and the phase when data is sent."""
+def probe(folder, state, name, start):
+    """A short run of the whole slice in HOLD: the ring's frequency and the sampling phase.
+
+    The first run's operating point is kept in start for the runs after it.
+    """
     bits = prbs(7, int(PROBE / lane.UNIT) + 8)
     output = f"{name}.txt"
-    spice.run(name, lane.deck(state, bits, PROBE, output, data=data), folder, [output])
+    held = lane.State(state.band, state.trim, state.vctrl, state.delay, "hold")
+    text = spice.run(name, lane.deck(held, bits, PROBE, output, start=start), folder, [output])
+    if not start:
+        start.update({node: volts for node, volts in spice.operating_point(text).items() if node.startswith("xslice.")})
     columns = lane.read(folder / output)
     frequency = lane.frequency(columns["time"], columns["clock_i"], 1.0e-9, PROBE)
-    phase = lane.phase_error(columns, 1.0e-9, PROBE) if data else None
-    return frequency, phase
+    return frequency, lane.phase_error(columns, 1.0e-9, PROBE)
 
 
-def choose(folder):
-    """Band and loop voltage for 4.000 GHz, from the ring as loaded in the slice."""
-    state = lane.State(mode="hold")
+def choose(folder, start):
+    """Band and loop voltage for 4.000 GHz, from the ring as loaded in the slice.
+
+    The band is stepped until 4 GHz lies within 3% of its centre, then VCTRL
+    follows secant steps until the hand-over error is below a third of a mV.
+    """
+    state = lane.State()
     tried = {}
     for _ in range(4):
-        frequency, _ = probe(folder, state, f"ring_band{state.band}")
+        frequency, phase = probe(folder, state, f"ring_band{state.band}", start)
         tried[state.band] = frequency
         print(f"ring_band{state.band}_ghz = {frequency / 1e9:.4f}")
         step = -1 if frequency > TARGET * 1.03 else 1 if frequency < TARGET * 0.97 else 0
         if step == 0 or not 0 <= state.band + step <= 7 or state.band + step in tried:
             break
         state.band += step
-    low = lane.State(band=state.band, vctrl=0.30, mode="hold")
-    high = lane.State(band=state.band, vctrl=0.40, mode="hold")
-    f_low, _ = probe(folder, low, "ring_low")
-    f_high, _ = probe(folder, high, "ring_high")
-    gain = (f_high - f_low) / 0.10
-    if gain <= 0:
-        raise waveform.MeasurementError(f"the ring does not speed up with VCTRL ({gain / 1e9:.3f} GHz/V)")
-    state.vctrl = 0.30 + (TARGET - f_low) / gain
+    points = [(state.vctrl, frequency, phase)]
+    state.vctrl += 0.05 if frequency < TARGET else -0.05
+    for attempt in range(SECANT_STEPS):
+        frequency, phase = probe(folder, state, f"ring_step{attempt}", start)
+        points.append((state.vctrl, frequency, phase))
+        (v_old, f_old, _), (v_new, f_new, _) = points[-2:]
+        gain = (f_new - f_old) / (v_new - v_old)
+        if gain <= 0:
+            raise waveform.MeasurementError(f"the ring does not speed up with VCTRL ({gain / 1e9:.3f} GHz/V)")
+        error = (f_new - TARGET) / gain
+        if abs(error) < HANDOVER_VOLTS:
+            break
+        state.vctrl = v_new - error
+        if not 0.20 <= state.vctrl <= 0.50:
+            raise waveform.MeasurementError(f"4 GHz needs VCTRL {state.vctrl:.3f} V, outside 0.20 to 0.50 V in band {state.band}")
+    else:
+        raise waveform.MeasurementError(f"VCTRL did not settle within {SECANT_STEPS} steps")
     print(f"ring_gain_ghz_per_v = {gain / 1e9:.4f}")
-    if not 0.20 <= state.vctrl <= 0.50:
-        raise waveform.MeasurementError(f"4 GHz needs VCTRL {state.vctrl:.3f} V, outside 0.20 to 0.50 V in band {state.band}")
-    return state, gain
+    return state, gain, error, phase
 
 
 def main():
-    options = argparse.ArgumentParser()
-    options.add_argument("--eye", help="write the eye at the buffer output to this PNG")
-    arguments = options.parse_args()
     folder = spice.workdir()
     volts = float(os.environ.get("SIGNOFF_VDD", "0.7"))
 
     # RING AND HAND-OVER
-    state, gain = choose(folder)
-    frequency, phase = probe(folder, state, "handover", data=True)
+    start = {}
+    state, gain, error, phase = choose(folder, start)
     print(f"band = {state.band}")
     print(f"trim = {state.trim}")
     print(f"vctrl_start_v = {state.vctrl:.4f}")
-    print(f"handover_error_mv = {1e3 * (frequency - TARGET) / gain:.3f}")
+    print(f"handover_error_mv = {1e3 * error:.3f}")
     state.delay = (state.delay + phase * lane.UNIT) % lane.UNIT
     state.mode = "pd"
 
     # WHOLE LANE
     bits = prbs(7, int(STOP / lane.UNIT) + 8)
-    spice.run("lane", lane.deck(state, bits, STOP, "lane.txt"), folder, ["lane.txt"])
+    spice.run("lane", lane.deck(state, bits, STOP, "lane.txt", start=start), folder, ["lane.txt"])
     columns = lane.read(folder / "lane.txt")
     words, times = lane.words(columns, volts)
     result = compare(words, times, bits, state.delay, lane.UNIT, SETTLE, least=LEAST_BITS)
@@ -91,9 +106,8 @@ def main():
     print(f"eye_width_ui = {width:.4f}")
     print(f"pad_mvppd = {1e3 * waveform.swing(time, columns['pad'], start, stop):.2f}")
     print(f"buffer_mvppd = {1e3 * waveform.swing(time, columns['buffer'], start, stop):.2f}")
-    if arguments.eye:
-        from caulix.plots import eye
-        eye(time, columns["buffer"], lane.UNIT, start, stop, arguments.eye, "Buffer output, lane at tt (transistors, schematic)")
+    eye(time, columns["buffer"], lane.UNIT, start, stop, folder / "eye.png",
+        f"Buffer output, lane bench at {os.environ.get('SIGNOFF_CORNER', 'tt')} (transistors, schematic)")
     return 0
 
 

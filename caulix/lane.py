@@ -47,7 +47,7 @@ def transmitter(bits, delay, amplitude=SWING / 2):
     return "\n".join(sides)
 
 
-def deck(state, bits, stop, outputs, data=True):
+def deck(state, bits, stop, outputs, data=True, start=None):
     """The whole transistor lane for one run."""
     mode1, mode0 = MODES[state.mode][1], MODES[state.mode][0]
     codes = {f"BAND{index}": state.band >> index & 1 for index in range(3)}
@@ -72,7 +72,12 @@ def deck(state, bits, stop, outputs, data=True):
               f"Xslice {PINS} rx_slice"]
     lines += [f"Cdout{index} DOUT{index} 0 2f" for index in range(WORD)]
     lines += ["Cclk CLK1G 0 5f", "Cwclk WCLK 0 5f", "Ccmp CMP 0 2f",
-              f".ic v(xslice.cap)={state.vctrl:.5g} v(VCTRL)={state.vctrl:.5g}"]
+              f".ic v(xslice.cap)={state.vctrl:.5g} v(VCTRL)={state.vctrl:.5g}",
+              "* Unbalance the first ring stage, whose balanced state would otherwise hold.",
+              ".ic v(xslice.c0p)={vdd} v(xslice.c0n)={vdd-0.3}"]
+    if start:
+        lines += ["* Start the operating point from an earlier one of the same corner, which saves a minute.",
+                  spice.nodeset(start)]
     lines += ["* RUN",
               ".options method=gear maxord=2",
               ".control",
@@ -117,12 +122,13 @@ def falling_edges(time, clock):
 
 
 def frequency(time, clock, start, stop):
-    """Mean frequency of a differential clock between start and stop, from its falling edges."""
+    """Frequency of a differential clock between start and stop, fitted to its falling edges."""
     edges = falling_edges(time, clock)
     edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < 3:
         raise waveform.MeasurementError("fewer than three clock edges in the window")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    period = numpy.polyfit(numpy.arange(edges.size), edges, 1)[0]
+    return 1.0 / period
 
 
 def phase_error(columns, start, stop):

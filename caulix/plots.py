@@ -23,3 +23,18 @@ def eye(time, value, unit, start, stop, path, title):
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
+
+
+def loss_plot(frequency, loss, path, title):
+    """Insertion loss against frequency up to 40 GHz, with the Nyquist frequency marked."""
+    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
+    keep = frequency <= 40e9
+    axes.plot(frequency[keep] / 1e9, -loss[keep])
+    axes.axvline(8, color="grey", linestyle=":")
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("S21 (dB)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)

@@ -60,9 +60,32 @@ def table(path):
     return data
 
 
-def measures(text):
-    """Every 'name = number' line that ngspice printed."""
+def operating_point(text):
+    """Node voltages of the initial transient solution that ngspice printed in batch mode."""
     found = {}
-    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text):
-        found[name.lower()] = float(value)
+    inside = False
+    for line in text.splitlines():
+        if line.startswith("Initial Transient Solution"):
+            inside = True
+            continue
+        if inside:
+            words = line.split()
+            if len(words) != 2 or words[0] in ("Node", "----"):
+                if found and not words:
+                    break
+                continue
+            name, value = words
+            if "#" not in name:
+                try:
+                    found[name] = float(value)
+                except ValueError:
+                    continue
     return found
+
+
+def nodeset(voltages):
+    """A .nodeset card that starts the next operating point from these voltages."""
+    if not voltages:
+        return ""
+    items = [f"v({name})={value:.6g}" for name, value in voltages.items()]
+    return "\n".join(".nodeset " + " ".join(items[start:start + 8]) for start in range(0, len(items), 8))

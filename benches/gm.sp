@@ -1,0 +1,228 @@
+gm stage bench: charge per transition, trim, HOLD leakage, FLL pump and CAL balance
+* OUT is held by VOUT, so i(VOUT) is the current that the stage pushes into the loop filter.
+* E and F are CML pulse trains through 1 kohm, one pulse a path every 4 UI (every transition),
+* ERRk 1.5 UI wide and REFk 1.0 UI wide ending together, paths one UI apart as at lock.
+* TRIM steps through codes 0 to 7 in one run, one code every two ring periods: the first
+* period settles and the second is integrated.
+
+.param ui=62.5p edge=15p period=250p start=50p
+.param eon=1 fon=1 vout=0.35 mode0=0 mode1=0 fup=0 fdn=0
+.param slot=500p first=500p
+.param errlow={vdd-0.3} errhigh={vdd-0.3+0.3*eon} reflow={vdd-0.3} refhigh={vdd-0.3+0.3*fon}
+.param errnlow={vdd-0.3*eon} refnlow={vdd-0.3*fon}
+
+* SUPPLY AND BIAS
+VDD VDD 0 {vdd}
+VDDB VDDB 0 {vdd}
+I1 VDDB IREF 20u
+Xb IREF VBN VREF VDDB 0 rx_bias
+VOUT OUT 0 {vout}
+
+* ERR PULSES
+VE0P SE0P 0 PWL(0 {errlow} {edge} {errhigh} {1.5*ui} {errhigh} {1.5*ui+edge} {errlow} {period} {errlow}) r=0 td={start}
+VE0N SE0N 0 PWL(0 {vdd} {edge} {errnlow} {1.5*ui} {errnlow} {1.5*ui+edge} {vdd} {period} {vdd}) r=0 td={start}
+VE1P SE1P 0 PWL(0 {errlow} {edge} {errhigh} {1.5*ui} {errhigh} {1.5*ui+edge} {errlow} {period} {errlow}) r=0 td={start+ui}
+VE1N SE1N 0 PWL(0 {vdd} {edge} {errnlow} {1.5*ui} {errnlow} {1.5*ui+edge} {vdd} {period} {vdd}) r=0 td={start+ui}
+VE2P SE2P 0 PWL(0 {errlow} {edge} {errhigh} {1.5*ui} {errhigh} {1.5*ui+edge} {errlow} {period} {errlow}) r=0 td={start+2*ui}
+VE2N SE2N 0 PWL(0 {vdd} {edge} {errnlow} {1.5*ui} {errnlow} {1.5*ui+edge} {vdd} {period} {vdd}) r=0 td={start+2*ui}
+VE3P SE3P 0 PWL(0 {errlow} {edge} {errhigh} {1.5*ui} {errhigh} {1.5*ui+edge} {errlow} {period} {errlow}) r=0 td={start+3*ui}
+VE3N SE3N 0 PWL(0 {vdd} {edge} {errnlow} {1.5*ui} {errnlow} {1.5*ui+edge} {vdd} {period} {vdd}) r=0 td={start+3*ui}
+RE0P SE0P E0P 1k
+RE0N SE0N E0N 1k
+RE1P SE1P E1P 1k
+RE1N SE1N E1N 1k
+RE2P SE2P E2P 1k
+RE2N SE2N E2N 1k
+RE3P SE3P E3P 1k
+RE3N SE3N E3N 1k
+
+* REF PULSES
+VF0P SF0P 0 PWL(0 {reflow} {edge} {refhigh} {ui} {refhigh} {ui+edge} {reflow} {period} {reflow}) r=0 td={start+0.5*ui}
+VF0N SF0N 0 PWL(0 {vdd} {edge} {refnlow} {ui} {refnlow} {ui+edge} {vdd} {period} {vdd}) r=0 td={start+0.5*ui}
+VF1P SF1P 0 PWL(0 {reflow} {edge} {refhigh} {ui} {refhigh} {ui+edge} {reflow} {period} {reflow}) r=0 td={start+1.5*ui}
+VF1N SF1N 0 PWL(0 {vdd} {edge} {refnlow} {ui} {refnlow} {ui+edge} {vdd} {period} {vdd}) r=0 td={start+1.5*ui}
+VF2P SF2P 0 PWL(0 {reflow} {edge} {refhigh} {ui} {refhigh} {ui+edge} {reflow} {period} {reflow}) r=0 td={start+2.5*ui}
+VF2N SF2N 0 PWL(0 {vdd} {edge} {refnlow} {ui} {refnlow} {ui+edge} {vdd} {period} {vdd}) r=0 td={start+2.5*ui}
+VF3P SF3P 0 PWL(0 {reflow} {edge} {refhigh} {ui} {refhigh} {ui+edge} {reflow} {period} {reflow}) r=0 td={start+3.5*ui}
+VF3N SF3N 0 PWL(0 {vdd} {edge} {refnlow} {ui} {refnlow} {ui+edge} {vdd} {period} {vdd}) r=0 td={start+3.5*ui}
+RF0P SF0P F0P 1k
+RF0N SF0N F0N 1k
+RF1P SF1P F1P 1k
+RF1N SF1N F1N 1k
+RF2P SF2P F2P 1k
+RF2N SF2N F2N 1k
+RF3P SF3P F3P 1k
+RF3N SF3N F3N 1k
+
+* RING PHASES
+* The ring's 45 degree phases at 4 GHz, CML levels, half a UI apart.
+VC0P SC0P 0 PWL(0 {vdd-0.3} {edge} {vdd} {2*ui} {vdd} {2*ui+edge} {vdd-0.3} {period} {vdd-0.3}) r=0 td={start}
+VC0N SC0N 0 PWL(0 {vdd} {edge} {vdd-0.3} {2*ui} {vdd-0.3} {2*ui+edge} {vdd} {period} {vdd}) r=0 td={start}
+VC45P SC45P 0 PWL(0 {vdd-0.3} {edge} {vdd} {2*ui} {vdd} {2*ui+edge} {vdd-0.3} {period} {vdd-0.3}) r=0 td={start+0.5*ui}
+VC45N SC45N 0 PWL(0 {vdd} {edge} {vdd-0.3} {2*ui} {vdd-0.3} {2*ui+edge} {vdd} {period} {vdd}) r=0 td={start+0.5*ui}
+VC90P SC90P 0 PWL(0 {vdd-0.3} {edge} {vdd} {2*ui} {vdd} {2*ui+edge} {vdd-0.3} {period} {vdd-0.3}) r=0 td={start+ui}
+VC90N SC90N 0 PWL(0 {vdd} {edge} {vdd-0.3} {2*ui} {vdd-0.3} {2*ui+edge} {vdd} {period} {vdd}) r=0 td={start+ui}
+VC135P SC135P 0 PWL(0 {vdd-0.3} {edge} {vdd} {2*ui} {vdd} {2*ui+edge} {vdd-0.3} {period} {vdd-0.3}) r=0 td={start+1.5*ui}
+VC135N SC135N 0 PWL(0 {vdd} {edge} {vdd-0.3} {2*ui} {vdd-0.3} {2*ui+edge} {vdd} {period} {vdd}) r=0 td={start+1.5*ui}
+RC0P SC0P C0P 1k
+RC0N SC0N C0N 1k
+RC45P SC45P C45P 1k
+RC45N SC45N C45N 1k
+RC90P SC90P C90P 1k
+RC90N SC90N C90N 1k
+RC135P SC135P C135P 1k
+RC135N SC135N C135N 1k
+
+* CONTROL INPUTS
+VM0 MODE0 0 {vdd*mode0}
+VM1 MODE1 0 {vdd*mode1}
+VT0 TRIM0 0 PWL(0 0 {first+slot} 0 {first+slot+edge} {vdd} {first+2*slot} {vdd} {first+2*slot+edge} 0
++ {first+3*slot} 0 {first+3*slot+edge} {vdd} {first+4*slot} {vdd} {first+4*slot+edge} 0
++ {first+5*slot} 0 {first+5*slot+edge} {vdd} {first+6*slot} {vdd} {first+6*slot+edge} 0
++ {first+7*slot} 0 {first+7*slot+edge} {vdd})
+VT1 TRIM1 0 PWL(0 0 {first+2*slot} 0 {first+2*slot+edge} {vdd} {first+4*slot} {vdd} {first+4*slot+edge} 0
++ {first+6*slot} 0 {first+6*slot+edge} {vdd})
+VT2 TRIM2 0 PWL(0 0 {first+4*slot} 0 {first+4*slot+edge} {vdd})
+VFUP FUP 0 {vdd*fup}
+VFDN FDN 0 {vdd*fdn}
+
+X1 E0P E0N E1P E1N E2P E2N E3P E3N F0P F0N F1P F1N F2P F2N F3P F3N
++ C0P C0N C45P C45N C90P C90N C135P C135N MODE0 MODE1 TRIM0 TRIM1 TRIM2 FUP FDN
++ OUT VBN VDD 0 rx_gm_stage
+
+* A 2 ps step limit gives the charges within 1e-4 of a 1 ps limit at two thirds of the CPU time.
+.options maxstep=2p
+
+.control
+* Code c is held from first + c * slot, code 0 from the start, and is integrated over the
+* last ring period of its slot.
+let period = 250p
+let tsweep = 500p + 8 * 500p + 1p
+let tshort = 50p + 5 * period + 1p
+let pulses = 4
+
+* PD MODE
+* Pull alone at each OUT, then push alone through the codes.
+set pdmismatch = ( )
+foreach vo 200 350 500
+  let volts = $vo / 1000
+  alterparam vout = $&volts
+  alterparam eon = 0
+  alterparam fon = 1
+  reset
+  tran 1p $&tshort
+  let tto = 50p + 5 * period
+  let tfrom = tto - period
+  unlet qpull
+  meas tran qpull integ i(vout) from=$&tfrom to=$&tto
+  let pullfc = -qpull / pulses * 1e15
+  set pull = $&pullfc
+  echo pull_fc_out{$vo} = $pull
+  alterparam eon = 1
+  alterparam fon = 0
+  reset
+  tran 1p $&tsweep
+  foreach code 0 1 2 3 4 5 6 7
+    let tto = 1000p + $code * 500p
+    let tfrom = tto - period
+    unlet qpush
+    meas tran qpush integ i(vout) from=$&tfrom to=$&tto
+    let pushfc = qpush / pulses * 1e15
+    let netfc = pushfc - $pull
+    let mismatch = (pushfc / $pull - 1) * 100
+    echo push_fc_out{$vo}_code{$code} = $&pushfc
+    echo net_fc_out{$vo}_code{$code} = $&netfc
+    echo mismatch_pct_out{$vo}_code{$code} = $&mismatch
+    if $vo = 350
+      set pull350 = $pull
+      set pdmismatch = ( $pdmismatch $&mismatch )
+    end
+  end
+end
+
+* PD MODE, BOTH TOGETHER
+* Both trains at OUT = 0.35 V, with the supply current of the stage alone.
+alterparam vout = 0.35
+alterparam eon = 1
+alterparam fon = 1
+reset
+tran 1p $&tsweep
+foreach code 3 4
+  let tto = 1000p + $code * 500p
+  let tfrom = tto - period
+  unlet qboth
+  meas tran qboth integ i(vout) from=$&tfrom to=$&tto
+  let bothfc = qboth / pulses * 1e15
+  echo net_fc_both_out350_code{$code} = $&bothfc
+end
+unlet istage
+meas tran istage avg i(vdd) from=1000p to=4500p
+let stageua = -istage * 1e6
+echo supply_ua_pd = $&stageua
+
+* CAL MODE
+* Pulses come from the ring phases alone, and the ERR and REF trains must be ignored.
+* A matched stage moves no charge, so each code is read against the PD mismatch at that code.
+alterparam mode0 = 0
+alterparam mode1 = 1
+reset
+tran 1p $&tsweep
+foreach code 0 1 2 3 4 5 6 7
+  let tto = 1000p + $code * 500p
+  let tfrom = tto - period
+  unlet qcal
+  meas tran qcal integ i(vout) from=$&tfrom to=$&tto
+  let calfc = qcal / pulses * 1e15
+  let calpct = calfc / $pull350 * 100
+  let index = $code + 1
+  let calerror = calpct - $pdmismatch[$&index]
+  echo cal_net_fc_code{$code} = $&calfc
+  echo cal_mismatch_pct_code{$code} = $&calpct
+  echo cal_error_pct_code{$code} = $&calerror
+end
+unlet ical
+meas tran ical avg i(vdd) from=1000p to=4500p
+let calua = -ical * 1e6
+echo supply_ua_cal = $&calua
+
+* HOLD MODE
+* Leakage with every pulse input held high, the worst static case.
+alterparam mode0 = 1
+alterparam mode1 = 1
+alterparam start = 1n
+foreach vo 200 350 500
+  let volts = $vo / 1000
+  alterparam vout = $&volts
+  reset
+  op
+  let leak = i(vout) * 1e9
+  echo hold_leak_na_out{$vo} = $&leak
+end
+let iholdua = -i(vdd) * 1e6
+echo supply_ua_hold = $&iholdua
+
+* FLL MODE
+* Pump currents at OUT = 0.35 V with the detector inputs held high.
+alterparam mode0 = 1
+alterparam mode1 = 0
+alterparam vout = 0.35
+alterparam fup = 1
+alterparam fdn = 0
+reset
+op
+let fllup = i(vout) * 1e6
+echo fll_up_ua = $&fllup
+alterparam fup = 0
+alterparam fdn = 1
+reset
+op
+let flldown = -i(vout) * 1e6
+echo fll_down_ua = $&flldown
+alterparam fdn = 0
+reset
+op
+let fllidle = i(vout) * 1e9
+echo fll_idle_na = $&fllidle
+.endc
+
+.end

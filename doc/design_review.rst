@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was
+drawn, by readers who had no part in it and worked by reading and arithmetic.
+A second reading of the plan and the specification added the cases S1 to S5.
+Each finding below was reproduced by recomputing its numbers, and the plan
+carries the fix. No limit of the specification was eased.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 1 GHz/V over 0.3 V gives 300 MHz a band against a 300 MHz step, so the
+       bands do not overlap and cannot hold 3.8 to 4.2 GHz at both extremes.
+     - serious
+     - Ring gain 1.5 GHz/V, step at most 300 MHz, overlap at least 30% of a
+       step, bands from 2.8 to 5.35 GHz at tt, filter 1 kohm and 45 pF.
+     - ring bench (``covered_low_ghz``, ``covered_high_ghz``,
+       ``overlap_min_pct``, ``max_ghz``), run at every corner.
+   * - R2
+     - A ring that reaches 4.2 GHz at ss_hot reaches about 7 GHz at ff_cold,
+       above what the dividers and logic were timed for.
+     - serious
+     - The ring bench measures its maximum, and the converter, dividers and
+       demux are simulated at 7.2 GHz.
+     - ring bench ``max_ghz`` and the divider bench toggling at 7.2 GHz.
+   * - R3
+     - One 5 uA pump pulse a count moves the ring 83 ppm, so the FLL cannot
+       close half a band step before its time-out.
+     - serious
+     - A proportional FLL that holds the pump for a time set by the count
+       error, capped at 1024 WCLK, with a time-out of 12 counts.
+     - Not built yet. The logic and the link model come in the next part and
+       stand in ``signoff/pending``.
+   * - R4
+     - With 8192 counts of 122 ppm and a count off by two, a hand-over at 3
+       counts can hide 470 ppm.
+     - moderate
+     - 4096 reference cycles (16384 counts, 61 ppm each) and a hand-over at
+       4 counts or fewer.
+     - Not built yet (logic).
+   * - R5
+     - With the reference stopped, no count completes and the sequencer hangs.
+     - moderate
+     - Every count is bounded at 32768 WCLK, and expiry sets REF_LOST and
+       returns to RESET.
+     - Not built yet (logic).
+   * - R6
+     - 250 bits less settling and latency leave fewer than 127 bits in whole
+       words.
+     - serious
+     - The lane runs 20 ns (320 bits) and compares whole words after the
+       measured latency.
+     - lane bench (``bits_compared``, ``latency_ui``) and the comparison's
+       unit tests with a known latency and word offset.
+   * - R7
+     - A run shorter than the filter's RC keeps any VCTRL error as a phase
+       error of 0.05 UI a mV.
+     - moderate
+     - The lane measures the ring in the slice with its real load at the
+       corner and starts from the VCTRL for 4.000 GHz.
+     - lane bench (``handover_error_mv``, ``mean_phase_error_ui``).
+   * - R8
+     - The trim bench as planned costs about 20 CPU hours.
+     - serious
+     - Net charge of short bursts at each code and the comparator offset,
+       then the search rule in the bench script.
+     - Not built yet (trim bench).
+   * - R9
+     - A 512-WCLK window and a 4-fin comparator pair leave about 7% residual
+       mismatch.
+     - moderate
+     - A 2048-WCLK window, a comparator pair of at least 16 fins, 0.07 UI of
+       static phase offset in the budget.
+     - rx_comparator has a 16-fin pair. The trim bench is not built yet.
+   * - R10
+     - A 1:2 stage on CLK1G keeps 8 of each 16 bits.
+     - moderate
+     - The dividers also give CLK2G for the first level of the demux.
+     - demux bench (``errors``, ``order_ok``).
+   * - R11
+     - The CI budget left out the lane's preparation and the planted faults.
+     - serious
+     - Recounted at about 110 CPU minutes.
+     - The CI run's wall time and each bench's CPU time, in the table below.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At 105 C, 10 nA of net leakage on the floating filter during a 33 us
+       count moves VCTRL 7.3 mV a count and keeps the FLL from 400 ppm.
+     - serious
+     - Hold LFRST through BAND, bound the net VCTRL leakage in FLL at 0.25 nA,
+       and carry the measured leakage in the link model.
+     - Partly built. The reset switch of rx_loop_filter leaks 61 pA at
+       105 C (development deck at ss_hot). The gm stage's HOLD leakage, the
+       logic rule and the model's leakage stand in ``signoff/pending``.
+   * - S2
+     - A band locked at -40 C can be 100 mV from the centre of VCTRL, with too
+       little range left for the drift to 105 C.
+     - serious
+     - Widen each band's tuning to half a step plus drift, and hold 4 GHz in
+       one band over temperature and supply.
+     - Still open and listed in ``signoff/pending``.
+   * - S3
+     - The trim is found at VREF, but the loop runs from 0.20 to 0.50 V, where
+       the push and pull sources move apart.
+     - serious
+     - Measure the mismatch at 0.20 and 0.50 V with the code found at VREF,
+       and keep the currents equal as VCTRL moves.
+     - gm bench prints the mismatch at 0.20, 0.35 and 0.50 V. The trim row at
+       the ends of the range stands in ``signoff/pending``.
+   * - S4
+     - The pd bench leaves out mismatch and the trim residual, which can add
+       0.07 UI to the lock point.
+     - moderate
+     - Run pd over fixed mismatch seeds with the trim code that the search
+       finds for each.
+     - Not built yet, listed in ``signoff/pending``.
+   * - S5
+     - A sign-only search with 4% steps can keep 5.5% mismatch.
+     - moderate
+     - Add a half-step imbalance during CAL only, so that the code at the sign
+       change lies within 2% of balance plus the comparator error.
+     - Not built yet (gm stage CAL offset and logic), listed in
+       ``signoff/pending``.
