@@ -24,57 +24,44 @@ CLW WCLK 0 5f
 * PRBS7 with bit 4g+k on Dk during group g, 15 ps edges through 1 kohm, about the output
 * resistance of the converter's last inverter. Groups start at 100 ps + g x 250 ps.
 VD0 SD0 0 PWL(
-+ 0 {0*vdd} 842.5p {0*vdd} 857.5p {1*vdd} 1092.5p {1*vdd} 1107.5p {0*vdd} 
-+ 1342.5p {0*vdd} 1357.5p {1*vdd} 1842.5p {1*vdd} 1857.5p {0*vdd} 2342.5p {0*vdd} 2357.5p {1*vdd} 
-+ 3092.5p {1*vdd} 3107.5p {0*vdd} 3342.5p {0*vdd} 3357.5p {1*vdd} 3592.5p {1*vdd} 3607.5p {0*vdd} 
-+ 3842.5p {0*vdd} 3857.5p {1*vdd} 4092.5p {1*vdd} 4107.5p {0*vdd} 4592.5p {0*vdd} 4607.5p {1*vdd} 
-+ 5842.5p {1*vdd} 5857.5p {0*vdd} 6092.5p {0*vdd} 6107.5p {1*vdd} 6342.5p {1*vdd} 6357.5p {0*vdd} 
-+ 7342.5p {0*vdd} 7357.5p {1*vdd} 8092.5p {1*vdd} 8107.5p {0*vdd} 8842.5p {0*vdd} 8857.5p {1*vdd} 
-+ 9092.5p {1*vdd} 9107.5p {0*vdd} 9592.5p {0*vdd} 9607.5p {1*vdd} 9842.5p {1*vdd} 9857.5p {0*vdd} 
-+ 10342.5p {0*vdd} 10357.5p {1*vdd} 10842.5p {1*vdd} 10857.5p {0*vdd} 
-+ 11092.5p {0*vdd} 11107.5p {1*vdd} 11592.5p {1*vdd} 11607.5p {0*vdd} 
-+ 11842.5p {0*vdd} 11857.5p {1*vdd} 12092.5p {1*vdd} 12107.5p {0*vdd} 
-+ 12342.5p {0*vdd} 12357.5p {1*vdd} 12842.5p {1*vdd} 12857.5p {0*vdd} 
-+ 13092.5p {0*vdd} 13107.5p {1*vdd} )
++ 0 0 842.5p 0 857.5p {vdd} 1092.5p {vdd} 1107.5p 0 1342.5p 0 1357.5p {vdd} 1842.5p {vdd} 1857.5p 0 
++ 2342.5p 0 2357.5p {vdd} 3092.5p {vdd} 3107.5p 0 3342.5p 0 3357.5p {vdd} 3592.5p {vdd} 3607.5p 0 
++ 3842.5p 0 3857.5p {vdd} 4092.5p {vdd} 4107.5p 0 4592.5p 0 4607.5p {vdd} 5842.5p {vdd} 5857.5p 0 
++ 6092.5p 0 6107.5p {vdd} 6342.5p {vdd} 6357.5p 0 7342.5p 0 7357.5p {vdd} 8092.5p {vdd} 8107.5p 0 
++ 8842.5p 0 8857.5p {vdd} 9092.5p {vdd} 9107.5p 0 9592.5p 0 9607.5p {vdd} 9842.5p {vdd} 9857.5p 0 
++ 10342.5p 0 10357.5p {vdd} 10842.5p {vdd} 10857.5p 0 11092.5p 0 11107.5p {vdd} 
++ 11592.5p {vdd} 11607.5p 0 11842.5p 0 11857.5p {vdd} 12092.5p {vdd} 12107.5p 0 
++ 12342.5p 0 12357.5p {vdd} 12842.5p {vdd} 12857.5p 0 13092.5p 0 13107.5p {vdd} )
 RD0 SD0 D0 1k
 VD1 SD1 0 PWL(
-+ 0 {0*vdd} 842.5p {0*vdd} 857.5p {1*vdd} 1092.5p {1*vdd} 1107.5p {0*vdd} 
-+ 1592.5p {0*vdd} 1607.5p {1*vdd} 1842.5p {1*vdd} 1857.5p {0*vdd} 2342.5p {0*vdd} 2357.5p {1*vdd} 
-+ 2842.5p {1*vdd} 2857.5p {0*vdd} 3092.5p {0*vdd} 3107.5p {1*vdd} 3592.5p {1*vdd} 3607.5p {0*vdd} 
-+ 3842.5p {0*vdd} 3857.5p {1*vdd} 4092.5p {1*vdd} 4107.5p {0*vdd} 4342.5p {0*vdd} 4357.5p {1*vdd} 
-+ 4842.5p {1*vdd} 4857.5p {0*vdd} 5092.5p {0*vdd} 5107.5p {1*vdd} 6092.5p {1*vdd} 6107.5p {0*vdd} 
-+ 6342.5p {0*vdd} 6357.5p {1*vdd} 6842.5p {1*vdd} 6857.5p {0*vdd} 7592.5p {0*vdd} 7607.5p {1*vdd} 
-+ 8092.5p {1*vdd} 8107.5p {0*vdd} 8342.5p {0*vdd} 8357.5p {1*vdd} 8592.5p {1*vdd} 8607.5p {0*vdd} 
-+ 9092.5p {0*vdd} 9107.5p {1*vdd} 9342.5p {1*vdd} 9357.5p {0*vdd} 9592.5p {0*vdd} 9607.5p {1*vdd} 
-+ 10342.5p {1*vdd} 10357.5p {0*vdd} 10592.5p {0*vdd} 10607.5p {1*vdd} 
-+ 11342.5p {1*vdd} 11357.5p {0*vdd} 11842.5p {0*vdd} 11857.5p {1*vdd} 
-+ 12342.5p {1*vdd} 12357.5p {0*vdd} 12842.5p {0*vdd} 12857.5p {1*vdd} 
-+ 13092.5p {1*vdd} 13107.5p {0*vdd} 13342.5p {0*vdd} 13357.5p {1*vdd} 
-+ 13592.5p {1*vdd} 13607.5p {0*vdd} 13842.5p {0*vdd} 13857.5p {1*vdd} )
++ 0 0 842.5p 0 857.5p {vdd} 1092.5p {vdd} 1107.5p 0 1592.5p 0 1607.5p {vdd} 1842.5p {vdd} 1857.5p 0 
++ 2342.5p 0 2357.5p {vdd} 2842.5p {vdd} 2857.5p 0 3092.5p 0 3107.5p {vdd} 3592.5p {vdd} 3607.5p 0 
++ 3842.5p 0 3857.5p {vdd} 4092.5p {vdd} 4107.5p 0 4342.5p 0 4357.5p {vdd} 4842.5p {vdd} 4857.5p 0 
++ 5092.5p 0 5107.5p {vdd} 6092.5p {vdd} 6107.5p 0 6342.5p 0 6357.5p {vdd} 6842.5p {vdd} 6857.5p 0 
++ 7592.5p 0 7607.5p {vdd} 8092.5p {vdd} 8107.5p 0 8342.5p 0 8357.5p {vdd} 8592.5p {vdd} 8607.5p 0 
++ 9092.5p 0 9107.5p {vdd} 9342.5p {vdd} 9357.5p 0 9592.5p 0 9607.5p {vdd} 10342.5p {vdd} 10357.5p 0 
++ 10592.5p 0 10607.5p {vdd} 11342.5p {vdd} 11357.5p 0 11842.5p 0 11857.5p {vdd} 
++ 12342.5p {vdd} 12357.5p 0 12842.5p 0 12857.5p {vdd} 13092.5p {vdd} 13107.5p 0 
++ 13342.5p 0 13357.5p {vdd} 13592.5p {vdd} 13607.5p 0 13842.5p 0 13857.5p {vdd} )
 RD1 SD1 D1 1k
 VD2 SD2 0 PWL(
-+ 0 {0*vdd} 342.5p {0*vdd} 357.5p {1*vdd} 592.5p {1*vdd} 607.5p {0*vdd} 
-+ 1092.5p {0*vdd} 1107.5p {1*vdd} 1342.5p {1*vdd} 1357.5p {0*vdd} 1592.5p {0*vdd} 1607.5p {1*vdd} 
-+ 2342.5p {1*vdd} 2357.5p {0*vdd} 2592.5p {0*vdd} 2607.5p {1*vdd} 3342.5p {1*vdd} 3357.5p {0*vdd} 
-+ 3842.5p {0*vdd} 3857.5p {1*vdd} 4342.5p {1*vdd} 4357.5p {0*vdd} 4842.5p {0*vdd} 4857.5p {1*vdd} 
-+ 5092.5p {1*vdd} 5107.5p {0*vdd} 5342.5p {0*vdd} 5357.5p {1*vdd} 5592.5p {1*vdd} 5607.5p {0*vdd} 
-+ 5842.5p {0*vdd} 5857.5p {1*vdd} 6092.5p {1*vdd} 6107.5p {0*vdd} 6342.5p {0*vdd} 6357.5p {1*vdd} 
-+ 8092.5p {1*vdd} 8107.5p {0*vdd} 9592.5p {0*vdd} 9607.5p {1*vdd} 9842.5p {1*vdd} 9857.5p {0*vdd} 
-+ 11092.5p {0*vdd} 11107.5p {1*vdd} 11592.5p {1*vdd} 11607.5p {0*vdd} 
-+ 12592.5p {0*vdd} 12607.5p {1*vdd} 12842.5p {1*vdd} 12857.5p {0*vdd} 
-+ 13092.5p {0*vdd} 13107.5p {1*vdd} 13342.5p {1*vdd} 13357.5p {0*vdd} )
++ 0 0 342.5p 0 357.5p {vdd} 592.5p {vdd} 607.5p 0 1092.5p 0 1107.5p {vdd} 1342.5p {vdd} 1357.5p 0 
++ 1592.5p 0 1607.5p {vdd} 2342.5p {vdd} 2357.5p 0 2592.5p 0 2607.5p {vdd} 3342.5p {vdd} 3357.5p 0 
++ 3842.5p 0 3857.5p {vdd} 4342.5p {vdd} 4357.5p 0 4842.5p 0 4857.5p {vdd} 5092.5p {vdd} 5107.5p 0 
++ 5342.5p 0 5357.5p {vdd} 5592.5p {vdd} 5607.5p 0 5842.5p 0 5857.5p {vdd} 6092.5p {vdd} 6107.5p 0 
++ 6342.5p 0 6357.5p {vdd} 8092.5p {vdd} 8107.5p 0 9592.5p 0 9607.5p {vdd} 9842.5p {vdd} 9857.5p 0 
++ 11092.5p 0 11107.5p {vdd} 11592.5p {vdd} 11607.5p 0 12592.5p 0 12607.5p {vdd} 
++ 12842.5p {vdd} 12857.5p 0 13092.5p 0 13107.5p {vdd} 13342.5p {vdd} 13357.5p 0 )
 RD2 SD2 D2 1k
 VD3 SD3 0 PWL(
-+ 0 {0*vdd} 1592.5p {0*vdd} 1607.5p {1*vdd} 1842.5p {1*vdd} 1857.5p {0*vdd} 
-+ 3092.5p {0*vdd} 3107.5p {1*vdd} 3592.5p {1*vdd} 3607.5p {0*vdd} 4592.5p {0*vdd} 4607.5p {1*vdd} 
-+ 4842.5p {1*vdd} 4857.5p {0*vdd} 5092.5p {0*vdd} 5107.5p {1*vdd} 5342.5p {1*vdd} 5357.5p {0*vdd} 
-+ 6092.5p {0*vdd} 6107.5p {1*vdd} 7092.5p {1*vdd} 7107.5p {0*vdd} 7592.5p {0*vdd} 7607.5p {1*vdd} 
-+ 7842.5p {1*vdd} 7857.5p {0*vdd} 8592.5p {0*vdd} 8607.5p {1*vdd} 8842.5p {1*vdd} 8857.5p {0*vdd} 
-+ 9092.5p {0*vdd} 9107.5p {1*vdd} 9592.5p {1*vdd} 9607.5p {0*vdd} 10092.5p {0*vdd} 10107.5p {1*vdd} 
-+ 10842.5p {1*vdd} 10857.5p {0*vdd} 11092.5p {0*vdd} 11107.5p {1*vdd} 
-+ 11342.5p {1*vdd} 11357.5p {0*vdd} 11592.5p {0*vdd} 11607.5p {1*vdd} 
-+ 11842.5p {1*vdd} 11857.5p {0*vdd} 12342.5p {0*vdd} 12357.5p {1*vdd} 
-+ 13592.5p {1*vdd} 13607.5p {0*vdd} 13842.5p {0*vdd} 13857.5p {1*vdd} )
++ 0 0 1592.5p 0 1607.5p {vdd} 1842.5p {vdd} 1857.5p 0 3092.5p 0 3107.5p {vdd} 
++ 3592.5p {vdd} 3607.5p 0 4592.5p 0 4607.5p {vdd} 4842.5p {vdd} 4857.5p 0 5092.5p 0 5107.5p {vdd} 
++ 5342.5p {vdd} 5357.5p 0 6092.5p 0 6107.5p {vdd} 7092.5p {vdd} 7107.5p 0 7592.5p 0 7607.5p {vdd} 
++ 7842.5p {vdd} 7857.5p 0 8592.5p 0 8607.5p {vdd} 8842.5p {vdd} 8857.5p 0 9092.5p 0 9107.5p {vdd} 
++ 9592.5p {vdd} 9607.5p 0 10092.5p 0 10107.5p {vdd} 10842.5p {vdd} 10857.5p 0 
++ 11092.5p 0 11107.5p {vdd} 11342.5p {vdd} 11357.5p 0 11592.5p 0 11607.5p {vdd} 
++ 11842.5p {vdd} 11857.5p 0 12342.5p 0 12357.5p {vdd} 13592.5p {vdd} 13607.5p 0 
++ 13842.5p 0 13857.5p {vdd} )
 RD3 SD3 D3 1k
 Xm D0 D1 D2 D3 CLK2G CLK1G DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7
 + DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDDM 0 rx_demux
@@ -330,6 +317,8 @@ if (errors eq 0) and ($found_reverse gt 0)
 end
 
 * FIGURES
+* The window bounds the data-to-clock delay, from a transition on D0 to D3 to the next
+* CLK2G rising edge at the demux pins, over which every swept phase was error-free.
 let bits_checked = words*16
 let window_lo_ps = delay[best_start]*1e12
 let window_hi_ps = delay[last]*1e12

@@ -186,10 +186,10 @@ let calua = -ical * 1e6
 echo supply_ua_cal = $&calua
 
 * HOLD MODE
-* Leakage with every pulse input held high, the worst static case.
+* Operating point. The pair gates are switched low outside PD and CAL, so the input levels
+* do not matter here.
 alterparam mode0 = 1
 alterparam mode1 = 1
-alterparam start = 1n
 foreach vo 200 350 500
   let volts = $vo / 1000
   alterparam vout = $&volts
@@ -202,7 +202,7 @@ let iholdua = -i(vdd) * 1e6
 echo supply_ua_hold = $&iholdua
 
 * FLL MODE
-* Pump currents at OUT = 0.35 V with the detector inputs held high.
+* Pump currents at OUT = 0.35 V, and the leakage with neither FUP nor FDN.
 alterparam mode0 = 1
 alterparam mode1 = 0
 alterparam vout = 0.35

@@ -18,23 +18,24 @@ SECANT_STEPS = 5
 HANDOVER_VOLTS = 0.3e-3
 
 
-def probe(folder, state, name, start):
+def probe(folder, state, name, operating):
     """A short run of the whole slice in HOLD: the ring's frequency and the sampling phase.
 
-    The first run's operating point is kept in start for the runs after it.
+    The first operating point of each band is kept in operating for the later runs
+    in that band. Another band's would pull the band select logic the wrong way.
     """
     bits = prbs(7, int(PROBE / lane.UNIT) + 8)
     output = f"{name}.txt"
     held = lane.State(state.band, state.trim, state.vctrl, state.delay, "hold")
-    text = spice.run(name, lane.deck(held, bits, PROBE, output, start=start), folder, [output])
-    if not start:
-        start.update({node: volts for node, volts in spice.operating_point(text).items() if node.startswith("xslice.")})
+    text = spice.run(name, lane.deck(held, bits, PROBE, output, start=operating.get(state.band)), folder, [output])
+    if state.band not in operating:
+        operating[state.band] = {node: volts for node, volts in spice.operating_point(text).items() if node.startswith("xslice.")}
     columns = lane.read(folder / output)
     frequency = lane.frequency(columns["time"], columns["clock_i"], 1.0e-9, PROBE)
     return frequency, lane.phase_error(columns, 1.0e-9, PROBE)
 
 
-def choose(folder, start):
+def choose(folder, operating):
     """Band and loop voltage for 4.000 GHz, from the ring as loaded in the slice.
 
     The band is stepped until 4 GHz lies within 3% of its centre, then VCTRL
@@ -43,7 +44,7 @@ def choose(folder, start):
     state = lane.State()
     tried = {}
     for _ in range(4):
-        frequency, phase = probe(folder, state, f"ring_band{state.band}", start)
+        frequency, phase = probe(folder, state, f"ring_band{state.band}", operating)
         tried[state.band] = frequency
         print(f"ring_band{state.band}_ghz = {frequency / 1e9:.4f}")
         step = -1 if frequency > TARGET * 1.03 else 1 if frequency < TARGET * 0.97 else 0
@@ -53,7 +54,7 @@ def choose(folder, start):
     points = [(state.vctrl, frequency, phase)]
     state.vctrl += 0.05 if frequency < TARGET else -0.05
     for attempt in range(SECANT_STEPS):
-        frequency, phase = probe(folder, state, f"ring_step{attempt}", start)
+        frequency, phase = probe(folder, state, f"ring_step{attempt}", operating)
         points.append((state.vctrl, frequency, phase))
         (v_old, f_old, _), (v_new, f_new, _) = points[-2:]
         gain = (f_new - f_old) / (v_new - v_old)
@@ -76,8 +77,8 @@ def main():
     volts = float(os.environ.get("SIGNOFF_VDD", "0.7"))
 
     # RING AND HAND-OVER
-    start = {}
-    state, gain, error, phase = choose(folder, start)
+    operating = {}
+    state, gain, error, phase = choose(folder, operating)
     print(f"band = {state.band}")
     print(f"trim = {state.trim}")
     print(f"vctrl_start_v = {state.vctrl:.4f}")
@@ -87,7 +88,7 @@ def main():
 
     # WHOLE LANE
     bits = prbs(7, int(STOP / lane.UNIT) + 8)
-    spice.run("lane", lane.deck(state, bits, STOP, "lane.txt", start=start), folder, ["lane.txt"])
+    spice.run("lane", lane.deck(state, bits, STOP, "lane.txt", start=operating[state.band]), folder, ["lane.txt"])
     columns = lane.read(folder / "lane.txt")
     words, times = lane.words(columns, volts)
     result = compare(words, times, bits, state.delay, lane.UNIT, SETTLE, least=LEAST_BITS)

@@ -18,11 +18,26 @@ VBAND2 BAND2 0 0
 Xring VCTRL BAND0 BAND1 BAND2 C0P C0N C45P C45N C90P C90N C135P C135N VBN VDD 0 rx_ring
 
 * LOADS
-* Clock buffer on C0 and C90 until rx_clock_buffer exists, 3 fF a side.
-CCLOCK0P C0P 0 {3f*cscale}
-CCLOCK0N C0N 0 {3f*cscale}
-CCLOCK90P C90P 0 {3f*cscale}
-CCLOCK90N C90N 0 {3f*cscale}
+* Clock buffer on C0 and C90. Its outputs carry the clock pins of the latches they drive
+* (CKI five and CKQ seven, 2.5 fF a pin on average) and the window pins of the AND gates.
+Xclock C0P C0N C90P C90N CKIP CKIN CKQP CKQN W2IP W2IN W2QP W2QN W30P W30N W31P W31N
++ W32P W32N W33P W33N VBN VDDX 0 rx_clock_buffer
+CCKIP CKIP 0 {12f*cscale}
+CCKIN CKIN 0 {12f*cscale}
+CCKQP CKQP 0 {18f*cscale}
+CCKQN CKQN 0 {18f*cscale}
+CW2IP W2IP 0 {5f*cscale}
+CW2IN W2IN 0 {5f*cscale}
+CW2QP W2QP 0 {5f*cscale}
+CW2QN W2QN 0 {5f*cscale}
+CW30P W30P 0 {3f*cscale}
+CW30N W30N 0 {3f*cscale}
+CW31P W31P 0 {3f*cscale}
+CW31N W31N 0 {3f*cscale}
+CW32P W32P 0 {3f*cscale}
+CW32N W32N 0 {3f*cscale}
+CW33P W33P 0 {3f*cscale}
+CW33N W33N 0 {3f*cscale}
 * gm stage CAL inputs, 1 fF a side on every phase.
 CCAL0P C0P 0 {1f*cscale}
 CCAL0N C0N 0 {1f*cscale}
@@ -53,6 +68,7 @@ let vtune[1] = 0.50
 let flow = vector(8)*0
 let fhigh = vector(8)*0
 let swing = 1
+let middle = vector(3)*0
 let failed = 0
 
 * DC CURRENTS AT BAND 0
@@ -80,20 +96,20 @@ while band < 8
   while side < 2
     let level = vtune[side]
     alter vtune dc = $&level
-    tran 1p 4.2n
-    * Periods from the fourth to the tenth rising crossing, a few periods after start-up.
+    tran 2p 3n
+    * Four periods from the third rising crossing, after start-up.
     let vdiff = v(c0p) - v(c0n)
     let tfirst = -1
     let tlast = -1
     let vmax = -1
     let vmin = 1
-    meas tran tfirst when vdiff=0 rise=4
-    meas tran tlast when vdiff=0 rise=10
-    meas tran vmax max v(c0p) from=2.5n to=4.2n
-    meas tran vmin min v(c0p) from=2.5n to=4.2n
+    meas tran tfirst when vdiff=0 rise=3
+    meas tran tlast when vdiff=0 rise=7
+    meas tran vmax max v(c0p) from=2n to=3n
+    meas tran vmin min v(c0p) from=2n to=3n
     let ghz = 0
     if tfirst > 0 & tlast > tfirst
-      let ghz = 6/(tlast - tfirst)/1e9
+      let ghz = 4/(tlast - tfirst)/1e9
     else
       let failed = failed + 1
     end
@@ -105,6 +121,24 @@ while band < 8
     else
       let fhigh[band] = ghz
     end
+
+    * Phase spacing, levels and VCTRL ripple in the middle band
+    if band = 4 & side = 0 & ghz > 0
+      let vquad = v(c90p) - v(c90n)
+      let tzero = -1
+      let tquad = -1
+      let vcmax = -1
+      let vcmin = 1
+      meas tran tzero when vdiff=0 rise=5
+      meas tran tquad when vquad=0 rise=5
+      meas tran vcmax max v(vctrl) from=2n to=3n
+      meas tran vcmin min v(vctrl) from=2n to=3n
+      let lag = (tquad - tzero)*ghz*1e9
+      let lag = lag - floor(lag)
+      let middle[0] = (lag - 0.25)*1000/ghz
+      let middle[1] = (vcmax - vcmin)*1e3
+      let middle[2] = (vmax + vmin)/2
+    end
     echo "band $&band vctrl $&level ghz $&ghz swing $&swing"
     destroy
     let side = side + 1
@@ -113,7 +147,8 @@ while band < 8
 end
 
 * FIGURES
-* Steps are between band centres; overlap is how far band k reaches past the start of band k+1.
+* A step is the distance between band centres. The overlap is how far band k reaches past
+* the low end of band k+1.
 let overlap_min_pct = 1000
 let step_max_ghz = 0
 let band = 0
@@ -155,7 +190,7 @@ let max_ghz = vecmax(flow)
 if vecmax(fhigh) > max_ghz
   let max_ghz = vecmax(fhigh)
 end
-let gain_ghz_per_v = (fhigh[4] - flow[4])/0.3
+let gain_ghz_per_v = (fhigh[4] - flow[4])/(vtune[1] - vtune[0])
 let swing_min_v = swing
 let cases_failed = failed
 
@@ -168,6 +203,12 @@ echo "gain_ghz_per_v = $&gain_ghz_per_v"
 echo "swing_min_v = $&swing_min_v"
 echo "cases_failed = $&cases_failed"
 echo "ring_current_ma = $&ring_current_ma"
+let quadrature_error_ps = middle[0]
+let vctrl_ripple_mv = middle[1]
+let common_mode_v = middle[2]
+echo "quadrature_error_ps = $&quadrature_error_ps"
+echo "vctrl_ripple_mv = $&vctrl_ripple_mv"
+echo "common_mode_v = $&common_mode_v"
 echo "vctrl_current_na = $&vctrl_current_na"
 let band = 0
 while band < 8

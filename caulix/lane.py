@@ -58,7 +58,7 @@ def deck(state, bits, stop, outputs, data=True, start=None):
              "Vdd VDD 0 {vdd}",
              "Iref VDD IREF 20u",
              "* CONTROL CODES"]
-    lines += [f"V{name} {name} 0 {{{'vdd' if value else '0'}}}" for name, value in codes.items()]
+    lines += [f"V{name} {name}_source 0 {{{'vdd' if value else '0'}}}\nR{name} {name}_source {name} 1k" for name, value in codes.items()]
     lines.append("* TRANSMITTER, AC COUPLING AND CHANNEL")
     if data:
         lines.append(transmitter(bits, state.delay))
@@ -79,7 +79,9 @@ def deck(state, bits, stop, outputs, data=True, start=None):
         lines += ["* Start the operating point from an earlier one of the same corner, which saves a minute.",
                   spice.nodeset(start)]
     lines += ["* RUN",
-              ".options method=gear maxord=2",
+              "* Shunt every node with 10 Gohm, and pivot more strictly: at -40 C the off devices leave",
+              "* latch nodes floating and the ring's varactors leave the operating point ill-conditioned.",
+              ".options method=gear maxord=2 rshunt=1e10 pivrel=0.1",
               ".control",
               f"tran 0.5p {stop:.5g} 0 1p",
               f"wrdata {outputs} " + " ".join([
@@ -98,6 +100,9 @@ def read(path):
     data = spice.table(path)
     if data.shape[1] != 2 * len(COLUMNS):
         raise spice.SimulationError(f"{path} has {data.shape[1]} columns, {2 * len(COLUMNS)} expected")
+    # ngspice can write one time point twice at a breakpoint: keep the later
+    keep = numpy.append(numpy.diff(data[:, 0]) > 0, True)
+    data = data[keep]
     columns = {"time": data[:, 0]}
     for index, name in enumerate(COLUMNS):
         columns[name] = data[:, 2 * index + 1]

@@ -21,9 +21,12 @@ N123 CALENB CALEN VDD VDD pmos_lvt nfin=1 $ static control, minimum size
 N124 PDENB PDEN VSS VSS nmos_lvt nfin=1 $ static control, minimum size
 N125 PDENB PDEN VDD VDD pmos_lvt nfin=1 $ static control, minimum size
 * TAIL BIAS
-N130 PBIAS VBN VSS VSS nmos_lvt nfin=1 $ 10 uA from VBN
-N131 PBIAS PBIAS VDD VDD pmos_lvt nfin=2 $ PMOS reference for the local biases
-N132 NBIAS PBIAS VDD VDD pmos_lvt nfin=2 $ 10 uA into the tail diode
+N130 PBIAS VBN SVBN VSS nmos_lvt nfin=4 $ 10 uA from VBN, four fins and degeneration for a 6% spread
+R131 SVBN VSS {10k*rscale} $ 0.1 V degeneration
+N131 PBIAS PBIAS SPBIAS VDD pmos_lvt nfin=8 $ PMOS reference for the local biases, sized for matching
+R132 VDD SPBIAS {10k*rscale} $ 0.1 V degeneration
+N132 NBIAS PBIAS SNBIASP VDD pmos_lvt nfin=8 $ 10 uA into the tail diode
+R133 VDD SNBIASP {10k*rscale} $ as the reference
 N133 NBIAS NBIAS SNBIAS VSS nmos_lvt nfin=12 $ tail density, 0.8 uA a fin
 R130 SNBIAS VSS {10.42k*rscale} $ tail degeneration per fin
 C130 NBIAS VSS {1p*cscale} $ holds the tail gates against kick-back from 500 tail fins
@@ -154,7 +157,7 @@ N205 TAILE0 TRIM1 TRIME01 VSS nmos_lvt nfin=2 $ TRIM1 switch, under 5 mV drop
 N203 TRIME02 NBIAS SRCE02 VSS nmos_lvt nfin=8 $ TRIM2, 16% of I_E
 R203 SRCE02 VSS {15.62k*rscale} $ tail degeneration per fin
 N206 TAILE0 TRIM2 TRIME02 VSS nmos_lvt nfin=2 $ TRIM2 switch, under 5 mV drop
-N207 SUME PDGATEE0P TAILE0 VSS nmos_lvt nfin=12 $ 15 uA a fin, low source for the mirror headroom
+N207 SUME PDGATEE0P TAILE0 VSS nmos_lvt nfin=12 $ 3.4 uA a fin keeps the off side under 0.1% of the tail
 N208 DUMPE PDGATEE0N TAILE0 VSS nmos_lvt nfin=12 $ dump side
 N209 SUME CALGATEE0P TAILE0 VSS nmos_lvt nfin=12 $ CAL pair, as the PD pair
 N210 DUMPE CALGATEE0N TAILE0 VSS nmos_lvt nfin=12 $ dump side
@@ -181,7 +184,7 @@ N235 TAILE1 TRIM1 TRIME11 VSS nmos_lvt nfin=2 $ TRIM1 switch, under 5 mV drop
 N233 TRIME12 NBIAS SRCE12 VSS nmos_lvt nfin=8 $ TRIM2, 16% of I_E
 R233 SRCE12 VSS {15.62k*rscale} $ tail degeneration per fin
 N236 TAILE1 TRIM2 TRIME12 VSS nmos_lvt nfin=2 $ TRIM2 switch, under 5 mV drop
-N237 SUME PDGATEE1P TAILE1 VSS nmos_lvt nfin=12 $ 15 uA a fin, low source for the mirror headroom
+N237 SUME PDGATEE1P TAILE1 VSS nmos_lvt nfin=12 $ 3.4 uA a fin keeps the off side under 0.1% of the tail
 N238 DUMPE PDGATEE1N TAILE1 VSS nmos_lvt nfin=12 $ dump side
 N239 SUME CALGATEE1P TAILE1 VSS nmos_lvt nfin=12 $ CAL pair, as the PD pair
 N240 DUMPE CALGATEE1N TAILE1 VSS nmos_lvt nfin=12 $ dump side
@@ -208,7 +211,7 @@ N265 TAILE2 TRIM1 TRIME21 VSS nmos_lvt nfin=2 $ TRIM1 switch, under 5 mV drop
 N263 TRIME22 NBIAS SRCE22 VSS nmos_lvt nfin=8 $ TRIM2, 16% of I_E
 R263 SRCE22 VSS {15.62k*rscale} $ tail degeneration per fin
 N266 TAILE2 TRIM2 TRIME22 VSS nmos_lvt nfin=2 $ TRIM2 switch, under 5 mV drop
-N267 SUME PDGATEE2P TAILE2 VSS nmos_lvt nfin=12 $ 15 uA a fin, low source for the mirror headroom
+N267 SUME PDGATEE2P TAILE2 VSS nmos_lvt nfin=12 $ 3.4 uA a fin keeps the off side under 0.1% of the tail
 N268 DUMPE PDGATEE2N TAILE2 VSS nmos_lvt nfin=12 $ dump side
 N269 SUME CALGATEE2P TAILE2 VSS nmos_lvt nfin=12 $ CAL pair, as the PD pair
 N270 DUMPE CALGATEE2N TAILE2 VSS nmos_lvt nfin=12 $ dump side
@@ -235,7 +238,7 @@ N295 TAILE3 TRIM1 TRIME31 VSS nmos_lvt nfin=2 $ TRIM1 switch, under 5 mV drop
 N293 TRIME32 NBIAS SRCE32 VSS nmos_lvt nfin=8 $ TRIM2, 16% of I_E
 R293 SRCE32 VSS {15.62k*rscale} $ tail degeneration per fin
 N296 TAILE3 TRIM2 TRIME32 VSS nmos_lvt nfin=2 $ TRIM2 switch, under 5 mV drop
-N297 SUME PDGATEE3P TAILE3 VSS nmos_lvt nfin=12 $ 15 uA a fin, low source for the mirror headroom
+N297 SUME PDGATEE3P TAILE3 VSS nmos_lvt nfin=12 $ 3.4 uA a fin keeps the off side under 0.1% of the tail
 N298 DUMPE PDGATEE3N TAILE3 VSS nmos_lvt nfin=12 $ dump side
 N299 SUME CALGATEE3P TAILE3 VSS nmos_lvt nfin=12 $ CAL pair, as the PD pair
 N300 DUMPE CALGATEE3N TAILE3 VSS nmos_lvt nfin=12 $ dump side
@@ -254,7 +257,7 @@ N312 CALGATEE3N CALENB VSS VSS nmos_lvt nfin=1 $ holds the idle pair off, so its
 * REF PATHS
 N330 TAILF0 NBIAS SRCF0 VSS nmos_lvt nfin=75 $ 1.5 times the nominal ERR tail
 R330 SRCF0 VSS {1.667k*rscale} $ tail degeneration per fin
-N337 SUMF PDGATEF0P TAILF0 VSS nmos_lvt nfin=18 $ 15 uA a fin, low source for the mirror headroom
+N337 SUMF PDGATEF0P TAILF0 VSS nmos_lvt nfin=18 $ 3.4 uA a fin keeps the off side under 0.1% of the tail
 N338 DUMPF PDGATEF0N TAILF0 VSS nmos_lvt nfin=18 $ dump side
 N339 SUMF CALGATEF0P TAILF0 VSS nmos_lvt nfin=18 $ CAL pair, as the PD pair
 N340 DUMPF CALGATEF0N TAILF0 VSS nmos_lvt nfin=18 $ dump side
@@ -272,7 +275,7 @@ N351 REFCAL0N CALENB CALGATEF0N VDD pmos_lvt nfin=2 $ CAL input switch, carries 
 N352 CALGATEF0N CALENB VSS VSS nmos_lvt nfin=1 $ holds the idle pair off, so its source never floats
 N360 TAILF1 NBIAS SRCF1 VSS nmos_lvt nfin=75 $ 1.5 times the nominal ERR tail
 R360 SRCF1 VSS {1.667k*rscale} $ tail degeneration per fin
-N367 SUMF PDGATEF1P TAILF1 VSS nmos_lvt nfin=18 $ 15 uA a fin, low source for the mirror headroom
+N367 SUMF PDGATEF1P TAILF1 VSS nmos_lvt nfin=18 $ 3.4 uA a fin keeps the off side under 0.1% of the tail
 N368 DUMPF PDGATEF1N TAILF1 VSS nmos_lvt nfin=18 $ dump side
 N369 SUMF CALGATEF1P TAILF1 VSS nmos_lvt nfin=18 $ CAL pair, as the PD pair
 N370 DUMPF CALGATEF1N TAILF1 VSS nmos_lvt nfin=18 $ dump side
@@ -290,7 +293,7 @@ N381 REFCAL1N CALENB CALGATEF1N VDD pmos_lvt nfin=2 $ CAL input switch, carries 
 N382 CALGATEF1N CALENB VSS VSS nmos_lvt nfin=1 $ holds the idle pair off, so its source never floats
 N390 TAILF2 NBIAS SRCF2 VSS nmos_lvt nfin=75 $ 1.5 times the nominal ERR tail
 R390 SRCF2 VSS {1.667k*rscale} $ tail degeneration per fin
-N397 SUMF PDGATEF2P TAILF2 VSS nmos_lvt nfin=18 $ 15 uA a fin, low source for the mirror headroom
+N397 SUMF PDGATEF2P TAILF2 VSS nmos_lvt nfin=18 $ 3.4 uA a fin keeps the off side under 0.1% of the tail
 N398 DUMPF PDGATEF2N TAILF2 VSS nmos_lvt nfin=18 $ dump side
 N399 SUMF CALGATEF2P TAILF2 VSS nmos_lvt nfin=18 $ CAL pair, as the PD pair
 N400 DUMPF CALGATEF2N TAILF2 VSS nmos_lvt nfin=18 $ dump side
@@ -308,7 +311,7 @@ N411 REFCAL2N CALENB CALGATEF2N VDD pmos_lvt nfin=2 $ CAL input switch, carries 
 N412 CALGATEF2N CALENB VSS VSS nmos_lvt nfin=1 $ holds the idle pair off, so its source never floats
 N420 TAILF3 NBIAS SRCF3 VSS nmos_lvt nfin=75 $ 1.5 times the nominal ERR tail
 R420 SRCF3 VSS {1.667k*rscale} $ tail degeneration per fin
-N427 SUMF PDGATEF3P TAILF3 VSS nmos_lvt nfin=18 $ 15 uA a fin, low source for the mirror headroom
+N427 SUMF PDGATEF3P TAILF3 VSS nmos_lvt nfin=18 $ 3.4 uA a fin keeps the off side under 0.1% of the tail
 N428 DUMPF PDGATEF3N TAILF3 VSS nmos_lvt nfin=18 $ dump side
 N429 SUMF CALGATEF3P TAILF3 VSS nmos_lvt nfin=18 $ CAL pair, as the PD pair
 N430 DUMPF CALGATEF3N TAILF3 VSS nmos_lvt nfin=18 $ dump side
@@ -329,48 +332,50 @@ N460 FUPGO FUP VDD VDD pmos_lvt nfin=1 $ static control, minimum size
 N461 FUPGO FLLEN VDD VDD pmos_lvt nfin=1 $ static control, minimum size
 N462 FUPGO FUP FUPGO_STACK VSS nmos_lvt nfin=2 $ two in series, doubled
 N463 FUPGO_STACK FLLEN VSS VSS nmos_lvt nfin=2 $ two in series, doubled
-N464 FUPA PBIAS VDD VDD pmos_lvt nfin=1 $ half the 2-fin PBIAS diode, 5 uA
-N465 OUT FUPGO FUPA VDD pmos_rvt nfin=2 $ straight into OUT, so the idle mirrors stay cut off in FLL
-N466 OUT FDN FDNA VSS nmos_rvt nfin=2 $ straight from OUT, so the idle mirrors stay cut off in FLL
+N464 FUPA PBIAS SFUPA VDD pmos_lvt nfin=4 $ half the PBIAS reference, 5 uA
+R464 VDD SFUPA {20k*rscale} $ as the reference, at half the current
+N465 OUT FUPGO FUPA VDD pmos_rvt nfin=2 $ straight into OUT, so the idle mirrors stay cut off in FLL, RVT for leakage
+N466 OUT FDN FDNA VSS nmos_rvt nfin=2 $ straight from OUT, so the idle mirrors stay cut off in FLL, RVT for leakage
 N467 FDNA FLLEN FDNB VSS nmos_lvt nfin=2 $ FLL gate
 N468 FDNB NBIAS FDNS VSS nmos_lvt nfin=6 $ 5 uA at the tail density
 R460 FDNS VSS {20.83k*rscale} $ tail degeneration per fin
 * DUMP LOADS
-R540 VDD SRCDE {83.33*rscale} $ as the push reference at three times the current
+R540 VDD SRCDE {83.33*rscale} $ as the push reference, for three times the current
 N540 DUMPE DUMPE SRCDE VDD pmos_slvt nfin=576 $ holds the ERR dump drains at the SUME level, so both pair sides see one drain voltage
-R541 VDD SRCDF {333.3*rscale} $ as the pull reference at three times the current
+R541 VDD SRCDF {333.3*rscale} $ as the pull reference, for three times the current
 N541 DUMPF DUMPF SRCDF VDD pmos_slvt nfin=576 $ holds the REF dump drains at the SUMF level, so both pair sides see one drain voltage
 * PUSH MIRROR
 R500 VDD SRCP1 {250*rscale} $ 10 mV, what OUT = 0.5 V leaves
-N500 CASP1 SUME SRCP1 VDD pmos_slvt nfin=192 $ SLVT and 64 fins keep SUME high with two ERR pulses on
-N501 SUME VCP CASP1 VDD pmos_rvt nfin=128 $ reference cascode
+N500 CASP1 SUME SRCP1 VDD pmos_slvt nfin=192 $ SLVT and 192 fins keep SUME high with two ERR pulses on, and the mismatch low
+N501 SUME VCP CASP1 VDD pmos_rvt nfin=128 $ reference cascode, RVT as the output one
 R501 VDD SRCP2 {250*rscale} $ matches the reference
 N502 CASP2 SUME SRCP2 VDD pmos_slvt nfin=192 $ matches the reference
-N503 OUT VCP CASP2 VDD pmos_rvt nfin=128 $ output cascode, off in FLL and HOLD
+N503 OUT VCP CASP2 VDD pmos_rvt nfin=128 $ output cascode and FLL and HOLD switch, RVT cuts its leakage at 105 C
 N504 SUME MODE0B VDD VDD pmos_lvt nfin=1 $ parks the mirror off in FLL and HOLD
 * PULL MIRRORS
-R510 VDD SRCR1 {1k*rscale} $ 80 mV degeneration for matching
-N510 SUMF SUMF SRCR1 VDD pmos_slvt nfin=192 $ SLVT keeps SUMF above the REF pair sources
+R510 VDD SRCR1 {1k*rscale} $ 60 mV degeneration for matching
+N510 SUMF SUMF SRCR1 VDD pmos_slvt nfin=192 $ SLVT and 192 fins keep SUMF above the REF pair sources
 R511 VDD SRCR2 {1k*rscale} $ matches the reference
-N511 GATEN SUMF SRCR2 VDD pmos_slvt nfin=171 $ 11% short of the reference, for its larger drain voltage and the push mirror losses
-N512 GATEN VCN CASN1 VSS nmos_rvt nfin=128 $ reference cascode
-N513 CASN1 GATEN SRCN1 VSS nmos_lvt nfin=192 $ 1 uA a fin for matching
+N511 GATEN SUMF SRCR2 VDD pmos_slvt nfin=168 $ 12.5% short of the reference, for its larger drain voltage and the push mirror losses
+N512 GATEN VCN CASN1 VSS nmos_rvt nfin=128 $ reference cascode, RVT as the output one
+N513 CASN1 GATEN SRCN1 VSS nmos_lvt nfin=192 $ 0.3 uA a fin, 192 fins for matching
 R512 SRCN1 VSS {500*rscale} $ 30 mV, what OUT = 0.2 V leaves
-N514 OUT VCN CASN2 VSS nmos_rvt nfin=128 $ output cascode, off in FLL and HOLD
+N514 OUT VCN CASN2 VSS nmos_rvt nfin=128 $ output cascode and FLL and HOLD switch, RVT cuts its leakage at 105 C
 N515 CASN2 GATEN SRCN2 VSS nmos_lvt nfin=192 $ matches the reference
 R513 SRCN2 VSS {500*rscale} $ matches the reference
 N516 GATEN MODE0 VSS VSS nmos_lvt nfin=1 $ parks the mirror off in FLL and HOLD
 N517 SUMF MODE0B VDD VDD pmos_lvt nfin=1 $ parks the mirror off in FLL and HOLD, where off REF pairs leak into it
 * CASCODE BIAS
-R520 VDD SRCCP {13k*rscale} $ 90 mV, degeneration plus bottom drain of the push mirror
+R520 VDD SRCCP {13k*rscale} $ 0.13 V, degeneration plus bottom drain of the push mirror
 N520 VCP VCP SRCCP VDD pmos_rvt nfin=32 $ cascode density at 10 uA
 N521 VCP MODE0B SINKCP VSS nmos_lvt nfin=2 $ removes the bias load in FLL and HOLD
 N522 SINKCP VBN VSS VSS nmos_lvt nfin=1 $ 10 uA from VBN
 N523 VCP MODE0B VDD VDD pmos_lvt nfin=2 $ turns the push cascodes off in FLL and HOLD
 C520 VCP VSS {200f*cscale} $ holds the cascode gates against kick-back
-N524 VCN PBIAS VDD VDD pmos_lvt nfin=2 $ 10 uA into the NMOS cascode bias
+N524 VCN PBIAS SVCN VDD pmos_lvt nfin=8 $ 10 uA into the NMOS cascode bias
+R522 VDD SVCN {10k*rscale} $ as the PBIAS reference
 N525 VCN VCN SRCCN VSS nmos_rvt nfin=22 $ cascode density at 10 uA
-R521 SRCCN VSS {15.5k*rscale} $ 100 mV, degeneration plus bottom drain of the pull mirror
+R521 SRCCN VSS {15.5k*rscale} $ 0.155 V, degeneration plus bottom drain of the pull mirror
 N526 VCN MODE0 VSS VSS nmos_lvt nfin=2 $ turns the pull cascodes off in FLL and HOLD
 C521 VCN VSS {200f*cscale} $ holds the cascode gates against kick-back
 * WIRE LOAD
@@ -384,167 +389,172 @@ Cw7 CALEN VSS {cwire*cscale} $ estimated wire
 Cw8 CALEN_STACK VSS {cwire*cscale} $ estimated wire
 Cw9 CALENB VSS {cwire*cscale} $ estimated wire
 Cw10 PDENB VSS {cwire*cscale} $ estimated wire
-Cw11 PBIAS VSS {cwire*cscale} $ estimated wire
-Cw12 NBIAS VSS {cwire*cscale} $ estimated wire
-Cw13 SNBIAS VSS {cwire*cscale} $ estimated wire
-Cw14 VBNCAL VSS {cwire*cscale} $ estimated wire
-Cw15 ERRCAL0ANDP VSS {cwire*cscale} $ estimated wire
-Cw16 ERRCAL0ANDN VSS {cwire*cscale} $ estimated wire
-Cw17 ERRCAL0A VSS {cwire*cscale} $ estimated wire
-Cw18 ERRCAL0B VSS {cwire*cscale} $ estimated wire
-Cw19 ERRCAL0P VSS {cwire*cscale} $ estimated wire
-Cw20 ERRCAL0N VSS {cwire*cscale} $ estimated wire
-Cw21 ERRCAL0S VSS {cwire*cscale} $ estimated wire
-Cw22 ERRCAL1ANDP VSS {cwire*cscale} $ estimated wire
-Cw23 ERRCAL1ANDN VSS {cwire*cscale} $ estimated wire
-Cw24 ERRCAL1A VSS {cwire*cscale} $ estimated wire
-Cw25 ERRCAL1B VSS {cwire*cscale} $ estimated wire
-Cw26 ERRCAL1P VSS {cwire*cscale} $ estimated wire
-Cw27 ERRCAL1N VSS {cwire*cscale} $ estimated wire
-Cw28 ERRCAL1S VSS {cwire*cscale} $ estimated wire
-Cw29 ERRCAL2ANDP VSS {cwire*cscale} $ estimated wire
-Cw30 ERRCAL2ANDN VSS {cwire*cscale} $ estimated wire
-Cw31 ERRCAL2A VSS {cwire*cscale} $ estimated wire
-Cw32 ERRCAL2B VSS {cwire*cscale} $ estimated wire
-Cw33 ERRCAL2P VSS {cwire*cscale} $ estimated wire
-Cw34 ERRCAL2N VSS {cwire*cscale} $ estimated wire
-Cw35 ERRCAL2S VSS {cwire*cscale} $ estimated wire
-Cw36 ERRCAL3ANDP VSS {cwire*cscale} $ estimated wire
-Cw37 ERRCAL3ANDN VSS {cwire*cscale} $ estimated wire
-Cw38 ERRCAL3A VSS {cwire*cscale} $ estimated wire
-Cw39 ERRCAL3B VSS {cwire*cscale} $ estimated wire
-Cw40 ERRCAL3P VSS {cwire*cscale} $ estimated wire
-Cw41 ERRCAL3N VSS {cwire*cscale} $ estimated wire
-Cw42 ERRCAL3S VSS {cwire*cscale} $ estimated wire
-Cw43 REFCAL0ANDP VSS {cwire*cscale} $ estimated wire
-Cw44 REFCAL0ANDN VSS {cwire*cscale} $ estimated wire
-Cw45 REFCAL0A VSS {cwire*cscale} $ estimated wire
-Cw46 REFCAL0B VSS {cwire*cscale} $ estimated wire
-Cw47 REFCAL0P VSS {cwire*cscale} $ estimated wire
-Cw48 REFCAL0N VSS {cwire*cscale} $ estimated wire
-Cw49 REFCAL0S VSS {cwire*cscale} $ estimated wire
-Cw50 REFCAL1ANDP VSS {cwire*cscale} $ estimated wire
-Cw51 REFCAL1ANDN VSS {cwire*cscale} $ estimated wire
-Cw52 REFCAL1A VSS {cwire*cscale} $ estimated wire
-Cw53 REFCAL1B VSS {cwire*cscale} $ estimated wire
-Cw54 REFCAL1P VSS {cwire*cscale} $ estimated wire
-Cw55 REFCAL1N VSS {cwire*cscale} $ estimated wire
-Cw56 REFCAL1S VSS {cwire*cscale} $ estimated wire
-Cw57 REFCAL2ANDP VSS {cwire*cscale} $ estimated wire
-Cw58 REFCAL2ANDN VSS {cwire*cscale} $ estimated wire
-Cw59 REFCAL2A VSS {cwire*cscale} $ estimated wire
-Cw60 REFCAL2B VSS {cwire*cscale} $ estimated wire
-Cw61 REFCAL2P VSS {cwire*cscale} $ estimated wire
-Cw62 REFCAL2N VSS {cwire*cscale} $ estimated wire
-Cw63 REFCAL2S VSS {cwire*cscale} $ estimated wire
-Cw64 REFCAL3ANDP VSS {cwire*cscale} $ estimated wire
-Cw65 REFCAL3ANDN VSS {cwire*cscale} $ estimated wire
-Cw66 REFCAL3A VSS {cwire*cscale} $ estimated wire
-Cw67 REFCAL3B VSS {cwire*cscale} $ estimated wire
-Cw68 REFCAL3P VSS {cwire*cscale} $ estimated wire
-Cw69 REFCAL3N VSS {cwire*cscale} $ estimated wire
-Cw70 REFCAL3S VSS {cwire*cscale} $ estimated wire
-Cw71 DUMMY0 VSS {cwire*cscale} $ estimated wire
-Cw72 DUMMY90 VSS {cwire*cscale} $ estimated wire
-Cw73 TRIME00 VSS {cwire*cscale} $ estimated wire
-Cw74 SRCE00 VSS {cwire*cscale} $ estimated wire
-Cw75 TRIME01 VSS {cwire*cscale} $ estimated wire
-Cw76 SRCE01 VSS {cwire*cscale} $ estimated wire
-Cw77 TRIME02 VSS {cwire*cscale} $ estimated wire
-Cw78 SRCE02 VSS {cwire*cscale} $ estimated wire
-Cw79 TAILE0 VSS {cwire*cscale} $ estimated wire
-Cw80 SRCE0 VSS {cwire*cscale} $ estimated wire
-Cw81 PDGATEE0P VSS {cwire*cscale} $ estimated wire
-Cw82 PDGATEE0N VSS {cwire*cscale} $ estimated wire
-Cw83 CALGATEE0P VSS {cwire*cscale} $ estimated wire
-Cw84 CALGATEE0N VSS {cwire*cscale} $ estimated wire
-Cw85 TRIME10 VSS {cwire*cscale} $ estimated wire
-Cw86 SRCE10 VSS {cwire*cscale} $ estimated wire
-Cw87 TRIME11 VSS {cwire*cscale} $ estimated wire
-Cw88 SRCE11 VSS {cwire*cscale} $ estimated wire
-Cw89 TRIME12 VSS {cwire*cscale} $ estimated wire
-Cw90 SRCE12 VSS {cwire*cscale} $ estimated wire
-Cw91 TAILE1 VSS {cwire*cscale} $ estimated wire
-Cw92 SRCE1 VSS {cwire*cscale} $ estimated wire
-Cw93 PDGATEE1P VSS {cwire*cscale} $ estimated wire
-Cw94 PDGATEE1N VSS {cwire*cscale} $ estimated wire
-Cw95 CALGATEE1P VSS {cwire*cscale} $ estimated wire
-Cw96 CALGATEE1N VSS {cwire*cscale} $ estimated wire
-Cw97 TRIME20 VSS {cwire*cscale} $ estimated wire
-Cw98 SRCE20 VSS {cwire*cscale} $ estimated wire
-Cw99 TRIME21 VSS {cwire*cscale} $ estimated wire
-Cw100 SRCE21 VSS {cwire*cscale} $ estimated wire
-Cw101 TRIME22 VSS {cwire*cscale} $ estimated wire
-Cw102 SRCE22 VSS {cwire*cscale} $ estimated wire
-Cw103 TAILE2 VSS {cwire*cscale} $ estimated wire
-Cw104 SRCE2 VSS {cwire*cscale} $ estimated wire
-Cw105 PDGATEE2P VSS {cwire*cscale} $ estimated wire
-Cw106 PDGATEE2N VSS {cwire*cscale} $ estimated wire
-Cw107 CALGATEE2P VSS {cwire*cscale} $ estimated wire
-Cw108 CALGATEE2N VSS {cwire*cscale} $ estimated wire
-Cw109 TRIME30 VSS {cwire*cscale} $ estimated wire
-Cw110 SRCE30 VSS {cwire*cscale} $ estimated wire
-Cw111 TRIME31 VSS {cwire*cscale} $ estimated wire
-Cw112 SRCE31 VSS {cwire*cscale} $ estimated wire
-Cw113 TRIME32 VSS {cwire*cscale} $ estimated wire
-Cw114 SRCE32 VSS {cwire*cscale} $ estimated wire
-Cw115 TAILE3 VSS {cwire*cscale} $ estimated wire
-Cw116 SRCE3 VSS {cwire*cscale} $ estimated wire
-Cw117 PDGATEE3P VSS {cwire*cscale} $ estimated wire
-Cw118 PDGATEE3N VSS {cwire*cscale} $ estimated wire
-Cw119 CALGATEE3P VSS {cwire*cscale} $ estimated wire
-Cw120 CALGATEE3N VSS {cwire*cscale} $ estimated wire
-Cw121 TAILF0 VSS {cwire*cscale} $ estimated wire
-Cw122 SRCF0 VSS {cwire*cscale} $ estimated wire
-Cw123 PDGATEF0P VSS {cwire*cscale} $ estimated wire
-Cw124 PDGATEF0N VSS {cwire*cscale} $ estimated wire
-Cw125 CALGATEF0P VSS {cwire*cscale} $ estimated wire
-Cw126 CALGATEF0N VSS {cwire*cscale} $ estimated wire
-Cw127 TAILF1 VSS {cwire*cscale} $ estimated wire
-Cw128 SRCF1 VSS {cwire*cscale} $ estimated wire
-Cw129 PDGATEF1P VSS {cwire*cscale} $ estimated wire
-Cw130 PDGATEF1N VSS {cwire*cscale} $ estimated wire
-Cw131 CALGATEF1P VSS {cwire*cscale} $ estimated wire
-Cw132 CALGATEF1N VSS {cwire*cscale} $ estimated wire
-Cw133 TAILF2 VSS {cwire*cscale} $ estimated wire
-Cw134 SRCF2 VSS {cwire*cscale} $ estimated wire
-Cw135 PDGATEF2P VSS {cwire*cscale} $ estimated wire
-Cw136 PDGATEF2N VSS {cwire*cscale} $ estimated wire
-Cw137 CALGATEF2P VSS {cwire*cscale} $ estimated wire
-Cw138 CALGATEF2N VSS {cwire*cscale} $ estimated wire
-Cw139 TAILF3 VSS {cwire*cscale} $ estimated wire
-Cw140 SRCF3 VSS {cwire*cscale} $ estimated wire
-Cw141 PDGATEF3P VSS {cwire*cscale} $ estimated wire
-Cw142 PDGATEF3N VSS {cwire*cscale} $ estimated wire
-Cw143 CALGATEF3P VSS {cwire*cscale} $ estimated wire
-Cw144 CALGATEF3N VSS {cwire*cscale} $ estimated wire
-Cw145 FUPGO VSS {cwire*cscale} $ estimated wire
-Cw146 FUPGO_STACK VSS {cwire*cscale} $ estimated wire
-Cw147 FUPA VSS {cwire*cscale} $ estimated wire
-Cw148 FDNA VSS {cwire*cscale} $ estimated wire
-Cw149 FDNB VSS {cwire*cscale} $ estimated wire
-Cw150 FDNS VSS {cwire*cscale} $ estimated wire
-Cw151 DUMPE VSS {cwire*cscale} $ estimated wire
-Cw152 SRCDE VSS {cwire*cscale} $ estimated wire
-Cw153 DUMPF VSS {cwire*cscale} $ estimated wire
-Cw154 SRCDF VSS {cwire*cscale} $ estimated wire
-Cw155 SUME VSS {cwire*cscale} $ estimated wire
-Cw156 SRCP1 VSS {cwire*cscale} $ estimated wire
-Cw157 CASP1 VSS {cwire*cscale} $ estimated wire
-Cw158 SRCP2 VSS {cwire*cscale} $ estimated wire
-Cw159 CASP2 VSS {cwire*cscale} $ estimated wire
-Cw160 SUMF VSS {cwire*cscale} $ estimated wire
-Cw161 SRCR1 VSS {cwire*cscale} $ estimated wire
-Cw162 SRCR2 VSS {cwire*cscale} $ estimated wire
-Cw163 GATEN VSS {cwire*cscale} $ estimated wire
-Cw164 CASN1 VSS {cwire*cscale} $ estimated wire
-Cw165 SRCN1 VSS {cwire*cscale} $ estimated wire
-Cw166 CASN2 VSS {cwire*cscale} $ estimated wire
-Cw167 SRCN2 VSS {cwire*cscale} $ estimated wire
-Cw168 SRCCP VSS {cwire*cscale} $ estimated wire
-Cw169 VCP VSS {cwire*cscale} $ estimated wire
-Cw170 SINKCP VSS {cwire*cscale} $ estimated wire
-Cw171 VCN VSS {cwire*cscale} $ estimated wire
-Cw172 SRCCN VSS {cwire*cscale} $ estimated wire
-Cw173 OUT VSS {cwire*cscale} $ estimated wire
+Cw11 SVBN VSS {cwire*cscale} $ estimated wire
+Cw12 SPBIAS VSS {cwire*cscale} $ estimated wire
+Cw13 SNBIASP VSS {cwire*cscale} $ estimated wire
+Cw14 PBIAS VSS {cwire*cscale} $ estimated wire
+Cw15 NBIAS VSS {cwire*cscale} $ estimated wire
+Cw16 SNBIAS VSS {cwire*cscale} $ estimated wire
+Cw17 VBNCAL VSS {cwire*cscale} $ estimated wire
+Cw18 ERRCAL0ANDP VSS {cwire*cscale} $ estimated wire
+Cw19 ERRCAL0ANDN VSS {cwire*cscale} $ estimated wire
+Cw20 ERRCAL0A VSS {cwire*cscale} $ estimated wire
+Cw21 ERRCAL0B VSS {cwire*cscale} $ estimated wire
+Cw22 ERRCAL0P VSS {cwire*cscale} $ estimated wire
+Cw23 ERRCAL0N VSS {cwire*cscale} $ estimated wire
+Cw24 ERRCAL0S VSS {cwire*cscale} $ estimated wire
+Cw25 ERRCAL1ANDP VSS {cwire*cscale} $ estimated wire
+Cw26 ERRCAL1ANDN VSS {cwire*cscale} $ estimated wire
+Cw27 ERRCAL1A VSS {cwire*cscale} $ estimated wire
+Cw28 ERRCAL1B VSS {cwire*cscale} $ estimated wire
+Cw29 ERRCAL1P VSS {cwire*cscale} $ estimated wire
+Cw30 ERRCAL1N VSS {cwire*cscale} $ estimated wire
+Cw31 ERRCAL1S VSS {cwire*cscale} $ estimated wire
+Cw32 ERRCAL2ANDP VSS {cwire*cscale} $ estimated wire
+Cw33 ERRCAL2ANDN VSS {cwire*cscale} $ estimated wire
+Cw34 ERRCAL2A VSS {cwire*cscale} $ estimated wire
+Cw35 ERRCAL2B VSS {cwire*cscale} $ estimated wire
+Cw36 ERRCAL2P VSS {cwire*cscale} $ estimated wire
+Cw37 ERRCAL2N VSS {cwire*cscale} $ estimated wire
+Cw38 ERRCAL2S VSS {cwire*cscale} $ estimated wire
+Cw39 ERRCAL3ANDP VSS {cwire*cscale} $ estimated wire
+Cw40 ERRCAL3ANDN VSS {cwire*cscale} $ estimated wire
+Cw41 ERRCAL3A VSS {cwire*cscale} $ estimated wire
+Cw42 ERRCAL3B VSS {cwire*cscale} $ estimated wire
+Cw43 ERRCAL3P VSS {cwire*cscale} $ estimated wire
+Cw44 ERRCAL3N VSS {cwire*cscale} $ estimated wire
+Cw45 ERRCAL3S VSS {cwire*cscale} $ estimated wire
+Cw46 REFCAL0ANDP VSS {cwire*cscale} $ estimated wire
+Cw47 REFCAL0ANDN VSS {cwire*cscale} $ estimated wire
+Cw48 REFCAL0A VSS {cwire*cscale} $ estimated wire
+Cw49 REFCAL0B VSS {cwire*cscale} $ estimated wire
+Cw50 REFCAL0P VSS {cwire*cscale} $ estimated wire
+Cw51 REFCAL0N VSS {cwire*cscale} $ estimated wire
+Cw52 REFCAL0S VSS {cwire*cscale} $ estimated wire
+Cw53 REFCAL1ANDP VSS {cwire*cscale} $ estimated wire
+Cw54 REFCAL1ANDN VSS {cwire*cscale} $ estimated wire
+Cw55 REFCAL1A VSS {cwire*cscale} $ estimated wire
+Cw56 REFCAL1B VSS {cwire*cscale} $ estimated wire
+Cw57 REFCAL1P VSS {cwire*cscale} $ estimated wire
+Cw58 REFCAL1N VSS {cwire*cscale} $ estimated wire
+Cw59 REFCAL1S VSS {cwire*cscale} $ estimated wire
+Cw60 REFCAL2ANDP VSS {cwire*cscale} $ estimated wire
+Cw61 REFCAL2ANDN VSS {cwire*cscale} $ estimated wire
+Cw62 REFCAL2A VSS {cwire*cscale} $ estimated wire
+Cw63 REFCAL2B VSS {cwire*cscale} $ estimated wire
+Cw64 REFCAL2P VSS {cwire*cscale} $ estimated wire
+Cw65 REFCAL2N VSS {cwire*cscale} $ estimated wire
+Cw66 REFCAL2S VSS {cwire*cscale} $ estimated wire
+Cw67 REFCAL3ANDP VSS {cwire*cscale} $ estimated wire
+Cw68 REFCAL3ANDN VSS {cwire*cscale} $ estimated wire
+Cw69 REFCAL3A VSS {cwire*cscale} $ estimated wire
+Cw70 REFCAL3B VSS {cwire*cscale} $ estimated wire
+Cw71 REFCAL3P VSS {cwire*cscale} $ estimated wire
+Cw72 REFCAL3N VSS {cwire*cscale} $ estimated wire
+Cw73 REFCAL3S VSS {cwire*cscale} $ estimated wire
+Cw74 DUMMY0 VSS {cwire*cscale} $ estimated wire
+Cw75 DUMMY90 VSS {cwire*cscale} $ estimated wire
+Cw76 TRIME00 VSS {cwire*cscale} $ estimated wire
+Cw77 SRCE00 VSS {cwire*cscale} $ estimated wire
+Cw78 TRIME01 VSS {cwire*cscale} $ estimated wire
+Cw79 SRCE01 VSS {cwire*cscale} $ estimated wire
+Cw80 TRIME02 VSS {cwire*cscale} $ estimated wire
+Cw81 SRCE02 VSS {cwire*cscale} $ estimated wire
+Cw82 TAILE0 VSS {cwire*cscale} $ estimated wire
+Cw83 SRCE0 VSS {cwire*cscale} $ estimated wire
+Cw84 PDGATEE0P VSS {cwire*cscale} $ estimated wire
+Cw85 PDGATEE0N VSS {cwire*cscale} $ estimated wire
+Cw86 CALGATEE0P VSS {cwire*cscale} $ estimated wire
+Cw87 CALGATEE0N VSS {cwire*cscale} $ estimated wire
+Cw88 TRIME10 VSS {cwire*cscale} $ estimated wire
+Cw89 SRCE10 VSS {cwire*cscale} $ estimated wire
+Cw90 TRIME11 VSS {cwire*cscale} $ estimated wire
+Cw91 SRCE11 VSS {cwire*cscale} $ estimated wire
+Cw92 TRIME12 VSS {cwire*cscale} $ estimated wire
+Cw93 SRCE12 VSS {cwire*cscale} $ estimated wire
+Cw94 TAILE1 VSS {cwire*cscale} $ estimated wire
+Cw95 SRCE1 VSS {cwire*cscale} $ estimated wire
+Cw96 PDGATEE1P VSS {cwire*cscale} $ estimated wire
+Cw97 PDGATEE1N VSS {cwire*cscale} $ estimated wire
+Cw98 CALGATEE1P VSS {cwire*cscale} $ estimated wire
+Cw99 CALGATEE1N VSS {cwire*cscale} $ estimated wire
+Cw100 TRIME20 VSS {cwire*cscale} $ estimated wire
+Cw101 SRCE20 VSS {cwire*cscale} $ estimated wire
+Cw102 TRIME21 VSS {cwire*cscale} $ estimated wire
+Cw103 SRCE21 VSS {cwire*cscale} $ estimated wire
+Cw104 TRIME22 VSS {cwire*cscale} $ estimated wire
+Cw105 SRCE22 VSS {cwire*cscale} $ estimated wire
+Cw106 TAILE2 VSS {cwire*cscale} $ estimated wire
+Cw107 SRCE2 VSS {cwire*cscale} $ estimated wire
+Cw108 PDGATEE2P VSS {cwire*cscale} $ estimated wire
+Cw109 PDGATEE2N VSS {cwire*cscale} $ estimated wire
+Cw110 CALGATEE2P VSS {cwire*cscale} $ estimated wire
+Cw111 CALGATEE2N VSS {cwire*cscale} $ estimated wire
+Cw112 TRIME30 VSS {cwire*cscale} $ estimated wire
+Cw113 SRCE30 VSS {cwire*cscale} $ estimated wire
+Cw114 TRIME31 VSS {cwire*cscale} $ estimated wire
+Cw115 SRCE31 VSS {cwire*cscale} $ estimated wire
+Cw116 TRIME32 VSS {cwire*cscale} $ estimated wire
+Cw117 SRCE32 VSS {cwire*cscale} $ estimated wire
+Cw118 TAILE3 VSS {cwire*cscale} $ estimated wire
+Cw119 SRCE3 VSS {cwire*cscale} $ estimated wire
+Cw120 PDGATEE3P VSS {cwire*cscale} $ estimated wire
+Cw121 PDGATEE3N VSS {cwire*cscale} $ estimated wire
+Cw122 CALGATEE3P VSS {cwire*cscale} $ estimated wire
+Cw123 CALGATEE3N VSS {cwire*cscale} $ estimated wire
+Cw124 TAILF0 VSS {cwire*cscale} $ estimated wire
+Cw125 SRCF0 VSS {cwire*cscale} $ estimated wire
+Cw126 PDGATEF0P VSS {cwire*cscale} $ estimated wire
+Cw127 PDGATEF0N VSS {cwire*cscale} $ estimated wire
+Cw128 CALGATEF0P VSS {cwire*cscale} $ estimated wire
+Cw129 CALGATEF0N VSS {cwire*cscale} $ estimated wire
+Cw130 TAILF1 VSS {cwire*cscale} $ estimated wire
+Cw131 SRCF1 VSS {cwire*cscale} $ estimated wire
+Cw132 PDGATEF1P VSS {cwire*cscale} $ estimated wire
+Cw133 PDGATEF1N VSS {cwire*cscale} $ estimated wire
+Cw134 CALGATEF1P VSS {cwire*cscale} $ estimated wire
+Cw135 CALGATEF1N VSS {cwire*cscale} $ estimated wire
+Cw136 TAILF2 VSS {cwire*cscale} $ estimated wire
+Cw137 SRCF2 VSS {cwire*cscale} $ estimated wire
+Cw138 PDGATEF2P VSS {cwire*cscale} $ estimated wire
+Cw139 PDGATEF2N VSS {cwire*cscale} $ estimated wire
+Cw140 CALGATEF2P VSS {cwire*cscale} $ estimated wire
+Cw141 CALGATEF2N VSS {cwire*cscale} $ estimated wire
+Cw142 TAILF3 VSS {cwire*cscale} $ estimated wire
+Cw143 SRCF3 VSS {cwire*cscale} $ estimated wire
+Cw144 PDGATEF3P VSS {cwire*cscale} $ estimated wire
+Cw145 PDGATEF3N VSS {cwire*cscale} $ estimated wire
+Cw146 CALGATEF3P VSS {cwire*cscale} $ estimated wire
+Cw147 CALGATEF3N VSS {cwire*cscale} $ estimated wire
+Cw148 FUPGO VSS {cwire*cscale} $ estimated wire
+Cw149 FUPGO_STACK VSS {cwire*cscale} $ estimated wire
+Cw150 FUPA VSS {cwire*cscale} $ estimated wire
+Cw151 SFUPA VSS {cwire*cscale} $ estimated wire
+Cw152 FDNA VSS {cwire*cscale} $ estimated wire
+Cw153 FDNB VSS {cwire*cscale} $ estimated wire
+Cw154 FDNS VSS {cwire*cscale} $ estimated wire
+Cw155 DUMPE VSS {cwire*cscale} $ estimated wire
+Cw156 SRCDE VSS {cwire*cscale} $ estimated wire
+Cw157 DUMPF VSS {cwire*cscale} $ estimated wire
+Cw158 SRCDF VSS {cwire*cscale} $ estimated wire
+Cw159 SUME VSS {cwire*cscale} $ estimated wire
+Cw160 SRCP1 VSS {cwire*cscale} $ estimated wire
+Cw161 CASP1 VSS {cwire*cscale} $ estimated wire
+Cw162 SRCP2 VSS {cwire*cscale} $ estimated wire
+Cw163 CASP2 VSS {cwire*cscale} $ estimated wire
+Cw164 SUMF VSS {cwire*cscale} $ estimated wire
+Cw165 SRCR1 VSS {cwire*cscale} $ estimated wire
+Cw166 SRCR2 VSS {cwire*cscale} $ estimated wire
+Cw167 GATEN VSS {cwire*cscale} $ estimated wire
+Cw168 CASN1 VSS {cwire*cscale} $ estimated wire
+Cw169 SRCN1 VSS {cwire*cscale} $ estimated wire
+Cw170 CASN2 VSS {cwire*cscale} $ estimated wire
+Cw171 SRCN2 VSS {cwire*cscale} $ estimated wire
+Cw172 SRCCP VSS {cwire*cscale} $ estimated wire
+Cw173 VCP VSS {cwire*cscale} $ estimated wire
+Cw174 SINKCP VSS {cwire*cscale} $ estimated wire
+Cw175 VCN VSS {cwire*cscale} $ estimated wire
+Cw176 SRCCN VSS {cwire*cscale} $ estimated wire
+Cw177 SVCN VSS {cwire*cscale} $ estimated wire
+Cw178 OUT VSS {cwire*cscale} $ estimated wire
 .ends
