@@ -1,6 +1,7 @@
 """Lane bench: the ring and detector at the corner, then the whole transistor lane carrying PRBS7."""
 
 import os
+import re
 import sys
 
 import numpy
@@ -16,18 +17,23 @@ SETTLE = 6e-9
 LEAST_BITS = 128
 SECANT_STEPS = 5
 HANDOVER_VOLTS = 0.3e-3
+BAND_LOGIC = re.compile(r"xslice\.xring\.(band|select|stack)")
 
 
 def probe(folder, state, name, operating):
     """A short run of the whole slice in HOLD: the ring's frequency and the sampling phase.
 
     The first operating point of each band is kept in operating for the later runs
-    in that band. Another band's would pull the band select logic the wrong way.
+    in that band. A new band starts from an earlier band's analog nodes, leaving out
+    the band select logic, which another band's values would pull the wrong way.
     """
     bits = prbs(7, int(PROBE / lane.UNIT) + 8)
     output = f"{name}.txt"
     held = lane.State(state.band, state.trim, state.vctrl, state.delay, "hold")
-    text = spice.run(name, lane.deck(held, bits, PROBE, output, start=operating.get(state.band)), folder, [output])
+    start = operating.get(state.band)
+    if start is None and operating:
+        start = {node: volts for node, volts in next(iter(operating.values())).items() if not BAND_LOGIC.match(node)}
+    text = spice.run(name, lane.deck(held, bits, PROBE, output, start=start), folder, [output])
     if state.band not in operating:
         operating[state.band] = {node: volts for node, volts in spice.operating_point(text).items() if node.startswith("xslice.")}
     columns = lane.read(folder / output)

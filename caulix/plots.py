@@ -7,6 +7,16 @@ from matplotlib import pyplot  # noqa: E402
 import numpy  # noqa: E402
 
 
+def _save(figure, axes, labels, title, path):
+    axes.set_xlabel(labels[0])
+    axes.set_ylabel(labels[1])
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
 def eye(time, value, unit, start, stop, path, title):
     """Overlay of two-UI traces of a differential waveform."""
     figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
@@ -16,13 +26,7 @@ def eye(time, value, unit, start, stop, path, title):
     span = int(round(2 * unit / step))
     for first in range(0, samples.size - span, int(round(unit / step))):
         axes.plot(numpy.arange(span) * step / unit, 1e3 * samples[first:first + span], color="tab:blue", alpha=0.15, linewidth=0.8)
-    axes.set_xlabel("time (UI)")
-    axes.set_ylabel("differential (mV)")
-    axes.set_title(title, fontsize=9)
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
+    _save(figure, axes, ("time (UI)", "differential (mV)"), title, path)
 
 
 def loss_plot(frequency, loss, path, title):
@@ -31,10 +35,4 @@ def loss_plot(frequency, loss, path, title):
     keep = frequency <= 40e9
     axes.plot(frequency[keep] / 1e9, -loss[keep])
     axes.axvline(8, color="grey", linestyle=":")
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("S21 (dB)")
-    axes.set_title(title, fontsize=9)
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
+    _save(figure, axes, ("frequency (GHz)", "S21 (dB)"), title, path)

@@ -25,15 +25,20 @@ Findings of the first review
      - serious
      - Ring gain 1.5 GHz/V, step at most 300 MHz, overlap at least 30% of a
        step, bands from 2.8 to 5.35 GHz at tt, filter 1 kohm and 45 pF.
-     - ring bench (``covered_low_ghz``, ``covered_high_ghz``,
-       ``overlap_min_pct``, ``max_ghz``), run at every corner.
+     - ring bench at every corner in the sign-off run: continuous coverage
+       3.18 to 5.39 GHz (tt), 2.98 to 4.52 GHz (ss_hot) and 3.24 to 6.54 GHz
+       (ff_cold), least overlap 53% of a step (schematic). The bands start at
+       3.18 GHz rather than 2.8 GHz, because the band varactors do not follow
+       cscale (design notes).
    * - R2
      - A ring that reaches 4.2 GHz at ss_hot reaches about 7 GHz at ff_cold,
        above what the dividers and logic were timed for.
      - serious
      - The ring bench measures its maximum, and the converter, dividers and
        demux are simulated at 7.2 GHz.
-     - ring bench ``max_ghz`` and the divider bench toggling at 7.2 GHz.
+     - ring bench ``max_ghz`` of 6.54 GHz at ff_cold, and the divider bench,
+       which divides a 7.2 GHz clock correctly at tt (``signoff sim``,
+       schematic).
    * - R3
      - One 5 uA pump pulse a count moves the ring 83 ppm, so the FLL cannot
        close half a band step before its time-out.
@@ -87,12 +92,19 @@ Findings of the first review
      - A 1:2 stage on CLK1G keeps 8 of each 16 bits.
      - moderate
      - The dividers also give CLK2G for the first level of the demux.
-     - demux bench (``errors``, ``order_ok``).
+     - demux bench at tt (``signoff sim``, schematic): no error in 160 bits,
+       DOUT0 the earliest bit, correct for every clock phase of a 234 ps
+       window.
    * - R11
      - The CI budget left out the lane's preparation and the planted faults.
      - serious
      - Recounted at about 110 CPU minutes.
-     - The CI run's wall time and each bench's CPU time, in the table below.
+     - The whole sign-off run on commit 0c658ca took 36 minutes on 8 cores.
+       Its benches took, in CPU minutes a corner, lane 36 at tt (against the
+       10 planned), pd 3, ring 2 and channel under 0.1. The extremes of the
+       lane stopped early, so a run that carries them through will take about
+       as long as the tt lane, in parallel. The lane's cost is over plan and
+       stays open in ``signoff/pending``.
 
 Cases of the second reading
 ---------------------------

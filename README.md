@@ -28,7 +28,50 @@ schematic or from the channel model, and nothing analog is drawn.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from a simulation of the schematic (transistors,
+with estimated wire loads and no layout) or from the channel model. The run
+"sign-off" is `signoff run signoff/caulix.toml` on commit 0c658ca, and "sim"
+is `signoff sim signoff/caulix.toml BENCH --corner tt` on the same circuits.
+Rows of the specification that are not met or not built stand in
+`signoff/pending` with their reasons.
+
+| Figure | Limit | tt | ss_hot | ff_cold | Run | Source |
+|---|---|---|---|---|---|---|
+| PRBS7 errors through the channel, lane | 0 | 0 | not run to the end | not run to the end | sign-off | schematic |
+| PRBS7 bits compared, lane | at least 127 | 224 | | | sign-off | schematic |
+| Energy of the lane | at most 2.5 pJ/bit | 1.34 pJ/bit (30.6 mA) | | | sign-off | schematic |
+| Latency, pad to DOUT sample | | 30.2 UI | | | sign-off | schematic |
+| Mean phase error over the compared bits, loop closed | | 0.030 UI | | | sign-off | schematic |
+| Hand-over error of VCTRL | | 0.001 mV | | | sign-off | schematic |
+| Eye width at the buffer output | | 0.763 UI | | | sign-off | schematic |
+| Static phase offset of the lock point (magnitude) | at most 0.1 UI | 0.011 UI | 0.008 UI | 0.042 UI | sign-off (pd) | schematic |
+| Detector gain at 0.5 transition density | about 20 uA/UI | 22.0 uA/UI | 22.3 uA/UI | 21.1 uA/UI | sign-off (pd) | schematic |
+| Ring coverage, low end | at most 3.8 GHz | 3.18 GHz | 2.98 GHz | 3.24 GHz | sign-off (ring) | schematic |
+| Ring coverage, high end | at least 4.2 GHz | 5.39 GHz | 4.52 GHz | 6.54 GHz | sign-off (ring) | schematic |
+| Least band overlap, in percent of a step | at least 30% | 74% | 53% | 93% | sign-off (ring) | schematic |
+| Largest band step | at most 300 MHz | 283 MHz | 196 MHz | 444 MHz | sign-off (ring) | schematic |
+| Ring gain in band 4 | about 1.5 GHz/V | 1.68 GHz/V | 1.05 GHz/V | 2.66 GHz/V | sign-off (ring) | schematic |
+| Channel loss at 8 GHz | at least 4 dB | 6.49 dB | | | sign-off (channel) | channel model |
+| Nyquist swing at the pad | at most 152 mVppd | 146.7 mVppd | | | sign-off (channel) | channel model |
+| Ladder pulse response against the inverse FFT of S21 | | 0.04% | | | sign-off (channel) | channel model |
+| Divider from a 7.2 GHz clock | divides | yes, CLK2G duty 49.1% | | | sim (divider) | schematic |
+| Demux errors, 160 bits, DOUT0 earliest | 0 | 0, order correct | | | sim (demux) | schematic |
+| Demux window, data edge to CLK2G rising | | 7 to 242 ps | | | sim (demux) | schematic |
+| Input buffer gain and bandwidth from the pads | at least 2, 10 GHz | 9.0 dB, 31.6 GHz | | | sim (buffer) | schematic |
+| Buffer output for 150 mVppd at the pads | at least 300 mVppd | 390 mVppd | | | sim (buffer) | schematic |
+| Latch swing, clock to Q, wrong decisions | at least 0.3 V | 0.40 V, 7.6 ps, 0 of 127 | | | sim (latch) | schematic |
+| Retimer wrong bits | 0 | 0 of 128 | | | sim (retimer) | schematic |
+| gm stage mismatch at trim code 4, OUT 0.20 / 0.35 / 0.50 V | | +2.5% / +1.2% / -0.2% | | | sim (gm) | schematic |
+| gm stage leakage into OUT in HOLD, OUT 0.20 / 0.35 / 0.50 V | | -0.34 / -0.88 / -1.52 nA | | | sim (gm) | schematic |
+
+The lane did not reach its comparison at the extremes in the sign-off run:
+its probe in a second band failed the operating point (band 5 at ss_hot and
+band 3 at ff_cold). The next part adopts the fixes found since, and the three
+lane rows stand in `signoff/pending` until then.
+
+![Channel loss](doc/channel_loss.png)
+
+![Eye at the buffer output, lane at tt](doc/lane_eye_tt.png)
 
 ## Use
 
