@@ -254,7 +254,20 @@ Operating point of the slice at ff_cold in a second band
   with NaN on every node, with and without a start from band 4's operating
   point. At ss_hot the same failure in band 5 went away with that start.
 * Cause. Not found yet. The first band at each corner converges, and the
-  failure follows the band select logic and the varactors it switches.
-* Fix. Not adopted yet. In a development run of the failing probe the KLU
-  solver converged where the sparse solver did not, and the next run of the
-  lane will adopt it. The lane rows at the extremes stay open until then.
+  failure follows the band select logic and the varactors that it switches.
+* Fix. Not found yet. In a development run the KLU solver carried band 3
+  through, but the lane then failed the same way in band 2. The lane rows at
+  the extremes stay open.
+
+Time step collapse at 8 ns
+--------------------------
+
+* Failure. The 20 ns lane deck stopped at 7.98 ns with a time step of
+  1e-24 s, first at tt (at the LFRST source) and then at ss_hot (at the ring's
+  band select net SELECT1).
+* Cause. Not found yet. At tt the failure went away once every control input
+  was driven through 1 kohm, as a real driver would, rather than straight
+  from an ideal source. Both failures fall within a few ps of the same
+  instant, which points at an event of the whole slice rather than a block.
+* Fix. The control inputs keep their 1 kohm sources. The ss_hot failure stays
+  open with the lane rows at the extremes.

@@ -99,7 +99,9 @@ Findings of the first review
      - The CI budget left out the lane's preparation and the planted faults.
      - serious
      - Recounted at about 110 CPU minutes.
-     - The whole sign-off run on commit 0c658ca took 36 minutes on 8 cores.
+     - The whole sign-off run on commit 0c658ca took 36 minutes on 8 cores,
+       and ``.ci/run`` in a fresh clone of commit f42c8b9 with an empty HOME
+       took 36 minutes (32 of them in the specification check).
        Its benches took, in CPU minutes a corner, lane 36 at tt (against the
        10 planned), pd 3, ring 2 and channel under 0.1. The extremes of the
        lane stopped early, so a run that carries them through will take about

@@ -66,8 +66,10 @@ Rows of the specification that are not met or not built stand in
 
 The lane did not reach its comparison at the extremes in the sign-off run:
 its probe in a second band failed the operating point (band 5 at ss_hot and
-band 3 at ff_cold). The next part adopts the fixes found since, and the three
-lane rows stand in `signoff/pending` until then.
+band 3 at ff_cold). Starting a new band from an earlier band's operating
+point carried ss_hot through its probes in `signoff sim` of the lane at the
+extremes on commit f42c8b9, but its 20 ns deck then stopped at 7.98 ns. The
+three lane rows stand in `signoff/pending` until the extremes are closed.
 
 ![Channel loss](doc/channel_loss.png)
 
