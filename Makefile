@@ -3,8 +3,10 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+RTL := $(wildcard rtl/*.sv)
+BENCHES := lane model blocks stream leakage ring pd buffer latch retimer divider demux xor_and clock_buffer gm comparator
 
-.PHONY: venv test unit signoff lane channel ring pd divider demux plots pending
+.PHONY: venv test unit lint signoff pending channel logic plots $(BENCHES)
 
 venv: $(VENV)/.done
 
@@ -13,11 +15,16 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-# UNIT TESTS, SIGN-OFF, OPEN ITEMS
-test: unit signoff pending
+# UNIT TESTS, LINT, SIGN-OFF, OPEN ITEMS
+test: unit lint signoff pending
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
+
+# Any warning of Verilator or Yosys fails. slang's own warnings reach Yosys only as errors.
+lint:
+	verilator --lint-only -Wall --top-module rx_logic $(RTL)
+	TMPDIR=/tmp yosys -q -e ".*" -p "read_slang -Werror $(RTL) --top rx_logic; synth -top rx_logic"
 
 signoff: venv
 	@set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
@@ -27,12 +34,19 @@ pending:
 	@cat signoff/pending
 
 # ONE BENCH AT THE TYPICAL CORNER
-lane ring pd divider demux channel: venv
+$(BENCHES): venv
 	signoff sim signoff/caulix.toml $@ --corner tt
+
+channel logic: venv
+	signoff sim signoff/caulix.toml $@
 
 # DATASHEET PLOTS
 plots: venv
-	signoff sim signoff/caulix.toml channel --corner tt
+	signoff sim signoff/caulix.toml channel
 	cp build/signoff/caulix.sim.channel/spec/channel/tt/channel_loss.png doc/
+	signoff sim signoff/caulix.toml model --corner tt
+	cp build/signoff/caulix.sim.model/spec/model/tt/training.png doc/training_tt.png
+	cp build/signoff/caulix.sim.model/spec/model/tt/bathtub.png doc/bathtub_tt.png
+	cp build/signoff/caulix.sim.model/spec/model/tt/jitter_tolerance.png doc/jitter_tolerance_tt.png
 	signoff sim signoff/caulix.toml lane --corner tt
 	cp build/signoff/caulix.sim.lane/spec/lane/tt/eye.png doc/lane_eye_tt.png

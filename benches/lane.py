@@ -1,126 +1,187 @@
-"""Lane bench: the ring and detector at the corner, then the whole transistor lane carrying PRBS7."""
+"""Model and lane benches: the blocks at the corner, acquisition by the logic on the link model, then the transistor lane."""
 
+import copy
+import dataclasses
 import os
-import re
+import pathlib
+import resource
 import sys
 
 import numpy
 
-from caulix import lane, spice, waveform
-from caulix.plots import eye
+from caulix import blocks, cosim, lane, model, plots, spice, waveform
 from caulix.prbs import ComparisonError, compare, prbs
 
+ACQUISITION = pathlib.Path(__file__).resolve().parent / "logic" / "test_acquire.py"
 TARGET = 4.0e9
-PROBE = 3.0e-9          # short runs that measure the ring with its real load
+PROBE = 3.0e-9          # short run of the slice in HOLD, for the ring's phase
 STOP = 20e-9
 SETTLE = 6e-9
 LEAST_BITS = 128
-SECANT_STEPS = 5
-HANDOVER_VOLTS = 0.3e-3
-BAND_LOGIC = re.compile(r"xslice\.xring\.(band|select|stack)")
+LOCK_BITS = 4096
+HANDOVER_VOLTS = 1e-3
 
 
-def probe(folder, state, name, operating):
-    """A short run of the whole slice in HOLD: the ring's frequency and the sampling phase.
+def children_seconds():
+    """CPU seconds of every finished child process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
-    The first operating point of each band is kept in operating for the later runs
-    in that band. A new band starts from an earlier band's analog nodes, leaving out
-    the band select logic, which another band's values would pull the wrong way.
+
+def show(name, value, form=".4f"):
+    print(f"{name} = {value:{form}}")
+
+
+def acquire(folder, figures):
+    """The real logic, in Icarus through cocotb, acquires on the model from RESET to TRACK."""
+    result = cosim.run(ACQUISITION, folder / "acquisition", figures, ["acquire"])["acquire"]
+    if not result.passed:
+        raise waveform.MeasurementError(f"the logic did not lock on the model: {result.message}")
+    return result.figures, result.cpu_seconds
+
+
+def model_rows(figures, found, folder, corner, bench):
+    """The model's figures at the band and trim that the logic found, and its plots.
+
+    The lane bench needs only the model's eye. The model bench adds the error rates,
+    the jitter tolerance and the plots, which are its own rows.
     """
+    conditions = model.Conditions()
+    link = model.lock(figures, conditions, band=found["band_found"], trim=found["trim_found"])
+    detector, ring, bandwidth, damping = model.loop_figures(link)
+    eye = model.eye_width_ui(figures)
+    show("detector_gain_ua_per_ui", 1e6 * detector, ".2f")
+    show("ring_gain_ghz_per_v", ring / 1e9, ".3f")
+    show("loop_bandwidth_mhz", bandwidth / 1e6, ".2f")
+    show("loop_damping", damping, ".3f")
+    show("model_lock_phase_ui", link.phase)
+    show("model_lock_vctrl_v", link.vctrl)
+    show("model_eye_width_ui", eye)
+    if bench == "lane":
+        return link, eye
+
+    # ERROR RATES AND JITTER TOLERANCE
+    margins = copy.copy(link).track(prbs(7, LOCK_BITS))
+    tolerance, trials = model.jitter_search(figures, 20e6, conditions, locked=link)
+    # Every stdout line is a figure, so the estimate's assumptions go to the log.
+    print("Error rates are estimates from the Gaussian tail of the sampled margin, with random jitter of "
+          f"{conditions.random_jitter} UI rms and no device noise.", file=sys.stderr)
+    show("random_jitter_ui_rms", conditions.random_jitter)
+    show("stat_eye_width_ui", model.stat_eye_width_ui(figures, conditions))
+    show("lock_error_rate_estimate", model.error_rate(margins, conditions.random_jitter), ".3g")
+    show("lock_least_margin_ui", float(margins.min()))
+    show("lock_bits", margins.size, "d")
+    show("jtol_20mhz_uipp", tolerance)
+    show("jtol_trials", trials, "d")
+    phases = numpy.linspace(-0.5, 0.5, 201)
+    plots.bathtub_plot(phases, model.bathtub(figures, phases, conditions), folder / "bathtub.png",
+                       f"Bathtub at {corner}, model with the corner's block figures")
+    tolerances = [model.jitter_tolerance(figures, frequency, conditions, locked=link)
+                  for frequency in model.JTOL_FREQUENCIES]
+    for frequency, value in zip(model.JTOL_FREQUENCIES, tolerances):
+        show(f"jtol_{frequency / 1e6:g}mhz_uipp", value)
+    plots.jitter_tolerance_plot(model.JTOL_FREQUENCIES, tolerances, folder / "jitter_tolerance.png",
+                                f"Jitter tolerance at an estimated 1e-12 at {corner}, model")
+    return link, eye
+
+
+def probe(folder, state, starts, name):
+    """A short run of the whole slice in HOLD: the ring's frequency and the sampling phase."""
     bits = prbs(7, int(PROBE / lane.UNIT) + 8)
+    held = dataclasses.replace(state, mode="hold")
     output = f"{name}.txt"
-    held = lane.State(state.band, state.trim, state.vctrl, state.delay, "hold")
-    start = operating.get(state.band)
-    if start is None and operating:
-        start = {node: volts for node, volts in next(iter(operating.values())).items() if not BAND_LOGIC.match(node)}
-    text = spice.run(name, lane.deck(held, bits, PROBE, output, start=start), folder, [output])
-    if state.band not in operating:
-        operating[state.band] = {node: volts for node, volts in spice.operating_point(text).items() if node.startswith("xslice.")}
+    text = spice.run(name, lane.deck(held, bits, PROBE, output, start=starts.start(held)), folder, [output])
+    starts.keep(held, text)
     columns = lane.read(folder / output)
-    frequency = lane.frequency(columns["time"], columns["clock_i"], 1.0e-9, PROBE)
-    return frequency, lane.phase_error(columns, 1.0e-9, PROBE)
+    return lane.frequency(columns["time"], columns["clock_i"], 1.0e-9, PROBE), lane.phase_error(columns, 1.0e-9, PROBE)
 
 
-def choose(folder, operating):
-    """Band and loop voltage for 4.000 GHz, from the ring as loaded in the slice.
+def transistor_lane(folder, figures, found, link, corner, volts, model_eye):
+    """The whole transistor lane from the logic's codes, the model's VCTRL and its lock phase."""
+    state = lane.State(found["band_found"], found["trim_found"], found["capacitor_v"], 0.0, "pd")
+    starts = lane.Starts(folder, float(os.environ["SIGNOFF_TEMP"]))
 
-    The band is stepped until 4 GHz lies within 3% of its centre, then VCTRL
-    follows secant steps until the hand-over error is below a third of a mV.
-    """
-    state = lane.State()
-    tried = {}
-    for _ in range(4):
-        frequency, phase = probe(folder, state, f"ring_band{state.band}", operating)
-        tried[state.band] = frequency
-        print(f"ring_band{state.band}_ghz = {frequency / 1e9:.4f}")
-        step = -1 if frequency > TARGET * 1.03 else 1 if frequency < TARGET * 0.97 else 0
-        if step == 0 or not 0 <= state.band + step <= 7 or state.band + step in tried:
-            break
-        state.band += step
-    points = [(state.vctrl, frequency, phase)]
-    state.vctrl += 0.05 if frequency < TARGET else -0.05
-    for attempt in range(SECANT_STEPS):
-        frequency, phase = probe(folder, state, f"ring_step{attempt}", operating)
-        points.append((state.vctrl, frequency, phase))
-        (v_old, f_old, _), (v_new, f_new, _) = points[-2:]
-        gain = (f_new - f_old) / (v_new - v_old)
-        if gain <= 0:
-            raise waveform.MeasurementError(f"the ring does not speed up with VCTRL ({gain / 1e9:.3f} GHz/V)")
-        error = (f_new - TARGET) / gain
-        if abs(error) < HANDOVER_VOLTS:
-            break
-        state.vctrl = v_new - error
-        if not 0.20 <= state.vctrl <= 0.50:
-            raise waveform.MeasurementError(f"4 GHz needs VCTRL {state.vctrl:.3f} V, outside 0.20 to 0.50 V in band {state.band}")
-    else:
-        raise waveform.MeasurementError(f"VCTRL did not settle within {SECANT_STEPS} steps")
-    print(f"ring_gain_ghz_per_v = {gain / 1e9:.4f}")
-    return state, gain, error, phase
-
-
-def main():
-    folder = spice.workdir()
-    volts = float(os.environ.get("SIGNOFF_VDD", "0.7"))
-
-    # RING AND HAND-OVER
-    operating = {}
-    state, gain, error, phase = choose(folder, operating)
-    print(f"band = {state.band}")
-    print(f"trim = {state.trim}")
-    print(f"vctrl_start_v = {state.vctrl:.4f}")
-    print(f"handover_error_mv = {1e3 * error:.3f}")
-    state.delay = (state.delay + phase * lane.UNIT) % lane.UNIT
-    state.mode = "pd"
+    # HAND-OVER
+    # The probe's error is the model table's error at the hand-over. Beyond 1 mV the lane
+    # takes one step along the table's local gain and probes again, because a VCTRL error
+    # stays as a phase error of 0.05 UI a mV for the whole run.
+    gain = model.loop_figures(link)[1]
+    frequency, phase = probe(folder, state, starts, "probe")
+    error = (frequency - TARGET) / gain
+    show("probe_ring_ghz", frequency / 1e9)
+    show("handover_error_mv", 1e3 * error, ".3f")
+    if abs(error) > HANDOVER_VOLTS:
+        state.vctrl -= error
+        frequency, phase = probe(folder, state, starts, "probe_corrected")
+        show("corrected_vctrl_v", state.vctrl)
+        show("corrected_ring_ghz", frequency / 1e9)
+        show("corrected_error_mv", 1e3 * (frequency - TARGET) / gain, ".3f")
+    state.delay = (state.delay + (phase - found["phase_ui"]) * lane.UNIT) % lane.UNIT
 
     # WHOLE LANE
     bits = prbs(7, int(STOP / lane.UNIT) + 8)
-    spice.run("lane", lane.deck(state, bits, STOP, "lane.txt", start=operating[state.band]), folder, ["lane.txt"])
+    spice.run("lane", lane.deck(state, bits, STOP, "lane.txt", start=starts.start(state)), folder, ["lane.txt"])
     columns = lane.read(folder / "lane.txt")
     words, times = lane.words(columns, volts)
     result = compare(words, times, bits, state.delay, lane.UNIT, SETTLE, least=LEAST_BITS)
     start, stop = times[result.first_word] - lane.WORD * lane.UNIT, times[-1]
     time = columns["time"]
-    print(f"bit_errors = {result.bit_errors}")
-    print(f"bits_compared = {result.bits_compared}")
-    print(f"latency_ui = {result.latency_ui:.2f}")
-    print(f"mean_phase_error_ui = {lane.phase_error(columns, start, stop):.4f}")
-    print(f"ring_ghz = {lane.frequency(time, columns['clock_i'], start, stop) / 1e9:.4f}")
-    print(f"vctrl_end_v = {numpy.interp(stop, time, columns['vctrl']):.4f}")
+    show("bit_errors", result.bit_errors, "d")
+    show("bits_compared", result.bits_compared, "d")
+    show("latency_ui", result.latency_ui, ".2f")
+    show("mean_phase_error_ui", lane.phase_error(columns, start, stop))
+    show("ring_ghz", lane.frequency(time, columns["clock_i"], start, stop) / 1e9)
+    show("vctrl_end_v", float(numpy.interp(stop, time, columns["vctrl"])))
     joules = waveform.energy_per_bit(time, columns["supply"], volts, start, stop, (stop - start) / lane.UNIT)
-    print(f"energy_pj_per_bit = {1e12 * joules:.4f}")
-    print(f"supply_ma = {1e3 * numpy.mean(waveform.window(time, columns['supply'], start, stop)[1]):.3f}")
+    show("energy_pj_per_bit", 1e12 * joules)
+    show("supply_ma", 1e3 * float(numpy.mean(waveform.window(time, columns["supply"], start, stop)[1])), ".3f")
     width, _ = waveform.eye_width(time, columns["buffer"], lane.UNIT, start, stop)
-    print(f"eye_width_ui = {width:.4f}")
-    print(f"pad_mvppd = {1e3 * waveform.swing(time, columns['pad'], start, stop):.2f}")
-    print(f"buffer_mvppd = {1e3 * waveform.swing(time, columns['buffer'], start, stop):.2f}")
-    eye(time, columns["buffer"], lane.UNIT, start, stop, folder / "eye.png",
-        f"Buffer output, lane bench at {os.environ.get('SIGNOFF_CORNER', 'tt')} (transistors, schematic)")
+    show("eye_width_ui", width)
+    show("eye_error_pct", 100 * abs(model_eye - width) / width, ".2f")
+    show("pad_mvppd", 1e3 * waveform.swing(time, columns["pad"], start, stop), ".2f")
+    show("buffer_mvppd", 1e3 * waveform.swing(time, columns["buffer"], start, stop), ".2f")
+    plots.eye(time, columns["buffer"], lane.UNIT, start, stop, folder / "eye.png",
+              f"Buffer output, lane bench at {corner} (transistors, schematic)")
+
+
+def main(bench):
+    folder = spice.workdir()
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    volts = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+
+    # BLOCKS AT THE CORNER
+    figures, extra = blocks.measure(folder)
+    (folder / "blocks.json").write_text(figures.to_json())
+    for name, value in blocks.figures(figures, extra).items():
+        print(f"block_{name} = {value:.6g}")
+
+    # ACQUISITION BY THE LOGIC ON THE MODEL
+    found, logic_seconds = acquire(folder, figures)
+    show("band", found["band_found"], "d")
+    show("trim", found["trim_found"], "d")
+    show("vctrl_start_v", found["capacitor_v"])
+    show("lock_phase_ui", found["phase_ui"])
+    show("acquisition_us", 1e6 * found["acquisition_s"], ".1f")
+    show("restarts", found["restarts"], "d")
+    trace = [model.Sample(**sample) for sample in found["trace"]]
+    plots.training_plot(trace, folder / "training.png", f"Acquisition by the logic on the model at {corner}")
+
+    # MODEL ROWS
+    link, model_eye = model_rows(figures, found, folder, corner, bench)
+    if bench == "lane":
+        transistor_lane(folder, figures, found, link, corner, volts, model_eye)
+    show("cpu_logic_s", logic_seconds, ".1f")
+    show("cpu_children_s", children_seconds(), ".1f")
     return 0
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
+        print("usage: lane.py model|lane", file=sys.stderr)
+        sys.exit(2)
     try:
-        sys.exit(main())
-    except (spice.SimulationError, waveform.MeasurementError, ComparisonError) as failure:
-        print(f"lane bench failed: {failure}", file=sys.stderr)
+        sys.exit(main(sys.argv[1]))
+    except (spice.SimulationError, waveform.MeasurementError, ComparisonError, cosim.CosimError,
+            model.BlocksError) as failure:
+        print(f"{sys.argv[1]} bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

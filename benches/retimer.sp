@@ -7,13 +7,15 @@ I1 VDD IREF 20u
 Xb IREF VBN VREF VDD 0 rx_bias
 
 * CLOCKS
-* CKI rises at 0 and falls at 125p, CKQ one UI later, 0.3 V a side with 15 ps edges,
-* each through 300 ohm a side like the clock buffer's loads. Both start at the common mode
-* so that the coupling capacitors in the latches need no settling.
-VCIP SCKIP 0 PWL(0 {vdd-0.15} 7.5p {vdd} 117.5p {vdd} 132.5p {vdd-0.3} 242.5p {vdd-0.3} 257.5p {vdd}) r=7.5p
-VCIN SCKIN 0 PWL(0 {vdd-0.15} 7.5p {vdd-0.3} 117.5p {vdd-0.3} 132.5p {vdd} 242.5p {vdd} 257.5p {vdd-0.3}) r=7.5p
-VCQP SCKQP 0 PWL(0 {vdd-0.15} 7.5p {vdd} 117.5p {vdd} 132.5p {vdd-0.3} 242.5p {vdd-0.3} 257.5p {vdd}) r=7.5p td=62.5p
-VCQN SCKQN 0 PWL(0 {vdd-0.15} 7.5p {vdd-0.3} 117.5p {vdd-0.3} 132.5p {vdd} 242.5p {vdd} 257.5p {vdd-0.3}) r=7.5p td=62.5p
+* CKI rises at 0 and falls at 125p, CKQ one UI later, 0.3 V a side, each through 300 ohm
+* a side like the clock buffer's loads. Both start at the common mode so that the coupling
+* capacitors in the latches need no settling.
+* Give the clocks 60 ps edges, as slow as the ring's at ss_hot. With 15 ps edges this bench
+* missed a hold race between retimer latches that open and close on the same edge.
+VCIP SCKIP 0 PWL(0 {vdd-0.15} 30p {vdd} 95p {vdd} 155p {vdd-0.3} 220p {vdd-0.3} 280p {vdd}) r=30p
+VCIN SCKIN 0 PWL(0 {vdd-0.15} 30p {vdd-0.3} 95p {vdd-0.3} 155p {vdd} 220p {vdd} 280p {vdd-0.3}) r=30p
+VCQP SCKQP 0 PWL(0 {vdd-0.15} 30p {vdd} 95p {vdd} 155p {vdd-0.3} 220p {vdd-0.3} 280p {vdd}) r=30p td=62.5p
+VCQN SCKQN 0 PWL(0 {vdd-0.15} 30p {vdd-0.3} 95p {vdd-0.3} 155p {vdd} 220p {vdd} 280p {vdd-0.3}) r=30p td=62.5p
 RCIP SCKIP CKIP 300
 RCIN SCKIN CKIN 300
 RCQP SCKQP CKQP 300

@@ -43,13 +43,37 @@ def run(name, body, folder=None, outputs=()):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
-    failed = [line for line in text.splitlines() if FAILURES.search(line) and "warning" not in line.lower()]
-    if done.returncode != 0 or failed:
-        raise SimulationError(f"{deck}: ngspice failed ({failed[:3] or done.returncode}); see {log}")
-    for output in outputs:
-        if not (folder / output).is_file() or (folder / output).stat().st_size == 0:
-            raise SimulationError(f"{deck}: ngspice wrote no {output}; see {log}")
+    _check(deck, log, text, done.returncode, outputs)
     return text
+
+
+def run_timed(name, body, folder=None, outputs=()):
+    """As run, and also the CPU seconds that the ngspice process took."""
+    folder = pathlib.Path(folder or workdir())
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(f"{name}\n{header()}\n{body}\n.end\n")
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    # Reap the process here rather than in subprocess, so that its own resource usage is read
+    # even while other threads run decks of their own.
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text()
+    _check(deck, log, text, process.returncode, outputs)
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def _check(deck, log, text, code, outputs):
+    failed = [line for line in text.splitlines() if FAILURES.search(line) and "warning" not in line.lower()]
+    if code != 0 or failed:
+        raise SimulationError(f"{deck}: ngspice failed ({failed[:3] or code}); see {log}")
+    for output in outputs:
+        path = deck.parent / output
+        if not path.is_file() or path.stat().st_size == 0:
+            raise SimulationError(f"{deck}: ngspice wrote no {output}; see {log}")
 
 
 def table(path):

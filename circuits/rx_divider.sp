@@ -1,8 +1,10 @@
 .subckt rx_divider CLK CLK2G CLK1G WCLK VDD VSS
-* There is no reset. Each stage feeds its slave node back to its master, so every state,
-* the metastable midpoint included, toggles from the first clock edge on. The operating
-* point leaves every master node low, so each output starts at the level of its own clock
-* input. A different start only moves the word boundary, which the logic finds.
+* There is no reset. Each stage feeds its slave node back to its master, so every state
+* toggles from the first clock edge on. Start the stages by initial conditions, M1A to M3A
+* low and S1A to S3A high while CLK is high, so that each output starts high. An operating
+* point with the stages at their metastable midpoints has several solutions, and at -40 C
+* Newton diverged from it. A different start only moves the word boundary, which the logic
+* finds.
 * STAGE 1, CLK TO CLK2G
 N10 CB1 CLK VDD VDD pmos_lvt nfin=2 $ drives the eight gate fins of the stage
 N11 CB1 CLK VSS VSS nmos_lvt nfin=2 $ drives the eight gate fins of the stage

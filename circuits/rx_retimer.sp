@@ -4,6 +4,12 @@
 * 3.5 UI after the start of the group that R0 to R3 carry. Each latch before it opens
 * either on the edge at which its source latch closes, as the second half of a
 * flip-flop, or one UI later.
+* X01 and X11 open on the edge at which X02 and X12 close, and their sources L0 and L1
+* already hold the next bit at full swing. With the ring's 60 ps edges at ss_hot, S01 and
+* S11 then moved within the edge and X02 and X12 lost their bit. Slow S01 and S11 with
+* 40 fF a side, which puts their crossings about 32 ps after the clock crossing at ss_hot.
+* A plan with a quarter period between every such handover needs ten latches, about 8.4 mA
+* with the converters at tt against the 7 mA budget, so the eight latches stay.
 
 * PATH 0
 X01 Q0P Q0N CKIN CKIP S01P S01N VBN VDD VSS rx_latch $ CK180, opens as L0 closes
@@ -20,6 +26,12 @@ X22 S21P S21N CKQP CKQN R2P R2N VBN VDD VSS rx_latch $ CK90, opens 1 UI after X2
 
 * PATH 3
 X31 Q3P Q3N CKQP CKQN R3P R3N VBN VDD VSS rx_latch $ CK90, opens as L3 closes
+
+* HOLD MARGIN AT THE SAME-EDGE HANDOVERS
+Ch1 S01P VSS {40f*cscale} $ delays S01 past the CKI falling edge that closes X02
+Ch2 S01N VSS {40f*cscale} $ matches Ch1
+Ch3 S11P VSS {40f*cscale} $ delays S11 past the CKQ falling edge that closes X12
+Ch4 S11N VSS {40f*cscale} $ matches Ch3
 
 * WIRE LOADS
 Cw1 S01P VSS {cwire*cscale}

@@ -253,11 +253,18 @@ Operating point of the slice at ff_cold in a second band
 * Failure. At ff_cold the lane's probe in band 3 failed its operating point
   with NaN on every node, with and without a start from band 4's operating
   point. At ss_hot the same failure in band 5 went away with that start.
-* Cause. Not found yet. The first band at each corner converges, and the
-  failure follows the band select logic and the varactors that it switches.
-* Fix. Not found yet. In a development run the KLU solver carried band 3
-  through, but the lane then failed the same way in band 2. The lane rows at
-  the extremes stay open.
+* Cause. An earlier version of this note blamed the ring's band select
+  logic. That was wrong. The dividers, the demux latches and the
+  comparator's StrongARM have their metastable midpoints among the solutions
+  of the operating point, and at -40 C Newton diverged from them. A plain
+  operating point of the stream deck, which has no band logic beyond the
+  ring's, failed the same way at ff_cold with NaN after gmin and source
+  stepping.
+* Fix. Every deck of the slice gives the ring's first stage, each divider
+  stage, the comparator and every demux latch that holds at the operating
+  point a defined start by initial conditions. An extreme corner starts its
+  operating point from the one of its own process and supply at 25 C, given
+  as a nodeset. The lane at ff_cold then converges in bands 4, 3 and 2.
 
 Time step collapse at 8 ns
 --------------------------
@@ -265,9 +272,183 @@ Time step collapse at 8 ns
 * Failure. The 20 ns lane deck stopped at 7.98 ns with a time step of
   1e-24 s, first at tt (at the LFRST source) and then at ss_hot (at the ring's
   band select net SELECT1).
-* Cause. Not found yet. At tt the failure went away once every control input
-  was driven through 1 kohm, as a real driver would, rather than straight
-  from an ideal source. Both failures fall within a few ps of the same
-  instant, which points at an event of the whole slice rather than a block.
-* Fix. The control inputs keep their 1 kohm sources. The ss_hot failure stays
-  open with the lane rows at the extremes.
+* Cause. Gear integration with the Sparse solver collapsed its step at one of
+  the transmitter's PWL corners, after the run of seven ones, on a net held
+  near 0 V.
+* Fix. Every deck of the slice is integrated by trap with KLU and a 2 ps
+  maximum step. The deck runs through at every corner, and at tt it gives the
+  same bits, latency and VCTRL as gear at 1 ps for less than half the CPU
+  time. The control inputs keep their 1 kohm sources.
+
+Retimer losing held bits at ss_hot
+----------------------------------
+
+* Failure. Once its deck ran through, the lane at ss_hot made 41 errors in
+  224 bits, all in DOUT 0, 1, 4, 5, 8, 9, 12 and 13, which are streams 0 and
+  1. The data path on an ideal ring stand-in was error-free.
+* Cause. A hold race inside rx_retimer. X01 and X11 open on the clock edge at
+  which X02 and X12 close, and their sources L0 and L1 already hold the next
+  bit at full swing, so S01 and S11 moved within the edge itself. With the
+  ring's clock edges at ss_hot (about 60 ps, 12 V/ns at the crossing) X02 and
+  X12 lost their bit. The stream bench with the real ring showed 29 errors in
+  144 bits at ss_hot, all in streams 0 and 1.
+* Fix. 40 fF a side on S01 and S11, scaled by cscale, which moves their
+  crossings to about 31 ps after the clock crossing. A plan with a quarter
+  period between every handover needs ten latches and about 8.4 mA with the
+  converters at tt, against the 7 mA budget, so the eight latches stay. The
+  retimer, stream and lane benches give no errors at any corner.
+
+Retimer bench blind to the race
+-------------------------------
+
+* Failure. The retimer bench passed at ss_hot while the lane failed there.
+* Cause. Its clocks had 15 ps edges, much faster than the ring's.
+* Fix. The bench drives its clocks with 60 ps edges. On the unfixed retimer
+  it then makes 34 errors in 128 bits at ss_hot and none at tt or ff_cold.
+
+Comparator start on a port
+--------------------------
+
+* Failure. ngspice warned of an initial condition on a node that does not
+  exist, and the comparator had no defined start.
+* Cause. The comparator's output is the slice's CMP port, so its inner name
+  does not exist in the slice.
+* Fix. The start sets SETB, RESETB and OUTB, which are inner nets.
+
+Ring table taken from a VCTRL ramp
+----------------------------------
+
+* Failure. A ring table read from a VCTRL ramp of 80 mV/ns in band 4 at tt
+  was 3 to 7 MHz low going up and as much high going down.
+* Cause. The varactors' inner nodes lag the VCTRL pin by about 35 ps.
+  Averaging both directions still left 0.3 to 3.4 MHz.
+* Fix. VCTRL steps through the table's points in one transient a group of
+  bands, each point settles, and the small remainder is taken out along the
+  local gain.
+
+Ring drifting while VBN settles
+-------------------------------
+
+* Failure. At fixed VCTRL the ring drifted 330 ppm over the first 4 ns of a
+  table run.
+* Cause. VBN rose 0.38 mV through the 2 kohm and 2 pF filter of rx_bias, and
+  the ring moves about 3.7 GHz per volt of VBN.
+* Fix. The table's first point is taken after 2.5 ns, and every band of a
+  group runs in one transient, so VBN settles once.
+
+Band select settling
+--------------------
+
+* Failure. With 0.4 ns after a band step, bands 2 and 6 at 0.20 V read
+  30 MHz low at ss_hot.
+* Cause. The select inverters slew the large BAND1 and BAND2 varactors.
+* Fix. The table waits 1.5 ns after a step of BAND1 or BAND2 and 0.6 ns
+  after BAND0 alone.
+
+Comparator deck under KLU
+-------------------------
+
+* Failure. The comparator's offset deck stopped at its first WCLK edge with a
+  time step too small at VREF, under KLU and under Sparse at a 5 ps step.
+* Cause. Not found. The StrongARM's regeneration against the soft VREF node
+  is the likely event.
+* Fix. The offset deck runs with Sparse at a 2 ps step.
+
+Block operating points at ff_cold
+---------------------------------
+
+* Failure. From the second operating point on, gmin and source stepping
+  failed at ff_cold and ngspice fell into a transient that ran for minutes.
+* Cause. At -40 C off devices leave nodes floating.
+* Fix. The block decks shunt every node with 100 Gohm (about 10 pA), and a
+  deck whose operating point draws a current outside its 100 nA bound fails.
+
+FLL stalled outside the hand-over
+---------------------------------
+
+* Failure. On the block figures of tt the logic never reached TRACK. The FLL
+  settled at a count error of -10 to -12 and timed out three times in
+  1.5 ms.
+* Cause. The gain had been halved at each overshoot until one count's pump
+  (one to three WCLK) no longer outweighed the leakage onto the floating
+  capacitor during a count (-0.87 nA at 0.35 V with the first gm stage).
+* Fix. The gain is doubled, up to its register value, when the error keeps
+  its sign but does not shrink to half. The same figures then reach TRACK
+  after six FLL counts, and every case of the logic bench still passes.
+
+Pump length by a combinational multiplier
+-----------------------------------------
+
+* Failure. rx_lock_seq took 2271 of the logic's 3795 cells, with a long path
+  on WCLK.
+* Cause. A 32-bit combinational multiply of the count error by the gain.
+* Fix. Shift and add over 16 WCLK cycles, which leaves 2663 cells for the
+  whole logic.
+
+Sticky flag lagging its restart
+-------------------------------
+
+* Failure. A status read right after a REF_LOST restart showed no flag.
+* Cause. The events were registered, so the flag set two cycles after the
+  return to RESET.
+* Fix. The flags take the event in the cycle of the restart.
+
+Statistical eye on a sparse pattern
+-----------------------------------
+
+* Failure. The model's bathtub without ISI read 2.9e-10 where the Gaussian
+  tail gives 4.9e-10.
+* Cause. PRBS31 from the all-ones seed has a transition density of only 0.30
+  over its first 2048 bits.
+* Fix. The statistical eye starts PRBS31 from a fixed seed whose density is
+  0.50.
+
+Ring frozen beyond its table
+----------------------------
+
+* Failure. In the model the ring stopped tuning past the ends of its table.
+* Cause. The monotone cubic's end slope can be zero.
+* Fix. Beyond the table the frequency follows the slope of the end interval.
+
+Sentence among the figures
+--------------------------
+
+* Failure. The lane bench printed its error-rate assumptions as a sentence,
+  and the sign-off took the line for a figure it could not read, so no row of
+  the bench was judged.
+* Cause. Every line of a command bench's output is read as a figure.
+* Fix. The sentence goes to the log, and the jitter it assumes is printed as
+  the figure random_jitter_ui_rms.
+
+Cascode leakage onto the loop capacitor
+---------------------------------------
+
+* Failure. In FLL and HOLD the gm stage leaked +10.9 and -8.8 nA onto OUT at
+  0.20 and 0.50 V at ss_hot, against the 0.25 nA that acquisition allows.
+* Cause. Each output cascode, RVT with 128 fins, was held off only at a
+  gate-source voltage of zero and leaked 40 to 70 nA, and the net was the
+  difference of the push and pull cascodes.
+* Fix. In FLL and HOLD a clamp holds each cascode's source at the far rail,
+  so the device at OUT sits at least 0.16 V past off, and the cascodes, FLL
+  pump switches and their references are SRAM flavour. The pump and the
+  filter's reset switch are two devices in series with the middle node
+  clamped when off. The net leakage is at most 0.19 nA over five seeds at
+  ss_hot and at tt with 105 C (leakage bench).
+
+Smaller cascodes moving the push to pull ratio
+----------------------------------------------
+
+* Failure. Output cascodes of 64 and 36 fins moved the mismatch at 0.20 V by
+  4.7 points at ss_hot, and 32 and 24 fins by 3.6 points at tt.
+* Cause. A denser reference cascode runs nearer triode and its drop grows.
+* Fix. The push cascodes stay at 128 fins and the pull cascodes take 36.
+
+Comparator leakage read from a clocked run
+------------------------------------------
+
+* Failure. A clocked run of the comparator at a 5 ps step read 0.2 nA of
+  average current at its input.
+* Cause. The integration's first steps after each clock edge.
+* Fix. The leakage bench takes operating points in both WCLK phases and
+  averages them, and checks the worst case against one clocked run at a 1 ps
+  step.

@@ -67,3 +67,116 @@ def test_transmitter_levels_and_edges():
     assert points[1:3] == [(100e-12, 0.0), (pytest.approx(115e-12), 0.12)]
     assert (pytest.approx(100e-12 + 2 * UNIT), 0.12) == points[3]
     assert points[4] == (pytest.approx(115e-12 + 2 * UNIT), -0.12)
+
+
+def test_falling_fit_gives_period_and_first_edge():
+    time = numpy.arange(0, 3e-9, 0.5e-12)
+    period, first = lane.falling_fit(time, clock(time, 4.0e9, delay=30e-12), 1e-9, 3e-9)
+    assert period == pytest.approx(250e-12, rel=1e-5)
+    assert first == pytest.approx(1030e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("edge, delay", [(100e-12, 61.25e-12), (110e-12, 8.75e-12)])
+def test_centred_delay_puts_bit_centres_on_the_sampling_edges(edge, delay):
+    found = lane.centred_delay(250e-12, edge, 62.5e-12)
+    assert found == pytest.approx(delay, abs=1e-16)
+    centre = found + 0.5 * 62.5e-12 + lane.EDGE / 2
+    assert (centre - edge) / 62.5e-12 == pytest.approx(round((centre - edge) / 62.5e-12), abs=1e-6)
+
+
+def test_centred_delay_needs_a_quarter_period_bit():
+    with pytest.raises(MeasurementError):
+        lane.centred_delay(250e-12, 100e-12, 125e-12)
+
+
+def test_transmitter_unit_and_reference():
+    text = lane.transmitter([1, 0], delay=0.0, amplitude=0.1, unit=50e-12, reference="COMMON")
+    positive, negative = text.splitlines()
+    assert positive.startswith("Vtxp txp COMMON PWL(") and negative.startswith("Vtxn txn COMMON PWL(")
+    values = [float(word) for word in positive.split("PWL(")[1].rstrip(")").split()]
+    assert values[6] == pytest.approx(50e-12)
+    assert values[9] == pytest.approx(-0.1)
+
+
+def test_phase_error_at_another_bit_time():
+    unit = 55e-12
+    time = numpy.arange(0, 4e-9, 0.25e-12)
+    edge = 0.6 * unit
+    columns = {"time": time, "buffer": 0.2 * numpy.sin(numpy.pi * time / unit),
+               "clock_i": clock(time, 1 / (4 * unit), edge), "clock_q": clock(time, 1 / (4 * unit), edge + unit)}
+    assert lane.phase_error(columns, 0.5e-9, 3.5e-9, unit) == pytest.approx(0.1, abs=0.01)
+
+
+def test_temperature_of_a_log():
+    assert lane.analysis_temperature("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n" * 2) == 25.0
+    assert lane.analysis_temperature("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000") == -40.0
+
+
+@pytest.mark.parametrize("text", ["", "Doing analysis at TEMP = 25.000000\nDoing analysis at TEMP = 105.000000"])
+def test_temperature_must_be_one(text):
+    with pytest.raises(lane.spice.SimulationError):
+        lane.analysis_temperature(text)
+
+
+def test_seconds_of_a_log():
+    assert lane.seconds("Total analysis time (seconds) = 94.1255\n") == pytest.approx(94.1255)
+    with pytest.raises(lane.spice.SimulationError):
+        lane.seconds("No. of Data Rows : 10864")
+
+
+def test_defined_start_sets_every_state_holding_block():
+    text = lane.defined_start()
+    assert "v(xslice.xdivider.m1a)=0" in text and "v(xslice.xdivider.s3a)={vdd}" in text
+    assert "v(xslice.xcomparator.resetb)=0" in text and "v(xslice.xcomparator.outb)={vdd}" in text
+    assert text.count("xslice.xdemux.") == 24
+    assert all(line.startswith(".ic ") for line in text.splitlines())
+    bare = lane.defined_start(prefix="", comparator=False)
+    assert "v(xdivider.m2a)=0" in bare and "xcomparator" not in bare and "xslice" not in bare
+
+
+LOG = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+xslice.vbn                            0.398548
+xslice.xring.select1                  0.7
+vdd#branch                           -0.0292
+
+"""
+
+
+def test_starts_reuse_a_band_and_leave_out_band_logic(tmp_path):
+    starts = lane.Starts(tmp_path, 25.0)
+    first = lane.State(band=4)
+    assert starts.start(first) is None
+    starts.keep(first, LOG)
+    assert starts.start(first) == {"xslice.vbn": 0.398548, "xslice.xring.select1": 0.7}
+    assert starts.start(lane.State(band=3)) == {"xslice.vbn": 0.398548}
+
+
+def test_starts_at_an_extreme_begin_each_band_at_room_temperature(tmp_path, monkeypatch):
+    asked = []
+    monkeypatch.setattr(lane, "room_point", lambda state, folder, name: asked.append(name) or {"xslice.vbn": 0.4})
+    starts = lane.Starts(tmp_path, -40.0)
+    assert starts.start(lane.State(band=4)) == {"xslice.vbn": 0.4}
+    starts.keep(lane.State(band=4), LOG)
+    assert starts.start(lane.State(band=4))["xslice.vbn"] == 0.398548
+    starts.start(lane.State(band=3))
+    assert asked == ["room_band4", "room_band3"]
+
+
+def test_slice_nodes_need_an_operating_point():
+    with pytest.raises(lane.spice.SimulationError):
+        lane.slice_nodes("Error: no such vector")
+
+
+def test_read_named_columns(tmp_path):
+    path = tmp_path / "run.txt"
+    numpy.savetxt(path, [[0.0, 1.0, 0.0, 2.0], [1e-12, 1.5, 1e-12, 2.5], [2e-12, 1.6, 2e-12, 2.6]])
+    columns = lane.read(path, ("first", "second"))
+    assert columns["second"] == pytest.approx([2.0, 2.5, 2.6])
+    with pytest.raises(lane.spice.SimulationError):
+        lane.read(path, ("first", "second", "third"))

@@ -1,0 +1,192 @@
+"""Leakage bench: net current onto the loop capacitor in FLL and HOLD, over fixed mismatch seeds."""
+
+import math
+import os
+import re
+import sys
+
+from caulix import mismatch, spice
+
+# ASAP7 has no mismatch models. Each seed draws delvtrand on every device of the four
+# cells with sigma 20 mV / sqrt(nfin), from caulix.mismatch.
+SEEDS = (1, 2, 3, 4, 5)
+CELLS = ("rx_gm_stage", "rx_loop_filter", "rx_comparator", "rx_bias")
+CAPACITOR_VOLTS = (0.20, 0.35, 0.50)
+MODES = {"hold": (1, 1), "fll": (1, 0)}
+BLOCKS = ("net", "gm", "comparator")
+HOT = 105.0
+WCLK_PERIOD = 2e-9
+SETTLE_PERIODS = 2
+# The clocked run must agree with the two phases within this. It resolves its average to
+# about 0.05 nA at a 1 ps step (at 5 ps the first-order steps after each clock edge left a
+# false 0.2 nA), so it guards against a dynamic term that the phases miss, not the last pA.
+CLOCKED_NA = 0.1
+FIGURE = re.compile(r"^(net|gm|comparator)_(\d+)_(low|high) = (\S+)$", re.M)
+CLOCKED = re.compile(r"^clocked_(\d) = (\S+)$", re.M)
+
+
+def cells(seed):
+    """The four cells flattened under their own names, with this seed's threshold shifts."""
+    text = open(os.environ["SIGNOFF_NETLIST"]).read()
+    parts = []
+    for cell in CELLS:
+        flat, drawn = mismatch.flatten(text, cell, seed, name=f"{cell}_seed{seed}")
+        if drawn == 0:
+            raise spice.SimulationError(f"{cell} has no device to draw")
+        parts.append(flat)
+    return "\n".join(parts)
+
+
+def circuit(seed, temperature, hot, clock):
+    """The blocks as rx_slice wires them, with the capacitor node held by Vcap."""
+    pulses = [f"{kind}{index}" for kind in "EF" for index in range(4)] + [f"C{phase}" for phase in (0, 45, 90, 135)]
+    lines = []
+    if hot:
+        lines += ["* Override the corner's temperature: the last .temp of a deck wins.", f".temp {temperature:g}"]
+    lines += [
+        cells(seed),
+        "* SUPPLY AND BIAS",
+        "Vdd VDD 0 {vdd}",
+        "Iref VDD IREF 20u",
+        f"Xbias IREF VBN VREF VDD 0 rx_bias_seed{seed}",
+        "* CONTROL INPUTS",
+        "* Every control input comes through 1 kohm, as from the logic.",
+        ".param mode0=1 mode1=1 volts=0.35 wclk=0",
+        "Vmode0 MODE0_SOURCE 0 {vdd*mode0}",
+        "Rmode0 MODE0_SOURCE MODE0 1k",
+        "Vmode1 MODE1_SOURCE 0 {vdd*mode1}",
+        "Rmode1 MODE1_SOURCE MODE1 1k",
+    ]
+    for name, level in (("TRIM0", 0), ("TRIM1", 0), ("TRIM2", 1), ("FUP", 0), ("FDN", 0), ("LFRST", 0)):
+        lines += [f"V{name} {name}_SOURCE 0 {{{'vdd' if level else '0'}}}", f"R{name} {name}_SOURCE {name} 1k"]
+    lines += ["* DETECTOR AND RING INPUTS",
+              "* Idle CML levels through 1 kohm. The stage gates its pairs off in FLL and HOLD, so",
+              "* these levels reach no device that touches OUT."]
+    for name in pulses:
+        lines += [f"V{name}P {name}P_SOURCE 0 {{vdd-0.3}}", f"R{name}P {name}P_SOURCE {name}P 1k",
+                  f"V{name}N {name}N_SOURCE 0 {{vdd}}", f"R{name}N {name}N_SOURCE {name}N 1k"]
+    lines += ["* WCLK"]
+    if clock:
+        lines += ["* Square a 500 MHz sine in two inverters, as the divider's output stage drives WCLK. A",
+                  "* pulse source would put a breakpoint at each edge, and the first-order step that follows",
+                  "* a breakpoint leaves a false charge of about 1 fC a period in the averaged current.",
+                  f"Vwclk WCLK_SOURCE 0 SIN({{vdd/2}} {{vdd/2}} {1 / WCLK_PERIOD:.4g})"]
+    else:
+        lines += ["Vwclk WCLK_SOURCE 0 {vdd*wclk}"]
+    lines += [
+        "Rwclk WCLK_SOURCE WCLK_SINE 1k",
+        "Nclock1 WCLK_MIDDLE WCLK_SINE VDD VDD pmos_lvt nfin=2",
+        "Nclock2 WCLK_MIDDLE WCLK_SINE 0 0 nmos_lvt nfin=2",
+        "Nclock3 WCLK WCLK_MIDDLE VDD VDD pmos_lvt nfin=4",
+        "Nclock4 WCLK WCLK_MIDDLE 0 0 nmos_lvt nfin=4",
+        "* LOOP",
+        "* Vcap holds the capacitor node, and the zero-volt sources split its current by block.",
+        "Xgm " + " ".join(f"{name}P {name}N" for name in pulses)
+        + f" MODE0 MODE1 TRIM0 TRIM1 TRIM2 FUP FDN OUT_GM VBN VDD 0 rx_gm_stage_seed{seed}",
+        "Vgm OUT_GM VCTRL 0",
+        f"Xfilter VCTRL CAP LFRST VREF VDD 0 rx_loop_filter_seed{seed}",
+        "Vcmp CAP IN_COMPARATOR 0",
+        f"Xcomparator IN_COMPARATOR VREF WCLK CMP VDD 0 rx_comparator_seed{seed}",
+        "Ccmp CMP 0 2f",
+        "Vcap CAP 0 {volts}",
+        "* Start the comparator's latch on a side, not at its midpoint.",
+        ".nodeset v(xcomparator.setb)={vdd} v(xcomparator.resetb)=0 v(cmp)=0 v(xcomparator.outb)={vdd}",
+        "* No rshunt: it would add tens of pA at the capacitor node.",
+        ".options method=trap" if clock else ".options abstol=1e-15",
+    ]
+    return lines
+
+
+def phases(seed, temperature, hot):
+    """Operating points of both modes and the three voltages, with WCLK low and with WCLK high.
+
+    The comparator's kick-back returns within each WCLK period, so what it leaves on the
+    capacitor is the mean of its DC currents in the two phases of a 50% clock.
+    """
+    lines = circuit(seed, temperature, hot, clock=False) + [".control"]
+    case = 0
+    for mode0, mode1 in MODES.values():
+        for volts in CAPACITOR_VOLTS:
+            for phase, level in (("low", "0"), ("high", "1")):
+                lines += [f"alterparam mode0 = {mode0}", f"alterparam mode1 = {mode1}", f"alterparam volts = {volts}",
+                          f"alterparam wclk = {level}", "reset", "op"]
+                for name, probe, sign in (("net", "vcap", 1), ("gm", "vgm", 1), ("comparator", "vcmp", -1)):
+                    lines += [f"let value = {sign}e9 * i({probe})", f"echo {name}_{case}_{phase} = $&value"]
+            case += 1
+    return "\n".join(lines + [".endc"])
+
+
+def clocked(seed, temperature, hot, mode, volts):
+    """A run with WCLK clocking the comparator: the net current averaged over two whole periods."""
+    mode0, mode1 = MODES[mode]
+    start = SETTLE_PERIODS * WCLK_PERIOD
+    lines = circuit(seed, temperature, hot, clock=True) + [
+        ".control",
+        f"alterparam mode0 = {mode0}", f"alterparam mode1 = {mode1}", f"alterparam volts = {volts}", "reset",
+        f"tran 1p {start + 2.5 * WCLK_PERIOD:.4g}"]
+    for index, (first, last) in enumerate(((start, start + WCLK_PERIOD), (start + WCLK_PERIOD, start + 2 * WCLK_PERIOD))):
+        lines += [f"meas tran period{index} avg i(vcap) from={first:.4g} to={last:.4g}",
+                  f"let value = 1e9 * period{index}", f"echo clocked_{index} = $&value"]
+    return "\n".join(lines + [".endc"])
+
+
+def main():
+    folder = spice.workdir()
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "25"))
+    temperatures = [(temperature, False)] + ([(HOT, True)] if corner == "tt" and temperature != HOT else [])
+    cases = [(mode, volts) for mode in MODES for volts in CAPACITOR_VOLTS]
+    nets, splits, runs = {}, {}, {}
+    blocks = {"gm": 0.0, "filter": 0.0, "comparator": 0.0}
+
+    # BOTH CLOCK PHASES
+    for degrees, hot in temperatures:
+        for seed in SEEDS:
+            name = f"leakage_seed{seed}_{degrees:g}c"
+            text = spice.run(name, phases(seed, degrees, hot), folder)
+            found = {(kind, int(index), phase): float(value) for kind, index, phase, value in FIGURE.findall(text)}
+            if not all(map(math.isfinite, found.values())):
+                raise spice.SimulationError(f"{name}: a current is not a finite number")
+            for index, (mode, volts) in enumerate(cases):
+                missing = [f"{kind} {phase}" for kind in BLOCKS for phase in ("low", "high") if (kind, index, phase) not in found]
+                if missing:
+                    raise spice.SimulationError(f"{name}: no {', '.join(missing)} figure for {mode} at {volts} V")
+                net, gm, comparator = ((found[kind, index, "low"] + found[kind, index, "high"]) / 2 for kind in BLOCKS)
+                label = f"{mode}_{degrees:g}c_{round(volts * 1000)}mv_seed{seed}"
+                nets[label] = net
+                splits[label] = {"gm": gm, "filter": net - gm - comparator, "comparator": comparator}
+                runs[label] = (mode, volts, degrees, hot, seed)
+                print(f"net_na_{label} = {net:.4f}")
+    for split in splits.values():
+        for block, value in split.items():
+            blocks[block] = max(blocks[block], abs(value))
+    label, net = mismatch.worst(nets)
+    split = splits[label]
+    mode, volts, degrees, hot, seed = runs[label]
+
+    # CLOCKED CHECK OF THE WORST CASE
+    text = spice.run("leakage_clocked", clocked(seed, degrees, hot, mode, volts), folder)
+    periods = {int(index): float(value) for index, value in CLOCKED.findall(text)}
+    if sorted(periods) != [0, 1] or not all(map(math.isfinite, periods.values())):
+        raise spice.SimulationError("the clocked run printed no current for its two periods")
+    for index, value in periods.items():
+        if abs(value - net) > CLOCKED_NA:
+            raise spice.SimulationError(f"the clocked run gives {value:.4f} nA in period {index}, "
+                                        f"against {net:.4f} nA from the two phases")
+        print(f"clocked_period{index}_na = {value:.4f}")
+
+    for block, value in blocks.items():
+        print(f"{block}_worst_na = {value:.4f}")
+    print(f"worst case: {label.replace('_', ' ')}")
+    for block, value in split.items():
+        print(f"worst_{block}_na = {value:.4f}")
+    print(f"worst_na = {abs(net):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, mismatch.NetlistError, OSError, KeyError, ValueError) as failure:
+        print(f"leakage bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,704 @@
+"""Bit-by-bit link model of the receive slice."""
+
+import bisect
+import copy
+import dataclasses
+import json
+import math
+import pathlib
+import sys
+import typing
+
+import numpy
+from scipy.interpolate import PchipInterpolator
+from scipy.signal import fftconvolve
+from scipy.special import ndtr
+
+from caulix import channel, plots, waveform
+from caulix.lane import EDGE, SWING
+from caulix.prbs import prbs
+
+BANDS = 8
+CODES = 8
+MODES = ("pd", "fll", "cal", "hold")
+ERR_WIDTH = 1.5                # UI, ERR pulse at lock, against the 1.0 UI REF pulse
+TRANSITION_DENSITY = 0.5
+RING_PERIODS_PER_WCLK = 8
+RING_PERIODS_PER_CLK1G = 4
+BITS_PER_RING_PERIOD = 4
+TARGET_RATE = 1e-12
+SAMPLES_PER_UNIT = 32
+BUFFER_GAIN = 2.8
+BUFFER_HERTZ = 31.6e9
+
+
+class BlocksError(ValueError):
+    """The block figures are missing, garbled or of the wrong shape."""
+
+
+@dataclasses.dataclass
+class Blocks:
+    """Figures of the slice's blocks at one corner, in SI units.
+
+    They come from block simulations at the corner (caulix.blocks) or from the
+    architecture's design values (Blocks.design). Charges and currents into the
+    loop filter are positive when they raise VCTRL.
+    """
+
+    source: str                    # "design", or the corner whose block simulations gave the figures
+    vdd: float                     # V
+    vref: float                    # V, filter reference from rx_bias
+    vref_ohms: float               # source resistance of VREF seen by the filter reset switch
+    filter_ohms: float             # series resistor of the loop filter
+    filter_farads: float           # loop capacitor
+    ring_vctrl: list               # V, VCTRL points of the ring table, rising
+    ring_hertz: list               # Hz, ring frequency, one row a band (0 to 7), one column a VCTRL point
+    detector_phase: list           # UI, sampling edge against the data centre, positive late, rising
+    detector_charge: list          # C, net charge into the filter per data transition, at detector_trim
+    detector_trim: int             # trim code of the detector measurement
+    push_amperes: list             # A, ERR-path current (I_E) at trim codes 0 to 7
+    pull_amperes: float            # A, REF-path current (I_R)
+    leakage_vctrl: list            # V, points of the leakage figures, rising
+    leakage_hold: list             # A, net current onto the loop capacitor in HOLD
+    leakage_fll: list              # A, the same in FLL with neither FUP nor FDN
+    pump_up: float                 # A, FLL pump current with FUP
+    pump_down: float               # A, FLL pump current with FDN, positive as a magnitude
+    cal_charge: list               # C, net charge into the filter per ring period in CAL, at trim codes 0 to 7
+    comparator_offset: float       # V, input-referred, positive when CMP needs the capacitor above VREF by it
+    pulse_step: float              # s, sample step of pulse_response
+    pulse_response: list           # V, buffer output (differential) for one 1-UI pulse of the transmitter,
+                                   # less its output for no pulse; sample 0 is the pulse's start at the transmitter
+    latch_aperture: float          # UI, sampling aperture of the latch
+    latch_offset: float            # V, input-referred offset of buffer plus latch
+
+    @classmethod
+    def design(cls):
+        """The architecture's design values, not measurements of the circuits."""
+        unit = 1 / 16e9
+        vref = 0.35
+        vctrl = [0.20, 0.275, 0.35, 0.425, 0.50]
+
+        # RING
+        # Eight bands 300 MHz apart tune 1.5 GHz/V and cover 2.8 to 5.35 GHz over 0.20 to 0.50 V.
+        centres = [3.025e9 + 0.3e9 * band for band in range(BANDS)]
+        ring = [[centre + 1.5e9 * (volts - vref) for volts in vctrl] for centre in centres]
+
+        # DETECTOR
+        # The detector gives 20 uA/UI at 0.5 transition density and crosses zero at the data centre.
+        slope = 20e-6 / (TRANSITION_DENSITY * 16e9)
+        phases = [round(0.1 * step, 1) for step in range(-5, 6)]
+
+        # GM STAGE
+        # I_E is 40 uA at code 4 and moves 4% a code.
+        push = [40e-6 * (1 + 0.04 * (code - 4)) for code in range(CODES)]
+        pull = 60e-6
+
+        # CAL
+        # One ERR pulse of 1.5 UI and one REF pulse of 1 UI a ring period at 4 GHz, plus the
+        # half-step imbalance of 2% of the push current.
+        ring_unit = 1 / 4e9 / BITS_PER_RING_PERIOD
+        cal = [(1.02 * current * ERR_WIDTH - pull) * ring_unit for current in push]
+
+        step = 1e-12
+        return cls(source="design", vdd=0.7, vref=vref, vref_ohms=25e3, filter_ohms=1e3, filter_farads=45e-12,
+                   ring_vctrl=vctrl, ring_hertz=ring,
+                   detector_phase=phases, detector_charge=[slope * phase for phase in phases], detector_trim=4,
+                   push_amperes=push, pull_amperes=pull,
+                   leakage_vctrl=[0.20, 0.35, 0.50], leakage_hold=[0.0, 0.0, 0.0], leakage_fll=[0.0, 0.0, 0.0],
+                   pump_up=5e-6, pump_down=5e-6, cal_charge=cal, comparator_offset=0.0,
+                   pulse_step=step, pulse_response=list(design_pulse(step, 40 * unit, unit)),
+                   latch_aperture=0.10, latch_offset=0.0)
+
+    def to_json(self):
+        def plain(value):
+            if isinstance(value, (list, tuple, numpy.ndarray)):
+                return numpy.asarray(value, dtype=float).tolist()
+            return value.item() if isinstance(value, numpy.generic) else value
+
+        return json.dumps({name: plain(value) for name, value in dataclasses.asdict(self).items()})
+
+    @classmethod
+    def from_json(cls, text):
+        try:
+            data = json.loads(text)
+        except json.JSONDecodeError as failure:
+            raise BlocksError(f"block figures are not JSON: {failure}") from failure
+        if not isinstance(data, dict):
+            raise BlocksError("block figures must be one JSON object")
+        names = {field.name for field in dataclasses.fields(cls)}
+        missing = sorted(names - data.keys())
+        unknown = sorted(data.keys() - names)
+        if missing or unknown:
+            raise BlocksError(f"block figures lack {missing} and carry unknown {unknown}")
+        blocks = cls(**data)
+        blocks.check()
+        return blocks
+
+    def check(self):
+        """Raise BlocksError unless every table has its shape and every figure is a finite number."""
+        def table(name, length=None, rising=False):
+            values = numpy.asarray(getattr(self, name), dtype=float)
+            if values.ndim != 1 or values.size < 2 or (length is not None and values.size != length):
+                raise BlocksError(f"{name} must be a list of {length or 'two or more'} numbers")
+            if not numpy.all(numpy.isfinite(values)):
+                raise BlocksError(f"{name} holds a value that is not a number")
+            if rising and numpy.any(numpy.diff(values) <= 0):
+                raise BlocksError(f"{name} must rise")
+            return values
+
+        try:
+            scalars = [float(getattr(self, name)) for name in (
+                "vdd", "vref", "vref_ohms", "filter_ohms", "filter_farads", "pull_amperes", "pump_up",
+                "pump_down", "comparator_offset", "pulse_step", "latch_aperture", "latch_offset")]
+            points = table("ring_vctrl", rising=True)
+            ring = numpy.asarray(self.ring_hertz, dtype=float)
+            table("detector_phase", rising=True)
+            table("detector_charge", len(self.detector_phase))
+            table("push_amperes", CODES)
+            table("leakage_vctrl", rising=True)
+            table("leakage_hold", len(self.leakage_vctrl))
+            table("leakage_fll", len(self.leakage_vctrl))
+            table("cal_charge", CODES)
+            table("pulse_response")
+        except (TypeError, ValueError) as failure:
+            raise BlocksError(f"block figures are garbled: {failure}") from failure
+        if not all(math.isfinite(value) for value in scalars):
+            raise BlocksError("a scalar block figure is not a number")
+        if ring.shape != (BANDS, points.size) or not numpy.all(numpy.isfinite(ring)) or numpy.any(ring <= 0):
+            raise BlocksError(f"ring_hertz must hold {BANDS} rows of {points.size} positive frequencies")
+        if numpy.any(numpy.diff(ring, axis=1) <= 0):
+            raise BlocksError("every band's frequency must rise with VCTRL")
+        if self.detector_trim not in range(CODES):
+            raise BlocksError("detector_trim must be a code from 0 to 7")
+        if min(self.vref_ohms, self.filter_ohms, self.filter_farads, self.pulse_step) <= 0:
+            raise BlocksError("resistors, the capacitor and the pulse step must be positive")
+
+
+# CHANNEL AND BUFFER
+
+def design_pulse(step, span, unit):
+    """Buffer output for one 1-UI pulse of the bench transmitter, through the host channel and a one-pole buffer."""
+    ladder = channel.design(channel.SKIN_DB, channel.DIELECTRIC_DB)
+    frequency = numpy.arange(1, 501) * 200e6
+    response = channel.s21(ladder, frequency) * BUFFER_GAIN / (1 + 1j * frequency / BUFFER_HERTZ)
+    time = numpy.arange(int(round(span / step))) * step
+    # A pulse of the transmitter steps its EMF by twice the swing it gives a matched load.
+    return waveform.pulse(frequency, response, time, start=0.0, width=unit, edge=EDGE, amplitude=2 * SWING)
+
+
+def pattern_waveform(blocks, bits, unit):
+    """Buffer output for a bit pattern, by superposition of the pulse response, 32 samples a UI.
+
+    Each bit adds the pulse response times (bit - 1/2), because the link is AC-coupled
+    and the pulse response is taken against the level of no pulse.
+    """
+    step = unit / SAMPLES_PER_UNIT
+    source = numpy.arange(len(blocks.pulse_response)) * blocks.pulse_step
+    pulse = numpy.interp(numpy.arange(0, source[-1], step), source, blocks.pulse_response)
+    symbols = numpy.zeros(len(bits) * SAMPLES_PER_UNIT)
+    symbols[::SAMPLES_PER_UNIT] = numpy.asarray(bits, dtype=float) - 0.5
+    value = fftconvolve(symbols, pulse)[:symbols.size]
+    return numpy.arange(symbols.size) * step, value
+
+
+@dataclasses.dataclass
+class Pattern:
+    """Crossings of the buffer output for a bit pattern, in UI of the waveform's time."""
+
+    crossings: numpy.ndarray       # UI, every crossing of the latch's offset level
+    centre: float                  # UI, mean crossing phase plus half a UI
+    first: int                     # first boundary sampled, after the first crossing of the steady waveform
+    last: int                      # boundary after the last one sampled
+    transition: numpy.ndarray      # per boundary, True where the data cross there
+    displacement: numpy.ndarray    # UI, per boundary, crossing against the mean crossing phase
+
+
+def pattern(blocks, bits, unit):
+    """The pattern's crossings, its data centre and, per bit boundary, the ISI displacement of its crossing."""
+    time, value = pattern_waveform(blocks, bits, unit)
+    found = waveform.crossings(time, value, blocks.latch_offset) / unit
+    span = int(math.ceil(len(blocks.pulse_response) * blocks.pulse_step / unit)) + 1
+    steady = found[(found >= span) & (found < len(bits) - 2)]
+    if steady.size < 4:
+        raise waveform.MeasurementError(f"only {steady.size} crossings in a pattern of {len(bits)} bits")
+    angle = numpy.angle(numpy.mean(numpy.exp(2j * numpy.pi * steady)))
+    phase = (angle / (2 * numpy.pi)) % 1.0
+    boundary = numpy.round(found - phase).astype(int)
+
+    # Keep the sampling edges between two crossings of the steady waveform.
+    steady_boundary = numpy.round(steady - phase).astype(int)
+    first, last = int(steady_boundary[0]) + 1, int(steady_boundary[-1]) - 1
+    transition = numpy.zeros(len(bits) + 1, dtype=bool)
+    displacement = numpy.zeros(len(bits) + 1)
+    inside = (boundary >= 0) & (boundary <= len(bits))
+    transition[boundary[inside]] = True
+    displacement[boundary[inside]] = found[inside] - phase - boundary[inside]
+    return Pattern(found, phase + 0.5, first, last, transition, displacement)
+
+
+def margins_at(pattern, boundaries, phases, aperture):
+    """Time (UI) from each sampling edge to the nearer crossing, less half the aperture.
+
+    Boundary n's bit is sampled at n + centre + phase. The crossings are those
+    of the data without random jitter.
+    """
+    sample = numpy.asarray(boundaries) + pattern.centre + numpy.asarray(phases)
+    index = numpy.searchsorted(pattern.crossings, sample)
+    if numpy.any(index < 1) or numpy.any(index >= pattern.crossings.size):
+        raise waveform.MeasurementError("a sampling edge lies outside the pattern's crossings")
+    before = sample - pattern.crossings[index - 1]
+    after = pattern.crossings[index] - sample
+    return numpy.minimum(before, after) - aperture / 2
+
+
+# LINK STATE
+
+@dataclasses.dataclass
+class Conditions:
+    """What a case changes in the model. The defaults change nothing."""
+
+    ring_scale: float = 1.0                  # every band's frequency times this
+    ring_gain_scale: float = 1.0             # tuning slope about VREF times this
+    capacitor_scale: float = 1.0             # loop capacitor times this
+    comparator_offset: typing.Optional[float] = None   # V, replaces the measured offset
+    leakage: typing.Optional[float] = None   # A, replaces the measured leakage in FLL and HOLD
+    push_mismatch: float = 0.0               # fraction added to I_E
+    data_rate: float = 16e9                  # b/s
+    random_jitter: float = 0.01              # UI rms
+    sinusoidal_amplitude: float = 0.0        # UIpp
+    sinusoidal_frequency: float = 20e6       # Hz
+    seed: int = 1
+
+
+class Sample(typing.NamedTuple):
+    """One point of the training trace."""
+
+    time: float
+    state: typing.Optional[str]
+    band: int
+    trim: int
+    vctrl: float
+    count_error: typing.Optional[float]
+
+
+def _linear(value, points, values):
+    """Linear interpolation in a rising table, holding the end values outside it."""
+    if value <= points[0]:
+        return values[0]
+    if value >= points[-1]:
+        return values[-1]
+    index = bisect.bisect_right(points, value) - 1
+    fraction = (value - points[index]) / (points[index + 1] - points[index])
+    return values[index] + fraction * (values[index + 1] - values[index])
+
+
+def _wrap(phase):
+    """Phase folded into one UI about the data centre."""
+    return (phase + 0.5) % 1.0 - 0.5
+
+
+class Link:
+    """The analog side of the slice: loop filter, ring and sampling phase, advanced WCLK by WCLK or bit by bit."""
+
+    def __init__(self, blocks, conditions=None):
+        blocks.check()
+        self.blocks = blocks
+        self.conditions = conditions if conditions is not None else Conditions()
+        self.unit = 1 / self.conditions.data_rate
+        self.farads = blocks.filter_farads * self.conditions.capacitor_scale
+        self.time = 0.0
+        self.capacitor = blocks.vref
+        self.vctrl = blocks.vref
+        self.phase = 0.0
+        self.band = 4
+        self.trim = 4
+        self.trace = []
+
+        # RING TABLE
+        # Slopes at the points make a monotone cubic inside the table. Outside it the end
+        # interval's slope continues, because the cubic's own end slope can be zero.
+        self._points = [float(volts) for volts in blocks.ring_vctrl]
+        self._hertz = [[float(value) for value in row] for row in blocks.ring_hertz]
+        self._slopes = [[float(slope) for slope in PchipInterpolator(self._points, row).derivative()(self._points)]
+                        for row in self._hertz]
+        self._ends = [((row[1] - row[0]) / (self._points[1] - self._points[0]),
+                       (row[-1] - row[-2]) / (self._points[-1] - self._points[-2])) for row in self._hertz]
+        self._centres = [self._table(band, blocks.vref) for band in range(BANDS)]
+
+        self._detector_phase = [float(value) for value in blocks.detector_phase]
+        self._detector_charge = [float(value) for value in blocks.detector_charge]
+
+    # RING AND DIVIDERS
+
+    def _table(self, band, vctrl):
+        """Ring table frequency (Hz) of a band at VCTRL."""
+        points, values, slopes = self._points, self._hertz[band], self._slopes[band]
+        if vctrl <= points[0]:
+            return values[0] + self._ends[band][0] * (vctrl - points[0])
+        if vctrl >= points[-1]:
+            return values[-1] + self._ends[band][1] * (vctrl - points[-1])
+        index = bisect.bisect_right(points, vctrl) - 1
+        width = points[index + 1] - points[index]
+        s = (vctrl - points[index]) / width
+        return ((1 + 2 * s) * (1 - s) ** 2 * values[index] + s * (1 - s) ** 2 * width * slopes[index]
+                + s * s * (3 - 2 * s) * values[index + 1] + s * s * (s - 1) * width * slopes[index + 1])
+
+    def _ring(self, band, vctrl):
+        """Ring frequency (Hz), the table scaled about VREF by the case's conditions."""
+        centre = self._centres[band]
+        return self.conditions.ring_scale * (centre + self.conditions.ring_gain_scale * (self._table(band, vctrl) - centre))
+
+    def ring_frequency(self):
+        return self._ring(self.band, self.vctrl)
+
+    def wclk_period(self):
+        return RING_PERIODS_PER_WCLK / self.ring_frequency()
+
+    def clk1g_period(self):
+        return RING_PERIODS_PER_CLK1G / self.ring_frequency()
+
+    def true_error_ppm(self):
+        """Ring frequency against a quarter of the data rate."""
+        target = self.conditions.data_rate / BITS_PER_RING_PERIOD
+        return 1e6 * (self.ring_frequency() - target) / target
+
+    # GM STAGE, DETECTOR, COMPARATOR
+
+    def _push(self, trim):
+        """ERR-path current I_E at a trim code."""
+        return self.blocks.push_amperes[trim] * (1 + self.conditions.push_mismatch)
+
+    def detector_charge(self, phase):
+        """Net charge (C) into the filter per data transition at a sampling phase (UI), at the present trim.
+
+        The measured curve holds at detector_trim. Another code changes only the
+        push charge, I_E times the ERR width of 1.5 UI plus the phase.
+        """
+        phase = _wrap(phase)
+        measured = _linear(phase, self._detector_phase, self._detector_charge)
+        reference = self.blocks.push_amperes[self.blocks.detector_trim]
+        push = reference * (ERR_WIDTH + phase) * self.unit
+        return measured + (self._push(self.trim) / reference - 1) * push
+
+    def _cal_charge(self):
+        """Net charge (C) a ring period in CAL at the present trim."""
+        ring_unit = 1 / self.ring_frequency() / BITS_PER_RING_PERIOD
+        extra = self.conditions.push_mismatch * self.blocks.push_amperes[self.trim] * ERR_WIDTH * ring_unit
+        return self.blocks.cal_charge[self.trim] + extra
+
+    def _leakage(self, mode):
+        """Net current (A) onto the capacitor in FLL or HOLD at the capacitor's voltage."""
+        if self.conditions.leakage is not None:
+            return self.conditions.leakage
+        table = self.blocks.leakage_fll if mode == "fll" else self.blocks.leakage_hold
+        return _linear(self.capacitor, self.blocks.leakage_vctrl, table)
+
+    def comparator(self):
+        """CMP: 1 when the capacitor is above VREF by more than the comparator's offset."""
+        offset = self.conditions.comparator_offset
+        if offset is None:
+            offset = self.blocks.comparator_offset
+        return int(self.capacitor > self.blocks.vref + offset)
+
+    # FILTER AND PHASE
+
+    def _step(self, current, seconds, lfrst=0):
+        """Advance by `seconds` with an average `current` into the filter."""
+        ohms = self.blocks.filter_ohms
+
+        # ring frequency during the step
+        frequency = self._ring(self.band, self.capacitor + current * ohms)
+        if frequency <= 0:
+            raise ValueError(f"the ring table gives {frequency:.3g} Hz in band {self.band} at {self.capacitor:.3f} V")
+
+        # loop capacitor, pulled to VREF by the reset switch when LFRST is high
+        if lfrst:
+            tau = self.blocks.vref_ohms * self.farads
+            final = self.blocks.vref + current * self.blocks.vref_ohms
+            self.capacitor = final + (self.capacitor - final) * math.exp(-seconds / tau)
+        else:
+            self.capacitor += current * seconds / self.farads
+        # The stage's output devices hold the capacitor between the rails.
+        self.capacitor = min(max(self.capacitor, 0.0), self.blocks.vdd)
+
+        # VCTRL: capacitor plus the resistor's drop
+        self.vctrl = self.capacitor + current * ohms
+
+        # sampling phase: data UI elapsed less sampling edges elapsed
+        self.phase = _wrap(self.phase + (self.conditions.data_rate - BITS_PER_RING_PERIOD * frequency) * seconds)
+        self.time += seconds
+        return frequency
+
+    def run(self, cycles, mode, band, trim, fup=0, fdn=0, lfrst=0):
+        """Advance by `cycles` WCLK cycles with the controls held."""
+        if mode not in MODES:
+            raise ValueError(f"mode must be one of {MODES}, not {mode!r}")
+        if band not in range(BANDS) or trim not in range(CODES):
+            raise ValueError(f"band {band} or trim {trim} is not a 3-bit code")
+        if int(cycles) != cycles or cycles < 0:
+            raise ValueError("cycles must be a count")
+        if any(flag not in (0, 1) for flag in (fup, fdn, lfrst)):
+            raise ValueError("fup, fdn and lfrst must be 0 or 1")
+        self.band, self.trim = band, trim
+        ohms = self.blocks.filter_ohms
+        for _ in range(int(cycles)):
+            if mode == "pd":
+                # Step one ring period at a time, in which the proportional path corrects 3% of the phase error.
+                for _ in range(RING_PERIODS_PER_WCLK):
+                    current = TRANSITION_DENSITY * self.conditions.data_rate * self.detector_charge(self.phase)
+                    self._step(current, 1 / self._ring(band, self.capacitor + current * ohms), lfrst)
+                continue
+            if mode == "cal":
+                current = self._cal_charge() * self._ring(band, self.capacitor)
+            else:
+                current = self._leakage(mode)
+                if mode == "fll":
+                    current += fup * self.blocks.pump_up - fdn * self.blocks.pump_down
+            self._step(current, RING_PERIODS_PER_WCLK / self._ring(band, self.capacitor + current * ohms), lfrst)
+        return self
+
+    def record(self, state=None, count_error=None):
+        """Append the present state to the training trace."""
+        self.trace.append(Sample(self.time, state, self.band, self.trim, self.vctrl, count_error))
+
+    # BIT BY BIT
+
+    def track(self, bits, settle=0):
+        """Run the closed detector loop one bit at a time and give each bit's sampling margin (UI).
+
+        The data carry the case's random jitter (from its seed) and sinusoidal
+        jitter, and the detector sees both. The margin is taken to the crossings
+        without random jitter, which error_rate adds as a Gaussian tail. The
+        first `settle` bits run the loop without giving margins.
+        """
+        found = pattern(self.blocks, bits, self.unit)
+        boundaries = numpy.arange(found.first, found.last)
+        if settle >= boundaries.size:
+            raise ValueError(f"{settle} bits of settling leave none of {boundaries.size} to measure")
+        jitter = (numpy.random.default_rng(self.conditions.seed).standard_normal(boundaries.size)
+                  * self.conditions.random_jitter).tolist()
+        transition = found.transition[boundaries].tolist()
+        displacement = found.displacement[boundaries].tolist()
+        amplitude = self.conditions.sinusoidal_amplitude / 2
+        omega = 2 * math.pi * self.conditions.sinusoidal_frequency
+        start = self.time
+        sinusoid = 0.0
+        phases = []
+        for index in range(boundaries.size):
+            phases.append(self.phase)
+
+            # detector: ERR pulse from the jittered crossing to the sampling edge
+            charge = 0.0
+            if transition[index]:
+                charge = self.detector_charge(self.phase - displacement[index] - jitter[index])
+            self._step(charge / self.unit, self.unit)
+
+            # sinusoidal jitter moves the data centre
+            moved = amplitude * math.sin(omega * (self.time - start))
+            self.phase = _wrap(self.phase - (moved - sinusoid))
+            sinusoid = moved
+        margins = margins_at(found, boundaries, phases, self.blocks.latch_aperture)
+        return margins[settle:]
+
+
+# FIGURES
+
+def error_rate(margins, sigma):
+    """Estimated error rate: mean chance that Gaussian jitter of sigma (UI rms) carries a crossing past the sampling edge."""
+    margins = numpy.asarray(margins, dtype=float)
+    if margins.ndim != 1 or margins.size == 0 or not numpy.all(numpy.isfinite(margins)):
+        raise ValueError("margins must be a non-empty list of numbers")
+    if not sigma > 0:
+        raise ValueError("sigma must be positive")
+    return float(numpy.mean(ndtr(-margins / sigma)))
+
+
+def lock(blocks, conditions=None, band=None, trim=None, cycles=500):
+    """A link locked in PD: the band nearest a quarter of the data rate at VREF, VCTRL started on the table."""
+    link = Link(blocks, conditions)
+    target = link.conditions.data_rate / BITS_PER_RING_PERIOD
+    if band is None:
+        band = min(range(BANDS), key=lambda code: abs(link._ring(code, blocks.vref) - target))
+    trim = blocks.detector_trim if trim is None else trim
+
+    # VCTRL for the target frequency, by bisection over a volt about the table
+    low, high = blocks.ring_vctrl[0] - 0.5, blocks.ring_vctrl[-1] + 0.5
+    for _ in range(60):
+        middle = (low + high) / 2
+        if link._ring(band, middle) < target:
+            low = middle
+        else:
+            high = middle
+    link.capacitor = link.vctrl = (low + high) / 2
+    link.band = band
+    return link.run(cycles, "pd", band, trim)
+
+
+def loop_figures(link):
+    """Detector gain (A/UI), ring gain (Hz/V), proportional bandwidth (Hz) and damping at the link's state."""
+    step = 1e-3
+    detector = TRANSITION_DENSITY * link.conditions.data_rate * (
+        link.detector_charge(link.phase + step) - link.detector_charge(link.phase - step)) / (2 * step)
+    ring = (link._ring(link.band, link.vctrl + step) - link._ring(link.band, link.vctrl - step)) / (2 * step)
+    # phase' = -4 Kv (R Kpd phase + Vc), Vc' = Kpd phase / C
+    proportional = BITS_PER_RING_PERIOD * ring * detector * link.blocks.filter_ohms
+    natural = math.sqrt(BITS_PER_RING_PERIOD * ring * detector / link.farads)
+    return detector, ring, proportional / (2 * math.pi), proportional / (2 * natural)
+
+
+EYE_PERIODS = 4
+
+
+def eye_width_ui(blocks, periods=EYE_PERIODS):
+    """Eye width (UI) at the buffer output for PRBS7, measured on the model's waveform as the lane measures its own."""
+    unit = 1 / Conditions().data_rate
+    settle = int(math.ceil(len(blocks.pulse_response) * blocks.pulse_step / unit)) + 1
+    bits = prbs(7, settle + 127 * periods)
+    time, value = pattern_waveform(blocks, bits, unit)
+    width, _ = waveform.eye_width(time, value, unit, settle * unit, time[-1], blocks.latch_offset)
+    return width
+
+
+STAT_BITS = 16384
+STAT_SEED = 0x2545F491         # PRBS31 from all ones carries few transitions for its first ten thousand bits
+
+
+def bathtub(blocks, phases, conditions=None, bits=STAT_BITS):
+    """Estimated error rate at each sampling phase (UI from the data centre), ISI from PRBS31 through the pulse response."""
+    conditions = conditions if conditions is not None else Conditions()
+    found = pattern(blocks, prbs(31, bits, STAT_SEED), 1 / conditions.data_rate)
+    boundaries = numpy.arange(found.first, found.last)
+    return numpy.array([error_rate(margins_at(found, boundaries, numpy.full(boundaries.size, phase), blocks.latch_aperture),
+                                   conditions.random_jitter) for phase in phases])
+
+
+def stat_eye_width_ui(blocks, conditions=None, bits=STAT_BITS, step=1 / 256):
+    """Statistical eye width (UI) at an estimated 1e-12, from the bathtub."""
+    phases = numpy.arange(-0.5 + step / 2, 0.5, step)
+    rates = bathtub(blocks, phases, conditions, bits)
+    centre = int(numpy.argmin(rates))
+    if rates[centre] > TARGET_RATE:
+        return 0.0
+    logs = numpy.log10(numpy.maximum(rates, 1e-300))
+    target = math.log10(TARGET_RATE)
+
+    def edge(direction):
+        index = centre
+        while 0 <= index + direction < phases.size and logs[index + direction] <= target:
+            index += direction
+        if not 0 <= index + direction < phases.size:
+            return phases[index]
+        inner, outer = logs[index], logs[index + direction]
+        return phases[index] + direction * step * (target - inner) / (outer - inner)
+
+    return float(edge(1) - edge(-1))
+
+
+JTOL_STEPS = 8
+JTOL_DOUBLINGS = 7
+JTOL_SETTLE = 400e-9
+JTOL_PERIODS = 3
+
+
+def jitter_bits(frequency, data_rate=16e9):
+    """Bits of settling and of measurement in one jitter tolerance trial."""
+    settle = int(math.ceil(max(2 / frequency, JTOL_SETTLE) * data_rate))
+    measure = int(math.ceil(max(JTOL_PERIODS / frequency, 2000 / data_rate) * data_rate))
+    return settle, measure
+
+
+def jitter_search(blocks, frequency, conditions=None, steps=JTOL_STEPS, locked=None):
+    """Largest sinusoidal jitter (UIpp) at `frequency` with an estimated error rate of at most 1e-12, and the trials run.
+
+    Each trial runs the closed loop bit by bit over PRBS7. The amplitude doubles
+    from 1 UIpp while trials pass, at most JTOL_DOUBLINGS times, then `steps`
+    bisections follow.
+    """
+    conditions = conditions if conditions is not None else Conditions()
+    locked = locked if locked is not None else lock(blocks, conditions)
+    settle, measure = jitter_bits(frequency, conditions.data_rate)
+    span = int(math.ceil(len(blocks.pulse_response) * blocks.pulse_step * conditions.data_rate)) + 3
+    bits = prbs(7, span + settle + measure)
+    trials = []
+
+    def passes(amplitude):
+        trial = copy.copy(locked)
+        trial.trace = []
+        trial.conditions = dataclasses.replace(conditions, sinusoidal_amplitude=amplitude, sinusoidal_frequency=frequency)
+        trials.append(amplitude)
+        return error_rate(trial.track(bits, settle), conditions.random_jitter) <= TARGET_RATE
+
+    if not passes(0.0):
+        return 0.0, len(trials)
+    low, high = 0.0, 1.0
+    for _ in range(JTOL_DOUBLINGS):
+        if not passes(high):
+            break
+        low, high = high, 2 * high
+    else:
+        return low, len(trials)
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            low = middle
+        else:
+            high = middle
+    return low, len(trials)
+
+
+def jitter_tolerance(blocks, frequency, conditions=None, steps=JTOL_STEPS, locked=None):
+    """Largest sinusoidal jitter (UIpp) at `frequency` with an estimated error rate of at most 1e-12."""
+    return jitter_search(blocks, frequency, conditions, steps, locked)[0]
+
+
+LOCK_BITS = 4096
+JTOL_FREQUENCIES = (1e6, 2e6, 5e6, 10e6, 20e6, 50e6, 100e6)
+
+
+def main(arguments=None):
+    """Figures of the model on the design values; with a folder, the bathtub and jitter tolerance plots too."""
+    arguments = sys.argv[1:] if arguments is None else arguments
+    blocks = Blocks.design()
+    conditions = Conditions()
+    link = lock(blocks, conditions)
+    detector, ring, bandwidth, damping = loop_figures(link)
+    tolerance, trials = jitter_search(blocks, 20e6, conditions, locked=link)
+    margins = copy.copy(link).track(prbs(7, LOCK_BITS))
+    settle, measure = jitter_bits(20e6, conditions.data_rate)
+    print("Error rates are estimates from the Gaussian tail of the sampled margin, with random jitter of "
+          f"{conditions.random_jitter} UI rms and no device noise.")
+    print(f"band = {link.band}")
+    print(f"trim = {link.trim}")
+    print(f"lock_vctrl_v = {link.vctrl:.4f}")
+    print(f"lock_phase_ui = {link.phase:.4f}")
+    print(f"detector_gain_ua_per_ui = {1e6 * detector:.2f}")
+    print(f"ring_gain_ghz_per_v = {ring / 1e9:.3f}")
+    print(f"loop_bandwidth_mhz = {bandwidth / 1e6:.2f}")
+    print(f"loop_damping = {damping:.3f}")
+    print(f"eye_width_ui = {eye_width_ui(blocks):.4f}")
+    print(f"eye_width_bits = {127 * EYE_PERIODS}")
+    print(f"stat_eye_width_ui = {stat_eye_width_ui(blocks, conditions):.4f}")
+    print(f"stat_eye_bits = {STAT_BITS}")
+    print(f"random_jitter_ui_rms = {conditions.random_jitter:.4f}")
+    print(f"lock_error_rate_estimate = {error_rate(margins, conditions.random_jitter):.3g}")
+    print(f"lock_least_margin_ui = {margins.min():.4f}")
+    print(f"lock_bits = {margins.size}")
+    print(f"jtol_20mhz_uipp = {tolerance:.4f}")
+    print(f"jtol_trials = {trials}")
+    print(f"jtol_bits_per_trial = {measure}")
+    print(f"jtol_settle_bits_per_trial = {settle}")
+
+    if arguments:
+        folder = pathlib.Path(arguments[0])
+        phases = numpy.linspace(-0.5, 0.5, 201)
+        plots.bathtub_plot(phases, bathtub(blocks, phases, conditions), folder / "bathtub.png",
+                           "Bathtub, design values, model")
+        sweep = [jitter_tolerance(blocks, frequency, conditions, locked=link) for frequency in JTOL_FREQUENCIES]
+        for frequency, value in zip(JTOL_FREQUENCIES, sweep):
+            print(f"jtol_{frequency / 1e6:g}mhz_uipp = {value:.4f}")
+        plots.jitter_tolerance_plot(JTOL_FREQUENCIES, sweep, folder / "jitter_tolerance.png",
+                                    "Jitter tolerance at an estimated 1e-12, design values, model")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,260 @@
+import numpy
+import pytest
+
+from caulix import blocks, spice
+from caulix.model import Blocks
+from caulix.waveform import MeasurementError
+
+UNIT = 62.5e-12
+
+
+def clock(time, hertz, phase=0.3):
+    return 0.3 * numpy.sin(2 * numpy.pi * hertz * time + phase)
+
+
+def test_frequency_and_mean_vctrl_of_a_clock():
+    time = numpy.linspace(0, 2e-9, 20001)
+    vctrl = 0.35 + 0.01 * numpy.sin(2 * numpy.pi * 4.1e9 * time)
+    hertz, volts = blocks.frequency_at(time, clock(time, 4.1e9), vctrl, 0.5e-9, 1.5e-9)
+    assert hertz == pytest.approx(4.1e9, rel=1e-5)
+    # whole periods of the ripple average out
+    assert volts == pytest.approx(0.35, abs=2e-4)
+    hertz, _ = blocks.frequency_at(time, clock(time, 2.6e9), vctrl, 0.5e-9, 1.5e-9)
+    assert hertz == pytest.approx(2.6e9, rel=1e-5)
+
+
+def test_frequency_needs_a_whole_period():
+    time = numpy.linspace(0, 2e-9, 2001)
+    with pytest.raises(MeasurementError):
+        blocks.frequency_at(time, clock(time, 1e9), numpy.full_like(time, 0.35), 0.5e-9, 1.0e-9)
+
+
+def test_frequency_of_a_garbled_clock_fails():
+    time = numpy.linspace(0, 2e-9, 2001)
+    value = clock(time, 4e9)
+    value[700] = numpy.nan
+    with pytest.raises(MeasurementError):
+        blocks.frequency_at(time, value, numpy.full_like(time, 0.35), 0.5e-9, 1.5e-9)
+
+
+def test_table_point_moves_along_the_gain():
+    # measured 0.5 mV low at 2 GHz/V, so the point itself lies 1 MHz higher
+    assert blocks.table_point(4.0e9, 0.3495, 0.35, 2e9) == pytest.approx(4.001e9, rel=1e-9)
+    assert blocks.table_point(4.0e9, 0.3505, 0.35, 2e9) == pytest.approx(3.999e9, rel=1e-9)
+
+
+def test_local_gain_of_a_quadratic():
+    vctrl = numpy.array([0.20, 0.275, 0.35, 0.425, 0.50])
+    hertz = 4e9 + 2e9 * (vctrl - 0.35) - 8e9 * (vctrl - 0.35) ** 2
+    assert blocks.local_gain(vctrl, hertz) == pytest.approx(2e9 - 16e9 * (vctrl - 0.35), rel=1e-9)
+
+
+def test_local_gain_needs_rising_points():
+    with pytest.raises(MeasurementError):
+        blocks.local_gain([0.2, 0.35, 0.3], [3e9, 4e9, 5e9])
+    with pytest.raises(MeasurementError):
+        blocks.local_gain([0.2, 0.35], [3e9, 4e9])
+
+
+def test_charge_of_a_constant_current():
+    time = numpy.linspace(0, 2e-9, 2001)
+    assert blocks.charge(time, numpy.full_like(time, 1e-6), 0.5e-9, 1.5e-9) == pytest.approx(1e-15, rel=1e-9)
+    assert blocks.charge(time, numpy.full_like(time, -1e-6), 0.5e-9, 1.0e-9) == pytest.approx(-0.5e-15, rel=1e-9)
+
+
+def test_charge_per_period_of_a_pulse_train():
+    time = numpy.linspace(0, 3e-9, 300001)
+    ring = clock(time, 4e9)
+    # 10 uA for a quarter of each period, and 2 uA against it all the time
+    current = numpy.where((time * 4e9) % 1 < 0.25, 10e-6, 0.0) - 2e-6
+    expected = 10e-6 * 62.5e-12 - 2e-6 * 250e-12
+    assert blocks.charge_per_period(time, current, ring, 0.3e-9, 2.7e-9) == pytest.approx(expected, rel=2e-3)
+
+
+def data_and_clocks(late):
+    """Data crossings every UI and four sampling phases, placed late by the given part of a UI."""
+    time = numpy.arange(0, 4e-9, 0.1e-12)
+    data = numpy.sin(numpy.pi * time / UNIT)
+    # every crossing of either clock is a sampling edge, half a UI after a data crossing
+    clock_i = numpy.sin(numpy.pi * (time - (0.5 + late) * UNIT) / (2 * UNIT))
+    clock_q = numpy.sin(numpy.pi * (time - (1.5 + late) * UNIT) / (2 * UNIT))
+    return time, data, (clock_i, clock_q)
+
+
+@pytest.mark.parametrize("late", [0.2, -0.2, 0.05])
+def test_sampling_phase_keeps_its_sign(late):
+    time, data, clocks = data_and_clocks(late)
+    assert blocks.sampling_phase(time, data, clocks, 0.5e-9, 3.5e-9) == pytest.approx(late, abs=1e-3)
+
+
+def test_sampling_phase_without_data_fails():
+    time, _, clocks = data_and_clocks(0.1)
+    with pytest.raises(MeasurementError):
+        blocks.sampling_phase(time, numpy.ones_like(time), clocks, 0.5e-9, 3.5e-9)
+
+
+def test_flip_point_lies_between_the_decisions():
+    inputs = numpy.array([-3, -2, -1, 0, 1, 2]) * 1e-3
+    assert blocks.flip_point(inputs, [0, 0, 0, 1, 1, 1]) == pytest.approx(-0.5e-3)
+    assert blocks.flip_point(inputs, [0, 0, 0, 0, 0, 1]) == pytest.approx(1.5e-3)
+
+
+@pytest.mark.parametrize("decisions", [[1, 1, 1, 0, 0, 0], [0, 1, 0, 1, 1, 1], [0, 0, 0, 0, 0, 0], [0, 0, 2, 1, 1, 1], [0, 0, 1]])
+def test_flip_point_of_bad_decisions_fails(decisions):
+    with pytest.raises(MeasurementError):
+        blocks.flip_point(numpy.array([-3, -2, -1, 0, 1, 2]) * 1e-3, decisions)
+
+
+def test_comparator_offset_from_a_run(tmp_path, monkeypatch):
+    volts = 0.7
+    time = numpy.arange(0, 33e-9, 1e-12)
+    edges = 1e-9 + 2e-9 * numpy.arange(16)
+    wclk = numpy.where(((time - 1e-9) % 2e-9 < 1e-9) & (time >= 1e-9), volts, 0.0)
+    difference = -5e-3 + 0.5e-3 * time / 1e-9
+    # CMP takes the sign of CAP less VREF less 2 mV at each rising edge, 50 ps later
+    decided = numpy.zeros_like(time)
+    for edge in edges:
+        decided[time >= edge + 50e-12] = volts * (numpy.interp(edge, time, difference) > 2e-3)
+    path = tmp_path / "comparator.txt"
+    numpy.savetxt(path, numpy.column_stack([time, difference, time, wclk, time, decided]))
+    offset = blocks.comparator_offset(path, volts)
+    # the flip lies between the inputs read at the edges on either side of 2 mV
+    assert 1.0e-3 < offset < 3.0e-3
+    assert abs(offset - 2e-3) <= 0.5e-3
+
+
+def test_pulse_difference_on_its_grid():
+    time = numpy.linspace(0, 2e-9, 2001)
+    quiet = 0.01 * numpy.sin(2 * numpy.pi * 4e9 * time)
+    pulse = numpy.where((time > 0.5e-9) & (time < 0.6e-9), 0.3, 0.0)
+    result = blocks.pulse_difference(time, quiet + pulse, quiet, 0.4e-9, 1e-12, 400)
+    assert result[0] == pytest.approx(0.0, abs=1e-9)
+    assert result[150] == pytest.approx(0.3, abs=1e-9)
+    assert result[300] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_pulse_difference_beyond_the_run_fails():
+    time = numpy.linspace(0, 1e-9, 1001)
+    with pytest.raises(MeasurementError):
+        blocks.pulse_difference(time, time, time, 0.5e-9, 1e-12, 1000)
+
+
+def test_thevenin_of_the_reference():
+    assert blocks.thevenin((0.35, 0.375), (0.0, 1e-6)) == pytest.approx(25e3)
+    with pytest.raises(MeasurementError):
+        blocks.thevenin((0.35, 0.375), (1e-6, 1e-6))
+
+
+def test_results_of_a_log():
+    text = "op\nresult vref 0.35\nresult pull -6.2e-05\nNote: done\n"
+    assert blocks.results(text, ["vref", "pull"]) == {"vref": 0.35, "pull": -6.2e-05}
+
+
+@pytest.mark.parametrize("text", ["result vref 0.35\n", "result vref 0.35\nresult pull nan\n",
+                                  "result vref 0.35\nresult pull x\n", "result vref 0.35\nresult vref 0.36\nresult pull 1\n"])
+def test_results_missing_or_garbled_fail(text):
+    with pytest.raises(MeasurementError):
+        blocks.results(text, ["vref", "pull"])
+
+
+def test_columns_keep_one_of_a_doubled_point(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("0 1 0 2\n1e-12 3 1e-12 4\n1e-12 5 1e-12 6\n2e-12 7 2e-12 8\n")
+    time, (first, second) = blocks.columns(path, 2)
+    assert list(time) == [0, 1e-12, 2e-12]
+    assert list(first) == [1, 5, 7] and list(second) == [2, 6, 8]
+    with pytest.raises(spice.SimulationError):
+        blocks.columns(path, 3)
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(OSError):
+        blocks.columns(tmp_path / "absent.txt", 2)
+
+
+def test_cal_band_is_the_nearest_to_4_ghz_in_either_order():
+    def table(third, fourth):
+        rows = {band: numpy.full(len(blocks.RING_VCTRL), 3.0e9 + 0.3e9 * band) for band in range(8)}
+        rows[3], rows[4] = numpy.full(5, third), numpy.full(5, fourth)
+        return rows
+
+    assert blocks.cal_band(table(3.95e9, 4.10e9), 0.35) == 3
+    assert blocks.cal_band(table(3.90e9, 4.05e9), 0.35) == 4
+
+
+def test_ring_schedule_steps_bands_at_fixed_vctrl():
+    schedule = blocks.ring_schedule(range(4))
+    assert len(schedule) == 4 * len(blocks.RING_VCTRL)
+    for before, after in zip(schedule, schedule[1:]):
+        assert after[2] == pytest.approx(before[4])
+        assert after[3] > after[2]
+        if after[0] != before[0]:
+            assert after[1] == before[1]
+            # a step of BAND1 or BAND2 waits for the select inverters
+            wait = blocks.BAND_SETTLE if after[0] ^ before[0] == 1 else blocks.SELECT_SETTLE
+            assert after[3] - after[2] == pytest.approx(wait)
+    assert [volts for band, volts, *_ in schedule if band == 1] == list(blocks.RING_VCTRL[::-1])
+
+
+def test_detector_windows_hold_one_pattern():
+    segments = blocks.detector_segments()
+    assert len(segments) == len(blocks.SHIFTS)
+    for (_, _, start, stop), (_, _, later, _) in zip(segments, segments[1:]):
+        assert stop - start == pytest.approx(len(blocks.PATTERN) * UNIT)
+        assert later > stop
+    pattern = numpy.array(blocks.PATTERN)
+    changes = pattern != numpy.roll(pattern, -1)
+    assert changes.sum() == blocks.TRANSITIONS
+
+
+def test_staircase_holds_each_level():
+    assert blocks.staircase([(0.0, 0.2), (1e-9, 0.275), (2e-9, 0.275)]) == "PWL(0 0.2 1e-09 0.2 1.02e-09 0.275)"
+    with pytest.raises(ValueError):
+        blocks.staircase([(1e-9, 0.2)])
+
+
+def test_corner_comes_from_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(spice.SimulationError):
+        blocks.corner_volts()
+    monkeypatch.setenv("SIGNOFF_RSCALE", "1.15")
+    assert blocks.corner_scale("rscale") == 1.15
+
+
+def test_figures_flatten_the_tables():
+    design = Blocks.design()
+    extra = {"gains": {band: [1.5e9] * 5 for band in range(8)}, "cal_band": 4, "pd_idle": 0.0,
+             "seconds": {"ring_low": 60.0, "operating": 20.0}, "wall": 50.0}
+    found = blocks.figures(design, extra)
+    assert found["ring_band4_vctrl350_ghz"] == pytest.approx(4.225)
+    assert found["ring_band0_vctrl275_gain_ghz_per_v"] == pytest.approx(1.5)
+    assert found["detector_gain_ua_per_ui"] == pytest.approx(20.0)
+    assert found["detector_lock_ui"] == pytest.approx(0.0, abs=1e-9)
+    assert found["push_code4_ua"] == pytest.approx(40.0)
+    assert found["cpu_s"] == pytest.approx(80.0)
+
+
+def operating_log(**changed):
+    values = {"hold0": 1e-10, "hold1": -2e-10, "hold2": -5e-10, "fll0": 1.1e-10, "fll1": -2.1e-10, "fll2": -5.1e-10,
+              "vref": 0.35, "vref_probed": 0.375, "pump_up": 4.8e-6, "pump_down": -4.9e-6, "pd_idle": -1e-7,
+              "pull": -6.01e-5} | {f"push{code}": 3.59e-5 + 1.6e-6 * code for code in range(8)}
+    values |= changed
+    return "\n".join(f"result {name} {value:.6g}" for name, value in values.items())
+
+
+def test_operating_figures_keep_their_signs():
+    found = blocks.operating_figures(operating_log())
+    assert found["vref_ohms"] == pytest.approx(25e3)
+    assert found["leakage_hold"] == pytest.approx([1e-10, -2e-10, -5e-10])
+    assert found["leakage_fll"] == pytest.approx([1.1e-10, -2.1e-10, -5.1e-10])
+    assert found["pump_up"] == pytest.approx(4.8e-6) and found["pump_down"] == pytest.approx(4.9e-6)
+    # push and pull are the currents that the inputs add to the idle one, pull as a magnitude
+    assert found["push_amperes"][4] == pytest.approx(3.59e-5 + 6.4e-6 + 1e-7)
+    assert found["pull_amperes"] == pytest.approx(6.0e-5)
+
+
+def test_operating_figures_of_a_wrong_state_fail():
+    with pytest.raises(MeasurementError):
+        blocks.operating_figures(operating_log(fll1=-2.98e-6))
+    with pytest.raises(MeasurementError):
+        blocks.operating_figures(operating_log().replace("result pull", "result pulled"))

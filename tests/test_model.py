@@ -1,0 +1,301 @@
+import copy
+import dataclasses
+import json
+import math
+
+import numpy
+import pytest
+from scipy.special import ndtri
+
+from caulix import model, plots
+from caulix.model import Blocks, BlocksError, Conditions, Link
+from caulix.prbs import prbs
+from caulix.waveform import MeasurementError
+
+UNIT = 1 / 16e9
+TAIL = 7.0345        # Gaussian tail of 1e-12, in sigma
+
+
+@pytest.fixture(scope="module")
+def design():
+    return Blocks.design()
+
+
+def shifted(blocks, lock_point):
+    """Blocks whose detector crosses zero `lock_point` UI late."""
+    slope = 20e-6 / (0.5 * 16e9)
+    return dataclasses.replace(blocks, detector_charge=[slope * (phase - lock_point) for phase in blocks.detector_phase])
+
+
+def clean_pulse(blocks, edge=0.2, delay=3.3):
+    """Blocks whose pulse response is a trapezoid with no ISI: every crossing lies at the same phase."""
+    step = UNIT / 50
+    time = numpy.arange(0, 20 * UNIT, step) / UNIT - delay
+    pulse = 0.2 * numpy.clip(numpy.minimum(time / edge, (1 + edge - time) / edge), 0, 1)
+    return dataclasses.replace(blocks, pulse_step=step, pulse_response=list(pulse))
+
+
+def held(blocks, cycles, mode="hold", band=3, start=None, **controls):
+    link = Link(blocks)
+    if start is not None:
+        link.capacitor = link.vctrl = start
+    begin = link.time
+    link.run(cycles, mode, band, 4, **controls)
+    return link, link.time - begin
+
+
+# LOCK POINT
+
+@pytest.mark.parametrize("lock_point", [0.1, -0.15])
+def test_loop_locks_at_the_detector_zero(design, lock_point):
+    link = model.lock(shifted(design, lock_point), cycles=1000)
+    assert link.phase == pytest.approx(lock_point, abs=2e-3)
+    assert link.true_error_ppm() == pytest.approx(0, abs=1)
+
+
+def test_trim_moves_the_lock_point_by_the_push_charge(design):
+    # Code 5 pushes 4% more: 2.5 fC/UI x phase + 0.04 x 40 uA x (1.5 + phase) UI = 0
+    push = 0.04 * 40e-6 * UNIT
+    expected = -1.5 * push / (2.5e-15 + push)
+    assert model.lock(design, trim=5, cycles=1000).phase == pytest.approx(expected, abs=2e-3)
+    assert model.lock(design, trim=3, cycles=1000).phase == pytest.approx(1.5 * push / (2.5e-15 - push), abs=2e-3)
+
+
+def test_bit_by_bit_loop_holds_the_lock_point(design):
+    bits = prbs(7, 3000)
+    centred = model.lock(design).track(bits)
+    link = model.lock(shifted(design, 0.1), cycles=1000)
+    late = link.track(bits)
+    assert link.phase == pytest.approx(0.1, abs=0.02)
+    # sampling 0.1 UI late leaves the later crossing 0.1 UI nearer
+    assert late.min() == pytest.approx(centred.min() - 0.1, abs=0.02)
+
+
+# RING
+
+def test_vctrl_step_gives_the_table_frequency(design):
+    for volts, band in ((0.425, 2), (0.20, 6), (0.50, 0)):
+        link, _ = held(design, 1, band=band, start=volts)
+        assert link.ring_frequency() == pytest.approx(design.ring_hertz[band][design.ring_vctrl.index(volts)], rel=1e-9)
+        assert link.wclk_period() == pytest.approx(8 / link.ring_frequency(), rel=1e-12)
+
+
+def test_ring_between_and_beyond_the_table(design):
+    bent = [[3e9, 3.5e9, 3.8e9, 3.95e9, 4.0e9]] * 8
+    link = Link(dataclasses.replace(design, ring_hertz=bent))
+    link.band = 1
+    link.vctrl = 0.3125
+    assert 3.5e9 < link.ring_frequency() < 3.8e9
+    link.vctrl = 0.55
+    slope = 0.05e9 / 0.075
+    assert link.ring_frequency() == pytest.approx(4.0e9 + 0.05 * slope, rel=1e-9)
+
+
+def test_ring_conditions_scale_about_vref(design):
+    link = Link(design, Conditions(ring_scale=1.1, ring_gain_scale=2.0))
+    link.band, link.vctrl = 3, 0.40
+    assert link.ring_frequency() == pytest.approx(1.1 * (3.925e9 + 2.0 * 1.5e9 * 0.05), rel=1e-9)
+    assert link.true_error_ppm() == pytest.approx(1e6 * (link.ring_frequency() / 4e9 - 1), rel=1e-9)
+
+
+# FILTER
+
+@pytest.mark.parametrize("flag, sign", [({"fup": 1}, 1), ({"fdn": 1}, -1)])
+def test_pump_moves_the_capacitor_by_current_times_time(design, flag, sign):
+    link, seconds = held(design, 1000, mode="fll", **flag)
+    assert link.capacitor - design.vref == pytest.approx(sign * 5e-6 * seconds / 45e-12, rel=1e-9)
+    assert link.vctrl - link.capacitor == pytest.approx(sign * 5e-6 * 1e3, rel=1e-9)
+
+
+def test_leakage_moves_vctrl_its_way(design):
+    leaking = dataclasses.replace(design, leakage_hold=[2e-9, 0.0, -2e-9])
+    link, seconds = held(leaking, 2000, start=0.425)
+    assert link.capacitor - 0.425 == pytest.approx(-1e-9 * seconds / 45e-12, rel=0.02)
+    link, seconds = held(leaking, 2000, start=0.275)
+    assert link.capacitor - 0.275 == pytest.approx(1e-9 * seconds / 45e-12, rel=0.02)
+    link, seconds = held(design, 2000, mode="fll", start=0.275)
+    assert link.capacitor == 0.275
+    forced = Link(design, Conditions(leakage=-3e-9))
+    forced.run(2000, "fll", 3, 4)
+    assert forced.capacitor - design.vref == pytest.approx(-3e-9 * forced.time / 45e-12, rel=1e-9)
+
+
+def test_reset_pulls_to_vref_with_the_rc_time_constant(design):
+    tau = 25e3 * 45e-12
+    link, seconds = held(design, 560, start=0.45, lfrst=1)
+    assert link.capacitor - design.vref == pytest.approx(0.1 * math.exp(-seconds / tau), rel=1e-6)
+    assert link.capacitor - design.vref == pytest.approx(0.1 / math.e, rel=0.02)
+
+
+def test_calibration_charge_and_comparator(design):
+    link, _ = held(design, 2048, mode="cal")
+    expected = 2048 * 8 * design.cal_charge[4] / 45e-12
+    assert link.capacitor - design.vref == pytest.approx(expected, rel=0.01)
+    assert link.comparator() == 1
+    assert Link(design, Conditions(comparator_offset=2 * expected)).run(2048, "cal", 3, 4).comparator() == 0
+    low = Link(design).run(2048, "cal", 3, 3)
+    assert low.capacitor < design.vref and low.comparator() == 0
+    # a push mismatch of +20% leaves code 0 above balance: 1.2 x 1.02 x 33.6 uA x 1.5 > 60 uA
+    assert Link(design, Conditions(push_mismatch=0.20)).run(2048, "cal", 3, 0).comparator() == 1
+    assert Link(design, Conditions(push_mismatch=0.10)).run(2048, "cal", 3, 0).comparator() == 0
+
+
+def test_run_rejects_bad_controls(design):
+    link = Link(design)
+    for arguments in ((1, "track", 3, 4), (1, "pd", 8, 4), (1, "pd", 3, -1), (-1, "pd", 3, 4)):
+        with pytest.raises(ValueError):
+            link.run(*arguments)
+    with pytest.raises(ValueError):
+        link.run(1, "fll", 3, 4, fup=2)
+
+
+# EYE AND ERROR RATE
+
+def crossings(times):
+    times = numpy.array(times)
+    return model.Pattern(times, 0.5, 0, times.size, numpy.ones(times.size, bool), numpy.zeros(times.size))
+
+
+def test_margin_is_to_the_nearer_crossing():
+    # the later crossing nearer, then the earlier one
+    assert model.margins_at(crossings([0.0, 0.8, 2.0]), [0], [0.0], 0.1) == pytest.approx([0.25])
+    assert model.margins_at(crossings([-1.0, 0.2, 1.0]), [0], [0.0], 0.1) == pytest.approx([0.25])
+    assert model.margins_at(crossings([0.0, 1.0, 2.0]), [0, 1], [0.2, -0.1], 0.0) == pytest.approx([0.3, 0.4])
+    with pytest.raises(MeasurementError):
+        model.margins_at(crossings([0.0, 1.0]), [1], [0.0], 0.1)
+
+
+def test_error_rate_against_a_known_gaussian_tail():
+    assert model.error_rate([TAIL * 0.01] * 10, 0.01) == pytest.approx(1e-12, rel=0.01)
+    assert model.error_rate([0.05, 0.10], 0.01) == pytest.approx((2.8665e-7 + 7.62e-24) / 2, rel=1e-3)
+    assert model.error_rate([0.05], 0.02) == pytest.approx(6.2097e-3, rel=1e-3)
+    assert model.error_rate([-0.01], 0.01) == pytest.approx(0.8413, rel=1e-3)
+
+
+@pytest.mark.parametrize("margins, sigma", [([], 0.01), ([0.1, math.nan], 0.01), ([0.1], 0.0), ([[0.1]], 0.01)])
+def test_error_rate_of_garbled_input_fails(margins, sigma):
+    with pytest.raises(ValueError):
+        model.error_rate(margins, sigma)
+
+
+def transitions(bits):
+    """Fraction of the statistical eye's PRBS31 bits that differ from the bit before."""
+    pattern = prbs(31, bits, model.STAT_SEED)
+    return numpy.mean(pattern[1:] != pattern[:-1])
+
+
+def test_eye_without_isi(design):
+    blocks = clean_pulse(design)
+    assert model.eye_width_ui(blocks) == pytest.approx(1.0, abs=1e-3)
+
+    # Half the bits cross at each edge, so the rate there is half the Gaussian tail.
+    tail = -ndtri(1e-12 / transitions(2048))
+    assert model.stat_eye_width_ui(blocks, bits=2048) == pytest.approx(1 - 0.10 - 2 * tail * 0.01, abs=1e-3)
+    wide = dataclasses.replace(blocks, latch_aperture=0.2)
+    assert model.stat_eye_width_ui(wide, bits=2048) == pytest.approx(1 - 0.20 - 2 * tail * 0.01, abs=1e-3)
+    rough = Conditions(random_jitter=0.02)
+    assert model.stat_eye_width_ui(blocks, rough, bits=2048) == pytest.approx(1 - 0.10 - 4 * tail * 0.01, abs=1e-3)
+
+
+def test_bathtub_of_an_eye_without_isi(design):
+    blocks = clean_pulse(design)
+    edge = 0.5 - 0.05 - 0.06
+    rates = model.bathtub(blocks, [-edge, 0.0, edge], bits=2048)
+    # the nearer crossing lies 0.06 UI, six sigma, away at both ends, for the bits that cross there
+    assert rates[0] == pytest.approx(transitions(2048) * 9.866e-10, rel=0.02)
+    assert rates[2] == pytest.approx(transitions(2048) * 9.866e-10, rel=0.02)
+    assert rates[1] < 1e-30
+
+
+def test_channel_closes_the_eye(design):
+    assert 0.6 < model.eye_width_ui(design) < 0.9
+    assert model.stat_eye_width_ui(design, bits=4096) < model.eye_width_ui(design) - 0.2
+
+
+def test_jitter_tolerance_falls_past_the_loop_bandwidth(design):
+    link = model.lock(design)
+    slow = model.jitter_tolerance(design, 5e6, steps=4, locked=link)
+    fast = model.jitter_tolerance(design, 50e6, steps=4, locked=link)
+    assert slow > 2 * fast
+    assert 0.35 < fast < 1.0
+
+
+def test_loop_error_transfer_is_that_of_the_type_two_loop(design):
+    # 20 uA/UI, 1.5 GHz/V and 4 bits a ring period through 1 kohm and 45 pF
+    gain = 4 * 1.5e9 * 20e-6
+    natural = math.sqrt(gain / 45e-12)
+    quiet = Conditions(random_jitter=0.0)
+    locked = model.lock(clean_pulse(design), quiet)
+    for frequency in (5e6, 20e6):
+        s = 2j * math.pi * frequency
+        error = abs(s * s / (s * s + gain * 1e3 * s + natural ** 2))
+        link = copy.copy(locked)
+        link.conditions = dataclasses.replace(quiet, sinusoidal_amplitude=0.2, sinusoidal_frequency=frequency)
+        settle, measure = model.jitter_bits(frequency)
+        margins = link.track(prbs(7, settle + measure + 60), settle)
+        # Without ISI the least margin is 0.45 UI less the peak tracking error.
+        assert 0.45 - margins.min() == pytest.approx(0.1 * error, rel=0.05)
+
+
+def test_track_without_crossings_fails(design):
+    link = model.lock(design)
+    with pytest.raises(MeasurementError):
+        link.track(numpy.zeros(500, dtype=int))
+    with pytest.raises(MeasurementError):
+        link.track(prbs(7, 30))
+
+
+def test_loop_figures_of_the_design(design):
+    detector, ring, bandwidth, damping = model.loop_figures(model.lock(design))
+    assert detector == pytest.approx(20e-6, rel=1e-3)
+    assert ring == pytest.approx(1.5e9, rel=1e-3)
+    assert bandwidth == pytest.approx(4 * 1.5e9 * 20e-6 * 1e3 / (2 * math.pi), rel=1e-3)
+    assert damping == pytest.approx(0.5 * 1e3 * math.sqrt(4 * 1.5e9 * 20e-6 * 45e-12), rel=1e-3)
+
+
+# BLOCK FIGURES
+
+def test_blocks_round_trip_through_json(design):
+    assert Blocks.from_json(design.to_json()) == design
+    arrays = dataclasses.replace(design, ring_hertz=numpy.array(design.ring_hertz), push_amperes=numpy.array(design.push_amperes))
+    assert Blocks.from_json(arrays.to_json()) == design
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.pop("filter_farads"),
+    lambda data: data.update(ring_hertz=data["ring_hertz"][:7]),
+    lambda data: data.update(ring_hertz=[row[:4] for row in data["ring_hertz"]]),
+    lambda data: data.update(push_amperes=data["push_amperes"][:6]),
+    lambda data: data.update(ring_vctrl=data["ring_vctrl"][::-1]),
+    lambda data: data.update(detector_charge=data["detector_charge"][:-1]),
+    lambda data: data.update(leakage_hold=[0.0, "none", 0.0]),
+    lambda data: data.update(vref=None),
+    lambda data: data.update(spare=1.0),
+])
+def test_garbled_blocks_fail(design, change):
+    data = json.loads(design.to_json())
+    change(data)
+    with pytest.raises(BlocksError):
+        Blocks.from_json(json.dumps(data))
+
+
+def test_blocks_that_are_not_json_fail():
+    with pytest.raises(BlocksError):
+        Blocks.from_json("{ring_vctrl: [0.2")
+    with pytest.raises(BlocksError):
+        Blocks.from_json("[1, 2]")
+
+
+# PLOTS
+
+def test_plots_are_small_pngs(design, tmp_path):
+    link = model.lock(design, cycles=20)
+    for state, error in (("RESET", None), ("FLL", 300), (None, -2), ("TRACK", 0)):
+        link.run(100, "pd", 3, 4)
+        link.record(state, error)
+    plots.training_plot(link.trace, tmp_path / "training.png", "Training")
+    plots.bathtub_plot([-0.4, 0.0, 0.4], [1e-3, 1e-20, 1e-3], tmp_path / "bathtub.png", "Bathtub")
+    plots.jitter_tolerance_plot([1e6, 20e6, 100e6], [30, 0.7, 0.5], tmp_path / "tolerance.png", "Tolerance")
+    for name in ("training", "bathtub", "tolerance"):
+        path = tmp_path / f"{name}.png"
+        assert path.read_bytes()[:4] == b"\x89PNG" and path.stat().st_size < 60e3
