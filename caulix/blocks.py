@@ -7,8 +7,9 @@ import time
 
 import numpy
 
-from caulix import lane, spice, waveform
-from caulix.model import Blocks, BlocksError
+from caulix import lane, model, spice, waveform
+from caulix.model import Blocks, BlocksError, buffer_waveform
+from caulix.prbs import prbs
 from caulix.waveform import MeasurementError
 
 UNIT = lane.UNIT
@@ -182,8 +183,33 @@ def control(name, source):
     return f"V{name} {name}_source 0 {source}\nR{name} {name}_source {name} {SOURCE_OHMS:g}"
 
 
+# The gm stage's own CAL gates and dummy pairs on the phases, wired as in rx_gm_stage, with
+# VBNCAL at VSS as outside CAL. A lump of 1 fF a side in their place read the ring 0.5% slow
+# against the slice, since the gates of the idle pairs load the phases far less.
+CAL_INPUTS = """* CAL INPUTS OF THE GM STAGE
+Xerrcal0 C0P C0N C135N C135P ERRCAL0P ERRCAL0N 0 VDD 0 rx_gm_cal_gate
+Xerrcal1 C90P C90N C45P C45N ERRCAL1P ERRCAL1N 0 VDD 0 rx_gm_cal_gate
+Xerrcal2 C0N C0P C135P C135N ERRCAL2P ERRCAL2N 0 VDD 0 rx_gm_cal_gate
+Xerrcal3 C90N C90P C45N C45P ERRCAL3P ERRCAL3N 0 VDD 0 rx_gm_cal_gate
+Xrefcal0 C45P C45N C135N C135P REFCAL0P REFCAL0N 0 VDD 0 rx_gm_cal_gate
+Xrefcal1 C135P C135N C45P C45N REFCAL1P REFCAL1N 0 VDD 0 rx_gm_cal_gate
+Xrefcal2 C45N C45P C135P C135N REFCAL2P REFCAL2N 0 VDD 0 rx_gm_cal_gate
+Xrefcal3 C135N C135P C45N C45P REFCAL3P REFCAL3N 0 VDD 0 rx_gm_cal_gate
+N680 VDD C0P DUMMY0 0 nmos_lvt nfin=8 $ dummy pair of the gm stage on C0
+N681 VDD C0N DUMMY0 0 nmos_lvt nfin=8 $ matches N680
+N682 DUMMY0 0 0 0 nmos_lvt nfin=1 $ dummy tail, off with VBNCAL
+N690 VDD C90P DUMMY90 0 nmos_lvt nfin=8 $ dummy pair of the gm stage on C90
+N691 VDD C90N DUMMY90 0 nmos_lvt nfin=8 $ matches N690
+N692 DUMMY90 0 0 0 nmos_lvt nfin=1 $ dummy tail, off with VBNCAL
+CDUMMY0 DUMMY0 0 {cwire*cscale}
+CDUMMY90 DUMMY90 0 {cwire*cscale}
+""" + "\n".join(f"C{path}CAL{index}{side} {path}CAL{index}{side} 0 {{cwire*cscale}}"
+                for path in ("ERR", "REF") for index in range(4) for side in "PN")
+
+
 def ring_load(cal_inputs=True):
-    """The ring's load in the slice: clock buffer with its latch and window pins, CAL inputs, converter."""
+    """The ring's load in the slice: clock buffer with its latch and window pins, the gm stage's CAL
+    gates as outside CAL, converter."""
     lines = ["* RING LOAD",
              "* Clock buffer on C0 and C90, with the clock pins of the latches it drives (CKI five and",
              "* CKQ seven, 2.5 fF a pin) and the window pins of the AND gates.",
@@ -193,8 +219,7 @@ def ring_load(cal_inputs=True):
     pins |= {f"W3{index}{side}": 3 for index in range(4) for side in "PN"}
     lines += [f"C{pin} {pin} 0 {{{femto}f*cscale}}" for pin, femto in pins.items()]
     if cal_inputs:
-        lines.append("* CAL inputs of the gm stage, 1 fF a side on every phase")
-        lines += [f"CCAL{phase}{side} C{phase}{side} 0 {{1f*cscale}}" for phase in (0, 45, 90, 135) for side in "PN"]
+        lines.append(CAL_INPUTS)
     lines += ["* Converter to the dividers, with the divider's clock input",
               "Xconvert C0P C0N CLK VBN VDD 0 rx_cml_to_cmos",
               "CDIVIDER CLK 0 {1f*cscale}"]
@@ -493,10 +518,22 @@ def comparator_offset(path, volts):
     return flip_point(inputs, decisions)
 
 
-# BUFFER PULSE RESPONSE
+# FRONT END: PAD AND BUFFER
 PULSE_START = 0.3e-9
 PULSE_STEP = UNIT / 32
 PULSE_SAMPLES = 30 * 32
+# Latch clocks of the front-end decks: CK0 and CK90 at 4 GHz, 0.3 V CML, swapped for CK180 and CK270.
+LATCH_CLOCKS = """VK0P K0P 0 PULSE({vdd} {vdd-0.3} 125p 15p 15p 110p 250p)
+VK0N K0N 0 PULSE({vdd-0.3} {vdd} 125p 15p 15p 110p 250p)
+VK1P K1P 0 PULSE({vdd} {vdd-0.3} 187.5p 15p 15p 110p 250p)
+VK1N K1N 0 PULSE({vdd-0.3} {vdd} 187.5p 15p 15p 110p 250p)"""
+CLOCK_PAIRS = (("K0P", "K0N"), ("K1P", "K1N"), ("K0N", "K0P"), ("K1N", "K1P"))
+TRANSFER_VOLTS = 0.5       # source EMF each way, about 250 mV at the pads
+TRANSFER_STEP = 0.01
+POLE_SEARCH = (5e9, 200e9)
+POLE_STEPS = 40
+PATTERN_SETTLE = 30        # bits before the eye, as long as the pulse response
+PATTERN_BITS = PATTERN_SETTLE + 127
 
 
 def transmitter_pulse(name, pulse):
@@ -514,43 +551,116 @@ def transmitter_pulse(name, pulse):
     return "\n".join(lines)
 
 
-def pulse_deck(output):
-    """Transmitter, coupling, channel, termination and buffer into four latches, with and without a pulse."""
-    lines = ["* SUPPLY", "Vdd VDD 0 {vdd}",
-             "* LATCH CLOCKS",
-             "* CK0 and CK90 at 4 GHz, 0.3 V CML, swapped for CK180 and CK270.",
-             "VK0P K0P 0 PULSE({vdd} {vdd-0.3} 125p 15p 15p 110p 250p)",
-             "VK0N K0N 0 PULSE({vdd-0.3} {vdd} 125p 15p 15p 110p 250p)",
-             "VK1P K1P 0 PULSE({vdd} {vdd-0.3} 187.5p 15p 15p 110p 250p)",
-             "VK1N K1N 0 PULSE({vdd-0.3} {vdd} 187.5p 15p 15p 110p 250p)"]
-    clocks = (("K0P", "K0N"), ("K1P", "K1N"), ("K0N", "K0P"), ("K1N", "K1P"))
-    for name, pulse in (("pulse", True), ("quiet", False)):
-        lines += [f"* {name.upper()} COPY",
-                  f"Iref{name} VDD IREF{name} 20u",
-                  f"Xbias{name} IREF{name} VBN{name} VREF{name} VDD 0 rx_bias",
-                  transmitter_pulse(name, pulse)]
-        for side in "pn":
-            lines += [f"Rtx{name}{side} tx{name}{side} txo{name}{side} 50",
-                      f"Cac{name}{side} txo{name}{side} ch{name}{side} 100p",
-                      f"Xchannel{name}{side} ch{name}{side} PAD{name}{side} host_channel"]
-        lines += [f"Xterm{name} PAD{name}p PAD{name}n VDD 0 rx_termination",
-                  f"Xbuffer{name} PAD{name}p PAD{name}n B{name}p B{name}n VBN{name} VDD 0 rx_input_buffer"]
-        for index, (positive, negative) in enumerate(clocks):
-            lines += [f"RK{name}{index}p {positive} CK{name}{index}p 300",
-                      f"RK{name}{index}n {negative} CK{name}{index}n 300",
-                      f"Xlatch{name}{index} B{name}p B{name}n CK{name}{index}p CK{name}{index}n Q{name}{index}p Q{name}{index}n VBN{name} VDD 0 rx_latch",
-                      f"CQ{name}{index}p Q{name}{index}p 0 {{3f*cscale}}",
-                      f"CQ{name}{index}n Q{name}{index}n 0 {{3f*cscale}}"]
-    lines.insert(0, ".include benches/host_channel.sp")
-    stop = PULSE_START + PULSE_STEP * PULSE_SAMPLES + 10e-12
-    lines.append(transient(stop, output, ["v(Bpulsep)-v(Bpulsen)", "v(Bquietp)-v(Bquietn)"]))
+def front_end(name):
+    """Coupling, channel, termination and buffer into four clocked latches, behind the EMF at tx{name}p and tx{name}n."""
+    lines = [f"* {name.upper() or 'FRONT END'} COPY",
+             f"Iref{name} VDD IREF{name} 20u",
+             f"Xbias{name} IREF{name} VBN{name} VREF{name} VDD 0 rx_bias"]
+    for side in "pn":
+        lines += [f"Rtx{name}{side} tx{name}{side} txo{name}{side} 50",
+                  f"Cac{name}{side} txo{name}{side} ch{name}{side} 100p",
+                  f"Xchannel{name}{side} ch{name}{side} PAD{name}{side} host_channel"]
+    lines += [f"Xterm{name} PAD{name}p PAD{name}n VDD 0 rx_termination",
+              f"Xbuffer{name} PAD{name}p PAD{name}n B{name}p B{name}n VBN{name} VDD 0 rx_input_buffer"]
+    for index, (positive, negative) in enumerate(CLOCK_PAIRS):
+        lines += [f"RK{name}{index}p {positive} CK{name}{index}p 300",
+                  f"RK{name}{index}n {negative} CK{name}{index}n 300",
+                  f"Xlatch{name}{index} B{name}p B{name}n CK{name}{index}p CK{name}{index}n Q{name}{index}p Q{name}{index}n VBN{name} VDD 0 rx_latch",
+                  f"CQ{name}{index}p Q{name}{index}p 0 {{3f*cscale}}",
+                  f"CQ{name}{index}n Q{name}{index}n 0 {{3f*cscale}}"]
     return "\n".join(lines)
 
 
-def pulse_response(path):
-    """Buffer output for the pulse less that for none, from the pulse's start."""
-    time, (pulsed, quiet) = columns(path, 2)
-    return pulse_difference(time, pulsed, quiet, PULSE_START, PULSE_STEP, PULSE_SAMPLES)
+def pulse_deck(output):
+    """The front end with and without a pulse, at the pads and at the buffer output."""
+    lines = [".include benches/host_channel.sp", "* SUPPLY", "Vdd VDD 0 {vdd}", "* LATCH CLOCKS", LATCH_CLOCKS]
+    for name, pulse in (("pulse", True), ("quiet", False)):
+        lines += [transmitter_pulse(name, pulse), front_end(name)]
+    stop = PULSE_START + PULSE_STEP * PULSE_SAMPLES + 10e-12
+    lines.append(transient(stop, output, ["v(PADpulsep)-v(PADpulsen)", "v(PADquietp)-v(PADquietn)",
+                                          "v(Bpulsep)-v(Bpulsen)", "v(Bquietp)-v(Bquietn)"]))
+    return "\n".join(lines)
+
+
+def pulse_responses(path):
+    """Pad voltage and buffer output for the pulse less those for none, from the pulse's start."""
+    time, (pad, pad_quiet, buffer, buffer_quiet) = columns(path, 4)
+    return (pulse_difference(time, pad, pad_quiet, PULSE_START, PULSE_STEP, PULSE_SAMPLES),
+            pulse_difference(time, buffer, buffer_quiet, PULSE_START, PULSE_STEP, PULSE_SAMPLES))
+
+
+def transfer_deck(output):
+    """Termination and buffer into four latches, the pads swept at DC by a differential source of 100 ohm."""
+    lines = [supply(),
+             "* DIFFERENTIAL SOURCE",
+             "* The source floats, so the termination's centre tap sets the common mode as in the link.",
+             "VIN INP INN 0", "RINP INP PADP 50", "RINN INN PADN 50",
+             "* TERMINATION, BUFFER AND LATCHES",
+             "Xterm PADP PADN VDD 0 rx_termination",
+             "Xbuffer PADP PADN BP BN VBN VDD 0 rx_input_buffer",
+             "VKP KPS 0 {vdd}", "VKN KNS 0 {vdd-0.3}"]
+    for index in range(4):
+        lines += [f"RK{index}p KPS CK{index}p 300", f"RK{index}n KNS CK{index}n 300",
+                  f"Xlatch{index} BP BN CK{index}p CK{index}n Q{index}p Q{index}n VBN VDD 0 rx_latch"]
+    lines += ["* SWEEP", ".options klu pivrel=0.1", ".control",
+              f"dc VIN {-TRANSFER_VOLTS:g} {TRANSFER_VOLTS:g} {TRANSFER_STEP:g}",
+              f"wrdata {output} v(PADP)-v(PADN) v(BP)-v(BN)", ".endc"]
+    return "\n".join(lines)
+
+
+def transfer_curve(path):
+    """Differential pad voltage and buffer output of the sweep, the pad voltage rising."""
+    _, (pad, output) = columns(path, 2)
+    if pad.size < 3 or numpy.any(numpy.diff(pad) <= 0) or not (pad[0] < 0 < pad[-1]):
+        raise MeasurementError("the sweep's pad voltage must rise through zero")
+    return pad, output
+
+
+def buffer_pole(pad, buffer, step, inputs, outputs):
+    """Pole (Hz) behind the transfer curve that carries the pad's pulse response nearest to the buffer's.
+
+    The search is a golden section over the logarithm of the pole, a fixed count of steps.
+    """
+    quiet = numpy.interp(0.0, inputs, outputs)
+
+    def error(logarithm):
+        response = buffer_waveform(pad, step, inputs, outputs, numpy.exp(logarithm))
+        return float(numpy.sum((response - quiet - buffer) ** 2))
+
+    ratio = (numpy.sqrt(5) - 1) / 2
+    low, high = numpy.log(POLE_SEARCH[0]), numpy.log(POLE_SEARCH[1])
+    for _ in range(POLE_STEPS):
+        first, second = high - ratio * (high - low), low + ratio * (high - low)
+        if error(first) < error(second):
+            high = second
+        else:
+            low = first
+    hertz = float(numpy.exp((low + high) / 2))
+    if not POLE_SEARCH[0] * 1.01 < hertz < POLE_SEARCH[1] / 1.01:
+        raise MeasurementError(f"the buffer's pole fits at the end of its search, {hertz:.3g} Hz")
+    return hertz
+
+
+def pattern_deck(output):
+    """The front end carrying PRBS7 from the bench transmitter."""
+    lines = [".include benches/host_channel.sp", "* SUPPLY", "Vdd VDD 0 {vdd}", "* LATCH CLOCKS", LATCH_CLOCKS,
+             "* TRANSMITTER", lane.transmitter(prbs(7, PATTERN_BITS), PULSE_START), front_end("")]
+    stop = PULSE_START + PATTERN_BITS * UNIT
+    lines.append(transient(stop, output, ["v(PADp)-v(PADn)", "v(Bp)-v(Bn)"]))
+    return "\n".join(lines)
+
+
+def pattern_eye(path):
+    """Eye width (UI) at the buffer output of the front-end run, after the settling bits."""
+    time, (_, buffer) = columns(path, 2)
+    start = PULSE_START + PATTERN_SETTLE * UNIT
+    return waveform.eye_width(time, buffer, UNIT, start, time[-1])[0]
+
+
+def model_pattern_eye(blocks):
+    """Eye width (UI) of the model's buffer output for the bits of the front-end run, after the same settling bits."""
+    time, value = model.pattern_waveform(blocks, prbs(7, PATTERN_BITS), UNIT)
+    return waveform.eye_width(time, value, UNIT, PATTERN_SETTLE * UNIT, time[-1], blocks.latch_offset)[0]
 
 
 # OPERATING POINTS
@@ -684,6 +794,8 @@ def measure(folder=None):
         calibration = pool.submit(cal)
         comparator = pool.submit(after_operating, "comparator", comparator_deck)
         pulse = pool.submit(simulate, "pulse", pulse_deck("pulse.txt"), seconds, folder)
+        transfer = pool.submit(simulate, "transfer", transfer_deck("transfer.txt"), seconds, folder)
+        front = pool.submit(simulate, "pattern", pattern_deck("pattern.txt"), seconds, folder)
 
         figures = operating_figures(operating.result()[1])
         table, gains = ring_table(low.result()[0], range(0, 4))
@@ -694,8 +806,11 @@ def measure(folder=None):
         band, (path, _) = calibration.result()
         cal = cal_charges(path)
         offset = comparator_offset(comparator.result()[0], volts)
-        response = pulse_response(pulse.result()[0])
+        pad, buffer = pulse_responses(pulse.result()[0])
+        inputs, outputs = transfer_curve(transfer.result()[0])
+        front_eye = pattern_eye(front.result()[0])
     wall = time.monotonic() - began
+    hertz = buffer_pole(pad, buffer, PULSE_STEP, inputs, outputs)
 
     blocks = Blocks(source=os.environ.get("SIGNOFF_CORNER", "unknown"), vdd=volts, vref=figures["vref"],
                     vref_ohms=figures["vref_ohms"],
@@ -705,10 +820,12 @@ def measure(folder=None):
                     push_amperes=figures["push_amperes"], pull_amperes=figures["pull_amperes"],
                     leakage_vctrl=list(LEAKAGE_VCTRL), leakage_hold=figures["leakage_hold"],
                     leakage_fll=figures["leakage_fll"], pump_up=figures["pump_up"], pump_down=figures["pump_down"],
-                    cal_charge=cal, comparator_offset=offset, pulse_step=PULSE_STEP, pulse_response=list(response),
+                    cal_charge=cal, comparator_offset=offset, pulse_step=PULSE_STEP, pad_response=list(pad),
+                    buffer_input=list(inputs), buffer_output=list(outputs), buffer_hertz=hertz,
                     latch_aperture=LATCH_APERTURE, latch_offset=LATCH_OFFSET)
     blocks.check()
-    extra = {"gains": gains, "cal_band": band, "pd_idle": figures["pd_idle"], "seconds": seconds, "wall": wall}
+    extra = {"gains": gains, "cal_band": band, "pd_idle": figures["pd_idle"], "buffer_pulse": list(buffer),
+             "front_end_eye": front_eye, "seconds": seconds, "wall": wall}
     return blocks, extra
 
 
@@ -741,8 +858,18 @@ def figures(blocks, extra):
     for code, value in enumerate(blocks.cal_charge):
         found[f"cal_code{code}_fc"] = value * 1e15
     found["comparator_offset_mv"] = blocks.comparator_offset * 1e3
-    found["pulse_peak_mv"] = max(blocks.pulse_response) * 1e3
-    found["pulse_peak_ui"] = int(numpy.argmax(blocks.pulse_response)) * blocks.pulse_step / UNIT
+    found["pad_peak_mv"] = max(blocks.pad_response) * 1e3
+    found["pad_peak_ui"] = int(numpy.argmax(blocks.pad_response)) * blocks.pulse_step / UNIT
+    found["pulse_peak_mv"] = max(extra["buffer_pulse"]) * 1e3
+    found["pulse_peak_ui"] = int(numpy.argmax(extra["buffer_pulse"])) * blocks.pulse_step / UNIT
+    found["buffer_gain"] = float(numpy.interp(0.0, blocks.buffer_input, numpy.gradient(blocks.buffer_output, blocks.buffer_input)))
+    found["buffer_low_mv"] = min(blocks.buffer_output) * 1e3
+    found["buffer_high_mv"] = max(blocks.buffer_output) * 1e3
+    found["buffer_pole_ghz"] = blocks.buffer_hertz / 1e9
+    found["eye_width_ui"] = model.eye_width_ui(blocks)
+    found["front_end_eye_width_ui"] = extra["front_end_eye"]
+    found["front_end_model_eye_width_ui"] = model_pattern_eye(blocks)
+    found["front_end_eye_error_pct"] = 100 * abs(found["front_end_model_eye_width_ui"] / extra["front_end_eye"] - 1)
     found["latch_aperture_ui"] = blocks.latch_aperture
     found["latch_offset_mv"] = blocks.latch_offset * 1e3
     for name, value in extra["seconds"].items():

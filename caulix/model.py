@@ -11,7 +11,7 @@ import typing
 
 import numpy
 from scipy.interpolate import PchipInterpolator
-from scipy.signal import fftconvolve
+from scipy.signal import fftconvolve, lfilter
 from scipy.special import ndtr
 
 from caulix import channel, plots, waveform
@@ -29,6 +29,7 @@ BITS_PER_RING_PERIOD = 4
 TARGET_RATE = 1e-12
 SAMPLES_PER_UNIT = 32
 BUFFER_GAIN = 2.8
+BUFFER_LIMIT = 0.3             # V, the whole 2 mA tail through one 150 ohm load
 BUFFER_HERTZ = 31.6e9
 
 
@@ -65,9 +66,12 @@ class Blocks:
     pump_down: float               # A, FLL pump current with FDN, positive as a magnitude
     cal_charge: list               # C, net charge into the filter per ring period in CAL, at trim codes 0 to 7
     comparator_offset: float       # V, input-referred, positive when CMP needs the capacitor above VREF by it
-    pulse_step: float              # s, sample step of pulse_response
-    pulse_response: list           # V, buffer output (differential) for one 1-UI pulse of the transmitter,
-                                   # less its output for no pulse; sample 0 is the pulse's start at the transmitter
+    pulse_step: float              # s, sample step of pad_response
+    pad_response: list             # V, pad voltage (differential) for one 1-UI pulse of the transmitter, less
+                                   # that for no pulse; sample 0 is the pulse's start at the transmitter
+    buffer_input: list             # V, differential pad voltage of the buffer's DC transfer curve, rising
+    buffer_output: list            # V, differential buffer output at those points
+    buffer_hertz: float            # Hz, pole of the buffer behind its transfer curve
     latch_aperture: float          # UI, sampling aperture of the latch
     latch_offset: float            # V, input-referred offset of buffer plus latch
 
@@ -99,14 +103,20 @@ class Blocks:
         ring_unit = 1 / 4e9 / BITS_PER_RING_PERIOD
         cal = [(1.02 * current * ERR_WIDTH - pull) * ring_unit for current in push]
 
+        # FRONT END
+        # The pads see the channel into the termination. The buffer limits at its tail current with a
+        # small-signal gain of 2.8, and its 31.6 GHz bandwidth from the pads stands as the pole behind the curve.
         step = 1e-12
+        inputs = numpy.linspace(-0.25, 0.25, 51)
+        outputs = BUFFER_LIMIT * numpy.tanh(BUFFER_GAIN * inputs / BUFFER_LIMIT)
         return cls(source="design", vdd=0.7, vref=vref, vref_ohms=25e3, filter_ohms=1e3, filter_farads=45e-12,
                    ring_vctrl=vctrl, ring_hertz=ring,
                    detector_phase=phases, detector_charge=[slope * phase for phase in phases], detector_trim=4,
                    push_amperes=push, pull_amperes=pull,
                    leakage_vctrl=[0.20, 0.35, 0.50], leakage_hold=[0.0, 0.0, 0.0], leakage_fll=[0.0, 0.0, 0.0],
                    pump_up=5e-6, pump_down=5e-6, cal_charge=cal, comparator_offset=0.0,
-                   pulse_step=step, pulse_response=list(design_pulse(step, 40 * unit, unit)),
+                   pulse_step=step, pad_response=list(design_pad(step, 40 * unit, unit)),
+                   buffer_input=list(inputs), buffer_output=list(outputs), buffer_hertz=BUFFER_HERTZ,
                    latch_aperture=0.10, latch_offset=0.0)
 
     def to_json(self):
@@ -149,7 +159,7 @@ class Blocks:
         try:
             scalars = [float(getattr(self, name)) for name in (
                 "vdd", "vref", "vref_ohms", "filter_ohms", "filter_farads", "pull_amperes", "pump_up",
-                "pump_down", "comparator_offset", "pulse_step", "latch_aperture", "latch_offset")]
+                "pump_down", "comparator_offset", "pulse_step", "buffer_hertz", "latch_aperture", "latch_offset")]
             points = table("ring_vctrl", rising=True)
             ring = numpy.asarray(self.ring_hertz, dtype=float)
             table("detector_phase", rising=True)
@@ -159,7 +169,9 @@ class Blocks:
             table("leakage_hold", len(self.leakage_vctrl))
             table("leakage_fll", len(self.leakage_vctrl))
             table("cal_charge", CODES)
-            table("pulse_response")
+            table("pad_response")
+            table("buffer_input", rising=True)
+            table("buffer_output", len(self.buffer_input))
         except (TypeError, ValueError) as failure:
             raise BlocksError(f"block figures are garbled: {failure}") from failure
         if not all(math.isfinite(value) for value in scalars):
@@ -170,34 +182,47 @@ class Blocks:
             raise BlocksError("every band's frequency must rise with VCTRL")
         if self.detector_trim not in range(CODES):
             raise BlocksError("detector_trim must be a code from 0 to 7")
-        if min(self.vref_ohms, self.filter_ohms, self.filter_farads, self.pulse_step) <= 0:
-            raise BlocksError("resistors, the capacitor and the pulse step must be positive")
+        if min(self.vref_ohms, self.filter_ohms, self.filter_farads, self.pulse_step, self.buffer_hertz) <= 0:
+            raise BlocksError("resistors, the capacitor, the pulse step and the buffer's pole must be positive")
+        if not self.buffer_input[0] < 0 < self.buffer_input[-1]:
+            raise BlocksError("the buffer's transfer curve must span both signs of the input")
 
 
 # CHANNEL AND BUFFER
 
-def design_pulse(step, span, unit):
-    """Buffer output for one 1-UI pulse of the bench transmitter, through the host channel and a one-pole buffer."""
+def design_pad(step, span, unit):
+    """Pad voltage for one 1-UI pulse of the bench transmitter, through the host channel into the termination."""
     ladder = channel.design(channel.SKIN_DB, channel.DIELECTRIC_DB)
     frequency = numpy.arange(1, 501) * 200e6
-    response = channel.s21(ladder, frequency) * BUFFER_GAIN / (1 + 1j * frequency / BUFFER_HERTZ)
+    response = channel.s21(ladder, frequency)
     time = numpy.arange(int(round(span / step))) * step
     # A pulse of the transmitter steps its EMF by twice the swing it gives a matched load.
     return waveform.pulse(frequency, response, time, start=0.0, width=unit, edge=EDGE, amplitude=2 * SWING)
 
 
-def pattern_waveform(blocks, bits, unit):
-    """Buffer output for a bit pattern, by superposition of the pulse response, 32 samples a UI.
+def buffer_waveform(pad, step, inputs, outputs, hertz):
+    """Buffer output for a differential pad waveform sampled at step: the transfer curve, then the pole."""
+    curve = numpy.interp(pad, inputs, outputs)
+    decay = math.exp(-2 * math.pi * hertz * step)
+    # Start the pole settled on the first sample.
+    return lfilter([1 - decay], [1, -decay], curve, zi=[decay * curve[0]])[0]
 
-    Each bit adds the pulse response times (bit - 1/2), because the link is AC-coupled
-    and the pulse response is taken against the level of no pulse.
+
+def pattern_waveform(blocks, bits, unit):
+    """Buffer output for a bit pattern, 32 samples a UI.
+
+    The channel, pad capacitance and termination are linear, so the pad voltage is a
+    superposition of the pad's pulse response. Each bit adds it times (bit - 1/2), because
+    the link is AC-coupled and the response is taken against the level of no pulse. The
+    buffer then compresses the pad voltage along its transfer curve, and its pole follows.
     """
     step = unit / SAMPLES_PER_UNIT
-    source = numpy.arange(len(blocks.pulse_response)) * blocks.pulse_step
-    pulse = numpy.interp(numpy.arange(0, source[-1], step), source, blocks.pulse_response)
+    source = numpy.arange(len(blocks.pad_response)) * blocks.pulse_step
+    pulse = numpy.interp(numpy.arange(0, source[-1], step), source, blocks.pad_response)
     symbols = numpy.zeros(len(bits) * SAMPLES_PER_UNIT)
     symbols[::SAMPLES_PER_UNIT] = numpy.asarray(bits, dtype=float) - 0.5
-    value = fftconvolve(symbols, pulse)[:symbols.size]
+    pad = fftconvolve(symbols, pulse)[:symbols.size]
+    value = buffer_waveform(pad, step, blocks.buffer_input, blocks.buffer_output, blocks.buffer_hertz)
     return numpy.arange(symbols.size) * step, value
 
 
@@ -217,7 +242,7 @@ def pattern(blocks, bits, unit):
     """The pattern's crossings, its data centre and, per bit boundary, the ISI displacement of its crossing."""
     time, value = pattern_waveform(blocks, bits, unit)
     found = waveform.crossings(time, value, blocks.latch_offset) / unit
-    span = int(math.ceil(len(blocks.pulse_response) * blocks.pulse_step / unit)) + 1
+    span = int(math.ceil(len(blocks.pad_response) * blocks.pulse_step / unit)) + 1
     steady = found[(found >= span) & (found < len(bits) - 2)]
     if steady.size < 4:
         raise waveform.MeasurementError(f"only {steady.size} crossings in a pattern of {len(bits)} bits")
@@ -552,7 +577,7 @@ EYE_PERIODS = 4
 def eye_width_ui(blocks, periods=EYE_PERIODS):
     """Eye width (UI) at the buffer output for PRBS7, measured on the model's waveform as the lane measures its own."""
     unit = 1 / Conditions().data_rate
-    settle = int(math.ceil(len(blocks.pulse_response) * blocks.pulse_step / unit)) + 1
+    settle = int(math.ceil(len(blocks.pad_response) * blocks.pulse_step / unit)) + 1
     bits = prbs(7, settle + 127 * periods)
     time, value = pattern_waveform(blocks, bits, unit)
     width, _ = waveform.eye_width(time, value, unit, settle * unit, time[-1], blocks.latch_offset)
@@ -617,7 +642,7 @@ def jitter_search(blocks, frequency, conditions=None, steps=JTOL_STEPS, locked=N
     conditions = conditions if conditions is not None else Conditions()
     locked = locked if locked is not None else lock(blocks, conditions)
     settle, measure = jitter_bits(frequency, conditions.data_rate)
-    span = int(math.ceil(len(blocks.pulse_response) * blocks.pulse_step * conditions.data_rate)) + 3
+    span = int(math.ceil(len(blocks.pad_response) * blocks.pulse_step * conditions.data_rate)) + 3
     bits = prbs(7, span + settle + measure)
     trials = []
 

@@ -45,21 +45,29 @@ Findings of the first review
      - serious
      - A proportional FLL that holds the pump for a time set by the count
        error, capped at 1024 WCLK, with a time-out of 12 counts.
-     - Not built yet. The logic and the link model come in the next part and
-       stand in ``signoff/pending``.
+     - logic bench (``make logic``, RTL in Icarus around the link model at
+       the design values): acquisition from band 0 and from band 7 with
+       residuals of -150, 0 and +150 MHz at local ring gains of 0.47, 1.5
+       and 3.58 GHz/V reaches LOCKED in 207 to 471 us in every case (ten
+       cases in CI, 51 in ``benches/logic.py --all``). The FLL halves its
+       gain on an overshoot and doubles it when the error does not shrink.
    * - R4
      - With 8192 counts of 122 ppm and a count off by two, a hand-over at 3
        counts can hide 470 ppm.
      - moderate
      - 4096 reference cycles (16384 counts, 61 ppm each) and a hand-over at
        4 counts or fewer.
-     - Not built yet (logic).
+     - logic bench: with the ring held at +350, +410, +480 and -410 ppm and
+       the pump made ineffective, the counts read 5 to 8 and no case hands
+       over above 400 ppm.
    * - R5
      - With the reference stopped, no count completes and the sequencer hangs.
      - moderate
      - Every count is bounded at 32768 WCLK, and expiry sets REF_LOST and
        returns to RESET.
-     - Not built yet (logic).
+     - logic bench: with the reference stopped in BAND, FLL and TRACK,
+       REF_LOST comes within 32768 WCLK, the sequencer restarts, and it locks
+       again once the reference returns.
    * - R6
      - 250 bits less settling and latency leave fewer than 127 bits in whole
        words.
@@ -87,7 +95,9 @@ Findings of the first review
      - moderate
      - A 2048-WCLK window, a comparator pair of at least 16 fins, 0.07 UI of
        static phase offset in the budget.
-     - rx_comparator has a 16-fin pair. The trim bench is not built yet.
+     - rx_comparator has a 16-fin pair. In the logic bench a comparator
+       offset of +30 and -30 mV leaves trim codes 5 and 3, with +4.0% and
+       -4.0% of UP/DN mismatch in the model. The trim bench is not built yet.
    * - R10
      - A 1:2 stage on CLK1G keeps 8 of each 16 bits.
      - moderate
@@ -126,9 +136,15 @@ Cases of the second reading
      - serious
      - Hold LFRST through BAND, bound the net VCTRL leakage in FLL at 0.25 nA,
        and carry the measured leakage in the link model.
-     - Partly built. The reset switch of rx_loop_filter leaks 61 pA at
-       105 C (development deck at ss_hot). The gm stage's HOLD leakage, the
-       logic rule and the model's leakage stand in ``signoff/pending``.
+     - The logic holds LFRST through BAND. The leakage bench (own row
+       gm_leakage, five seeds) measures at most 0.137 nA at tt with its
+       105 C cases and 0.193 nA at ss_hot, with the gm stage, filter and
+       comparator attached. The model carries the leakage that the block
+       decks measure at the corner, the ring's VCTRL input included. In the
+       logic bench 0.25 nA locks, and 10.9 nA times the FLL out, sets
+       FLL_TIMEOUT and restarts. The ring's varactors add up to 0.45 nA at
+       0.20 V and 105 C, outside the row, which stands in
+       ``signoff/pending``.
    * - S2
      - A band locked at -40 C can be 100 mV from the centre of VCTRL, with too
        little range left for the drift to 105 C.
@@ -156,5 +172,7 @@ Cases of the second reading
      - moderate
      - Add a half-step imbalance during CAL only, so that the code at the sign
        change lies within 2% of balance plus the comparator error.
-     - Not built yet (gm stage CAL offset and logic), listed in
+     - The logic keeps the lowest code at which push wins during CAL, the
+       rule that goes with the half-step imbalance (rx_updn_cal, logic
+       bench). The imbalance itself is not yet in the gm stage and stands in
        ``signoff/pending``.

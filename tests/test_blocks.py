@@ -1,7 +1,10 @@
+import math
+import pathlib
+
 import numpy
 import pytest
 
-from caulix import blocks, spice
+from caulix import blocks, model, spice
 from caulix.model import Blocks
 from caulix.waveform import MeasurementError
 
@@ -139,6 +142,81 @@ def test_pulse_difference_beyond_the_run_fails():
         blocks.pulse_difference(time, time, time, 0.5e-9, 1e-12, 1000)
 
 
+def test_pulse_responses_take_pad_and_buffer_against_quiet(tmp_path):
+    time = numpy.linspace(0, 2.5e-9, 2501)
+    pulse = numpy.exp(-((time - 0.5e-9) / 40e-12) ** 2)
+    quiet = 0.002 * numpy.sin(2 * numpy.pi * 4e9 * time)
+    path = tmp_path / "pulse.txt"
+    numpy.savetxt(path, numpy.column_stack([time, 0.16 * pulse + quiet, time, quiet,
+                                            time, 0.3 * pulse - quiet, time, -quiet]))
+    pad, buffer = blocks.pulse_responses(path)
+    peak = round((0.5e-9 - blocks.PULSE_START) / blocks.PULSE_STEP)
+    assert pad.size == buffer.size == blocks.PULSE_SAMPLES
+    assert pad[peak] == pytest.approx(0.16, abs=1e-3) and buffer[peak] == pytest.approx(0.3, abs=1e-3)
+    # a run that wrote the buffer alone
+    numpy.savetxt(path, numpy.column_stack([time, pulse, time, quiet]))
+    with pytest.raises(spice.SimulationError):
+        blocks.pulse_responses(path)
+
+
+def test_transfer_curve_of_a_sweep(tmp_path):
+    source = numpy.linspace(-0.5, 0.5, 101)
+    pad = source / 2
+    path = tmp_path / "transfer.txt"
+    numpy.savetxt(path, numpy.column_stack([source, pad, source, 0.3 * numpy.tanh(2.8 * pad / 0.3)]))
+    inputs, outputs = blocks.transfer_curve(path)
+    assert inputs == pytest.approx(pad)
+    assert numpy.gradient(outputs, inputs)[50] == pytest.approx(2.8, rel=1e-3)
+    # a pad voltage that does not rise through zero
+    for wrong in (-pad, pad + 0.3):
+        numpy.savetxt(path, numpy.column_stack([source, wrong, source, pad]))
+        with pytest.raises(MeasurementError):
+            blocks.transfer_curve(path)
+
+
+@pytest.mark.parametrize("hertz", [25e9, 80e9])
+def test_buffer_pole_is_found_again(hertz):
+    step = blocks.PULSE_STEP
+    time = numpy.arange(blocks.PULSE_SAMPLES) * step
+    pad = 0.16 * numpy.exp(-((time - 200e-12) / 50e-12) ** 2)
+    inputs = numpy.linspace(-0.25, 0.25, 51)
+    outputs = 0.3 * numpy.tanh(2.8 * inputs / 0.3)
+    buffer = model.buffer_waveform(pad, step, inputs, outputs, hertz)
+    assert blocks.buffer_pole(pad, buffer, step, inputs, outputs) == pytest.approx(hertz, rel=1e-3)
+
+
+def test_buffer_pole_outside_the_search_fails():
+    step = blocks.PULSE_STEP
+    time = numpy.arange(blocks.PULSE_SAMPLES) * step
+    pad = 0.16 * numpy.exp(-((time - 200e-12) / 50e-12) ** 2)
+    with pytest.raises(MeasurementError):
+        blocks.buffer_pole(pad, numpy.zeros_like(pad), step, [-1.0, 1.0], [-2.0, 2.0])
+
+
+def test_pattern_eye_of_a_front_end_run(tmp_path):
+    # Crossings a UI apart, every third one 0.1 UI late: the eye is 0.9 UI.
+    time = numpy.arange(0, blocks.PULSE_START + blocks.PATTERN_BITS * UNIT, 0.25e-12)
+    edges = numpy.arange(blocks.PATTERN_BITS + 1) * UNIT + blocks.PULSE_START
+    edges[::3] += 0.1 * UNIT
+    index = numpy.searchsorted(edges, time)
+    value = numpy.where(index % 2, 0.25, -0.25)
+    path = tmp_path / "pattern.txt"
+    numpy.savetxt(path, numpy.column_stack([time, 0.4 * value, time, value]))
+    assert blocks.pattern_eye(path) == pytest.approx(0.9, abs=0.01)
+
+
+def test_front_end_decks_carry_the_latch_loads(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    transfer = blocks.transfer_deck("transfer.txt")
+    assert transfer.count("rx_latch") == 4 and transfer.count("rx_termination") == 1
+    assert f"dc VIN -{blocks.TRANSFER_VOLTS:g} {blocks.TRANSFER_VOLTS:g}" in transfer
+    pattern = blocks.pattern_deck("pattern.txt")
+    assert pattern.count("rx_latch") == 4 and pattern.count("host_channel") == 3
+    assert pattern.count("Vtxp txp 0 PWL(") == 1
+    pulse = blocks.pulse_deck("pulse.txt")
+    assert pulse.count("rx_latch") == 8 and "v(PADpulsep)-v(PADpulsen)" in pulse
+
+
 def test_thevenin_of_the_reference():
     assert blocks.thevenin((0.35, 0.375), (0.0, 1e-6)) == pytest.approx(25e3)
     with pytest.raises(MeasurementError):
@@ -196,6 +274,35 @@ def test_ring_schedule_steps_bands_at_fixed_vctrl():
     assert [volts for band, volts, *_ in schedule if band == 1] == list(blocks.RING_VCTRL[::-1])
 
 
+def phase_loads(text):
+    """Phase nodes of each CAL gate and dummy pair device in a netlist, in a sorted list."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[-1] == "rx_gm_cal_gate":
+            found.append(tuple(words[1:5]))
+        elif words and words[0] in ("N680", "N681", "N690", "N691"):
+            found.append((words[2],))
+    return sorted(found)
+
+
+def test_ring_load_carries_the_gm_stage_cal_inputs():
+    stage = pathlib.Path(__file__).resolve().parents[1] / "circuits" / "rx_gm_stage.sp"
+    expected = phase_loads(stage.read_text())
+    assert len(expected) == 12
+    assert phase_loads(blocks.ring_load()) == expected
+    # the CAL deck brings the whole gm stage instead
+    assert phase_loads(blocks.ring_load(cal_inputs=False)) == []
+
+
+def test_ring_deck_loads_the_ring_once(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    deck = blocks.ring_deck(range(4), "ring.txt")
+    assert deck.count("rx_ring") == 1
+    assert deck.count("rx_clock_buffer") == 1
+    assert deck.count("rx_gm_cal_gate") == 8
+    assert "CCAL" not in deck
+
 def test_detector_windows_hold_one_pattern():
     segments = blocks.detector_segments()
     assert len(segments) == len(blocks.SHIFTS)
@@ -224,8 +331,16 @@ def test_corner_comes_from_signoff(monkeypatch):
 def test_figures_flatten_the_tables():
     design = Blocks.design()
     extra = {"gains": {band: [1.5e9] * 5 for band in range(8)}, "cal_band": 4, "pd_idle": 0.0,
+             "buffer_pulse": [0.0, 0.1, 0.3, 0.2], "front_end_eye": 0.8,
              "seconds": {"ring_low": 60.0, "operating": 20.0}, "wall": 50.0}
     found = blocks.figures(design, extra)
+    assert found["buffer_gain"] == pytest.approx(2.8, rel=0.01)
+    assert found["buffer_high_mv"] == pytest.approx(-found["buffer_low_mv"]) and 280 < found["buffer_high_mv"] < 300
+    assert found["pulse_peak_mv"] == pytest.approx(300.0)
+    assert found["pulse_peak_ui"] == pytest.approx(2 * design.pulse_step / UNIT)
+    assert found["eye_width_ui"] == pytest.approx(model.eye_width_ui(design))
+    # the model's eye against the transistors' on the same bits
+    assert found["front_end_eye_error_pct"] == pytest.approx(100 * abs(found["front_end_model_eye_width_ui"] / 0.8 - 1))
     assert found["ring_band4_vctrl350_ghz"] == pytest.approx(4.225)
     assert found["ring_band0_vctrl275_gain_ghz_per_v"] == pytest.approx(1.5)
     assert found["detector_gain_ua_per_ui"] == pytest.approx(20.0)

@@ -28,11 +28,17 @@ def shifted(blocks, lock_point):
 
 
 def clean_pulse(blocks, edge=0.2, delay=3.3):
-    """Blocks whose pulse response is a trapezoid with no ISI: every crossing lies at the same phase."""
+    """Blocks whose pad response is a trapezoid with no ISI and whose buffer has no pole to speak of:
+    every crossing lies at the same phase."""
     step = UNIT / 50
     time = numpy.arange(0, 20 * UNIT, step) / UNIT - delay
     pulse = 0.2 * numpy.clip(numpy.minimum(time / edge, (1 + edge - time) / edge), 0, 1)
-    return dataclasses.replace(blocks, pulse_step=step, pulse_response=list(pulse))
+    return dataclasses.replace(blocks, pulse_step=step, pad_response=list(pulse), buffer_hertz=1e15)
+
+
+def linear(blocks, gain=2.0):
+    """Blocks whose buffer is linear with the given gain."""
+    return dataclasses.replace(blocks, buffer_input=[-1.0, 1.0], buffer_output=[-gain, gain])
 
 
 def held(blocks, cycles, mode="hold", band=3, start=None, **controls):
@@ -207,6 +213,54 @@ def test_bathtub_of_an_eye_without_isi(design):
     assert rates[1] < 1e-30
 
 
+# BUFFER
+
+def test_buffer_pole_settles_a_step_with_its_time_constant():
+    step = 0.1e-12
+    time = numpy.arange(2000) * step
+    pad = numpy.where(time >= 10e-12, 0.1, 0.0)
+    output = model.buffer_waveform(pad, step, [-1.0, 1.0], [-2.0, 2.0], 20e9)
+    tau = 1 / (2 * math.pi * 20e9)
+    later = time >= 10e-12
+    assert output[~later] == pytest.approx(0.0, abs=1e-12)
+    assert output[later] == pytest.approx(0.2 * (1 - numpy.exp(-(time[later] - 10e-12 + step) / tau)), abs=2e-4)
+
+
+def test_buffer_compresses_before_its_pole():
+    # A 1 V pulse of 10 ps through a curve that limits at 0.3 V, then a pole of 8 ps: the pole
+    # sees the limited level, so the peak is 0.3 (1 - exp(-10/8)), not the limit itself.
+    step = 0.1e-12
+    time = numpy.arange(1000) * step
+    pad = numpy.where((time >= 10e-12) & (time < 20e-12), 1.0, 0.0)
+    hertz = 1 / (2 * math.pi * 8e-12)
+    output = model.buffer_waveform(pad, step, [-1.0, -0.1, 0.1, 1.0], [-0.3, -0.3, 0.3, 0.3], hertz)
+    assert output.max() == pytest.approx(0.3 * (1 - math.exp(-10 / 8)), rel=0.01)
+    assert output[0] == pytest.approx(0.0, abs=1e-12)
+    falling = model.buffer_waveform(-pad, step, [-1.0, -0.1, 0.1, 1.0], [-0.3, -0.3, 0.3, 0.3], hertz)
+    assert falling == pytest.approx(-output, abs=1e-12)
+
+
+def test_pattern_is_the_pad_superposition_through_the_buffer(design):
+    blocks = linear(clean_pulse(design), gain=3.0)
+    bits = [1, 0, 1, 1, 0, 0, 0, 1] * 4
+    time, value = model.pattern_waveform(blocks, bits, UNIT)
+    # Inside a bit the pad holds its plateau of (bit - 1/2) x 0.2 V, three times larger at the buffer.
+    centres = ((numpy.arange(len(bits) - 4) + 3.3 + 0.6) * UNIT / (UNIT / model.SAMPLES_PER_UNIT)).astype(int)
+    assert value[centres] == pytest.approx(3.0 * 0.2 * (numpy.array(bits[:-4]) - 0.5), abs=1e-6)
+    # A limiting curve keeps the crossings of the pad but clamps the levels.
+    limited = dataclasses.replace(blocks, buffer_input=[-1.0, -0.05, 0.05, 1.0], buffer_output=[-0.2, -0.2, 0.2, 0.2])
+    assert model.pattern_waveform(limited, bits, UNIT)[1][centres] == pytest.approx(0.4 * (numpy.array(bits[:-4]) - 0.5), abs=1e-6)
+
+
+def test_buffer_curve_leaves_the_crossings_without_a_pole(design):
+    # Crossings of an odd curve are those of the pad, so the eye does not depend on the curve.
+    fast = dataclasses.replace(design, buffer_hertz=1e15)
+    assert model.eye_width_ui(fast) == pytest.approx(model.eye_width_ui(linear(fast)), abs=1e-3)
+    # A slower pole closes the eye.
+    slow = dataclasses.replace(design, buffer_hertz=8e9)
+    assert model.eye_width_ui(slow) < model.eye_width_ui(design) - 0.05
+
+
 def test_channel_closes_the_eye(design):
     assert 0.6 < model.eye_width_ui(design) < 0.9
     assert model.stat_eye_width_ui(design, bits=4096) < model.eye_width_ui(design) - 0.2
@@ -271,6 +325,13 @@ def test_blocks_round_trip_through_json(design):
     lambda data: data.update(leakage_hold=[0.0, "none", 0.0]),
     lambda data: data.update(vref=None),
     lambda data: data.update(spare=1.0),
+    lambda data: data.pop("buffer_hertz"),
+    lambda data: data.update(buffer_hertz=0.0),
+    lambda data: data.update(buffer_input=data["buffer_input"][::-1]),
+    lambda data: data.update(buffer_input=[value + 1.0 for value in data["buffer_input"]]),
+    lambda data: data.update(buffer_output=data["buffer_output"][:-1]),
+    lambda data: data.update(pad_response=[0.1]),
+    lambda data: data.update(pad_response=[0.0, math.nan, 0.1]),
 ])
 def test_garbled_blocks_fail(design, change):
     data = json.loads(design.to_json())
