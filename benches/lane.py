@@ -76,10 +76,12 @@ def model_rows(figures, found, folder, corner, bench):
     phases = numpy.linspace(-0.5, 0.5, 201)
     plots.bathtub_plot(phases, model.bathtub(figures, phases, conditions), folder / "bathtub.png",
                        f"Bathtub at {corner}, model with the corner's block figures")
-    tolerances = [model.jitter_tolerance(figures, frequency, conditions, locked=link)
+    # The sweep for the plot, with the 20 MHz point already found
+    tolerances = [tolerance if frequency == 20e6 else model.jitter_tolerance(figures, frequency, conditions, locked=link)
                   for frequency in model.JTOL_FREQUENCIES]
     for frequency, value in zip(model.JTOL_FREQUENCIES, tolerances):
-        show(f"jtol_{frequency / 1e6:g}mhz_uipp", value)
+        if frequency != 20e6:
+            show(f"jtol_{frequency / 1e6:g}mhz_uipp", value)
     plots.jitter_tolerance_plot(model.JTOL_FREQUENCIES, tolerances, folder / "jitter_tolerance.png",
                                 f"Jitter tolerance at an estimated 1e-12 at {corner}, model")
     return link, eye

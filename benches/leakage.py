@@ -13,8 +13,11 @@ SEEDS = (1, 2, 3, 4, 5)
 CELLS = ("rx_gm_stage", "rx_loop_filter", "rx_comparator", "rx_bias")
 CAPACITOR_VOLTS = (0.20, 0.35, 0.50)
 MODES = {"hold": (1, 1), "fll": (1, 0)}
+PHASES = {"low": 0, "high": 1}
+CASES = [(mode, volts) for mode in MODES for volts in CAPACITOR_VOLTS]
 BLOCKS = ("net", "gm", "comparator")
 HOT = 105.0
+ROOM = 25.0
 WCLK_PERIOD = 2e-9
 SETTLE_PERIODS = 2
 # The clocked run must agree with the two phases within this. It resolves its average to
@@ -22,6 +25,9 @@ SETTLE_PERIODS = 2
 # false 0.2 nA), so it guards against a dynamic term that the phases miss, not the last pA.
 CLOCKED_NA = 0.1
 FIGURE = re.compile(r"^(net|gm|comparator)_(\d+)_(low|high) = (\S+)$", re.M)
+POINT = re.compile(r"^start_(\d+)_(low|high)$(.*?)^end_\1_\2$", re.M | re.S)
+NODE = re.compile(r"^(\S+) = (\S+)$", re.M)
+ANALYSIS = re.compile(r"Doing analysis at TEMP = (\S+)")
 CLOCKED = re.compile(r"^clocked_(\d) = (\S+)$", re.M)
 
 
@@ -37,8 +43,12 @@ def cells(seed):
     return "\n".join(parts)
 
 
-def circuit(seed, temperature, hot, clock):
-    """The blocks as rx_slice wires them, with the capacitor node held by Vcap."""
+def circuit(seed, temperature, hot, clock, start=None):
+    """The blocks as rx_slice wires them, with the capacitor node held by Vcap.
+
+    START holds node voltages of an earlier operating point to start from, in place of
+    the comparator's own start.
+    """
     pulses = [f"{kind}{index}" for kind in "EF" for index in range(4)] + [f"C{phase}" for phase in (0, 45, 90, 135)]
     lines = []
     if hot:
@@ -89,11 +99,48 @@ def circuit(seed, temperature, hot, clock):
         f"Xcomparator IN_COMPARATOR VREF WCLK CMP VDD 0 rx_comparator_seed{seed}",
         "Ccmp CMP 0 2f",
         "Vcap CAP 0 {volts}",
-        "* Start the comparator's latch on a side, not at its midpoint.",
-        ".nodeset v(xcomparator.setb)={vdd} v(xcomparator.resetb)=0 v(cmp)=0 v(xcomparator.outb)={vdd}",
+    ]
+    if start:
+        lines += ["* Start from the operating point of this case at 25 C.", spice.nodeset(start),
+                  "* Allow 1000 Newton iterations from it. At -40 C the floating stack nodes took more",
+                  "* than the default 100, and gmin stepping then failed where Newton alone converged.",
+                  ".options itl1=1000"]
+    else:
+        lines += ["* Start the comparator's latch on a side, not at its midpoint.",
+                  ".nodeset v(xcomparator.setb)={vdd} v(xcomparator.resetb)=0 v(cmp)=0 v(xcomparator.outb)={vdd}"]
+    lines += [
         "* No rshunt: it would add tens of pA at the capacitor node.",
         ".options method=trap" if clock else ".options abstol=1e-15",
     ]
+    return lines
+
+
+def extreme(temperature):
+    """Whether a case's operating point needs a start from 25 C."""
+    return abs(temperature - ROOM) > 0.5
+
+
+def run(name, body, folder, temperature):
+    """Run a deck, and fail unless every analysis of its log ran at this temperature."""
+    text = spice.run(name, body, folder)
+    found = {float(value) for value in ANALYSIS.findall(text)}
+    if not found or any(abs(value - temperature) > 0.01 for value in found):
+        raise spice.SimulationError(f"{name} ran at {sorted(found)} C, not at {temperature:g} C")
+    return text
+
+
+def control(mode, volts, phase):
+    """Control lines that set one case and run its operating point."""
+    mode0, mode1 = MODES[mode]
+    return [f"alterparam mode0 = {mode0}", f"alterparam mode1 = {mode1}", f"alterparam volts = {volts}",
+            f"alterparam wclk = {PHASES[phase]}", "reset", "op"]
+
+
+def currents(case, phase):
+    """Echo lines of the three currents of one case, in nA."""
+    lines = []
+    for name, probe, sign in (("net", "vcap", 1), ("gm", "vgm", 1), ("comparator", "vcmp", -1)):
+        lines += [f"let value = {sign}e9 * i({probe})", f"echo {name}_{case}_{phase} = $&value"]
     return lines
 
 
@@ -103,17 +150,46 @@ def phases(seed, temperature, hot):
     The comparator's kick-back returns within each WCLK period, so what it leaves on the
     capacitor is the mean of its DC currents in the two phases of a 50% clock.
     """
-    lines = circuit(seed, temperature, hot, clock=False) + [".control"]
-    case = 0
-    for mode0, mode1 in MODES.values():
-        for volts in CAPACITOR_VOLTS:
-            for phase, level in (("low", "0"), ("high", "1")):
-                lines += [f"alterparam mode0 = {mode0}", f"alterparam mode1 = {mode1}", f"alterparam volts = {volts}",
-                          f"alterparam wclk = {level}", "reset", "op"]
-                for name, probe, sign in (("net", "vcap", 1), ("gm", "vgm", 1), ("comparator", "vcmp", -1)):
-                    lines += [f"let value = {sign}e9 * i({probe})", f"echo {name}_{case}_{phase} = $&value"]
-            case += 1
+    lines = circuit(seed, temperature, hot, clock=False) + [".control", "set num_threads=1"]
+    for case, (mode, volts) in enumerate(CASES):
+        for phase in PHASES:
+            lines += control(mode, volts, phase) + currents(case, phase)
     return "\n".join(lines + [".endc"])
+
+
+def room_points(seed, folder):
+    """Node voltages of every case at 25 C, by case and phase, with the corner's process and supply."""
+    name = f"leakage_seed{seed}_room"
+    lines = circuit(seed, ROOM, True, clock=False) + [".control", "set num_threads=1"]
+    for case, (mode, volts) in enumerate(CASES):
+        for phase in PHASES:
+            lines += control(mode, volts, phase) + [f"echo start_{case}_{phase}", "print all", f"echo end_{case}_{phase}"]
+    text = run(name, "\n".join(lines + [".endc"]), folder, ROOM)
+    points = {}
+    for case, phase, block in POINT.findall(text):
+        voltages = {node: float(value) for node, value in NODE.findall(block) if "#" not in node}
+        if not voltages or not all(map(math.isfinite, voltages.values())):
+            raise spice.SimulationError(f"{name}: no operating point for case {case} with WCLK {phase}")
+        points[int(case), phase] = voltages
+    if len(points) != len(CASES) * len(PHASES):
+        raise spice.SimulationError(f"{name}: {len(points)} operating points, {len(CASES) * len(PHASES)} expected")
+    return points
+
+
+def extreme_phases(seed, temperature, hot, folder):
+    """As phases, with each case started from its own operating point at 25 C, one deck a case.
+
+    A cold start at -40 C left the stack nodes between two off devices floating, and
+    Newton diverged at ff_cold for seed 5 through gmin and source stepping.
+    """
+    points = room_points(seed, folder)
+    text = ""
+    for case, (mode, volts) in enumerate(CASES):
+        for phase in PHASES:
+            lines = circuit(seed, temperature, hot, clock=False, start=points[case, phase])
+            lines += [".control", "set num_threads=1", *control(mode, volts, phase), *currents(case, phase), ".endc"]
+            text += run(f"leakage_seed{seed}_{temperature:g}c_case{case}_{phase}", "\n".join(lines), folder, temperature)
+    return text
 
 
 def clocked(seed, temperature, hot, mode, volts):
@@ -121,7 +197,7 @@ def clocked(seed, temperature, hot, mode, volts):
     mode0, mode1 = MODES[mode]
     start = SETTLE_PERIODS * WCLK_PERIOD
     lines = circuit(seed, temperature, hot, clock=True) + [
-        ".control",
+        ".control", "set num_threads=1",
         f"alterparam mode0 = {mode0}", f"alterparam mode1 = {mode1}", f"alterparam volts = {volts}", "reset",
         f"tran 1p {start + 2.5 * WCLK_PERIOD:.4g}"]
     for index, (first, last) in enumerate(((start, start + WCLK_PERIOD), (start + WCLK_PERIOD, start + 2 * WCLK_PERIOD))):
@@ -135,7 +211,6 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     temperature = float(os.environ.get("SIGNOFF_TEMP", "25"))
     temperatures = [(temperature, False)] + ([(HOT, True)] if corner == "tt" and temperature != HOT else [])
-    cases = [(mode, volts) for mode in MODES for volts in CAPACITOR_VOLTS]
     nets, splits, runs = {}, {}, {}
     blocks = {"gm": 0.0, "filter": 0.0, "comparator": 0.0}
 
@@ -143,11 +218,14 @@ def main():
     for degrees, hot in temperatures:
         for seed in SEEDS:
             name = f"leakage_seed{seed}_{degrees:g}c"
-            text = spice.run(name, phases(seed, degrees, hot), folder)
+            if extreme(degrees):
+                text = extreme_phases(seed, degrees, hot, folder)
+            else:
+                text = spice.run(name, phases(seed, degrees, hot), folder)
             found = {(kind, int(index), phase): float(value) for kind, index, phase, value in FIGURE.findall(text)}
             if not all(map(math.isfinite, found.values())):
                 raise spice.SimulationError(f"{name}: a current is not a finite number")
-            for index, (mode, volts) in enumerate(cases):
+            for index, (mode, volts) in enumerate(CASES):
                 missing = [f"{kind} {phase}" for kind in BLOCKS for phase in ("low", "high") if (kind, index, phase) not in found]
                 if missing:
                     raise spice.SimulationError(f"{name}: no {', '.join(missing)} figure for {mode} at {volts} V")

@@ -202,6 +202,9 @@ def design_pad(step, span, unit):
 
 def buffer_waveform(pad, step, inputs, outputs, hertz):
     """Buffer output for a differential pad waveform sampled at step: the transfer curve, then the pole."""
+    # Compress before the pole, since the input pair's current limits ahead of the load capacitance.
+    # The pole first fitted the measured pulse no better at tt, ss_hot and ff_cold, and gave the
+    # same eye on the front end's PRBS7 within 0.001 UI.
     curve = numpy.interp(pad, inputs, outputs)
     decay = math.exp(-2 * math.pi * hertz * step)
     # Start the pole settled on the first sample.

@@ -34,17 +34,7 @@ def header():
 
 def run(name, body, folder=None, outputs=()):
     """Write deck NAME.sp, run it, and fail unless it ends cleanly and writes every output."""
-    folder = pathlib.Path(folder or workdir())
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(f"{name}\n{header()}\n{body}\n.end\n")
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    _check(deck, log, text, done.returncode, outputs)
-    return text
+    return run_timed(name, body, folder, outputs)[0]
 
 
 def run_timed(name, body, folder=None, outputs=()):

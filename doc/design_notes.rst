@@ -452,3 +452,38 @@ Comparator leakage read from a clocked run
 * Fix. The leakage bench takes operating points in both WCLK phases and
   averages them, and checks the worst case against one clocked run at a 1 ps
   step.
+
+Model eye narrower than the transistor eye
+------------------------------------------
+
+* Failure. The model's eye at the buffer output was 0.653, 0.675 and
+  0.586 UI against the transistor lane's 0.763, 0.758 and 0.768 UI at tt,
+  ss_hot and ff_cold, so ff_cold missed the 20% of the eye agreement.
+* Cause. The model superposed one large pulse response of the buffer, which
+  compresses: 160 mV at the pads gives 306 mV at its output, not the 448 mV
+  that its gain would give. Superposition then overstates the ISI that a
+  limiting stage passes.
+* Fix. The model superposes the pad's pulse response, which is linear, then
+  applies the buffer's DC transfer curve and one pole, both measured at the
+  corner. The model's eye then lies within 2.2% of the lane's at every
+  corner (block decks), and within 4% of a transient of the front end on
+  the same bits. The remaining 3 to 4% comes from the pads and is not
+  explained yet.
+
+Ring table slower than the ring in the slice
+--------------------------------------------
+
+* Failure. The model's ring table read 0.67% below the ring in the slice at
+  the same band and VCTRL at tt, about 13 mV of VCTRL against the 1 mV of the
+  hand-over. The lane's deck from the model's VCTRL then made 46 errors in
+  224 bits.
+* Cause. Two loads of the table's deck differed from the slice. A lumped
+  1 fF a side on every phase stood for the gm stage's CAL inputs, which load
+  the phases far less when idle (0.51%). The twelve clocked latches on CKI
+  and CKQ inject a DC current into the shared VBN, whose mean sits 0.85 mV
+  higher in the slice, and the ring gains 7.7 GHz per volt of VBN (0.16%).
+* Fix. The table's deck carries the gm stage's real CAL gates and dummy
+  pairs. The remaining 0.16% would need the sampling latches and the
+  retimer in the deck, at 50 to 90% more CPU time for the ring decks, so the
+  lane instead probes the slice once more after one step along the table's
+  local gain when the first probe is more than 1 mV off.

@@ -80,9 +80,13 @@ Findings of the first review
      - A run shorter than the filter's RC keeps any VCTRL error as a phase
        error of 0.05 UI a mV.
      - moderate
-     - The lane measures the ring in the slice with its real load at the
-       corner and starts from the VCTRL for 4.000 GHz.
-     - lane bench (``handover_error_mv``, ``mean_phase_error_ui``).
+     - The lane starts from the VCTRL at which the model's ring table, taken
+       from the ring with its real load at the corner, gives 4.000 GHz.
+     - lane bench (``handover_error_mv``, ``mean_phase_error_ui``). The table
+       runs slower than the ring inside the slice, by 13.1, 27.8 and 7.8 mV
+       of VCTRL at tt, ss_hot and ff_cold, so the lane takes one step along
+       the table's local gain and probes again, which leaves -1.0, -4.7 and
+       -0.5 mV. The cause stands in ``signoff/pending``.
    * - R8
      - The trim bench as planned costs about 20 CPU hours.
      - serious
@@ -176,3 +180,125 @@ Cases of the second reading
        rule that goes with the half-step imbalance (rx_updn_cal, logic
        bench). The imbalance itself is not yet in the gm stage and stands in
        ``signoff/pending``.
+
+Findings of the review of the first lane
+----------------------------------------
+
+The first lane on transistors was reviewed by readers who simulated short
+decks at the three corners and reported what they measured (findings L1 to
+L9). A reading of the changes that followed added the cases C1 to C5, which
+shaped the fixes of L4, L6 and L7 in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Once its deck ran through, the lane at ss_hot made 41 errors in 224
+       bits, all in streams 0 and 1.
+     - serious
+     - A hold race in rx_retimer, where X01 and X11 open on the edge that
+       closes X02 and X12. 40 fF a side on S01 and S11 moves their crossings
+       about 31 ps past the clock crossing.
+     - stream bench (own row stream_errors, the data path on the real
+       ring's clocks): 0 errors in 144 bits at every corner, and 29 errors
+       at ss_hot without the fix. The retimer bench, with 60 ps clock edges,
+       makes 34 errors in 128 at ss_hot without the fix and none with it.
+       The lane: 0 errors in 224 bits at every corner.
+   * - L2
+     - The lane could not start at ff_cold or finish at ss_hot.
+     - serious
+     - Trap with KLU and a 2 ps step, a defined start of the ring, dividers,
+       comparator and demux by initial conditions, and the operating point
+       of the same process and supply at 25 C as the nodeset of an extreme
+       corner.
+     - lane bench at every corner.
+   * - L3
+     - The lane cost 41 CPU minutes at tt, against 10 planned.
+     - serious
+     - The model's ring table in place of five probes and secant steps, and
+       the deck settings of L2.
+     - lane bench: 18 to 20 CPU minutes a corner with the block decks and
+       the logic's acquisition, of which the 20 ns deck is about 10. The
+       table's offset costs a second probe (R7).
+   * - L4
+     - The calibrated loop locks outside 0.1 UI at ss_hot, because the push
+       to pull ratio moves 7.7% over VCTRL.
+     - serious
+     - Trim found and used at VREF, with the centring path holding VCTRL
+       there.
+     - A later part of the work (trim and pd benches, centring path). The
+       logic already calibrates with the capacitor reset to VREF.
+   * - L5
+     - The pd and gm benches measure where the loop never runs.
+     - serious
+     - CAL gates driven by the loaded ring, and the worst of CKI and CKQ over
+       the seeds' codes.
+     - A later part of the work. The model's CAL charge already comes from
+       rx_ring driving the CAL gates with its real load (block decks).
+   * - L6
+     - 10.9 nA of leakage onto VCTRL at ss_hot, 40 times the bound.
+     - serious
+     - Low-leakage devices at OUT and the capacitor: clamped SRAM cascodes,
+       and switches of two devices in series.
+     - leakage bench (own row gm_leakage). See S1.
+   * - L7
+     - Lock is lost as the die warms or cools.
+     - serious
+     - The centring path on VFINE.
+     - A later part of the work, listed in ``signoff/pending``.
+   * - L8
+     - The ring's local gain varies almost six times within a band.
+     - moderate
+     - Staggered varactor sections, and an FLL sized for the least gain.
+     - The FLL is sized for the least local gain and adapts its gain (R3).
+       The block decks measure 0.13 to 2.11 GHz/V over band 4 at tt, so the
+       stagger, a later part of the work, stays listed in
+       ``signoff/pending``.
+   * - L9
+     - XOR and AND swing, a latch without a tail, bench drive levels, flat
+       netlists of repeated cells, and no junction areas.
+     - minor
+     - rx_gm_stage is now written with three inner subcircuits. The rest is
+       a later part of the work.
+     - gm bench, whose figures move by less than 0.25 points at tt with the
+       subcircuits.
+
+CPU time of the benches
+-----------------------
+
+CPU minutes a corner, from ``signoff sim`` runs of each bench on this
+machine, which was loaded by other runs at the time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - lane (block decks, acquisition, probes, 20 ns deck)
+     - 19.6
+     - 18.4
+     - 20.4
+   * - blocks (the block decks alone, inside model and lane)
+     - 5.8
+     - 5.8
+     - 6.1
+   * - stream
+     - 5.5
+     - 5.2
+     - 5.9
+   * - leakage
+     - 5.7
+     - 4.2
+     - open
+   * - logic (once, no corners)
+     - 7.9
+     -
+     -

@@ -33,26 +33,7 @@ module tb_reset;
   wire [31:0] word;
   wire locked;
 
-  rx_logic slice_logic (
-    .wclk(wclk),
-    .clk1g(clk1g),
-    .reset_n(reset_n),
-    .refclk(refclk),
-    .cmp(cmp),
-    .dout(dout),
-    .reg_address(reg_address),
-    .reg_write(reg_write),
-    .reg_write_data(reg_write_data),
-    .reg_read_data(reg_read_data),
-    .band(band),
-    .trim(trim),
-    .mode(mode),
-    .fup(fup),
-    .fdn(fdn),
-    .lfrst(lfrst),
-    .word(word),
-    .locked(locked)
-  );
+  rx_logic slice_logic (.*);
 
   function automatic integer uniform(input integer low, input integer high);
     uniform = low + {$random(seed)} % (high - low + 1);

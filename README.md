@@ -78,30 +78,38 @@ three lane rows stand in `signoff/pending` until the extremes are closed.
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design
-machine, and ngspice with the kit's BSIM-CMG model compiled for OSDI. Only a
-run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed stands in `signoff/pending` with its reason.
+machine, ngspice with the kit's BSIM-CMG model compiled for OSDI, Icarus
+Verilog 13, Verilator 5 and Yosys with read_slang. cocotb and the Python
+packages come from `requirements.txt`. Only a run whose last line reads
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in `signoff/pending` with its reason.
 
 Run the lane at the typical corner (the first use makes a Python environment
 in `build/venv`):
 
     make lane
 
-Run the tests, the sign-off of every configuration in `signoff/`, and print
-the open items:
+Run the unit tests, the lint of the logic, the sign-off of every
+configuration in `signoff/`, and print the open items:
 
     make test
 
-`make ring`, `make pd`, `make divider`, `make demux` and `make channel` run
-one bench at the typical corner, and `make plots` renews the plots in `doc/`.
+`make model`, `make blocks`, `make stream`, `make leakage`, `make ring`,
+`make pd` and the other block benches run one bench at the typical corner.
+`make logic` runs the logic bench and the reset test, `make lint` reads the
+logic with Verilator and Yosys and fails on any warning, and `make plots`
+renews the plots in `doc/`. `python3 benches/logic.py --all` runs the whole
+grid of acquisition and hand-over cases, of which CI runs a subset.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the slice top `rx_slice` |
-| `benches/` | ngspice decks and the command benches (`lane.py`, `channel.py`), the channel ladder and the behavioural stand-ins used to close the lane before the transistor blocks |
-| `caulix/` | the channel model, the lane deck, PRBS comparison, waveform measurements and plots |
-| `tests/` | unit tests of the measurements |
-| `doc/` | block interfaces, design review, design notes and plots |
+| `rtl/` | the logic in SystemVerilog, one module a file, top `rx_logic` |
+| `benches/` | ngspice decks and the command benches (`lane.py` for the lane and model benches, `stream.py`, `leakage.py`, `logic.py`, `channel.py`), the channel ladder and the behavioural stand-ins used to close the lane before the transistor blocks |
+| `benches/logic/` | the cocotb bench of the logic around the link model, its wrapper and the reset test |
+| `caulix/` | the channel model, the link model, the block decks behind it, the lane deck, PRBS comparison, mismatch draws, waveform measurements and plots |
+| `tests/` | unit tests of the measurements and the models |
+| `doc/` | block interfaces, registers, design review, design notes and plots |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
