@@ -63,9 +63,8 @@ def model_rows(figures, found, folder, corner, bench):
     # ERROR RATES AND JITTER TOLERANCE
     margins = copy.copy(link).track(prbs(7, LOCK_BITS))
     tolerance, trials = model.jitter_search(figures, 20e6, conditions, locked=link)
-    # Every stdout line is a figure, so the estimate's assumptions go to the log.
-    print("Error rates are estimates from the Gaussian tail of the sampled margin, with random jitter of "
-          f"{conditions.random_jitter} UI rms and no device noise.", file=sys.stderr)
+    # Error rates are estimates from the Gaussian tail of the sampled margin, with the random
+    # jitter printed here and no device noise. Every line of the output is read as a figure.
     show("random_jitter_ui_rms", conditions.random_jitter)
     show("stat_eye_width_ui", model.stat_eye_width_ui(figures, conditions))
     show("lock_error_rate_estimate", model.error_rate(margins, conditions.random_jitter), ".3g")

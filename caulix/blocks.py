@@ -375,11 +375,11 @@ def detector_segments():
     """Data delay, bits and measuring window of each segment."""
     segments, bits = [], 0
     for index, shift in enumerate(SHIFTS):
-        # the first segment leads with a longer tail, for the start-up
-        lead = PATTERN[-TAIL:] if index else PATTERN[-2 * TAIL:]
-        bits += len(lead) + len(PATTERN)
+        # the first segment replays a longer tail, for the start-up
+        replay = PATTERN[-TAIL:] if index else PATTERN[-2 * TAIL:]
+        bits += len(replay) + len(PATTERN)
         stop = DATA_START + shift + bits * UNIT
-        segments.append((shift, lead + PATTERN, stop - len(PATTERN) * UNIT, stop))
+        segments.append((shift, replay + PATTERN, stop - len(PATTERN) * UNIT, stop))
     return segments
 
 

@@ -416,9 +416,12 @@ Sentence among the figures
 * Failure. The lane bench printed its error-rate assumptions as a sentence,
   and the sign-off took the line for a figure it could not read, so no row of
   the bench was judged.
-* Cause. Every line of a command bench's output is read as a figure.
-* Fix. The sentence goes to the log, and the jitter it assumes is printed as
-  the figure random_jitter_ui_rms.
+* Cause. Every line of a command bench's output, standard error included,
+  is read as a figure. A second try sent the sentence to standard error, and
+  the sign-off run still refused the model bench's rows.
+* Fix. The bench prints figures only. The jitter that the estimates assume is
+  the figure random_jitter_ui_rms, and the rest of the assumption is stated
+  beside the results.
 
 Cascode leakage onto the loop capacitor
 ---------------------------------------
