@@ -382,8 +382,8 @@ Pump length by a combinational multiplier
 * Failure. rx_lock_seq took 2271 of the logic's 3795 cells, with a long path
   on WCLK.
 * Cause. A 32-bit combinational multiply of the count error by the gain.
-* Fix. Shift and add over 16 WCLK cycles, which leaves 2663 cells for the
-  whole logic.
+* Fix. Shift and add over 16 WCLK cycles, which brought the whole logic
+  from 3795 to 2663 cells in Yosys's generic synthesis.
 
 Sticky flag lagging its restart
 -------------------------------

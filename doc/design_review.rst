@@ -83,10 +83,13 @@ Findings of the first review
      - The lane starts from the VCTRL at which the model's ring table, taken
        from the ring with its real load at the corner, gives 4.000 GHz.
      - lane bench (``handover_error_mv``, ``mean_phase_error_ui``). The table
-       runs slower than the ring inside the slice, by 13.1, 27.8 and 7.8 mV
-       of VCTRL at tt, ss_hot and ff_cold, so the lane takes one step along
-       the table's local gain and probes again, which leaves -1.0, -4.7 and
-       -0.5 mV. The cause stands in ``signoff/pending``.
+       reads below the ring inside the slice by 2.2, 4.4 and 2.1 mV of VCTRL
+       at tt, ss_hot and ff_cold (13.1, 27.8 and 7.8 mV before its deck
+       carried the gm stage's real CAL gates), so the lane takes one step
+       along the table's local gain and probes again, which leaves -0.02,
+       -0.04 and -0.20 mV and a mean phase error of at most 0.038 UI. The
+       rest of the offset comes from the mean of VBN and stands in
+       ``signoff/pending``.
    * - R8
      - The trim bench as planned costs about 20 CPU hours.
      - serious
@@ -113,14 +116,10 @@ Findings of the first review
      - The CI budget left out the lane's preparation and the planted faults.
      - serious
      - Recounted at about 110 CPU minutes.
-     - The whole sign-off run on commit 0c658ca took 36 minutes on 8 cores,
-       and ``.ci/run`` in a fresh clone of commit f42c8b9 with an empty HOME
-       took 36 minutes (32 of them in the specification check).
-       Its benches took, in CPU minutes a corner, lane 36 at tt (against the
-       10 planned), pd 3, ring 2 and channel under 0.1. The extremes of the
-       lane stopped early, so a run that carries them through will take about
-       as long as the tt lane, in parallel. The lane's cost is over plan and
-       stays open in ``signoff/pending``.
+     - ``.ci/run`` in a fresh clone of commit 0fd70dd with an empty HOME took
+       24.0 minutes on 8 cores (22.7 of them in the specification check), with
+       the lane carried through at every corner. The CPU time of each bench is
+       in the table below. The planted faults are a later part of the work.
 
 Cases of the second reading
 ---------------------------
@@ -223,9 +222,11 @@ shaped the fixes of L4, L6 and L7 in the plan.
      - serious
      - The model's ring table in place of five probes and secant steps, and
        the deck settings of L2.
-     - lane bench: 18 to 20 CPU minutes a corner with the block decks and
-       the logic's acquisition, of which the 20 ns deck is about 10. The
-       table's offset costs a second probe (R7).
+     - lane bench: 20.4 to 22.6 CPU minutes a corner in ``.ci/run`` with
+       every core busy, 18.4 to 20.4 on a lighter machine, with the block
+       decks and the logic's acquisition, of which the 20 ns deck is about
+       10. The table's offset costs a second probe (R7), and the cost stays
+       in ``signoff/pending``.
    * - L4
      - The calibrated loop locks outside 0.1 UI at ss_hot, because the push
        to pull ratio moves 7.7% over VCTRL.
@@ -272,8 +273,11 @@ shaped the fixes of L4, L6 and L7 in the plan.
 CPU time of the benches
 -----------------------
 
-CPU minutes a corner, from ``signoff sim`` runs of each bench on this
-machine, which was loaded by other runs at the time.
+CPU minutes a corner in the ``.ci/run`` of commit 0fd70dd in a fresh clone
+with an empty HOME, on 8 cores with every core busy. The lane and model
+figures are the CPU time of the bench's child processes, which the bench
+prints. The whole run took 24.0 minutes of wall time and 145 CPU minutes,
+22.7 minutes of which in the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -282,23 +286,28 @@ machine, which was loaded by other runs at the time.
      - tt
      - ss_hot
      - ff_cold
-   * - lane (block decks, acquisition, probes, 20 ns deck)
-     - 19.6
-     - 18.4
+   * - lane (block decks, acquisition on the model, two probes, 20 ns deck)
+     - 21.3
      - 20.4
-   * - blocks (the block decks alone, inside model and lane)
-     - 5.8
-     - 5.8
-     - 6.1
-   * - stream
-     - 5.5
-     - 5.2
-     - 5.9
-   * - leakage
-     - 5.7
-     - 4.2
-     - open
-   * - logic (once, no corners)
+     - 22.6
+   * - of which the block decks
+     - 7.6
+     - 7.4
      - 7.9
+   * - model (block decks, acquisition, jitter tolerance sweep)
+     - 7.4
+     - 7.3
+     - 7.7
+   * - stream (ring probe and data path)
+     - 5.4
+     - 4.8
+     - 5.3
+   * - logic (27 cases and the reset test, once)
+     - 6.8
      -
      -
+
+The lane misses its 20 CPU minutes by up to 2.6 when every core is busy.
+Separate runs on a lighter machine took 18.4 to 20.4. The second probe, which
+the ring table's offset forces (R7), costs about two of them, and the lane
+cost stays in ``signoff/pending``.

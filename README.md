@@ -29,23 +29,66 @@ schematic or from the channel model, and nothing analog is drawn.
 ## Results
 
 Every figure below comes from a simulation of the schematic (transistors,
-with estimated wire loads and no layout) or from the channel model. The run
-"sign-off" is `signoff run signoff/caulix.toml` on commit 0c658ca, and "sim"
-is `signoff sim signoff/caulix.toml BENCH --corner tt` on the same circuits.
+with estimated wire loads and no layout), from the link model with block
+figures simulated at the same corner, from the channel model, or from the
+logic in Icarus. The run "sign-off" is `signoff run signoff/caulix.toml`
+inside `.ci/run` in a fresh clone of commit 0fd70dd, and "sim" is
+`signoff sim signoff/caulix.toml BENCH --corner C` on the commit named.
 Rows of the specification that are not met or not built stand in
 `signoff/pending` with their reasons.
 
+### Lane on transistors
+
+The lane measures the blocks at its corner, lets the real logic acquire on
+the link model from RESET to TRACK, and runs the whole transistor slice for
+20 ns from the band, trim, VCTRL and lock phase that the logic found, with
+its loop closed.
+
 | Figure | Limit | tt | ss_hot | ff_cold | Run | Source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors through the channel, lane | 0 | 0 | not run to the end | not run to the end | sign-off | schematic |
-| PRBS7 bits compared, lane | at least 127 | 224 | | | sign-off | schematic |
-| Energy of the lane | at most 2.5 pJ/bit | 1.34 pJ/bit (30.6 mA) | | | sign-off | schematic |
-| Latency, pad to DOUT sample | | 30.2 UI | | | sign-off | schematic |
-| Mean phase error over the compared bits, loop closed | | 0.030 UI | | | sign-off | schematic |
-| Hand-over error of VCTRL | | 0.001 mV | | | sign-off | schematic |
-| Eye width at the buffer output | | 0.763 UI | | | sign-off | schematic |
-| Static phase offset of the lock point (magnitude) | at most 0.1 UI | 0.011 UI | 0.008 UI | 0.042 UI | sign-off (pd) | schematic |
+| PRBS7 errors through the channel | 0 | 0 | 0 | 0 | sign-off (lane) | schematic |
+| PRBS7 bits compared | at least 127 | 224 | 224 | 224 | sign-off (lane) | schematic |
+| Energy of the lane | at most 2.5 pJ/bit | 1.34 pJ/bit (30.6 mA) | 1.06 pJ/bit (25.5 mA) | 1.71 pJ/bit (37.3 mA) | sign-off (lane) | schematic |
+| Band and trim found by the logic on the model | | 3, 5 | 5, 4 | 2, 5 | sign-off (lane) | model and RTL |
+| Acquisition time on the model, RESET to LOCKED | | 338 us | 304 us | 470 us | sign-off (lane) | model and RTL |
+| Hand-over error of the model's VCTRL | 1 mV in the plan | 2.2 mV | 4.4 mV | 2.1 mV | sign-off (lane) | schematic |
+| The same after one step and a second probe | | -0.02 mV | -0.04 mV | -0.20 mV | sign-off (lane) | schematic |
+| Mean phase error over the compared bits | | -0.014 UI | +0.038 UI | +0.012 UI | sign-off (lane) | schematic |
+| Latency, pad to DOUT sample | | 30.1 UI | 30.5 UI | 29.9 UI | sign-off (lane) | schematic |
+| Eye width at the buffer output | | 0.763 UI | 0.758 UI | 0.769 UI | sign-off (lane) | schematic |
+| The same in the model | | 0.776 UI | 0.768 UI | 0.784 UI | sign-off (lane) | model |
+| Model against transistor eye width | at most 20% | 1.6% | 1.3% | 2.1% | sign-off (lane) | model and schematic |
+
+### Link model
+
+Error rates are estimates from the Gaussian tail of the sampled margin, with
+0.01 UI rms of random jitter and no device noise. ngspice's devices are
+silent in transient, and a short run proves no low error rate.
+
+| Figure | Limit | tt | ss_hot | ff_cold | Run | Source |
+|---|---|---|---|---|---|---|
+| Jitter tolerance at 20 MHz, estimated 1e-12 | at least 0.35 UIpp | 0.78 UIpp | 0.76 UIpp | 0.89 UIpp | sign-off (model) | model |
+| Statistical eye width, estimated 1e-12 (stretch) | at least 0.45 UI | 0.507 UI | 0.504 UI | 0.511 UI | sign-off (model) | model |
+| Proportional bandwidth and damping | 19 MHz, 1.2 in the plan | 29.6 MHz, 1.45 | 24.1 MHz, 1.47 | 30.2 MHz, 1.28 | sign-off (model) | model |
+| Detector gain at 0.5 transition density | about 20 uA/UI | 22.2 uA/UI | 21.3 uA/UI | 21.9 uA/UI | sign-off (model) | model from schematic |
+
+### Logic
+
+| Figure | Limit | Result | Run | Source |
+|---|---|---|---|---|
+| Failed cases of the logic bench around the model | 0 | 0 of 27 | sign-off (logic) | RTL and model |
+| Output bits unknown after reset, random inputs | 0 | 0 over 6020 WCLK | sign-off (logic) | RTL in Icarus |
+| Lint, Verilator and Yosys with read_slang | no warning | none | `make lint` in `.ci/run` | RTL |
+| Cells after Yosys's generic synthesis | | 2963, of which 492 flip-flops | Yosys, commit 0fd70dd | RTL |
+
+### Blocks
+
+| Figure | Limit | tt | ss_hot | ff_cold | Run | Source |
+|---|---|---|---|---|---|---|
+| Static phase offset of the lock point (magnitude) | at most 0.1 UI | 0.014 UI | 0.007 UI | 0.045 UI | sign-off (pd) | schematic |
 | Detector gain at 0.5 transition density | about 20 uA/UI | 22.0 uA/UI | 22.3 uA/UI | 21.1 uA/UI | sign-off (pd) | schematic |
+| Data path on the real ring's clocks, PRBS7 errors (own row) | 0 | 0 of 144 | 0 of 144 | 0 of 144 | sign-off (stream) | schematic |
+| Net leakage onto the loop capacitor, FLL and HOLD, 5 seeds (own row) | at most 0.25 nA | 0.137 nA (with 105 C) | 0.193 nA | 0.095 nA | sign-off (leakage) | schematic |
 | Ring coverage, low end | at most 3.8 GHz | 3.18 GHz | 2.98 GHz | 3.24 GHz | sign-off (ring) | schematic |
 | Ring coverage, high end | at least 4.2 GHz | 5.39 GHz | 4.52 GHz | 6.54 GHz | sign-off (ring) | schematic |
 | Least band overlap, in percent of a step | at least 30% | 74% | 53% | 93% | sign-off (ring) | schematic |
@@ -54,26 +97,29 @@ Rows of the specification that are not met or not built stand in
 | Channel loss at 8 GHz | at least 4 dB | 6.49 dB | | | sign-off (channel) | channel model |
 | Nyquist swing at the pad | at most 152 mVppd | 146.7 mVppd | | | sign-off (channel) | channel model |
 | Ladder pulse response against the inverse FFT of S21 | | 0.04% | | | sign-off (channel) | channel model |
-| Divider from a 7.2 GHz clock | divides | yes, CLK2G duty 49.1% | | | sim (divider) | schematic |
-| Demux errors, 160 bits, DOUT0 earliest | 0 | 0, order correct | | | sim (demux) | schematic |
-| Demux window, data edge to CLK2G rising | | 7 to 242 ps | | | sim (demux) | schematic |
-| Input buffer gain and bandwidth from the pads | at least 2, 10 GHz | 9.0 dB, 31.6 GHz | | | sim (buffer) | schematic |
-| Buffer output for 150 mVppd at the pads | at least 300 mVppd | 390 mVppd | | | sim (buffer) | schematic |
-| Latch swing, clock to Q, wrong decisions | at least 0.3 V | 0.40 V, 7.6 ps, 0 of 127 | | | sim (latch) | schematic |
-| Retimer wrong bits | 0 | 0 of 128 | | | sim (retimer) | schematic |
-| gm stage mismatch at trim code 4, OUT 0.20 / 0.35 / 0.50 V | | +2.5% / +1.2% / -0.2% | | | sim (gm) | schematic |
-| gm stage leakage into OUT in HOLD, OUT 0.20 / 0.35 / 0.50 V | | -0.34 / -0.88 / -1.52 nA | | | sim (gm) | schematic |
+| Retimer wrong bits, clocks with 60 ps edges | 0 | 0 of 128 | 0 of 128 | 0 of 128 | sim (retimer), commit 8fbf639 | schematic |
+| gm stage mismatch at trim code 4, OUT 0.20 / 0.35 / 0.50 V | | +2.6 / +1.0 / -0.4% | +7.8 / +3.6 / -1.9% | -0.3 / -1.3 / -2.2% | sim (gm), commit 8fbf639 | schematic |
+| gm stage leakage into OUT in HOLD, OUT 0.20 / 0.35 / 0.50 V | | -0.002 / -0.017 / -0.060 nA | +0.002 / -0.016 / -0.157 nA | -0.003 / -0.023 / -0.082 nA | sim (gm), commit 8fbf639 | schematic |
+| Divider from a 7.2 GHz clock | divides | yes, CLK2G duty 49.1% | | | sim (divider), commit 0c658ca | schematic |
+| Demux errors, 160 bits, DOUT0 earliest | 0 | 0, order correct | | | sim (demux), commit 0c658ca | schematic |
+| Demux window, data edge to CLK2G rising | | 7 to 242 ps | | | sim (demux), commit 0c658ca | schematic |
+| Input buffer gain and bandwidth from the pads | at least 2, 10 GHz | 9.0 dB, 31.6 GHz | | | sim (buffer), commit 0c658ca | schematic |
+| Buffer output for 150 mVppd at the pads | at least 300 mVppd | 390 mVppd | | | sim (buffer), commit 0c658ca | schematic |
+| Latch swing, clock to Q, wrong decisions | at least 0.3 V | 0.40 V, 7.6 ps, 0 of 127 | | | sim (latch), commit 0c658ca | schematic |
 
-The lane did not reach its comparison at the extremes in the sign-off run:
-its probe in a second band failed the operating point (band 5 at ss_hot and
-band 3 at ff_cold). Starting a new band from an earlier band's operating
-point carried ss_hot through its probes in `signoff sim` of the lane at the
-extremes on commit f42c8b9, but its 20 ns deck then stopped at 7.98 ns. The
-three lane rows stand in `signoff/pending` until the extremes are closed.
+The offset and trim benches, the logic's flow and the planted faults are
+later parts of the work and stand in `signoff/pending`, with the review
+findings that they close.
 
 ![Channel loss](doc/channel_loss.png)
 
 ![Eye at the buffer output, lane at tt](doc/lane_eye_tt.png)
+
+![Acquisition by the logic on the model at tt](doc/training_tt.png)
+
+![Bathtub at tt, model](doc/bathtub_tt.png)
+
+![Jitter tolerance at tt, model](doc/jitter_tolerance_tt.png)
 
 ## Use
 
