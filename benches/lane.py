@@ -97,7 +97,7 @@ def probe(folder, state, starts, name):
     return lane.frequency(columns["time"], columns["clock_i"], 1.0e-9, PROBE), lane.phase_error(columns, 1.0e-9, PROBE)
 
 
-def transistor_lane(folder, figures, found, link, corner, volts, model_eye):
+def transistor_lane(folder, found, link, corner, volts, model_eye):
     """The whole transistor lane from the logic's codes, the model's VCTRL and its lock phase."""
     state = lane.State(found["band_found"], found["trim_found"], found["capacitor_v"], 0.0, "pd")
     starts = lane.Starts(folder, float(os.environ["SIGNOFF_TEMP"]))
@@ -170,7 +170,7 @@ def main(bench):
     # MODEL ROWS
     link, model_eye = model_rows(figures, found, folder, corner, bench)
     if bench == "lane":
-        transistor_lane(folder, figures, found, link, corner, volts, model_eye)
+        transistor_lane(folder, found, link, corner, volts, model_eye)
     show("cpu_logic_s", logic_seconds, ".1f")
     show("cpu_children_s", children_seconds(), ".1f")
     return 0

@@ -6,7 +6,7 @@ import re
 import numpy
 
 from caulix import spice, waveform
-from caulix.prbs import compare, prbs
+from caulix.prbs import prbs
 
 UNIT = 62.5e-12
 EDGE = 15e-12
