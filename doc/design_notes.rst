@@ -490,3 +490,18 @@ Ring table slower than the ring in the slice
   retimer in the deck, at 50 to 90% more CPU time for the ring decks, so the
   lane instead probes the slice once more after one step along the table's
   local gain when the first probe is more than 1 mV off.
+
+Leakage operating points at -40 C
+---------------------------------
+
+* Failure. At ff_cold the leakage bench's operating point of one mismatch
+  seed failed at -40 C through gmin and source stepping, so the bench gave
+  no figure. A 100 Gohm shunt on every node converged but added about 50 pA
+  at the capacitor, more than a quarter of the bound.
+* Cause. Stack nodes between two off devices float at -40 C, and a cold
+  start leaves Newton far from the solution.
+* Fix. Each case at an extreme temperature starts from its own solution at
+  25 C with the corner's process and supply, as a nodeset, with Newton
+  allowed 1000 iterations, and the bench checks the temperature that each
+  deck ran at. Every case then converges without a shunt, and the figures at
+  tt and ss_hot moved by less than 1 pA.
