@@ -80,7 +80,6 @@ def deck(band, bits, delay, unit, stop, output, demux=True):
               ".options method=trap klu rshunt=1e10 pivrel=0.1",
               ".control",
               f"tran 0.5p {stop:.5g} 0 2p",
-              "rusage time",
               f"wrdata {output} v(BP)-v(BN) v(CKIP)-v(CKIN) v(CKQP)-v(CKQN) v(CLK1G) "
               + " ".join(f"v(DOUT{index})" for index in range(lane.WORD) if demux),
               ".endc"]
@@ -91,8 +90,9 @@ def probe(folder, band, spent):
     """Ring period and first CKI falling edge in a short run with data at the nominal rate."""
     name = f"probe_band{band}"
     bits = prbs(7, int(PROBE / lane.UNIT) + 8)
-    text = spice.run(name, deck(band, bits, 0.0, lane.UNIT, PROBE, f"{name}.txt", demux=False), folder, [f"{name}.txt"])
-    spent.append(lane.seconds(text))
+    _, cpu = spice.run_timed(name, deck(band, bits, 0.0, lane.UNIT, PROBE, f"{name}.txt", demux=False), folder,
+                             [f"{name}.txt"])
+    spent.append(cpu)
     columns = lane.read(folder / f"{name}.txt", CLOCKS)
     return lane.falling_fit(columns["time"], columns["clock_i"], 1.0e-9, PROBE)
 
@@ -135,8 +135,8 @@ def main():
     # DATA AT FOUR TIMES THE RING
     stop = SETTLE + (WORDS + 1) * lane.WORD * unit
     bits = prbs(7, int(stop / unit) + 8)
-    text = spice.run("stream", deck(band, bits, delay, unit, stop, "stream.txt"), folder, ["stream.txt"])
-    spent.append(lane.seconds(text))
+    _, cpu = spice.run_timed("stream", deck(band, bits, delay, unit, stop, "stream.txt"), folder, ["stream.txt"])
+    spent.append(cpu)
     columns = lane.read(folder / "stream.txt", NAMES)
     words, times = lane.words(columns, volts)
     result = compare(words, times, bits, delay, unit, SETTLE, least=LEAST_BITS)

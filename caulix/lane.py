@@ -122,7 +122,6 @@ def deck(state, bits, stop, outputs, start=None, temperature=None):
               ".options method=trap klu rshunt=1e10 pivrel=0.1",
               ".control",
               f"tran 0.5p {stop:.5g} 0 2p",
-              "rusage time",
               f"wrdata {outputs} " + " ".join([
                   "v(xslice.bp)-v(xslice.bn)", "v(xslice.ckip)-v(xslice.ckin)", "v(xslice.ckqp)-v(xslice.ckqn)",
                   "v(VCTRL)", "v(xslice.cap)", "i(Vdd)", "v(PADP)-v(PADN)", "v(CLK1G)"]
@@ -137,14 +136,6 @@ def analysis_temperature(text):
     if len(found) != 1:
         raise spice.SimulationError(f"the log names {len(found)} analysis temperatures, one expected")
     return found.pop()
-
-
-def seconds(text):
-    """The analysis time that ngspice reports for a run, in CPU seconds."""
-    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", text)
-    if not found:
-        raise spice.SimulationError("the log reports no analysis time")
-    return float(found[-1])
 
 
 def room_point(state, folder, name):

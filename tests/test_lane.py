@@ -118,10 +118,6 @@ def test_temperature_must_be_one(text):
         lane.analysis_temperature(text)
 
 
-def test_seconds_of_a_log():
-    assert lane.seconds("Total analysis time (seconds) = 94.1255\n") == pytest.approx(94.1255)
-    with pytest.raises(lane.spice.SimulationError):
-        lane.seconds("No. of Data Rows : 10864")
 
 
 def test_defined_start_sets_every_state_holding_block():
