@@ -277,7 +277,9 @@ CPU minutes a corner in the ``.ci/run`` of commit 0fd70dd in a fresh clone
 with an empty HOME, on 8 cores with every core busy. The lane and model
 figures are the CPU time of the bench's child processes, which the bench
 prints. The whole run took 24.0 minutes of wall time and 145 CPU minutes,
-22.7 minutes of which in the sign-off run.
+22.7 minutes of which in the sign-off run. The ``.ci/run`` of commit b2fc6af,
+whose stream bench reads its CPU time from the ngspice processes rather than
+from their logs, took 22.7 minutes of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -298,9 +300,9 @@ prints. The whole run took 24.0 minutes of wall time and 145 CPU minutes,
      - 7.4
      - 7.3
      - 7.7
-   * - stream (ring probe and data path)
-     - 5.4
-     - 4.8
+   * - stream (ring probe and data path), CPU time of its ngspice processes in the ``.ci/run`` of commit b2fc6af
+     - 4.9
+     - 4.5
      - 5.3
    * - logic (27 cases and the reset test, once)
      - 6.8
