@@ -4,9 +4,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := $(wildcard rtl/*.sv)
-BENCHES := lane model blocks stream leakage ring pd buffer latch retimer divider demux xor_and clock_buffer gm comparator
+BENCHES := lane model blocks stream leakage offset centring trim ring pd buffer latch retimer divider demux xor_and clock_buffer gm comparator
 
-.PHONY: venv test unit lint signoff pending channel logic plots $(BENCHES)
+.PHONY: venv test unit lint signoff pending channel logic plots wires $(BENCHES)
 
 venv: $(VENV)/.done
 
@@ -50,3 +50,12 @@ plots: venv
 	cp build/signoff/caulix.sim.model/spec/model/tt/jitter_tolerance.png doc/jitter_tolerance_tt.png
 	signoff sim signoff/caulix.toml lane --corner tt
 	cp build/signoff/caulix.sim.lane/spec/lane/tt/eye.png doc/lane_eye_tt.png
+
+# MARGIN RUN AT DOUBLED WIRE LOADS
+# Compares with the sign-off run of the same commit in build/signoff/caulix, so run make signoff
+# first. A row missed at 0.30 fF is recorded in doc/margins.rst rather than stopping the target.
+WIRES_RUNS = whole sign-off runs of commit $(shell git rev-parse --short HEAD) with wire_load single and doubled
+
+wires: venv
+	-signoff run signoff/caulix.toml -D wire_load=doubled --out build/signoff/caulix-wires
+	$(PYTHON) -m caulix.margins build/signoff/caulix/spec/values.csv build/signoff/caulix-wires/spec/values.csv "$(WIRES_RUNS)"

@@ -118,7 +118,7 @@ RnW33 onW33 W33N 1k
 CnW33 W33N 0 5f
 .ends
 
-.subckt rx_ring VCTRL BAND0 BAND1 BAND2 C0P C0N C45P C45N C90P C90N C135P C135N VBN VDD VSS
+.subckt rx_ring VCTRL VFINE BAND0 BAND1 BAND2 C0P C0N C45P C45N C90P C90N C135P C135N VBN VDD VSS
 Bf rate 0 V = 2*pi*(3.1e9 + 0.3e9*((v(BAND0)>0.35) + 2*(v(BAND1)>0.35) + 4*(v(BAND2)>0.35)) + 1.5e9*(v(VCTRL)-0.35))
 Aphase rate ph integrate
 .model integrate int(in_offset=0 gain=1 out_lower_limit=-1e12 out_upper_limit=1e12 limit_range=1e-9 out_ic=0)

@@ -1,12 +1,15 @@
-gm stage bench: charge per transition, trim, HOLD leakage, FLL pump and CAL balance
+gm stage bench: charge per transition, trim, ratio about VREF, CAL balance and imbalance, HOLD leakage, FLL pump
 * OUT is held by VOUT, so i(VOUT) is the current that the stage pushes into the loop filter.
 * E and F are CML pulse trains through 1 kohm, one pulse a path every 4 UI (every transition),
 * ERRk 1.5 UI wide and REFk 1.0 UI wide ending together, paths one UI apart as at lock.
 * TRIM steps through codes 0 to 7 in one run, one code every two ring periods: the first
 * period settles and the second is integrated.
+* The ratio's spread about VREF is read at 0.30, 0.35 and 0.40 V and at every code. The CAL
+* imbalance is read at the operating point, with path 3 steered on in PD and in CAL.
 
 .param ui=62.5p edge=15p period=250p start=50p
 .param eon=1 fon=1 vout=0.35 mode0=0 mode1=0 fup=0 fdn=0
+.param e3static=0 f3static=0 c90static=0 trim0=0 trim1=0 trim2=0
 .param slot=500p first=500p
 .param errlow={vdd-0.3} errhigh={vdd-0.3+0.3*eon} reflow={vdd-0.3} refhigh={vdd-0.3+0.3*fon}
 .param errnlow={vdd-0.3*eon} refnlow={vdd-0.3*fon}
@@ -25,8 +28,8 @@ VE1P SE1P 0 PWL(0 {errlow} {edge} {errhigh} {1.5*ui} {errhigh} {1.5*ui+edge} {er
 VE1N SE1N 0 PWL(0 {vdd} {edge} {errnlow} {1.5*ui} {errnlow} {1.5*ui+edge} {vdd} {period} {vdd}) r=0 td={start+ui}
 VE2P SE2P 0 PWL(0 {errlow} {edge} {errhigh} {1.5*ui} {errhigh} {1.5*ui+edge} {errlow} {period} {errlow}) r=0 td={start+2*ui}
 VE2N SE2N 0 PWL(0 {vdd} {edge} {errnlow} {1.5*ui} {errnlow} {1.5*ui+edge} {vdd} {period} {vdd}) r=0 td={start+2*ui}
-VE3P SE3P 0 PWL(0 {errlow} {edge} {errhigh} {1.5*ui} {errhigh} {1.5*ui+edge} {errlow} {period} {errlow}) r=0 td={start+3*ui}
-VE3N SE3N 0 PWL(0 {vdd} {edge} {errnlow} {1.5*ui} {errnlow} {1.5*ui+edge} {vdd} {period} {vdd}) r=0 td={start+3*ui}
+VE3P SE3P 0 dc {errlow+0.3*e3static} PWL(0 {errlow} {edge} {errhigh} {1.5*ui} {errhigh} {1.5*ui+edge} {errlow} {period} {errlow}) r=0 td={start+3*ui}
+VE3N SE3N 0 dc {vdd-0.3*e3static} PWL(0 {vdd} {edge} {errnlow} {1.5*ui} {errnlow} {1.5*ui+edge} {vdd} {period} {vdd}) r=0 td={start+3*ui}
 RE0P SE0P E0P 1k
 RE0N SE0N E0N 1k
 RE1P SE1P E1P 1k
@@ -43,8 +46,8 @@ VF1P SF1P 0 PWL(0 {reflow} {edge} {refhigh} {ui} {refhigh} {ui+edge} {reflow} {p
 VF1N SF1N 0 PWL(0 {vdd} {edge} {refnlow} {ui} {refnlow} {ui+edge} {vdd} {period} {vdd}) r=0 td={start+1.5*ui}
 VF2P SF2P 0 PWL(0 {reflow} {edge} {refhigh} {ui} {refhigh} {ui+edge} {reflow} {period} {reflow}) r=0 td={start+2.5*ui}
 VF2N SF2N 0 PWL(0 {vdd} {edge} {refnlow} {ui} {refnlow} {ui+edge} {vdd} {period} {vdd}) r=0 td={start+2.5*ui}
-VF3P SF3P 0 PWL(0 {reflow} {edge} {refhigh} {ui} {refhigh} {ui+edge} {reflow} {period} {reflow}) r=0 td={start+3.5*ui}
-VF3N SF3N 0 PWL(0 {vdd} {edge} {refnlow} {ui} {refnlow} {ui+edge} {vdd} {period} {vdd}) r=0 td={start+3.5*ui}
+VF3P SF3P 0 dc {reflow+0.3*f3static} PWL(0 {reflow} {edge} {refhigh} {ui} {refhigh} {ui+edge} {reflow} {period} {reflow}) r=0 td={start+3.5*ui}
+VF3N SF3N 0 dc {vdd-0.3*f3static} PWL(0 {vdd} {edge} {refnlow} {ui} {refnlow} {ui+edge} {vdd} {period} {vdd}) r=0 td={start+3.5*ui}
 RF0P SF0P F0P 1k
 RF0N SF0N F0N 1k
 RF1P SF1P F1P 1k
@@ -60,8 +63,8 @@ VC0P SC0P 0 PWL(0 {vdd-0.3} {edge} {vdd} {2*ui} {vdd} {2*ui+edge} {vdd-0.3} {per
 VC0N SC0N 0 PWL(0 {vdd} {edge} {vdd-0.3} {2*ui} {vdd-0.3} {2*ui+edge} {vdd} {period} {vdd}) r=0 td={start}
 VC45P SC45P 0 PWL(0 {vdd-0.3} {edge} {vdd} {2*ui} {vdd} {2*ui+edge} {vdd-0.3} {period} {vdd-0.3}) r=0 td={start+0.5*ui}
 VC45N SC45N 0 PWL(0 {vdd} {edge} {vdd-0.3} {2*ui} {vdd-0.3} {2*ui+edge} {vdd} {period} {vdd}) r=0 td={start+0.5*ui}
-VC90P SC90P 0 PWL(0 {vdd-0.3} {edge} {vdd} {2*ui} {vdd} {2*ui+edge} {vdd-0.3} {period} {vdd-0.3}) r=0 td={start+ui}
-VC90N SC90N 0 PWL(0 {vdd} {edge} {vdd-0.3} {2*ui} {vdd-0.3} {2*ui+edge} {vdd} {period} {vdd}) r=0 td={start+ui}
+VC90P SC90P 0 dc {vdd-0.3+0.3*c90static} PWL(0 {vdd-0.3} {edge} {vdd} {2*ui} {vdd} {2*ui+edge} {vdd-0.3} {period} {vdd-0.3}) r=0 td={start+ui}
+VC90N SC90N 0 dc {vdd-0.3*c90static} PWL(0 {vdd} {edge} {vdd-0.3} {2*ui} {vdd-0.3} {2*ui+edge} {vdd} {period} {vdd}) r=0 td={start+ui}
 VC135P SC135P 0 PWL(0 {vdd-0.3} {edge} {vdd} {2*ui} {vdd} {2*ui+edge} {vdd-0.3} {period} {vdd-0.3}) r=0 td={start+1.5*ui}
 VC135N SC135N 0 PWL(0 {vdd} {edge} {vdd-0.3} {2*ui} {vdd-0.3} {2*ui+edge} {vdd} {period} {vdd}) r=0 td={start+1.5*ui}
 RC0P SC0P C0P 1k
@@ -74,15 +77,16 @@ RC135P SC135P C135P 1k
 RC135N SC135N C135N 1k
 
 * CONTROL INPUTS
+* The dc values serve the operating points alone, and equal each waveform's start by default.
 VM0 MODE0 0 {vdd*mode0}
 VM1 MODE1 0 {vdd*mode1}
-VT0 TRIM0 0 PWL(0 0 {first+slot} 0 {first+slot+edge} {vdd} {first+2*slot} {vdd} {first+2*slot+edge} 0
+VT0 TRIM0 0 dc {vdd*trim0} PWL(0 0 {first+slot} 0 {first+slot+edge} {vdd} {first+2*slot} {vdd} {first+2*slot+edge} 0
 + {first+3*slot} 0 {first+3*slot+edge} {vdd} {first+4*slot} {vdd} {first+4*slot+edge} 0
 + {first+5*slot} 0 {first+5*slot+edge} {vdd} {first+6*slot} {vdd} {first+6*slot+edge} 0
 + {first+7*slot} 0 {first+7*slot+edge} {vdd})
-VT1 TRIM1 0 PWL(0 0 {first+2*slot} 0 {first+2*slot+edge} {vdd} {first+4*slot} {vdd} {first+4*slot+edge} 0
+VT1 TRIM1 0 dc {vdd*trim1} PWL(0 0 {first+2*slot} 0 {first+2*slot+edge} {vdd} {first+4*slot} {vdd} {first+4*slot+edge} 0
 + {first+6*slot} 0 {first+6*slot+edge} {vdd})
-VT2 TRIM2 0 PWL(0 0 {first+4*slot} 0 {first+4*slot+edge} {vdd})
+VT2 TRIM2 0 dc {vdd*trim2} PWL(0 0 {first+4*slot} 0 {first+4*slot+edge} {vdd})
 VFUP FUP 0 {vdd*fup}
 VFDN FDN 0 {vdd*fdn}
 
@@ -104,7 +108,9 @@ let pulses = 4
 * PD MODE
 * Pull alone at each OUT, then push alone through the codes.
 set pdmismatch = ( )
-foreach vo 200 350 500
+set mismatch300 = ( )
+set mismatch400 = ( )
+foreach vo 200 300 350 400 500
   let volts = $vo / 1000
   alterparam vout = $&volts
   alterparam eon = 0
@@ -133,12 +139,50 @@ foreach vo 200 350 500
     echo push_fc_out{$vo}_code{$code} = $&pushfc
     echo net_fc_out{$vo}_code{$code} = $&netfc
     echo mismatch_pct_out{$vo}_code{$code} = $&mismatch
+    if $vo = 300
+      set mismatch300 = ( $mismatch300 $&mismatch )
+    end
     if $vo = 350
       set pull350 = $pull
       set pdmismatch = ( $pdmismatch $&mismatch )
     end
+    if $vo = 400
+      set mismatch400 = ( $mismatch400 $&mismatch )
+    end
   end
 end
+
+* RATIO ABOUT VREF
+* Max minus min of the mismatch over OUT = 0.30, 0.35 and 0.40 V at each code, and the worst code.
+foreach code 0 1 2 3 4 5 6 7
+  let index = $code + 1
+  let low = $mismatch300[$&index]
+  let middle = $pdmismatch[$&index]
+  let high = $mismatch400[$&index]
+  let top = low
+  let bottom = low
+  if middle > top
+    let top = middle
+  end
+  if high > top
+    let top = high
+  end
+  if middle < bottom
+    let bottom = middle
+  end
+  if high < bottom
+    let bottom = high
+  end
+  let spread = top - bottom
+  echo ratio_spread_pct_code{$code} = $&spread
+  if $code = 0
+    let spreadworst = spread
+  end
+  if spread > spreadworst
+    let spreadworst = spread
+  end
+end
+echo ratio_spread_pct = $&spreadworst
 
 * PD MODE, BOTH TOGETHER
 * Both trains at OUT = 0.35 V, with the supply current of the stage alone.
@@ -163,6 +207,7 @@ echo supply_ua_pd = $&stageua
 * CAL MODE
 * Pulses come from the ring phases alone, and the ERR and REF trains must be ignored.
 * A matched stage moves no charge, so each code is read against the PD mismatch at that code.
+* The error figures include the half-step imbalance that the stage adds in CAL.
 alterparam mode0 = 0
 alterparam mode1 = 1
 reset
@@ -184,6 +229,71 @@ unlet ical
 meas tran ical avg i(vdd) from=1000p to=4500p
 let calua = -ical * 1e6
 echo supply_ua_cal = $&calua
+
+* CAL IMBALANCE
+* Push and pull currents of path 3 held on, in PD and in CAL, at codes 3 to 5 and OUT = 0.35 V.
+* With the ring phases all low CAL steers ERR3 and REF3 on, and with CK90 high REF3 alone, so
+* their difference is ERR3's push. PD push is likewise read against all paths off, because the
+* off REF pairs leak into the pull mirror (0.7 uA at ss_hot). The change of the push to pull
+* ratio from PD to CAL is given in the units of the mismatch figures and in trim steps.
+alterparam vout = 0.35
+set ratiopd = ( )
+set ratiocal = ( )
+foreach code 3 4 5
+  let bit = $code % 2
+  alterparam trim0 = $&bit
+  let bit = floor($code / 2) % 2
+  alterparam trim1 = $&bit
+  let bit = floor($code / 4)
+  alterparam trim2 = $&bit
+  alterparam mode0 = 0
+  alterparam mode1 = 0
+  alterparam e3static = 0
+  alterparam f3static = 0
+  alterparam c90static = 0
+  reset
+  op
+  let value = i(vout)
+  set idle = $&value
+  alterparam e3static = 1
+  reset
+  op
+  let value = i(vout) - $idle
+  set push = $&value
+  alterparam e3static = 0
+  alterparam f3static = 1
+  reset
+  op
+  let value = -$push / i(vout)
+  set ratiopd = ( $ratiopd $&value )
+  alterparam mode1 = 1
+  alterparam f3static = 0
+  reset
+  op
+  let value = i(vout)
+  set both = $&value
+  alterparam c90static = 1
+  reset
+  op
+  let value = ($both - i(vout)) / -i(vout)
+  set ratiocal = ( $ratiocal $&value )
+end
+alterparam c90static = 0
+alterparam trim0 = 0
+alterparam trim1 = 0
+alterparam trim2 = 0
+foreach code 3 4 5
+  let index = $code + 1
+  let slot = $code - 2
+  let imbalance = ($ratiocal[$&slot] / $ratiopd[$&slot] - 1) * (100 + $pdmismatch[$&index])
+  echo cal_imbalance_pct_code{$code} = $&imbalance
+  if $code = 4
+    let step = ($pdmismatch[6] - $pdmismatch[4]) / 2
+    let steps = imbalance / step
+    echo cal_imbalance_pct = $&imbalance
+    echo cal_imbalance_steps = $&steps
+  end
+end
 
 * HOLD MODE
 * Operating point. The pair gates are switched low outside PD and CAL, so the input levels

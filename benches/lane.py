@@ -47,7 +47,7 @@ def model_rows(figures, found, folder, corner, bench):
     the jitter tolerance and the plots, which are its own rows.
     """
     conditions = model.Conditions()
-    link = model.lock(figures, conditions, band=found["band_found"], trim=found["trim_found"])
+    link = model.lock(figures, conditions, band=found["band_found"], trim=found["trim_found"], vfine=found["vfine_v"])
     detector, ring, bandwidth, damping = model.loop_figures(link)
     eye = model.eye_width_ui(figures)
     show("detector_gain_ua_per_ui", 1e6 * detector, ".2f")
@@ -87,19 +87,21 @@ def model_rows(figures, found, folder, corner, bench):
 
 
 def probe(folder, state, starts, name):
-    """A short run of the whole slice in HOLD: the ring's frequency and the sampling phase."""
+    """A short run of the whole slice in HOLD: the ring's frequency, the sampling phase and VFINE."""
     bits = prbs(7, int(PROBE / lane.UNIT) + 8)
     held = dataclasses.replace(state, mode="hold")
     output = f"{name}.txt"
     text = spice.run(name, lane.deck(held, bits, PROBE, output, start=starts.start(held)), folder, [output])
     starts.keep(held, text)
     columns = lane.read(folder / output)
-    return lane.frequency(columns["time"], columns["clock_i"], 1.0e-9, PROBE), lane.phase_error(columns, 1.0e-9, PROBE)
+    time = columns["time"]
+    vfine = float(numpy.mean(waveform.window(time, columns["vfine"], 1.0e-9, PROBE)[1]))
+    return lane.frequency(time, columns["clock_i"], 1.0e-9, PROBE), lane.phase_error(columns, 1.0e-9, PROBE), vfine
 
 
 def transistor_lane(folder, found, link, corner, volts, model_eye):
-    """The whole transistor lane from the logic's codes, the model's VCTRL and its lock phase."""
-    state = lane.State(found["band_found"], found["trim_found"], found["capacitor_v"], 0.0, "pd")
+    """The whole transistor lane from the logic's codes, the model's VCTRL and VFINE, and its lock phase."""
+    state = lane.State(found["band_found"], found["trim_found"], found["capacitor_v"], 0.0, "pd", found["vfine_v"])
     starts = lane.Starts(folder, float(os.environ["SIGNOFF_TEMP"]))
 
     # HAND-OVER
@@ -107,13 +109,14 @@ def transistor_lane(folder, found, link, corner, volts, model_eye):
     # takes one step along the table's local gain and probes again, because a VCTRL error
     # stays as a phase error of 0.05 UI a mV for the whole run.
     gain = model.loop_figures(link)[1]
-    frequency, phase = probe(folder, state, starts, "probe")
+    frequency, phase, vfine = probe(folder, state, starts, "probe")
     error = (frequency - TARGET) / gain
     show("probe_ring_ghz", frequency / 1e9)
     show("handover_error_mv", 1e3 * error, ".3f")
+    show("vfine_handover_mv", 1e3 * (vfine - state.vfine), ".3f")
     if abs(error) > HANDOVER_VOLTS:
         state.vctrl -= error
-        frequency, phase = probe(folder, state, starts, "probe_corrected")
+        frequency, phase, _ = probe(folder, state, starts, "probe_corrected")
         show("corrected_vctrl_v", state.vctrl)
         show("corrected_ring_ghz", frequency / 1e9)
         show("corrected_error_mv", 1e3 * (frequency - TARGET) / gain, ".3f")
@@ -161,6 +164,7 @@ def main(bench):
     show("band", found["band_found"], "d")
     show("trim", found["trim_found"], "d")
     show("vctrl_start_v", found["capacitor_v"])
+    show("vfine_start_v", found["vfine_v"])
     show("lock_phase_ui", found["phase_ui"])
     show("acquisition_us", 1e6 * found["acquisition_s"], ".1f")
     show("restarts", found["restarts"], "d")

@@ -1,4 +1,4 @@
-"""Leakage bench: net current onto the loop capacitor in FLL and HOLD, over fixed mismatch seeds."""
+"""Leakage bench: net current onto the loop capacitor in FLL and HOLD, and onto the fine capacitor, over fixed mismatch seeds."""
 
 import math
 import os
@@ -30,12 +30,25 @@ NODE = re.compile(r"^(\S+) = (\S+)$", re.M)
 ANALYSIS = re.compile(r"Doing analysis at TEMP = (\S+)")
 CLOCKED = re.compile(r"^clocked_(\d) = (\S+)$", re.M)
 
+# FINE CAPACITOR
+# The logic pulses CUP and CDN in TRACK alone, one WCLK of the locked ring each, and decides
+# once every 256 of those WCLK. The step charge is read at that pulse and compared with what
+# the leakage moves in one decision interval.
+FINE_CELLS = ("rx_centring", "rx_bias")
+FINE_VOLTS = (0.10, 0.35, 0.60)
+PULSE = 2.0e-9
+DECISION_INTERVAL = 256 * PULSE
+PULSE_STARTS = {"up": 1e-9, "down": 5e-9}
+PULSE_WINDOW = 4e-9
+EDGE = 20e-12
+FINE_FIGURE = re.compile(r"^fine_(leak|up|down)_(\d+) = (\S+)$", re.M)
 
-def cells(seed):
-    """The four cells flattened under their own names, with this seed's threshold shifts."""
+
+def cells(seed, names=CELLS):
+    """The cells flattened under their own names, with this seed's threshold shifts."""
     text = open(os.environ["SIGNOFF_NETLIST"]).read()
     parts = []
-    for cell in CELLS:
+    for cell in names:
         flat, drawn = mismatch.flatten(text, cell, seed, name=f"{cell}_seed{seed}")
         if drawn == 0:
             raise spice.SimulationError(f"{cell} has no device to draw")
@@ -85,10 +98,10 @@ def circuit(seed, temperature, hot, clock, start=None):
         lines += ["Vwclk WCLK_SOURCE 0 {vdd*wclk}"]
     lines += [
         "Rwclk WCLK_SOURCE WCLK_SINE 1k",
-        "Nclock1 WCLK_MIDDLE WCLK_SINE VDD VDD pmos_lvt nfin=2",
-        "Nclock2 WCLK_MIDDLE WCLK_SINE 0 0 nmos_lvt nfin=2",
-        "Nclock3 WCLK WCLK_MIDDLE VDD VDD pmos_lvt nfin=4",
-        "Nclock4 WCLK WCLK_MIDDLE 0 0 nmos_lvt nfin=4",
+        "Nclock1 WCLK_MIDDLE WCLK_SINE VDD VDD pmos_lvt nfin=2 asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter}",
+        "Nclock2 WCLK_MIDDLE WCLK_SINE 0 0 nmos_lvt nfin=2 asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter}",
+        "Nclock3 WCLK WCLK_MIDDLE VDD VDD pmos_lvt nfin=4 asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter}",
+        "Nclock4 WCLK WCLK_MIDDLE 0 0 nmos_lvt nfin=4 asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter}",
         "* LOOP",
         "* Vcap holds the capacitor node, and the zero-volt sources split its current by block.",
         "Xgm " + " ".join(f"{name}P {name}N" for name in pulses)
@@ -206,6 +219,91 @@ def clocked(seed, temperature, hot, mode, volts):
     return "\n".join(lines + [".endc"])
 
 
+def fine_deck(seed, temperature, hot):
+    """rx_centring with VFINE held by Vfine: idle leakage, then one up and one down pulse, at each voltage."""
+    lines = []
+    if hot:
+        lines += ["* Override the corner's temperature: the last .temp of a deck wins.", f".temp {temperature:g}"]
+    lines += [
+        cells(seed, FINE_CELLS),
+        "* SUPPLY AND BIAS",
+        "Vdd VDD 0 {vdd}",
+        "Iref VDD IREF 20u",
+        f"Xbias IREF VBN VREF VDD 0 rx_bias_seed{seed}",
+        "* PUMP PULSES",
+        "* Each pulse comes through two inverters, as from a logic flop. Both rest low at the operating point.",
+        ".param volts=0.35",
+    ]
+    for name, start in (("CUP", PULSE_STARTS["up"]), ("CDN", PULSE_STARTS["down"])):
+        stop = start + PULSE
+        lines += [
+            f"V{name} {name}_SOURCE 0 PWL(0 0 {start:.4g} 0 {start + EDGE:.4g} {{vdd}} {stop:.4g} {{vdd}} {stop + EDGE:.4g} 0)",
+            f"N{name}1 {name}_MIDDLE {name}_SOURCE VDD VDD pmos_lvt nfin=2 asej={{2*junction_area}} adej={{2*junction_area}} psej={{2*junction_perimeter}} pdej={{2*junction_perimeter}}",
+            f"N{name}2 {name}_MIDDLE {name}_SOURCE 0 0 nmos_lvt nfin=2 asej={{2*junction_area}} adej={{2*junction_area}} psej={{2*junction_perimeter}} pdej={{2*junction_perimeter}}",
+            f"N{name}3 {name} {name}_MIDDLE VDD VDD pmos_lvt nfin=4 asej={{4*junction_area}} adej={{4*junction_area}} psej={{4*junction_perimeter}} pdej={{4*junction_perimeter}}",
+            f"N{name}4 {name} {name}_MIDDLE 0 0 nmos_lvt nfin=4 asej={{4*junction_area}} adej={{4*junction_area}} psej={{4*junction_perimeter}} pdej={{4*junction_perimeter}}",
+        ]
+    lines += [
+        "VCRST CRST_SOURCE 0 0",
+        "RCRST CRST_SOURCE CRST 1k",
+        "* PUMP",
+        "* Vfine holds the fine capacitor's node, so i(vfine) is the current onto the capacitor.",
+        f"Xcentring CUP CDN CRST VFINE VREF VBN VDD 0 rx_centring_seed{seed}",
+        "Vfine VFINE 0 {volts}",
+        "* Resolve pA at the operating point. The transient fails its first steps at that tolerance",
+        "* and needs only the pulses' charge, so it runs at the default.",
+        ".control",
+        "set num_threads=1",
+    ]
+    last = max(PULSE_STARTS.values()) + PULSE_WINDOW
+    for index, volts in enumerate(FINE_VOLTS):
+        lines += [f"alterparam volts = {volts}", "reset", "option abstol=1e-15", "op",
+                  "let value = 1e9 * i(vfine)", f"echo fine_leak_{index} = $&value",
+                  "option abstol=1e-12", f"tran 5p {last + 0.5e-9:.4g}"]
+        for direction, sign in (("up", 1), ("down", -1)):
+            first = PULSE_STARTS[direction] - 0.5e-9
+            lines += [f"unlet {direction}", f"meas tran {direction} integ i(vfine) from={first:.4g} to={first + PULSE_WINDOW:.4g}",
+                      f"let value = {sign}e15 * {direction}", f"echo fine_{direction}_{index} = $&value"]
+    return "\n".join(lines + [".endc"])
+
+
+def fine_currents(text):
+    """Idle leakage in nA and up and down step charges in fC, by VFINE, from a fine deck's log."""
+    found = {}
+    for kind, index, value in FINE_FIGURE.findall(text):
+        try:
+            found[kind, int(index)] = float(value)
+        except ValueError:
+            raise spice.SimulationError(f"cannot read fine_{kind}_{index} = {value}") from None
+    cases = {}
+    for index, volts in enumerate(FINE_VOLTS):
+        values = [found.get((kind, index)) for kind in ("leak", "up", "down")]
+        if None in values or not all(map(math.isfinite, values)):
+            raise spice.SimulationError(f"no finite leakage and step charges at VFINE = {volts} V")
+        # An idle current that moves as much in one pulse as the pump does is a failed operating point.
+        leak, up, down = values
+        if abs(leak) * 1e-9 * PULSE >= min(up, down) * 1e-15:
+            raise spice.SimulationError(f"an idle current of {leak} nA against steps of {up} and {down} fC at VFINE = {volts} V")
+        cases[volts] = tuple(values)
+    return cases
+
+
+def step_fraction(leak_na, up_fc, down_fc):
+    """The charge that the leakage moves in one decision interval, over the smaller of the two steps."""
+    step = min(up_fc, down_fc)
+    if not step > 0:
+        raise ValueError(f"the pump moves no charge one way (up {up_fc} fC, down {down_fc} fC)")
+    return abs(leak_na) * 1e-9 * DECISION_INTERVAL / (step * 1e-15)
+
+
+def fine_summary(cases):
+    """The worst leakage, the smallest step charge and the largest step fraction over labelled cases."""
+    label, leak = mismatch.worst({label: values[0] for label, values in cases.items()})
+    step = min(min(up, down) for _, up, down in cases.values())
+    fraction = max(step_fraction(*values) for values in cases.values())
+    return label, leak, step, fraction
+
+
 def main():
     folder = spice.workdir()
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
@@ -259,6 +357,21 @@ def main():
     for block, value in split.items():
         print(f"worst_{block}_na = {value:.4f}")
     print(f"worst_na = {abs(net):.4f}")
+
+    # FINE CAPACITOR
+    fine = {}
+    for degrees, hot in temperatures:
+        for seed in SEEDS:
+            text = run(f"leakage_fine_seed{seed}_{degrees:g}c", fine_deck(seed, degrees, hot), folder, degrees)
+            for volts, values in fine_currents(text).items():
+                label = f"{degrees:g}c_{round(volts * 1000)}mv_seed{seed}"
+                fine[label] = values
+                print(f"fine_na_{label} = {values[0]:.4f}")
+    label, leak, step, fraction = fine_summary(fine)
+    print(f"fine worst case: {label.replace('_', ' ')}")
+    print(f"fine_worst_na = {abs(leak):.4f}")
+    print(f"fine_step_fc = {step:.4f}")
+    print(f"fine_step_fraction = {fraction:.4f}")
     return 0
 
 

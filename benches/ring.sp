@@ -1,4 +1,4 @@
-ring oscillator bands and tuning, loaded as in the slice
+ring oscillator bands, local gain, fine tuning and temperature tracking, loaded as in the slice
 * SUPPLY AND BIAS
 * The ring has its own supply source so that its current can be read alone.
 VDD VDD 0 {vdd}
@@ -7,15 +7,22 @@ I1 VDDX IREF 20u
 Xbias IREF VBN VREF VDDX 0 rx_bias
 
 * CONTROL
-* VCTRL comes through 1 kohm like the loop filter's series resistor. Band bits are static CMOS levels.
-VTUNE TUNE 0 0.2
+* VCTRL comes through 1 kohm like the loop filter's series resistor, and the band bits through
+* 1 kohm like a CMOS driver, since ideal band sources stopped the transient with a collapsed
+* time step. VFINE comes from an ideal source, as from the centring capacitor. The control
+* section writes the steps of each run into these sources.
+VTUNE TUNE 0 PWL(0 0.2 1n 0.2)
 RTUNE TUNE VCTRL 1k
-VBAND0 BAND0 0 0
-VBAND1 BAND1 0 0
-VBAND2 BAND2 0 0
+VFINE VFINE 0 PWL(0 0.35 1n 0.35)
+VBAND0 BANDSOURCE0 0 PWL(0 0 1n 0)
+RBAND0 BANDSOURCE0 BAND0 1k
+VBAND1 BANDSOURCE1 0 PWL(0 0 1n 0)
+RBAND1 BANDSOURCE1 BAND1 1k
+VBAND2 BANDSOURCE2 0 PWL(0 0 1n 0)
+RBAND2 BANDSOURCE2 BAND2 1k
 
 * RING
-Xring VCTRL BAND0 BAND1 BAND2 C0P C0N C45P C45N C90P C90N C135P C135N VBN VDD 0 rx_ring
+Xring VCTRL VFINE BAND0 BAND1 BAND2 C0P C0N C45P C45N C90P C90N C135P C135N VBN VDD 0 rx_ring
 
 * LOADS
 * Clock buffer on C0 and C90. Its outputs carry the clock pins of the latches they drive
@@ -54,96 +61,405 @@ CDIVIDER CLK 0 {1f*cscale}
 * START-UP
 * Stage 1 starts unbalanced, because the balanced operating point would hold the ring still.
 .ic v(C0P)=0.7 v(C0N)=0.4
-* Pivot on larger entries than the default. The varactors' internal nodes make the matrix
-* ill-conditioned at ff_cold, and with the default threshold the operating point fails for
-* some bands and VCTRL values.
-.option pivrel=0.1
+* Pivot on larger entries than the default and shunt every node with 1 Tohm. The varactors'
+* internal nodes make the matrix ill-conditioned at ff_cold, and without both the operating
+* point failed there. The shunts add less than 1 pA to any node. Sparse stopped the transient
+* at a step of VCTRL with a collapsed time step, and KLU carries it through.
+.options klu pivrel=0.1 rshunt=1e12
 .csparam supply = {vdd}
 
 .control
 set noaskquit
-let vtune = vector(2)
-let vtune[0] = 0.20
-let vtune[1] = 0.50
+* TIMING
+* A run starts with 2.5 ns of ring start-up and VBN settling. A point then settles and has a
+* window that holds two whole periods from its first crossing down to 3.1 GHz. VCTRL settles
+* with a time constant of 0.35 ns through its 1 kohm, and each point is taken back to its
+* nominal VCTRL along the local gain. Every run takes a 4 ps step. It reads every band about
+* 0.1% slower than a 2 ps step, alike, and takes 45% less time.
+let start = 2.5e-9
+let band_settle = 1.0e-9
+let point_settle = 0.5e-9
+let window = 0.85e-9
+let edge = 20e-12
+let vtune = vector(5)*0.075 + 0.20
+let vfine = vector(5)*0.125 + 0.10
+let vref = 0.35
+let target = 4e9
+
+* RESULTS
+let measured = vector(40)*0
+let reached = vector(40)*0
+let table = vector(40)*0
+let gains = vector(40)*0
 let flow = vector(8)*0
 let fhigh = vector(8)*0
-let swing = 1
+let scan = vector(30)*0
+let wstart = vector(40)*0
+let wband = vector(40)*0
+let wpoint = vector(40)*0
+let currents = vector(2)*0
 let middle = vector(3)*0
+let top = vector(2)*0
+let swing = 1
 let failed = 0
 
-* DC CURRENTS AT BAND 0
-let currents = vector(2)
+* DC CURRENTS AT BAND 0 AND VCTRL 0.20 V
 op
 let currents[0] = -i(vdd)*1e3
 let currents[1] = -i(vtune)*1e9
 destroy
-let ring_current_ma = currents[0]
-let vctrl_current_na = currents[1]
 
-* BANDS AT BOTH ENDS OF VCTRL
+* BAND SWEEP SCHEDULE
+* VCTRL climbs through the five points in one band and falls in the next, so that a band
+* step finds VCTRL in place. After band 7 the ring goes to VCTRL 0.50 V and VFINE 0.60 V,
+* its highest frequency.
+set tunepoints = ( 0 0.2 )
+set finepoints = ( 0 0.35 )
+set bit0points = ( 0 0 )
+set bit1points = ( 0 0 )
+set bit2points = ( 0 0 )
+let now = 0
+let count = 0
+let last = 0
 let band = 0
 while band < 8
-  let bit0 = band % 2
-  let bit1 = floor(band/2) % 2
-  let bit2 = floor(band/4)
-  let level0 = bit0*supply
-  let level1 = bit1*supply
-  let level2 = bit2*supply
-  alter vband0 dc = $&level0
-  alter vband1 dc = $&level1
-  alter vband2 dc = $&level2
-  let side = 0
-  while side < 2
-    let level = vtune[side]
-    alter vtune dc = $&level
-    tran 2p 3n
-    * Four periods from the third rising crossing, after start-up.
-    let vdiff = v(c0p) - v(c0n)
-    let tfirst = -1
-    let tlast = -1
-    let vmax = -1
-    let vmin = 1
-    meas tran tfirst when vdiff=0 rise=3
-    meas tran tlast when vdiff=0 rise=7
-    meas tran vmax max v(c0p) from=2n to=3n
-    meas tran vmin min v(c0p) from=2n to=3n
-    let ghz = 0
-    if tfirst > 0 & tlast > tfirst
-      let ghz = 4/(tlast - tfirst)/1e9
+  let position = 0
+  while position < 5
+    let point = position
+    if band % 2 = 1
+      let point = 4 - position
+    end
+    let settle = point_settle
+    let ramp = now + edge
+    if count = 0
+      let settle = start
+    else
+      if position = 0
+        let settle = band_settle
+        let before = band - 1
+        let old0 = (before % 2)*supply
+        let old1 = (floor(before/2) % 2)*supply
+        let old2 = floor(before/4)*supply
+        let new0 = (band % 2)*supply
+        let new1 = (floor(band/2) % 2)*supply
+        let new2 = floor(band/4)*supply
+        set bit0points = ( $bit0points $&now $&old0 $&ramp $&new0 )
+        set bit1points = ( $bit1points $&now $&old1 $&ramp $&new1 )
+        set bit2points = ( $bit2points $&now $&old2 $&ramp $&new2 )
+      else
+        let old = vtune[last]
+        let new = vtune[point]
+        set tunepoints = ( $tunepoints $&now $&old $&ramp $&new )
+      end
+    end
+    let wstart[count] = now + settle
+    let wband[count] = band
+    let wpoint[count] = point
+    let now = now + settle + window
+    let last = point
+    let count = count + 1
+    let position = position + 1
+  end
+  let band = band + 1
+end
+let ramp = now + edge
+let old = vtune[0]
+let new = vtune[4]
+set tunepoints = ( $tunepoints $&now $&old $&ramp $&new )
+set finepoints = ( $finepoints $&now 0.35 $&ramp 0.6 )
+let topstart = now + band_settle
+let stop = topstart + window
+
+* BAND SWEEP
+alter @vtune[pwl] = [ $tunepoints ]
+alter @vfine[pwl] = [ $finepoints ]
+alter @vband0[pwl] = [ $bit0points ]
+alter @vband1[pwl] = [ $bit1points ]
+alter @vband2[pwl] = [ $bit2points ]
+save v(c0p) v(c0n) v(c90p) v(c90n) v(vctrl)
+tran 2p $&stop 0 4p
+let vdiff = v(c0p) - v(c0n)
+let vquad = v(c90p) - v(c90n)
+
+* Two whole periods from the first crossing of each window, and the mean of VCTRL over them
+let w = 0
+while w < 40
+  let from = wstart[w]
+  let until = from + window
+  let crossing_first = -1
+  let crossing_last = -1
+  meas tran crossing_first when vdiff=0 cross=1 from=$&from to=$&until
+  meas tran crossing_last when vdiff=0 cross=5 from=$&from to=$&until
+  if crossing_first > 0 & crossing_last > crossing_first
+    meas tran vctrl_mean avg v(vctrl) from=$&crossing_first to=$&crossing_last
+    meas tran level_high max v(c0p) from=$&crossing_first to=$&crossing_last
+    meas tran level_low min v(c0p) from=$&crossing_first to=$&crossing_last
+    let index = wband[w]*5 + wpoint[w]
+    let measured[index] = 2/(crossing_last - crossing_first)
+    let reached[index] = vctrl_mean
+    if level_high - level_low < swing
+      let swing = level_high - level_low
+    end
+    * Phase spacing, levels and VCTRL ripple in band 4 at VCTRL 0.20 V, where the band step
+    * leaves VCTRL unmoved
+    if index = 20
+      let rising_first = -1
+      let quadrature_first = -1
+      meas tran rising_first when vdiff=0 rise=1 from=$&from to=$&until
+      meas tran quadrature_first when vquad=0 rise=1 from=$&rising_first to=$&until
+      meas tran vctrl_high max v(vctrl) from=$&crossing_first to=$&crossing_last
+      meas tran vctrl_low min v(vctrl) from=$&crossing_first to=$&crossing_last
+      let lag = (quadrature_first - rising_first)*measured[index]
+      let lag = lag - floor(lag)
+      let middle[0] = (lag - 0.25)*1e12/measured[index]
+      let middle[1] = (vctrl_high - vctrl_low)*1e3
+      let middle[2] = (level_high + level_low)/2
+    end
+  else
+    let failed = failed + 1
+  end
+  let w = w + 1
+end
+let crossing_first = -1
+let crossing_last = -1
+meas tran crossing_first when vdiff=0 cross=1 from=$&topstart to=$&stop
+meas tran crossing_last when vdiff=0 cross=5 from=$&topstart to=$&stop
+if crossing_first > 0 & crossing_last > crossing_first
+  meas tran vctrl_mean avg v(vctrl) from=$&crossing_first to=$&crossing_last
+  let top[0] = 2/(crossing_last - crossing_first)
+  let top[1] = vctrl_mean
+else
+  let failed = failed + 1
+end
+destroy
+
+* TABLE AND LOCAL GAIN
+* Each point moves from the VCTRL it reached to its nominal VCTRL along the local gain, found
+* from the reached points. The local gain is then taken again at the nominal points, second
+* order at the ends as well.
+let band = 0
+while band < 8
+  let base = band*5
+  let k = 0
+  while k < 5
+    let pivot = k
+    if k = 0
+      let pivot = 1
+    end
+    if k = 4
+      let pivot = 3
+    end
+    let x0 = reached[base + pivot - 1]
+    let x1 = reached[base + pivot]
+    let x2 = reached[base + pivot + 1]
+    let y0 = measured[base + pivot - 1]
+    let y1 = measured[base + pivot]
+    let y2 = measured[base + pivot + 1]
+    let x = reached[base + k]
+    * Slope at x of the parabola through the three points
+    if x0 < x1 & x1 < x2 & y0 > 0 & y1 > 0 & y2 > 0
+      let slope = y0*(2*x - x1 - x2)/((x0 - x1)*(x0 - x2)) + y1*(2*x - x0 - x2)/((x1 - x0)*(x1 - x2)) + y2*(2*x - x0 - x1)/((x2 - x0)*(x2 - x1))
+      let table[base + k] = measured[base + k] + slope*(vtune[k] - x)
+    end
+    let k = k + 1
+  end
+  let spacing = vtune[1] - vtune[0]
+  let gains[base] = (-3*table[base] + 4*table[base + 1] - table[base + 2])/(2*spacing)
+  let gains[base + 1] = (table[base + 2] - table[base])/(2*spacing)
+  let gains[base + 2] = (table[base + 3] - table[base + 1])/(2*spacing)
+  let gains[base + 3] = (table[base + 4] - table[base + 2])/(2*spacing)
+  let gains[base + 4] = (table[base + 2] - 4*table[base + 3] + 3*table[base + 4])/(2*spacing)
+  let flow[band] = table[base]/1e9
+  let fhigh[band] = table[base + 4]/1e9
+  let band = band + 1
+end
+let top_ghz = (top[0] + gains[39]*(vtune[4] - top[1]))/1e9
+
+* TEMPERATURE CASES
+* VCTRL = 0.35 V stands for VREF. The band whose frequency there lies nearest 4 GHz at the
+* corner's temperature, kept within 1 to 6 so that it has both neighbours, runs with them at
+* -40 C and at 105 C, each with VFINE through five points.
+let centre = 1
+let distance = 1e12
+let band = 1
+while band < 7
+  if abs(table[band*5 + 2] - target) < distance
+    let distance = abs(table[band*5 + 2] - target)
+    let centre = band
+  end
+  let band = band + 1
+end
+let temperatures = vector(2)
+let temperatures[0] = -40
+let temperatures[1] = 105
+let case = 0
+while case < 2
+  let celsius = temperatures[case]
+  option temp = $&celsius
+  set finepoints = ( 0 0.1 )
+  let first = centre - 1
+  let level0 = (first % 2)*supply
+  let level1 = (floor(first/2) % 2)*supply
+  let level2 = floor(first/4)*supply
+  set bit0points = ( 0 $&level0 )
+  set bit1points = ( 0 $&level1 )
+  set bit2points = ( 0 $&level2 )
+  let now = 0
+  let count = 0
+  let last = 0
+  let slot = 0
+  while slot < 3
+    let band = centre - 1 + slot
+    let position = 0
+    while position < 5
+      let point = position
+      if slot = 1
+        let point = 4 - position
+      end
+      let settle = point_settle
+      let ramp = now + edge
+      if count = 0
+        let settle = start
+      else
+        if position = 0
+          let settle = band_settle
+          let before = band - 1
+          let old0 = (before % 2)*supply
+          let old1 = (floor(before/2) % 2)*supply
+          let old2 = floor(before/4)*supply
+          let new0 = (band % 2)*supply
+          let new1 = (floor(band/2) % 2)*supply
+          let new2 = floor(band/4)*supply
+          set bit0points = ( $bit0points $&now $&old0 $&ramp $&new0 )
+          set bit1points = ( $bit1points $&now $&old1 $&ramp $&new1 )
+          set bit2points = ( $bit2points $&now $&old2 $&ramp $&new2 )
+        else
+          let old = vfine[last]
+          let new = vfine[point]
+          set finepoints = ( $finepoints $&now $&old $&ramp $&new )
+        end
+      end
+      let wstart[count] = now + settle
+      let wband[count] = slot
+      let wpoint[count] = point
+      let now = now + settle + window
+      let last = point
+      let count = count + 1
+      let position = position + 1
+    end
+    let slot = slot + 1
+  end
+  alter @vtune[pwl] = [ 0 $&vref 1n $&vref ]
+  alter @vfine[pwl] = [ $finepoints ]
+  alter @vband0[pwl] = [ $bit0points ]
+  alter @vband1[pwl] = [ $bit1points ]
+  alter @vband2[pwl] = [ $bit2points ]
+  tran 2p $&now 0 4p
+  let vdiff = v(c0p) - v(c0n)
+  let w = 0
+  while w < 15
+    let from = wstart[w]
+    let until = from + window
+    let crossing_first = -1
+    let crossing_last = -1
+    meas tran crossing_first when vdiff=0 cross=1 from=$&from to=$&until
+    meas tran crossing_last when vdiff=0 cross=5 from=$&from to=$&until
+    if crossing_first > 0 & crossing_last > crossing_first
+      let index = case*15 + wband[w]*5 + wpoint[w]
+      let scan[index] = 2/(crossing_last - crossing_first)
     else
       let failed = failed + 1
     end
-    if vmax - vmin < swing & ghz > 0
-      let swing = vmax - vmin
-    end
-    if side = 0
-      let flow[band] = ghz
-    else
-      let fhigh[band] = ghz
-    end
-
-    * Phase spacing, levels and VCTRL ripple in the middle band
-    if band = 4 & side = 0 & ghz > 0
-      let vquad = v(c90p) - v(c90n)
-      let tzero = -1
-      let tquad = -1
-      let vcmax = -1
-      let vcmin = 1
-      meas tran tzero when vdiff=0 rise=5
-      meas tran tquad when vquad=0 rise=5
-      meas tran vcmax max v(vctrl) from=2n to=3n
-      meas tran vcmin min v(vctrl) from=2n to=3n
-      let lag = (tquad - tzero)*ghz*1e9
-      let lag = lag - floor(lag)
-      let middle[0] = (lag - 0.25)*1000/ghz
-      let middle[1] = (vcmax - vcmin)*1e3
-      let middle[2] = (vmax + vmin)/2
-    end
-    echo "band $&band vctrl $&level ghz $&ghz swing $&swing"
-    destroy
-    let side = side + 1
+    let w = w + 1
   end
-  let band = band + 1
+  destroy
+  let case = case + 1
+end
+
+* VFINE NEEDED
+* At each temperature end the band nearest 4 GHz at VREF is picked among the three. The
+* target lies half a band step above and below that band's frequency at VREF, the step being
+* the one to the neighbour on that side, or on the other side where the scan ends. VFINE is
+* the root of the parabola through the three points nearest the target, at the same
+* temperature and at the other end. An inverse parabola missed by 50 mV near the top of the
+* range, where the fine varactor's capacitance levels off. Past either end of the range the
+* end slope carries it on, and a level end puts it at 1 V or -0.3 V.
+let spacing = vfine[1] - vfine[0]
+let needed_low = 1
+let needed_high = 0
+let picks = vector(2)
+let case = 0
+while case < 2
+  let pick = 0
+  let distance = 1e12
+  let slot = 0
+  while slot < 3
+    if abs(scan[case*15 + slot*5 + 2] - target) < distance
+      let distance = abs(scan[case*15 + slot*5 + 2] - target)
+      let pick = slot
+    end
+    let slot = slot + 1
+  end
+  let picks[case] = centre - 1 + pick
+  let reference = scan[case*15 + pick*5 + 2]
+  * A pick at the end of the scan, with a band outside it that could lie nearer, is not a case
+  * that the scan can judge.
+  if (pick = 0 & centre > 1) | (pick = 2 & centre < 6)
+    let inner = scan[case*15 + 5 + 2]
+    if distance > abs(reference - inner)/2
+      let failed = failed + 1
+    end
+  end
+  let side = -1
+  while side < 2
+    let neighbour = pick + side
+    if neighbour < 0 | neighbour > 2
+      let neighbour = pick - side
+    end
+    let goal = reference + side*abs(scan[case*15 + neighbour*5 + 2] - reference)/2
+    let other = 0
+    while other < 2
+      let base = ((case + other) % 2)*15 + pick*5
+      if goal > scan[base + 4]
+        let volts = 1
+        if scan[base + 4] > scan[base + 3]
+          let volts = vfine[4] + (goal - scan[base + 4])*spacing/(scan[base + 4] - scan[base + 3])
+        end
+      else
+        if goal < scan[base]
+          let volts = -0.3
+          if scan[base + 1] > scan[base]
+            let volts = vfine[0] - (scan[base] - goal)*spacing/(scan[base + 1] - scan[base])
+          end
+        else
+          let k = 1
+          while k < 3 & goal > (scan[base + k] + scan[base + k + 1])/2
+            let k = k + 1
+          end
+          let f0 = scan[base + k - 1]
+          let f1 = scan[base + k]
+          let f2 = scan[base + k + 1]
+          let slope = (f2 - f0)/(2*spacing)
+          let curve = (f2 - 2*f1 + f0)/(2*spacing*spacing)
+          let rest = f1 - goal
+          let discriminant = slope*slope - 4*curve*rest
+          let volts = 1
+          if discriminant >= 0 & slope > 0
+            let volts = vfine[k] - 2*rest/(slope + sqrt(discriminant))
+          end
+        end
+      end
+      if volts < needed_low
+        let needed_low = volts
+      end
+      if volts > needed_high
+        let needed_high = volts
+      end
+      let other = other + 1
+    end
+    let side = side + 2
+  end
+  let case = case + 1
 end
 
 * FIGURES
@@ -155,9 +471,9 @@ let band = 0
 while band < 7
   let spacing = (flow[band+1] + fhigh[band+1] - flow[band] - fhigh[band])/2
   let overlap = fhigh[band] - flow[band+1]
-  let pct = 100*overlap/spacing
-  if spacing <= 0
-    let pct = -100
+  let pct = -100
+  if spacing > 0
+    let pct = 100*overlap/spacing
   end
   if pct < overlap_min_pct
     let overlap_min_pct = pct
@@ -186,13 +502,78 @@ while band < 8
   let band = band + 1
 end
 
-let max_ghz = vecmax(flow)
-if vecmax(fhigh) > max_ghz
-  let max_ghz = vecmax(fhigh)
+* The ring's highest frequency is band 7 at VCTRL 0.50 V and VFINE 0.60 V.
+let max_ghz = vecmax(fhigh)
+if top_ghz > max_ghz
+  let max_ghz = top_ghz
 end
-let gain_ghz_per_v = (fhigh[4] - flow[4])/(vtune[1] - vtune[0])
+let gain_ghz_per_v = (fhigh[4] - flow[4])/(vtune[4] - vtune[0])
+let gain_ratio_max = 0
+let band = 0
+while band < 8
+  let least = 1e15
+  let most = 0
+  let k = 0
+  while k < 5
+    if gains[band*5 + k] < least
+      let least = gains[band*5 + k]
+    end
+    if gains[band*5 + k] > most
+      let most = gains[band*5 + k]
+    end
+    let k = k + 1
+  end
+  let ratio = 100
+  if least > 0
+    let ratio = most/least
+  end
+  if ratio > gain_ratio_max
+    let gain_ratio_max = ratio
+  end
+  let band = band + 1
+end
+let gain_min_ghz_per_v = vecmin(gains)/1e9
+let gain_max_ghz_per_v = vecmax(gains)/1e9
+
+* Fine gain over the middle of VFINE's range, and the drift at VREF from -40 C to 105 C
+let fine_gain_low_ghz_per_v = 1e3
+let fine_gain_high_ghz_per_v = 0
+let drift_max_mhz = 0
+let slot = 0
+while slot < 3
+  let case = 0
+  while case < 2
+    let base = case*15 + slot*5
+    let slope = (scan[base + 3] - scan[base + 1])/(vfine[3] - vfine[1])/1e9
+    if slope < fine_gain_low_ghz_per_v
+      let fine_gain_low_ghz_per_v = slope
+    end
+    if slope > fine_gain_high_ghz_per_v
+      let fine_gain_high_ghz_per_v = slope
+    end
+    let case = case + 1
+  end
+  let drift = abs(scan[slot*5 + 2] - scan[15 + slot*5 + 2])/1e6
+  if drift > drift_max_mhz
+    let drift_max_mhz = drift
+  end
+  let slot = slot + 1
+end
+let fine_needed_low_v = needed_low
+let fine_needed_high_v = needed_high
+let fine_use_pct = 100*abs(needed_high - 0.35)/0.25
+if abs(needed_low - 0.35) > abs(needed_high - 0.35)
+  let fine_use_pct = 100*abs(needed_low - 0.35)/0.25
+end
+let fine_band_cold = picks[0]
+let fine_band_hot = picks[1]
 let swing_min_v = swing
 let cases_failed = failed
+let ring_current_ma = currents[0]
+let vctrl_current_na = currents[1]
+let quadrature_error_ps = middle[0]
+let vctrl_ripple_mv = middle[1]
+let common_mode_v = middle[2]
 
 echo "covered_low_ghz = $&covered_low_ghz"
 echo "covered_high_ghz = $&covered_high_ghz"
@@ -200,12 +581,20 @@ echo "overlap_min_pct = $&overlap_min_pct"
 echo "step_max_ghz = $&step_max_ghz"
 echo "max_ghz = $&max_ghz"
 echo "gain_ghz_per_v = $&gain_ghz_per_v"
+echo "gain_ratio_max = $&gain_ratio_max"
+echo "gain_min_ghz_per_v = $&gain_min_ghz_per_v"
+echo "gain_max_ghz_per_v = $&gain_max_ghz_per_v"
+echo "fine_gain_low_ghz_per_v = $&fine_gain_low_ghz_per_v"
+echo "fine_gain_high_ghz_per_v = $&fine_gain_high_ghz_per_v"
+echo "drift_max_mhz = $&drift_max_mhz"
+echo "fine_band_cold = $&fine_band_cold"
+echo "fine_band_hot = $&fine_band_hot"
+echo "fine_needed_low_v = $&fine_needed_low_v"
+echo "fine_needed_high_v = $&fine_needed_high_v"
+echo "fine_use_pct = $&fine_use_pct"
 echo "swing_min_v = $&swing_min_v"
 echo "cases_failed = $&cases_failed"
 echo "ring_current_ma = $&ring_current_ma"
-let quadrature_error_ps = middle[0]
-let vctrl_ripple_mv = middle[1]
-let common_mode_v = middle[2]
 echo "quadrature_error_ps = $&quadrature_error_ps"
 echo "vctrl_ripple_mv = $&vctrl_ripple_mv"
 echo "common_mode_v = $&common_mode_v"
@@ -216,6 +605,13 @@ while band < 8
   let high = fhigh[band]
   echo "band{$&band}_low_ghz = $&low"
   echo "band{$&band}_high_ghz = $&high"
+  let k = 0
+  while k < 5
+    let millivolts = floor(vtune[k]*1000 + 0.5)
+    let slope = gains[band*5 + k]/1e9
+    echo "band{$&band}_gain{$&millivolts}_ghz_per_v = $&slope"
+    let k = k + 1
+  end
   let band = band + 1
 end
 .endc

@@ -10,6 +10,7 @@ from caulix.prbs import ComparisonError, compare, prbs
 
 TARGET = 4.0e9
 VCTRL = 0.35
+VFINE = 0.35            # the fine control at its midpoint, as after reset
 BANDS = 3               # probes allowed to find the band nearest 4 GHz
 PROBE = 3.0e-9
 SETTLE = 2.0e-9         # the first whole word reaches DOUT at about 1.5 ns
@@ -34,12 +35,14 @@ def deck(band, bits, delay, unit, stop, output, demux=True):
              "Iref VDD IREF 20u",
              "Xbias IREF VBN VREF VDD 0 rx_bias",
              "* CONTROL",
-             "* VCTRL comes through 1 kohm like the loop filter's series resistor, the band bits through 1 kohm.",
+             "* VCTRL comes through 1 kohm like the loop filter's series resistor, VFINE and the band bits through 1 kohm.",
              f"Vtune TUNE 0 {VCTRL}",
-             "Rtune TUNE VCTRL 1k"]
+             "Rtune TUNE VCTRL 1k",
+             f"Vfine FINE 0 {VFINE}",
+             "Rfine FINE VFINE 1k"]
     lines += [f"V{name} {name}_source 0 {{{'vdd' if value else '0'}}}\nR{name} {name}_source {name} 1k" for name, value in codes.items()]
     lines += ["* RING AND CLOCK BUFFER",
-              "Xring VCTRL BAND0 BAND1 BAND2 C0P C0N C45P C45N C90P C90N C135P C135N VBN VDD 0 rx_ring",
+              "Xring VCTRL VFINE BAND0 BAND1 BAND2 C0P C0N C45P C45N C90P C90N C135P C135N VBN VDD 0 rx_ring",
               "Xclock C0P C0N C90P C90N CKIP CKIN CKQP CKQN W2IP W2IN W2QP W2QN W30P W30N W31P W31N W32P W32N W33P W33N",
               "+ VBN VDD 0 rx_clock_buffer",
               "* Window clocks load the AND gates, ring phases the gm stage's CAL inputs.",

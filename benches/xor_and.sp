@@ -46,6 +46,10 @@ Xgm EP EN LOWP VDD LOWP VDD LOWP VDD GP GN FP FN LOWP VDD LOWP VDD LOWP VDD LOWP
 + 0 0 0 0 VDD 0 0 OUT VBN VDD 0 rx_gm_stage
 VOUT OUT 0 0.35
 
+* At -40 C the kit's devices leak so little that the gm stage's idle nodes float, and the
+* operating point failed with a singular matrix. A 10 Gohm shunt on every node, 70 pA at most, cures it.
+.options rshunt=1e10
+
 .control
 set num_threads=1
 tran 0.25p 1.3n 0.5n 1p

@@ -195,12 +195,12 @@ Xrefcal0 C45P C45N C135N C135P REFCAL0P REFCAL0N 0 VDD 0 rx_gm_cal_gate
 Xrefcal1 C135P C135N C45P C45N REFCAL1P REFCAL1N 0 VDD 0 rx_gm_cal_gate
 Xrefcal2 C45N C45P C135P C135N REFCAL2P REFCAL2N 0 VDD 0 rx_gm_cal_gate
 Xrefcal3 C135N C135P C45N C45P REFCAL3P REFCAL3N 0 VDD 0 rx_gm_cal_gate
-N680 VDD C0P DUMMY0 0 nmos_lvt nfin=8 $ dummy pair of the gm stage on C0
-N681 VDD C0N DUMMY0 0 nmos_lvt nfin=8 $ matches N680
-N682 DUMMY0 0 0 0 nmos_lvt nfin=1 $ dummy tail, off with VBNCAL
-N690 VDD C90P DUMMY90 0 nmos_lvt nfin=8 $ dummy pair of the gm stage on C90
-N691 VDD C90N DUMMY90 0 nmos_lvt nfin=8 $ matches N690
-N692 DUMMY90 0 0 0 nmos_lvt nfin=1 $ dummy tail, off with VBNCAL
+N680 VDD C0P DUMMY0 0 nmos_lvt nfin=8 asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter} $ dummy pair of the gm stage on C0
+N681 VDD C0N DUMMY0 0 nmos_lvt nfin=8 asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter} $ matches N680
+N682 DUMMY0 0 0 0 nmos_lvt nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter} $ dummy tail, off with VBNCAL
+N690 VDD C90P DUMMY90 0 nmos_lvt nfin=8 asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter} $ dummy pair of the gm stage on C90
+N691 VDD C90N DUMMY90 0 nmos_lvt nfin=8 asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter} $ matches N690
+N692 DUMMY90 0 0 0 nmos_lvt nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter} $ dummy tail, off with VBNCAL
 CDUMMY0 DUMMY0 0 {cwire*cscale}
 CDUMMY90 DUMMY90 0 {cwire*cscale}
 """ + "\n".join(f"C{path}CAL{index}{side} {path}CAL{index}{side} 0 {{cwire*cscale}}"
@@ -226,7 +226,7 @@ def ring_load(cal_inputs=True):
     return "\n".join(lines)
 
 
-RING = ("Xring VCTRL BAND0 BAND1 BAND2 C0P C0N C45P C45N C90P C90N C135P C135N VBN VDD 0 rx_ring\n"
+RING = ("Xring VCTRL VFINE BAND0 BAND1 BAND2 C0P C0N C45P C45N C90P C90N C135P C135N VBN VDD 0 rx_ring\n"
         "* Start stage 1 unbalanced, because the balanced operating point would hold the ring still.\n"
         ".ic v(C0P)={vdd} v(C0N)={vdd-0.3}")
 
@@ -261,6 +261,10 @@ BAND_SETTLE = 0.6e-9       # after a step of BAND0 alone, at fixed VCTRL
 # larger band varactors: at ss_hot band 1 to 2 read 30 MHz low after 0.4 ns and 0.2 MHz after 1.5 ns.
 SELECT_SETTLE = 1.5e-9
 RING_WINDOW = 0.6e-9       # one whole period or more above 2.5 GHz
+# The fine gain is read once, after the last band: FINE_BAND at the middle VCTRL with VFINE
+# raised by FINE_STEP, against the table point at VFINE's midpoint.
+FINE_BAND = 4
+FINE_STEP = 0.025          # V
 
 
 def ring_schedule(bands):
@@ -284,21 +288,35 @@ def ring_schedule(bands):
     return points
 
 
+def fine_point(schedule):
+    """Band, VCTRL, time of change and measuring window of the fine gain's point after the schedule."""
+    band, _, _, _, now = schedule[-1]
+    settle = BAND_SETTLE if band ^ FINE_BAND == 1 else SELECT_SETTLE
+    return FINE_BAND, RING_VCTRL[2], now, now + settle, now + settle + RING_WINDOW
+
+
 def ring_deck(bands, output):
-    """The ring with its load, VCTRL and band stepped through the table points of the bands."""
+    """The ring with its load, VCTRL and band stepped through the table points of the bands, VFINE
+    at its midpoint, and the fine gain's point last where the bands hold FINE_BAND."""
     schedule = ring_schedule(bands)
-    lines = [supply(), "* VCTRL THROUGH 1 KOHM, BAND BITS"]
-    lines.append(control("VCTRL", staircase([(change, volts) for _, volts, change, _, _ in schedule])))
+    points = [(band, volts, change, model.FINE_MIDPOINT) for band, volts, change, _, _ in schedule]
+    stop = schedule[-1][4]
+    if FINE_BAND in bands:
+        band, volts, change, _, stop = fine_point(schedule)
+        points.append((band, volts, change, model.FINE_MIDPOINT + FINE_STEP))
+    lines = [supply(), "* VCTRL AND VFINE THROUGH 1 KOHM, BAND BITS"]
+    lines.append(control("VCTRL", staircase([(change, volts) for _, volts, change, _ in points])))
+    lines.append(control("VFINE", staircase([(change, fine) for _, _, change, fine in points])))
     for bit in range(3):
-        lines.append(control(f"BAND{bit}", staircase([(change, corner_volts() * (band >> bit & 1)) for band, _, change, _, _ in schedule])))
+        lines.append(control(f"BAND{bit}", staircase([(change, corner_volts() * (band >> bit & 1)) for band, _, change, _ in points])))
     lines += ["* RING", RING, ring_load()]
-    lines.append(transient(schedule[-1][4] + 2 * UNIT, output, ["v(C0P)-v(C0N)", "v(VCTRL)"]))
+    lines.append(transient(stop + 2 * UNIT, output, ["v(C0P)-v(C0N)", "v(VCTRL)", "v(VFINE)"]))
     return "\n".join(lines)
 
 
 def ring_table(path, bands):
     """Frequency at each table point of the bands, and the local gain there."""
-    time, (clock, vctrl) = columns(path, 2)
+    time, (clock, vctrl, _) = columns(path, 3)
     measured = {}
     for band, volts, _, start, stop in ring_schedule(bands):
         measured[band, volts] = frequency_at(time, clock, vctrl, start, stop)
@@ -310,6 +328,24 @@ def ring_table(path, bands):
         table[band] = table_point(hertz, reached, numpy.array(RING_VCTRL), gain)
         gains[band] = local_gain(RING_VCTRL, table[band])
     return table, gains
+
+
+def fine_slope(hertz, vctrl, vfine, middle, gain):
+    """Ring frequency per volt of VFINE from the table's middle point (Hz at VFINE's midpoint) to
+    one read with VFINE raised, its VCTRL taken back to the middle along the local gain."""
+    rise = vfine - model.FINE_MIDPOINT
+    if rise < FINE_STEP / 2:
+        raise MeasurementError(f"VFINE rose {rise * 1e3:.3g} mV for the fine gain, {FINE_STEP * 1e3:g} mV asked")
+    return (table_point(hertz, vctrl, RING_VCTRL[2], gain) - middle) / rise
+
+
+def fine_gain(path, bands, table, gains):
+    """Fine gain (Hz/V) about VFINE's midpoint from the last point of the ring deck of these bands."""
+    time, (clock, vctrl, vfine) = columns(path, 3)
+    _, _, _, start, stop = fine_point(ring_schedule(bands))
+    hertz, reached = frequency_at(time, clock, vctrl, start, stop)
+    _, raised = frequency_at(time, clock, vfine, start, stop)
+    return fine_slope(hertz, reached, raised, table[FINE_BAND][2], gains[FINE_BAND][2])
 
 
 # DETECTOR CHARGE AGAINST PHASE
@@ -442,8 +478,9 @@ def cal_windows():
 def cal_deck(band, vref, output):
     """The loaded ring driving the gm stage in CAL mode, trim stepped through the codes."""
     volts = corner_volts()
-    lines = [supply(), "* VCTRL AT VREF THROUGH 1 KOHM, BAND BITS, MODE CAL"]
+    lines = [supply(), "* VCTRL AT VREF AND VFINE AT ITS MIDPOINT THROUGH 1 KOHM, BAND BITS, MODE CAL"]
     lines.append(control("VCTRL", f"{vref:.6g}"))
+    lines.append(control("VFINE", f"{model.FINE_MIDPOINT:g}"))
     lines += [control(f"BAND{bit}", f"{volts * (band >> bit & 1):g}") for bit in range(3)]
     lines += [control("MODE0", "0"), control("MODE1", f"{volts:g}")]
     lines.append("* TRIM THROUGH THE CODES")
@@ -516,6 +553,41 @@ def comparator_offset(path, volts):
     reads = numpy.append(edges[1:] - 30e-12, time[-1])
     decisions = (numpy.interp(reads, time, decision) > volts / 2).astype(int)
     return flip_point(inputs, decisions)
+
+
+# CENTRING PUMP
+# One CUP pulse and then one CDN pulse of one WCLK at lock (eight ring periods, 2 ns),
+# each from the logic's CMOS edges, with VFINE starting at VREF. The ring's fine varactors
+# load VFINE with 0.2 pF, which moves the step by 1% against the 20 pF fine capacitor.
+FINE_PULSE = 8 * 4 * UNIT
+FINE_UP = 1.0e-9
+FINE_DOWN = 4.0e-9
+FINE_STOP = 7.0e-9
+
+
+def centring_deck(vref, output):
+    """The centring pump and fine capacitor, stepped up once and down once from VREF."""
+    def pulse(start):
+        return (f"PWL(0 0 {start:.6g} 0 {start + EDGE:.6g} {{vdd}} {start + FINE_PULSE:.6g} {{vdd}}"
+                f" {start + FINE_PULSE + EDGE:.6g} 0)")
+    lines = [supply(),
+             "* PUMP PULSES AND RESET, FROM THE LOGIC",
+             control("CUP", pulse(FINE_UP)), control("CDN", pulse(FINE_DOWN)), control("CRST", "0"),
+             "Xcentring CUP CDN CRST VFINE VREF VBN VDD 0 rx_centring",
+             "CRING VFINE 0 {0.2p*cscale}",
+             f".ic v(VFINE)={vref:.6g}"]
+    lines.append(transient(FINE_STOP, output, ["v(VFINE)"], step="20p"))
+    return "\n".join(lines)
+
+
+def fine_step(path):
+    """VFINE's step (V) a pulse, the mean of the up and the down step, each read before the next pulse."""
+    time, (vfine,) = columns(path, 1)
+    before, middle, after = numpy.interp([FINE_UP - 0.1e-9, FINE_DOWN - 0.1e-9, FINE_STOP - 0.1e-9], time, vfine)
+    up, down = middle - before, middle - after
+    if up <= 0 or down <= 0:
+        raise MeasurementError(f"the centring pump stepped {1e3 * up:.3g} mV up and {1e3 * down:.3g} mV down")
+    return (up + down) / 2
 
 
 # FRONT END: PAD AND BUFFER
@@ -675,6 +747,7 @@ def operating_deck(volts):
     lines = [supply(), "* CONTROLS"]
     lines += [control(name, "0") for name in ("MODE0", "MODE1", "TRIM0", "TRIM1", "TRIM2", "FUP", "FDN", "LFRST", "BAND0", "BAND1")]
     lines.append(control("BAND2", f"{volts:g}"))
+    lines.append(control("VFINE", f"{model.FINE_MIDPOINT:g}"))
     lines.append("* ERR AND REF INPUTS, ALL OFF")
     for name in INPUTS:
         lines += [f"V{name}P {name}PS 0 {low:.6g}", f"R{name}P {name}PS {name}P 1k",
@@ -683,7 +756,7 @@ def operating_deck(volts):
               "Xgm E0P E0N E1P E1N E2P E2N E3P E3N F0P F0N F1P F1N F2P F2N F3P F3N C0P C0N C45P C45N C90P C90N",
               "+ C135P C135N MODE0 MODE1 TRIM0 TRIM1 TRIM2 FUP FDN VCTRL VBN VDD 0 rx_gm_stage",
               "Xfilter VCTRL CAP LFRST VREF VDD 0 rx_loop_filter",
-              "Xring VCTRL BAND0 BAND1 BAND2 C0P C0N C45P C45N C90P C90N C135P C135N VBN VDD 0 rx_ring",
+              "Xring VCTRL VFINE BAND0 BAND1 BAND2 C0P C0N C45P C45N C90P C90N C135P C135N VBN VDD 0 rx_ring",
               "VWCLK WCLKS 0 0", "RWCLK WCLKS WCLK 500",
               "Xcomparator CAP VREF WCLK CMP VDD 0 rx_comparator",
               "CCMP CMP 0 2f",
@@ -793,6 +866,7 @@ def measure(folder=None):
         detector = pool.submit(after_operating, "detector", detector_deck)
         calibration = pool.submit(cal)
         comparator = pool.submit(after_operating, "comparator", comparator_deck)
+        centring = pool.submit(after_operating, "centring", centring_deck)
         pulse = pool.submit(simulate, "pulse", pulse_deck("pulse.txt"), seconds, folder)
         transfer = pool.submit(simulate, "transfer", transfer_deck("transfer.txt"), seconds, folder)
         front = pool.submit(simulate, "pattern", pattern_deck("pattern.txt"), seconds, folder)
@@ -802,10 +876,12 @@ def measure(folder=None):
         upper = ring_table(high.result()[0], range(4, 8))
         table |= upper[0]
         gains |= upper[1]
+        fine = fine_gain(high.result()[0], range(4, 8), table, gains)
         phases, charges = detector_curve(detector.result()[0])
         band, (path, _) = calibration.result()
         cal = cal_charges(path)
         offset = comparator_offset(comparator.result()[0], volts)
+        step = fine_step(centring.result()[0])
         pad, buffer = pulse_responses(pulse.result()[0])
         inputs, outputs = transfer_curve(transfer.result()[0])
         front_eye = pattern_eye(front.result()[0])
@@ -815,14 +891,14 @@ def measure(folder=None):
     blocks = Blocks(source=os.environ.get("SIGNOFF_CORNER", "unknown"), vdd=volts, vref=figures["vref"],
                     vref_ohms=figures["vref_ohms"],
                     filter_ohms=1e3 * corner_scale("rscale"), filter_farads=45e-12 * corner_scale("cscale"),
-                    ring_vctrl=list(RING_VCTRL), ring_hertz=[list(table[band]) for band in range(BANDS)],
+                    ring_vctrl=list(RING_VCTRL), ring_hertz=[list(table[band]) for band in range(BANDS)], fine_gain=fine,
                     detector_phase=phases, detector_charge=charges, detector_trim=DETECTOR_TRIM,
                     push_amperes=figures["push_amperes"], pull_amperes=figures["pull_amperes"],
                     leakage_vctrl=list(LEAKAGE_VCTRL), leakage_hold=figures["leakage_hold"],
                     leakage_fll=figures["leakage_fll"], pump_up=figures["pump_up"], pump_down=figures["pump_down"],
                     cal_charge=cal, comparator_offset=offset, pulse_step=PULSE_STEP, pad_response=list(pad),
                     buffer_input=list(inputs), buffer_output=list(outputs), buffer_hertz=hertz,
-                    latch_aperture=LATCH_APERTURE, latch_offset=LATCH_OFFSET)
+                    latch_aperture=LATCH_APERTURE, latch_offset=LATCH_OFFSET, fine_step=step)
     blocks.check()
     extra = {"gains": gains, "cal_band": band, "pd_idle": figures["pd_idle"], "buffer_pulse": list(buffer),
              "front_end_eye": front_eye, "seconds": seconds, "wall": wall}
@@ -839,6 +915,7 @@ def figures(blocks, extra):
             name = f"ring_band{band}_vctrl{round(volts * 1e3)}"
             found[f"{name}_ghz"] = blocks.ring_hertz[band][index] / 1e9
             found[f"{name}_gain_ghz_per_v"] = extra["gains"][band][index] / 1e9
+    found["fine_gain_ghz_per_v"] = blocks.fine_gain / 1e9
     for index, (phase, value) in enumerate(zip(blocks.detector_phase, blocks.detector_charge)):
         found[f"detector_point{index}_phase_ui"] = phase
         found[f"detector_point{index}_charge_fc"] = value * 1e15
@@ -858,6 +935,7 @@ def figures(blocks, extra):
     for code, value in enumerate(blocks.cal_charge):
         found[f"cal_code{code}_fc"] = value * 1e15
     found["comparator_offset_mv"] = blocks.comparator_offset * 1e3
+    found["fine_step_mv"] = blocks.fine_step * 1e3
     found["pad_peak_mv"] = max(blocks.pad_response) * 1e3
     found["pad_peak_ui"] = int(numpy.argmax(blocks.pad_response)) * blocks.pulse_step / UNIT
     found["pulse_peak_mv"] = max(extra["buffer_pulse"]) * 1e3

@@ -12,8 +12,8 @@ UNIT = 62.5e-12
 EDGE = 15e-12
 SWING = 0.24               # differential, into a matched load
 WORD = 16
-PINS = ("PADP PADN VDD 0 IREF BAND0 BAND1 BAND2 TRIM0 TRIM1 TRIM2 MODE0 MODE1 FUP FDN LFRST CMP "
-        + " ".join(f"DOUT{index}" for index in range(WORD)) + " CLK1G WCLK VCTRL")
+PINS = ("PADP PADN VDD 0 IREF BAND0 BAND1 BAND2 TRIM0 TRIM1 TRIM2 MODE0 MODE1 FUP FDN LFRST CUP CDN CRST CMP "
+        + " ".join(f"DOUT{index}" for index in range(WORD)) + " CLK1G WCLK VCTRL VFINE")
 MODES = {"pd": (0, 0), "fll": (1, 0), "cal": (0, 1), "hold": (1, 1)}
 ROOM = 25.0
 # Nodes that a start from another band would pull the wrong way
@@ -26,13 +26,14 @@ DEMUX_HOLDING = ("a{k}sx", "b{k}x", "a{k}q2x", "b{k}q2x", "a{k}p1x", "b{k}p1x")
 
 @dataclasses.dataclass
 class State:
-    """What the lane starts from: codes, loop voltage and the transmitter's delay."""
+    """What the lane starts from: codes, loop voltages and the transmitter's delay."""
 
     band: int = 4
     trim: int = 4
     vctrl: float = 0.35
     delay: float = 0.0
     mode: str = "pd"
+    vfine: float = 0.35
 
 
 def transmitter(bits, delay, amplitude=SWING / 2, unit=UNIT, reference="0"):
@@ -83,7 +84,7 @@ def deck(state, bits, stop, outputs, start=None, temperature=None):
     mode1, mode0 = MODES[state.mode][1], MODES[state.mode][0]
     codes = {f"BAND{index}": state.band >> index & 1 for index in range(3)}
     codes |= {f"TRIM{index}": state.trim >> index & 1 for index in range(3)}
-    codes |= {"MODE0": mode0, "MODE1": mode1, "FUP": 0, "FDN": 0, "LFRST": 0}
+    codes |= {"MODE0": mode0, "MODE1": mode1, "FUP": 0, "FDN": 0, "LFRST": 0, "CUP": 0, "CDN": 0, "CRST": 0}
     lines = []
     if temperature is not None:
         lines += ["* Override the corner's temperature. The last .temp of a deck wins, and .options temp",
@@ -106,7 +107,7 @@ def deck(state, bits, stop, outputs, start=None, temperature=None):
     lines += [f"Cdout{index} DOUT{index} 0 2f" for index in range(WORD)]
     lines += ["Cclk CLK1G 0 5f", "Cwclk WCLK 0 5f", "Ccmp CMP 0 2f",
               "* DEFINED START",
-              f".ic v(xslice.cap)={state.vctrl:.5g} v(VCTRL)={state.vctrl:.5g}",
+              f".ic v(xslice.cap)={state.vctrl:.5g} v(VCTRL)={state.vctrl:.5g} v(VFINE)={state.vfine:.5g}",
               "* Unbalance the ring's first stage, whose balanced state would otherwise hold, and set",
               "* the dividers, comparator and demux, whose midpoints give the operating point several",
               "* solutions. At -40 C Newton diverged from them.",
@@ -125,7 +126,7 @@ def deck(state, bits, stop, outputs, start=None, temperature=None):
               f"wrdata {outputs} " + " ".join([
                   "v(xslice.bp)-v(xslice.bn)", "v(xslice.ckip)-v(xslice.ckin)", "v(xslice.ckqp)-v(xslice.ckqn)",
                   "v(VCTRL)", "v(xslice.cap)", "i(Vdd)", "v(PADP)-v(PADN)", "v(CLK1G)"]
-                  + [f"v(DOUT{index})" for index in range(WORD)]),
+                  + [f"v(DOUT{index})" for index in range(WORD)] + ["v(VFINE)"]),
               ".endc"]
     return "\n".join(lines)
 
@@ -186,7 +187,8 @@ class Starts:
         self.points.setdefault(state.band, slice_nodes(text))
 
 
-COLUMNS = ("buffer", "clock_i", "clock_q", "vctrl", "cap", "supply", "pad", "clk1g") + tuple(f"dout{index}" for index in range(WORD))
+COLUMNS = (("buffer", "clock_i", "clock_q", "vctrl", "cap", "supply", "pad", "clk1g")
+           + tuple(f"dout{index}" for index in range(WORD)) + ("vfine",))
 
 
 def read(path, names=COLUMNS):

@@ -10,13 +10,14 @@ import sys
 import typing
 
 import numpy
-from scipy.interpolate import PchipInterpolator
-from scipy.signal import fftconvolve, lfilter
-from scipy.special import ndtr
 
-from caulix import channel, plots, waveform
+from caulix import waveform
 from caulix.lane import EDGE, SWING
 from caulix.prbs import prbs
+
+# SciPy, the channel and the plots are imported where they are used. The logic
+# bench starts one process a case around Link, and these imports cost about
+# 3 CPU seconds in each.
 
 BANDS = 8
 CODES = 8
@@ -31,6 +32,8 @@ SAMPLES_PER_UNIT = 32
 BUFFER_GAIN = 2.8
 BUFFER_LIMIT = 0.3             # V, the whole 2 mA tail through one 150 ohm load
 BUFFER_HERTZ = 31.6e9
+FINE_MIDPOINT = 0.35           # V, VFINE of the ring table
+FINE_RANGE = (0.10, 0.60)      # V, usable VFINE
 
 
 class BlocksError(ValueError):
@@ -54,6 +57,8 @@ class Blocks:
     filter_farads: float           # loop capacitor
     ring_vctrl: list               # V, VCTRL points of the ring table, rising
     ring_hertz: list               # Hz, ring frequency, one row a band (0 to 7), one column a VCTRL point
+    fine_gain: float               # Hz/V, ring frequency per volt of VFINE about its midpoint
+    fine_step: float               # V, VFINE moved by one CUP or CDN pulse
     detector_phase: list           # UI, sampling edge against the data centre, positive late, rising
     detector_charge: list          # C, net charge into the filter per data transition, at detector_trim
     detector_trim: int             # trim code of the detector measurement
@@ -87,6 +92,11 @@ class Blocks:
         centres = [3.025e9 + 0.3e9 * band for band in range(BANDS)]
         ring = [[centre + 1.5e9 * (volts - vref) for volts in vctrl] for centre in centres]
 
+        # CENTRING
+        # VFINE tunes every band 1 GHz/V, and one pump pulse of 0.3 mV moves the ring 300 kHz (75 ppm).
+        fine_gain = 1e9
+        fine_step = 0.3e-3
+
         # DETECTOR
         # The detector gives 20 uA/UI at 0.5 transition density and crosses zero at the data centre.
         slope = 20e-6 / (TRANSITION_DENSITY * 16e9)
@@ -110,7 +120,7 @@ class Blocks:
         inputs = numpy.linspace(-0.25, 0.25, 51)
         outputs = BUFFER_LIMIT * numpy.tanh(BUFFER_GAIN * inputs / BUFFER_LIMIT)
         return cls(source="design", vdd=0.7, vref=vref, vref_ohms=25e3, filter_ohms=1e3, filter_farads=45e-12,
-                   ring_vctrl=vctrl, ring_hertz=ring,
+                   ring_vctrl=vctrl, ring_hertz=ring, fine_gain=fine_gain, fine_step=fine_step,
                    detector_phase=phases, detector_charge=[slope * phase for phase in phases], detector_trim=4,
                    push_amperes=push, pull_amperes=pull,
                    leakage_vctrl=[0.20, 0.35, 0.50], leakage_hold=[0.0, 0.0, 0.0], leakage_fll=[0.0, 0.0, 0.0],
@@ -158,8 +168,9 @@ class Blocks:
 
         try:
             scalars = [float(getattr(self, name)) for name in (
-                "vdd", "vref", "vref_ohms", "filter_ohms", "filter_farads", "pull_amperes", "pump_up",
-                "pump_down", "comparator_offset", "pulse_step", "buffer_hertz", "latch_aperture", "latch_offset")]
+                "vdd", "vref", "vref_ohms", "filter_ohms", "filter_farads", "fine_gain", "fine_step", "pull_amperes",
+                "pump_up", "pump_down", "comparator_offset", "pulse_step", "buffer_hertz", "latch_aperture",
+                "latch_offset")]
             points = table("ring_vctrl", rising=True)
             ring = numpy.asarray(self.ring_hertz, dtype=float)
             table("detector_phase", rising=True)
@@ -184,6 +195,8 @@ class Blocks:
             raise BlocksError("detector_trim must be a code from 0 to 7")
         if min(self.vref_ohms, self.filter_ohms, self.filter_farads, self.pulse_step, self.buffer_hertz) <= 0:
             raise BlocksError("resistors, the capacitor, the pulse step and the buffer's pole must be positive")
+        if self.fine_gain <= 0 or self.fine_step <= 0:
+            raise BlocksError("VFINE must speed the ring up as it rises, and a CUP pulse must raise VFINE")
         if not self.buffer_input[0] < 0 < self.buffer_input[-1]:
             raise BlocksError("the buffer's transfer curve must span both signs of the input")
 
@@ -192,6 +205,8 @@ class Blocks:
 
 def design_pad(step, span, unit):
     """Pad voltage for one 1-UI pulse of the bench transmitter, through the host channel into the termination."""
+    from caulix import channel
+
     ladder = channel.design(channel.SKIN_DB, channel.DIELECTRIC_DB)
     frequency = numpy.arange(1, 501) * 200e6
     response = channel.s21(ladder, frequency)
@@ -202,6 +217,8 @@ def design_pad(step, span, unit):
 
 def buffer_waveform(pad, step, inputs, outputs, hertz):
     """Buffer output for a differential pad waveform sampled at step: the transfer curve, then the pole."""
+    from scipy.signal import lfilter
+
     # Compress before the pole, since the input pair's current limits ahead of the load capacitance.
     # The pole first fitted the measured pulse no better at tt, ss_hot and ff_cold, and gave the
     # same eye on the front end's PRBS7 within 0.001 UI.
@@ -219,6 +236,8 @@ def pattern_waveform(blocks, bits, unit):
     the link is AC-coupled and the response is taken against the level of no pulse. The
     buffer then compresses the pad voltage along its transfer curve, and its pole follows.
     """
+    from scipy.signal import fftconvolve
+
     step = unit / SAMPLES_PER_UNIT
     source = numpy.arange(len(blocks.pad_response)) * blocks.pulse_step
     pulse = numpy.interp(numpy.arange(0, source[-1], step), source, blocks.pad_response)
@@ -296,6 +315,11 @@ class Conditions:
     sinusoidal_amplitude: float = 0.0        # UIpp
     sinusoidal_frequency: float = 20e6       # Hz
     seed: int = 1
+    temperature: float = 25.0                # C, die temperature at acquisition
+    drift: float = 0.0                       # Hz/K, ring frequency against die temperature at fixed controls
+    ramp_start: float = math.inf             # s of link time at which the die temperature starts to move
+    ramp_rate: float = 0.0                   # K/s from ramp_start
+    ramp_end: float = 25.0                   # C, where the ramp stops
 
 
 class Sample(typing.NamedTuple):
@@ -307,6 +331,7 @@ class Sample(typing.NamedTuple):
     trim: int
     vctrl: float
     count_error: typing.Optional[float]
+    vfine: float
 
 
 def _linear(value, points, values):
@@ -318,6 +343,70 @@ def _linear(value, points, values):
     index = bisect.bisect_right(points, value) - 1
     fraction = (value - points[index]) / (points[index + 1] - points[index])
     return values[index] + fraction * (values[index + 1] - values[index])
+
+
+def pchip_slopes(points, values):
+    """Slopes at the points of the monotone cubic through them (Fritsch and Butland, as PCHIP takes them)."""
+    widths = [right - left for left, right in zip(points, points[1:])]
+    secants = [(right - left) / width for left, right, width in zip(values, values[1:], widths)]
+    if len(points) == 2:
+        return secants * 2
+
+    def end(near, far, secant, next_secant):
+        slope = ((2 * near + far) * secant - near * next_secant) / (near + far)
+        if math.copysign(1, slope) != math.copysign(1, secant):
+            return 0.0
+        if math.copysign(1, secant) != math.copysign(1, next_secant) and abs(slope) > 3 * abs(secant):
+            return 3 * secant
+        return slope
+
+    slopes = [end(widths[0], widths[1], secants[0], secants[1])]
+    for index in range(1, len(points) - 1):
+        before, after = secants[index - 1], secants[index]
+        if before * after <= 0:
+            slopes.append(0.0)
+            continue
+        # weighted harmonic mean of the two secants
+        first = 2 * widths[index] + widths[index - 1]
+        second = widths[index] + 2 * widths[index - 1]
+        slopes.append((first + second) / (first / before + second / after))
+    slopes.append(end(widths[-1], widths[-2], secants[-1], secants[-2]))
+    return slopes
+
+
+def _pieces(points, values, slopes, ends, secants=None):
+    """Pieces (low, high, origin, width, c0, c1, c2, c3) of a table: c0 + c1 s + c2 s^2 + c3 s^3 in
+    s = (x - origin) / width. The lows come first, for the search.
+
+    Between the points a piece is the cubic Hermite through the values with the
+    given slopes, or the straight line of the given secants with a width of one.
+    Outside them the end slopes continue.
+    """
+    pieces = [(-math.inf, points[0], points[0], 1.0, values[0], ends[0], 0.0, 0.0)]
+    for index in range(len(points) - 1):
+        left, right = points[index], points[index + 1]
+        width = right - left
+        if secants is not None:
+            pieces.append((left, right, left, 1.0, values[index], secants[index], 0.0, 0.0))
+            continue
+        start, stop = values[index], values[index + 1]
+        first, last = slopes[index] * width, slopes[index + 1] * width
+        pieces.append((left, right, left, width, start, first, 3 * (stop - start) - 2 * first - last,
+                       2 * (start - stop) + first + last))
+    pieces.append((points[-1], math.inf, points[-1], 1.0, values[-1], ends[1], 0.0, 0.0))
+    return [piece[0] for piece in pieces], pieces
+
+
+def _piece(pieces, value):
+    """The piece that holds value."""
+    lows, table = pieces
+    return table[max(bisect.bisect_right(lows, value) - 1, 0)]
+
+
+def _evaluate(piece, value):
+    _, _, origin, width, c0, c1, c2, c3 = piece
+    s = (value - origin) / width
+    return c0 + s * (c1 + s * (c2 + s * c3))
 
 
 def _wrap(phase):
@@ -338,6 +427,8 @@ class Link:
         self.capacitor = blocks.vref
         self.vctrl = blocks.vref
         self.phase = 0.0
+        self.vfine = blocks.vref
+        self.temperature = self.conditions.temperature
         self.band = 4
         self.trim = 4
         self.trace = []
@@ -345,36 +436,52 @@ class Link:
         # RING TABLE
         # Slopes at the points make a monotone cubic inside the table. Outside it the end
         # interval's slope continues, because the cubic's own end slope can be zero.
-        self._points = [float(volts) for volts in blocks.ring_vctrl]
-        self._hertz = [[float(value) for value in row] for row in blocks.ring_hertz]
-        self._slopes = [[float(slope) for slope in PchipInterpolator(self._points, row).derivative()(self._points)]
-                        for row in self._hertz]
-        self._ends = [((row[1] - row[0]) / (self._points[1] - self._points[0]),
-                       (row[-1] - row[-2]) / (self._points[-1] - self._points[-2])) for row in self._hertz]
+        points = [float(volts) for volts in blocks.ring_vctrl]
+        self._ring_pieces = []
+        for row in blocks.ring_hertz:
+            values = [float(value) for value in row]
+            slopes = pchip_slopes(points, values)
+            ends = ((values[1] - values[0]) / (points[1] - points[0]),
+                    (values[-1] - values[-2]) / (points[-1] - points[-2]))
+            self._ring_pieces.append(_pieces(points, values, slopes, ends))
         self._centres = [self._table(band, blocks.vref) for band in range(BANDS)]
 
-        self._detector_phase = [float(value) for value in blocks.detector_phase]
-        self._detector_charge = [float(value) for value in blocks.detector_charge]
+        # DETECTOR CURVE
+        # Straight between the points, held at its end values outside them.
+        phases = [float(value) for value in blocks.detector_phase]
+        charges = [float(value) for value in blocks.detector_charge]
+        secants = [(right - left) / (after - before)
+                   for left, right, before, after in zip(charges, charges[1:], phases, phases[1:])]
+        self._detector_pieces = _pieces(phases, charges, None, (0.0, 0.0), secants)
 
     # RING AND DIVIDERS
 
     def _table(self, band, vctrl):
         """Ring table frequency (Hz) of a band at VCTRL."""
-        points, values, slopes = self._points, self._hertz[band], self._slopes[band]
-        if vctrl <= points[0]:
-            return values[0] + self._ends[band][0] * (vctrl - points[0])
-        if vctrl >= points[-1]:
-            return values[-1] + self._ends[band][1] * (vctrl - points[-1])
-        index = bisect.bisect_right(points, vctrl) - 1
-        width = points[index + 1] - points[index]
-        s = (vctrl - points[index]) / width
-        return ((1 + 2 * s) * (1 - s) ** 2 * values[index] + s * (1 - s) ** 2 * width * slopes[index]
-                + s * s * (3 - 2 * s) * values[index + 1] + s * s * (s - 1) * width * slopes[index + 1])
+        return _evaluate(_piece(self._ring_pieces[band], vctrl), vctrl)
 
-    def _ring(self, band, vctrl):
-        """Ring frequency (Hz), the table scaled about VREF by the case's conditions."""
+    def _scaled(self, band, vctrl):
+        """Ring table frequency (Hz), scaled about VREF by the case's conditions."""
         centre = self._centres[band]
         return self.conditions.ring_scale * (centre + self.conditions.ring_gain_scale * (self._table(band, vctrl) - centre))
+
+    def _fine_and_drift(self):
+        """Ring frequency (Hz) added by VFINE and by the die temperature since acquisition."""
+        fine = self.blocks.fine_gain * (self.vfine - FINE_MIDPOINT)
+        drift = self.conditions.drift * (self.temperature - self.conditions.temperature)
+        return fine + drift
+
+    def _ring(self, band, vctrl):
+        """f = table(band, VCTRL) + fine_gain (VFINE - 0.35 V) + drift (T - T_acquire)."""
+        return self._scaled(band, vctrl) + self._fine_and_drift()
+
+    def temperature_at(self, time):
+        """Die temperature (C) at a link time: T_acquire, then the case's ramp from ramp_start to ramp_end."""
+        conditions = self.conditions
+        if time <= conditions.ramp_start or conditions.ramp_rate == 0:
+            return conditions.temperature
+        moved = conditions.temperature + conditions.ramp_rate * (time - conditions.ramp_start)
+        return min(moved, conditions.ramp_end) if conditions.ramp_rate > 0 else max(moved, conditions.ramp_end)
 
     def ring_frequency(self):
         return self._ring(self.band, self.vctrl)
@@ -403,7 +510,7 @@ class Link:
         push charge, I_E times the ERR width of 1.5 UI plus the phase.
         """
         phase = _wrap(phase)
-        measured = _linear(phase, self._detector_phase, self._detector_charge)
+        measured = _evaluate(_piece(self._detector_pieces, phase), phase)
         reference = self.blocks.push_amperes[self.blocks.detector_trim]
         push = reference * (ERR_WIDTH + phase) * self.unit
         return measured + (self._push(self.trim) / reference - 1) * push
@@ -457,7 +564,55 @@ class Link:
         self.time += seconds
         return frequency
 
-    def run(self, cycles, mode, band, trim, fup=0, fdn=0, lfrst=0):
+    def _detector_wclk(self, band):
+        """One WCLK in PD with LFRST low, one ring period T = 1 / f at a time.
+
+        I = density x rate x Q(phase), VCTRL = Vc + I R, f = ring(band, VCTRL),
+        Vc = Vc + I T / C, phase = phase + (rate - 4 f) T.
+        In one ring period the proportional path corrects 3% of the phase error.
+        """
+        # The loop below is the model's inner loop in PD. It holds the fine and drift
+        # terms for the WCLK, keeps the piece of each table until the value leaves
+        # it, and writes the scaled ring as base + gain x table.
+        conditions = self.conditions
+        centre = self._centres[band]
+        base = conditions.ring_scale * centre * (1 - conditions.ring_gain_scale) + self._fine_and_drift()
+        gain = conditions.ring_scale * conditions.ring_gain_scale
+        rate = conditions.data_rate
+        reference = self.blocks.push_amperes[self.blocks.detector_trim]
+        extra = (self._push(self.trim) / reference - 1) * reference * self.unit
+        scale = TRANSITION_DENSITY * rate
+        ohms, farads, vdd = self.blocks.filter_ohms, self.farads, self.blocks.vdd
+        capacitor, phase, time = self.capacitor, _wrap(self.phase), self.time
+        ring_pieces, detector_pieces = self._ring_pieces[band], self._detector_pieces
+        low, high, origin, width, c0, c1, c2, c3 = _piece(ring_pieces, capacitor)
+        phase_low, phase_high, phase_origin, _, q0, q1, _, _ = _piece(detector_pieces, phase)
+        for _ in range(RING_PERIODS_PER_WCLK):
+            if not phase_low <= phase < phase_high:
+                phase_low, phase_high, phase_origin, _, q0, q1, _, _ = _piece(detector_pieces, phase)
+            current = scale * (q0 + q1 * (phase - phase_origin) + extra * (ERR_WIDTH + phase))
+            vctrl = capacitor + current * ohms
+            if not low <= vctrl < high:
+                low, high, origin, width, c0, c1, c2, c3 = _piece(ring_pieces, vctrl)
+            s = (vctrl - origin) / width
+            frequency = base + gain * (c0 + s * (c1 + s * (c2 + s * c3)))
+            if frequency <= 0:
+                raise ValueError(f"the ring table gives {frequency:.3g} Hz in band {band} at {vctrl:.3f} V")
+            period = 1 / frequency
+            capacitor = min(max(capacitor + current * period / farads, 0.0), vdd)
+            phase = (phase + rate * period - BITS_PER_RING_PERIOD + 0.5) % 1.0 - 0.5
+            time += period
+        self.capacitor, self.phase, self.time = capacitor, phase, time
+        self.vctrl = capacitor + current * ohms
+
+    def _centring(self, cup, cdn, crst):
+        """VFINE: pulled to VREF while CRST is high, else VFINE + step (CUP - CDN), held between the rails."""
+        if crst:
+            self.vfine = self.blocks.vref
+        else:
+            self.vfine = min(max(self.vfine + self.blocks.fine_step * (cup - cdn), 0.0), self.blocks.vdd)
+
+    def run(self, cycles, mode, band, trim, fup=0, fdn=0, lfrst=0, cup=0, cdn=0, crst=0):
         """Advance by `cycles` WCLK cycles with the controls held."""
         if mode not in MODES:
             raise ValueError(f"mode must be one of {MODES}, not {mode!r}")
@@ -465,13 +620,18 @@ class Link:
             raise ValueError(f"band {band} or trim {trim} is not a 3-bit code")
         if int(cycles) != cycles or cycles < 0:
             raise ValueError("cycles must be a count")
-        if any(flag not in (0, 1) for flag in (fup, fdn, lfrst)):
-            raise ValueError("fup, fdn and lfrst must be 0 or 1")
+        if any(flag not in (0, 1) for flag in (fup, fdn, lfrst, cup, cdn, crst)):
+            raise ValueError("fup, fdn, lfrst, cup, cdn and crst must be 0 or 1")
         self.band, self.trim = band, trim
         ohms = self.blocks.filter_ohms
         for _ in range(int(cycles)):
+            # A pump pulse lasts the whole WCLK, and the die temperature moves little in one.
+            self._centring(cup, cdn, crst)
+            self.temperature = self.temperature_at(self.time)
+            if mode == "pd" and not lfrst:
+                self._detector_wclk(band)
+                continue
             if mode == "pd":
-                # Step one ring period at a time, in which the proportional path corrects 3% of the phase error.
                 for _ in range(RING_PERIODS_PER_WCLK):
                     current = TRANSITION_DENSITY * self.conditions.data_rate * self.detector_charge(self.phase)
                     self._step(current, 1 / self._ring(band, self.capacitor + current * ohms), lfrst)
@@ -487,7 +647,7 @@ class Link:
 
     def record(self, state=None, count_error=None):
         """Append the present state to the training trace."""
-        self.trace.append(Sample(self.time, state, self.band, self.trim, self.vctrl, count_error))
+        self.trace.append(Sample(self.time, state, self.band, self.trim, self.vctrl, count_error, self.vfine))
 
     # BIT BY BIT
 
@@ -533,6 +693,8 @@ class Link:
 
 def error_rate(margins, sigma):
     """Estimated error rate: mean chance that Gaussian jitter of sigma (UI rms) carries a crossing past the sampling edge."""
+    from scipy.special import ndtr
+
     margins = numpy.asarray(margins, dtype=float)
     if margins.ndim != 1 or margins.size == 0 or not numpy.all(numpy.isfinite(margins)):
         raise ValueError("margins must be a non-empty list of numbers")
@@ -541,9 +703,14 @@ def error_rate(margins, sigma):
     return float(numpy.mean(ndtr(-margins / sigma)))
 
 
-def lock(blocks, conditions=None, band=None, trim=None, cycles=500):
-    """A link locked in PD: the band nearest a quarter of the data rate at VREF, VCTRL started on the table."""
+def lock(blocks, conditions=None, band=None, trim=None, cycles=500, vfine=None):
+    """A link locked in PD: the band nearest a quarter of the data rate at VREF, VCTRL started on the table.
+
+    VFINE stays where RESET leaves it, at VREF, unless a value is given.
+    """
     link = Link(blocks, conditions)
+    if vfine is not None:
+        link.vfine = vfine
     target = link.conditions.data_rate / BITS_PER_RING_PERIOD
     if band is None:
         band = min(range(BANDS), key=lambda code: abs(link._ring(code, blocks.vref) - target))
@@ -685,6 +852,8 @@ JTOL_FREQUENCIES = (1e6, 2e6, 5e6, 10e6, 20e6, 50e6, 100e6)
 
 def main(arguments=None):
     """Figures of the model on the design values; with a folder, the bathtub and jitter tolerance plots too."""
+    from caulix import plots
+
     arguments = sys.argv[1:] if arguments is None else arguments
     blocks = Blocks.design()
     conditions = Conditions()

@@ -1,6 +1,6 @@
 .subckt rx_bias IREF VBN VREF VDD VSS
 * TAIL REFERENCE
-N1 IREF IREF VSS VSS nmos_lvt nfin=2 $ diode for IREF, sets 7 to 10 uA a fin in every mirrored tail
+N1 IREF IREF VSS VSS nmos_lvt nfin=2 asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter} $ diode for IREF, sets 7 to 10 uA a fin in every mirrored tail
 R1 IREF VBN {2k*rscale} $ filter with C1 against tail kick-back, 2k x 2p is 4 ns
 C1 VBN VSS {2p*cscale}
 * FILTER REFERENCE

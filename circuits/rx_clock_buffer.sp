@@ -3,14 +3,14 @@
 * CLOCK DRIVERS
 R1 VDD CKIP {300*rscale} $ 0.3 V swing at 1 mA, as the latch clock pair expects
 R2 VDD CKIN {300*rscale} $ matches R1
-N1 CKIN C0P TI VSS nmos_lvt nfin=96 $ input pair at 10 uA a fin, so the tail keeps 0.25 V and the off side stays off
-N2 CKIP C0N TI VSS nmos_lvt nfin=96 $ matches N1
-N3 TI VBN VSS VSS nmos_lvt nfin=120 $ tail, 1 mA from VBN
+N1 CKIN C0P TI VSS nmos_lvt nfin=96 asej={96*junction_area} adej={96*junction_area} psej={96*junction_perimeter} pdej={96*junction_perimeter} $ input pair at 10 uA a fin, so the tail keeps 0.25 V and the off side stays off
+N2 CKIP C0N TI VSS nmos_lvt nfin=96 asej={96*junction_area} adej={96*junction_area} psej={96*junction_perimeter} pdej={96*junction_perimeter} $ matches N1
+N3 TI VBN VSS VSS nmos_lvt nfin=120 asej={120*junction_area} adej={120*junction_area} psej={120*junction_perimeter} pdej={120*junction_perimeter} $ tail, 1 mA from VBN
 R3 VDD CKQP {300*rscale} $ matches R1
 R4 VDD CKQN {300*rscale} $ matches R1
-N4 CKQN C90P TQ VSS nmos_lvt nfin=96 $ matches N1
-N5 CKQP C90N TQ VSS nmos_lvt nfin=96 $ matches N1
-N6 TQ VBN VSS VSS nmos_lvt nfin=120 $ matches N3
+N4 CKQN C90P TQ VSS nmos_lvt nfin=96 asej={96*junction_area} adej={96*junction_area} psej={96*junction_perimeter} pdej={96*junction_perimeter} $ matches N1
+N5 CKQP C90N TQ VSS nmos_lvt nfin=96 asej={96*junction_area} adej={96*junction_area} psej={96*junction_perimeter} pdej={96*junction_perimeter} $ matches N1
+N6 TQ VBN VSS VSS nmos_lvt nfin=120 asej={120*junction_area} adej={120*junction_area} psej={120*junction_perimeter} pdej={120*junction_perimeter} $ matches N3
 
 * REPLICA LATCHES
 * Each replica passes one clock edge D to Q in the middle of its transparent phase and

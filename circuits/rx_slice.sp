@@ -1,13 +1,13 @@
-.subckt rx_slice PADP PADN VDD VSS IREF BAND0 BAND1 BAND2 TRIM0 TRIM1 TRIM2 MODE0 MODE1 FUP FDN LFRST CMP
+.subckt rx_slice PADP PADN VDD VSS IREF BAND0 BAND1 BAND2 TRIM0 TRIM1 TRIM2 MODE0 MODE1 FUP FDN LFRST CUP CDN CRST CMP
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
-+ CLK1G WCLK VCTRL
++ CLK1G WCLK VCTRL VFINE
 * BIAS AND FRONT END
 Xbias IREF VBN VREF VDD VSS rx_bias
 Xterm PADP PADN VDD VSS rx_termination
 Xbuffer PADP PADN BP BN VBN VDD VSS rx_input_buffer
 
 * RING AND CLOCK BUFFER
-Xring VCTRL BAND0 BAND1 BAND2 C0P C0N C45P C45N C90P C90N C135P C135N VBN VDD VSS rx_ring
+Xring VCTRL VFINE BAND0 BAND1 BAND2 C0P C0N C45P C45N C90P C90N C135P C135N VBN VDD VSS rx_ring
 Xclock C0P C0N C90P C90N CKIP CKIN CKQP CKQN W2IP W2IN W2QP W2QN W30P W30N W31P W31N W32P W32N W33P W33N
 + VBN VDD VSS rx_clock_buffer
 
@@ -36,6 +36,7 @@ Xgm E0P E0N E1P E1N E2P E2N E3P E3N F0P F0N F1P F1N F2P F2N F3P F3N C0P C0N C45P
 + MODE0 MODE1 TRIM0 TRIM1 TRIM2 FUP FDN VCTRL VBN VDD VSS rx_gm_stage
 Xfilter VCTRL CAP LFRST VREF VDD VSS rx_loop_filter
 Xcomparator CAP VREF WCLK CMP VDD VSS rx_comparator
+Xcentring CUP CDN CRST VFINE VREF VBN VDD VSS rx_centring
 
 * DATA RECOVERY
 Xretimer Q0P Q0N Q1P Q1N Q2P Q2N Q3P Q3N CKIP CKIN CKQP CKQN R0P R0N R1P R1N R2P R2N R3P R3N VBN VDD VSS rx_retimer

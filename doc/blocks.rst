@@ -14,8 +14,12 @@ Conventions
   start with ``N``, and size is set by ``nfin`` alone.
 * Resistors are written ``{VALUE*rscale}`` and capacitors ``{VALUE*cscale}``.
 * Every net inside a block and every output net carries a wire load
-  ``{cwire*cscale}`` to VSS. ``cwire`` is 0.15 fF and comes from
-  ``circuits/wire.sp``, so that one run can double it.
+  ``{cwire*cscale}`` to VSS. ``cwire`` is 0.15 fF. It comes from
+  ``circuits/wire_single.sp`` through the sign-off variable ``wire_load``,
+  and ``make wires`` sets it to ``doubled`` (0.30 fF).
+* Every device carries the junction area and perimeter of its source and
+  drain, ``nfin`` times the figures of one fin in ``circuits/junction.sp``,
+  because the kit's cards leave them at zero.
 * No ideal source, switch, delay or amplifier is used inside a block. IREF
   (20 uA into ``rx_bias``) is the only current that the bench supplies.
 * CML nets are differential pairs named ``<NAME>P`` and ``<NAME>N``. The high

@@ -104,7 +104,8 @@ XOR output falling before the windows close
 * Cause. Xk fell at CKk rising, through Qk, before the window clocks closed
   the AND gates.
 * Fix. Qk drives the slow input of the XOR, whose followers carry 2 fF, and
-  Qk+1 the fast one. The XOR outputs carry 11 fF, which sets the lock point.
+  Qk+1 the fast one. The XOR outputs carry 11 fF, and with junction areas
+  3 kohm in series with the B inputs, which together set the lock point.
 
 Tail-less gates with resistor loads at ss_hot
 ---------------------------------------------
@@ -505,3 +506,116 @@ Leakage operating points at -40 C
   allowed 1000 iterations, and the bench checks the temperature that each
   deck ran at. Every case then converges without a shunt, and the figures at
   tt and ss_hot moved by less than 1 pA.
+
+Offset search on a staircase
+----------------------------
+
+* Failure. A PWL staircase rising from below found the latch's flip at
+  -0.85 mV for seed 1 at tt, against -1.33 mV after a held 1, and cost 37
+  CPU seconds a seed for 40 ns of transient.
+* Cause. The latch keeps up to 0.5 mV (referred to the pads) of its previous
+  decision, and a staircase from below always follows a string of 0
+  decisions.
+* Fix. The offset bench searches the flip by short trials, once after a
+  decided 0 and once after a decided 1, takes the centre of the two flips as
+  the offset and prints half their difference as the latch's memory. A seed
+  costs about 6 CPU seconds.
+
+Centring steps from weak-inversion mirrors
+------------------------------------------
+
+* Failure. The first centring pump, with mirrors of 1 to 4 fins, moved its
+  step charge from 0.45 to 2.5 times nominal over the five leakage seeds.
+* Cause. The pump's currents of about 1.6 uA put single narrow devices deep
+  in weak inversion, where a threshold shift of 10 mV changes the current by
+  a third.
+* Fix. Every mirror device is four devices in series of 16 to 100 fins with
+  one gate, and the reference has 8 fins with 13 kohm of degeneration. A
+  narrower top device in each stack, tried against charge sharing, raised
+  the pull current's sigma to 24% and was dropped, because the narrowest
+  device sets a weak-inversion stack's current. Stacks eight deep lost two
+  thirds of the push step at 0.60 V at ss_hot and were cut to four.
+
+Reset PMOS leaking at the top of VFINE
+--------------------------------------
+
+* Failure. An RVT reset PMOS of 4 fins leaked 0.26 nA onto the fine
+  capacitor at 0.60 V at ss_hot.
+* Cause. A PMOS switch at VFINE is only VDD less VFINE beyond its off state,
+  65 mV at 0.60 V and 0.665 V.
+* Fix. The PMOS side of the reset is SRAM with 2 fins. The NMOS side stays
+  RVT, because SRAM on both sides slowed the reset beyond 6 us.
+
+Fine deck stopped by its tolerance
+----------------------------------
+
+* Failure. The centring bench's transient stopped with a time step too small.
+* Cause. An absolute current tolerance of 1e-15 A, set for the leakage
+  operating point, is too tight for a transient with pump currents of 1.6 uA.
+* Fix. The operating point keeps that tolerance and the transient runs with
+  the default.
+
+Push to pull ratio moving with OUT
+----------------------------------
+
+* Failure. With the low-leakage output the push to pull ratio moved 1.70
+  points over OUT = 0.30 to 0.40 V at ss_hot at code 4, against 1% about
+  VREF, and 9.7 points over 0.20 to 0.50 V.
+* Cause. On a fixed gate, each output cascode's source follows OUT by about
+  30 mV a volt, and the bottom devices sit near triode, so push falls and
+  pull rises as OUT climbs. A new fixed bias gained little (1.83 to 1.38
+  points in a DC sweep).
+* Fix. Each output cascode gate has its own bias branch, which a sense
+  device with its gate on OUT moves down by about 30 mV a volt. The spread
+  is now at most 0.53 points over every code and corner. A gain-boosted
+  cascode flattened the DC ratio to 0.1% but had not settled 1.3 ns after a
+  pulse began, and was dropped.
+
+Sense branches at -40 C
+-----------------------
+
+* Failure. The first cut of the output bias branches stopped the leakage
+  bench's operating point at ff_cold for one seed in FLL at 0.35 V.
+* Cause. The sense branches float between off devices when the stage rests
+  in FLL and HOLD, which leaves Newton with an ill-posed start at -40 C.
+* Fix. Two switches cut the sense currents in FLL and HOLD, so the branches
+  rest at the rails, and every case converges.
+
+Ring slowed by band varactor junctions
+--------------------------------------
+
+* Failure. With junction areas on every device, the ring at tt stopped in
+  bands 0 and 1 over part of the sweep, and band 7 reached only 2.66 GHz.
+* Cause. The band varactors were PMOS devices with source and drain on the
+  ring's stage node, so about 1400 fins of junction, some 0.074 fF a fin,
+  sat on every output.
+* Fix. The varactors now put their source and drain on a quiet node, the
+  select or control net, and only the gate on the stage node. The tuning
+  sections are staggered so that the local gain of every band stays within
+  2:1 over 0.20 to 0.50 V at every corner, and VFINE drives its own
+  sections in the same way.
+
+Lock point moved by the junctions
+---------------------------------
+
+* Failure. With junction areas the pd bench's lock point moved to 0.099,
+  0.185 and 0.029 UI at tt, ss_hot and ff_cold, against 0.1 UI.
+* Cause. The junctions slowed the window input of every AND gate by about
+  8 ps at ss_hot. The window path passes two such inputs and a replica
+  latch, so ERR lengthened against REF.
+* Fix. 3 kohm in series with the XOR's B inputs delays the data side by
+  about 8 ps, which puts the lock point of ideal pulses within 0.04 UI at
+  every corner. The nominal detector then locks at 0.019, 0.053 and 0.079
+  UI.
+
+Stream bench settling counted in time
+-------------------------------------
+
+* Failure. With the slowed ring of the first junction run, the stream bench
+  made 66 errors in 144 bits at tt.
+* Cause. The bench settles for a fixed 2 ns, about 20 UI at 2.52 GHz, while
+  the latency is 27.5 UI, so the first compared word was taken before any
+  data arrived. The data path itself was right: with that word dropped the
+  same run had no error in 128 bits.
+* Fix. None was needed once the ring ran at 4 GHz again. The settling time
+  stays a fixed time, which holds only near 4 GHz.

@@ -154,22 +154,29 @@ Cases of the second reading
      - serious
      - Widen each band's tuning to half a step plus drift, and hold 4 GHz in
        one band over temperature and supply.
-     - Still open and listed in ``signoff/pending``.
+     - Fixed by the centring path (L7). The ring bench (own row
+       fine_range_use, at most 83%) starts half a band step off at -40 and
+       105 C and needs 17%, 33% and 13% of VFINE's half range at tt,
+       ss_hot and ff_cold (sim runs of the ring bench).
    * - S3
      - The trim is found at VREF, but the loop runs from 0.20 to 0.50 V, where
        the push and pull sources move apart.
      - serious
      - Measure the mismatch at 0.20 and 0.50 V with the code found at VREF,
        and keep the currents equal as VCTRL moves.
-     - gm bench prints the mismatch at 0.20, 0.35 and 0.50 V. The trim row at
-       the ends of the range stands in ``signoff/pending``.
+     - gm bench (own row gm_ratio_spread, at most 1%): the ratio spreads at
+       most 0.26, 0.53 and 0.49 points over OUT = 0.30 to 0.40 V at tt,
+       ss_hot and ff_cold, worst code. The centring path holds VCTRL at
+       VREF in TRACK (L7).
    * - S4
      - The pd bench leaves out mismatch and the trim residual, which can add
        0.07 UI to the lock point.
      - moderate
      - Run pd over fixed mismatch seeds with the trim code that the search
        finds for each.
-     - Not built yet, listed in ``signoff/pending``.
+     - pd bench over 10 fixed seeds, each at the code that the search
+       finds for it, worst of CKI and CKQ, at VREF with 0.20 and 0.50 V
+       printed beside it.
    * - S5
      - A sign-only search with 4% steps can keep 5.5% mismatch.
      - moderate
@@ -177,8 +184,10 @@ Cases of the second reading
        change lies within 2% of balance plus the comparator error.
      - The logic keeps the lowest code at which push wins during CAL, the
        rule that goes with the half-step imbalance (rx_updn_cal, logic
-       bench). The imbalance itself is not yet in the gm stage and stands in
-       ``signoff/pending``.
+       bench). The gm stage adds one tail fin to each ERR path in CAL only,
+       0.43 to 0.47 of a step (gm bench, cal_imbalance_pct). The trim bench
+       shows that the stage's mismatch over seeds exceeds the trim range
+       (see L5), and charge_mismatch stands in ``signoff/pending``.
 
 Findings of the review of the first lane
 ----------------------------------------
@@ -233,15 +242,23 @@ shaped the fixes of L4, L6 and L7 in the plan.
      - serious
      - Trim found and used at VREF, with the centring path holding VCTRL
        there.
-     - A later part of the work (trim and pd benches, centring path). The
-       logic already calibrates with the capacitor reset to VREF.
+     - Still open for charge_mismatch. The trim is found and used at VREF,
+       the ratio holds within 1% about VREF (S3), and the centring path
+       returns VCTRL to VREF (L7). The trim bench finds the worst seed 28%
+       and 26% from balance after trim at tt and ss_hot, beyond the trim's
+       reach, so charge_mismatch stands in ``signoff/pending``.
    * - L5
      - The pd and gm benches measure where the loop never runs.
      - serious
      - CAL gates driven by the loaded ring, and the worst of CKI and CKQ over
        the seeds' codes.
-     - A later part of the work. The model's CAL charge already comes from
-       rx_ring driving the CAL gates with its real load (block decks).
+     - trim and pd benches, each over 10 fixed seeds with delvtrand on
+       every device of the gm stage, filter and comparator (and of the
+       detector in pd), the CAL gates driven by rx_ring with its real load,
+       the logic's search rule in ``caulix/calibration.py`` checked against
+       rx_updn_cal in Icarus. The trim bench shows the low-leakage stage's
+       few-fin mirrors mismatching by up to 28% at tt, which no code of the
+       trim corrects. Still open, listed as charge_mismatch.
    * - L6
      - 10.9 nA of leakage onto VCTRL at ss_hot, 40 times the bound.
      - serious
@@ -252,21 +269,30 @@ shaped the fixes of L4, L6 and L7 in the plan.
      - Lock is lost as the die warms or cools.
      - serious
      - The centring path on VFINE.
-     - A later part of the work, listed in ``signoff/pending``.
+     - Fixed. rx_centring, VFINE on the ring and rx_centring_ctl. The logic
+       bench ramps -40 to 105 C and back at 229 MHz over 145 K with
+       centring on and holds lock with VCTRL within 0.35 mV of VREF, and
+       LOCKED waits for the first change of CMP in TRACK. The ring bench
+       holds 4 GHz over the range (S2), the leakage bench bounds the fine
+       capacitor's leakage (own row fine_leakage), and the lane starts VFINE
+       from the model (C3).
    * - L8
      - The ring's local gain varies almost six times within a band.
      - moderate
      - Staggered varactor sections, and an FLL sized for the least gain.
-     - The FLL is sized for the least local gain and adapts its gain (R3).
-       The block decks measure 0.13 to 2.11 GHz/V over band 4 at tt, so the
-       stagger, a later part of the work, stays listed in
-       ``signoff/pending``.
+     - Fixed. Staggered tuning sections hold the local gain of every band
+       within 1.54, 1.46 and 1.55 to 1 over 0.20 to 0.50 V at tt, ss_hot
+       and ff_cold (ring bench, own row ring_gain_ratio), with 1.1 to 2.1
+       GHz/V in the block decks. The FLL keeps its sizing for the least
+       gain.
    * - L9
      - XOR and AND swing, a latch without a tail, bench drive levels, flat
        netlists of repeated cells, and no junction areas.
      - minor
-     - rx_gm_stage is now written with three inner subcircuits. The rest is
-       a later part of the work.
+     - rx_gm_stage is now written with three inner subcircuits, and every
+       device carries the junction area and perimeter of its source and
+       drain, nfin times those of one fin from the kit's fin and gate
+       pitch. The rest is a later part of the work.
      - gm bench, whose figures move by less than 0.25 points at tt with the
        subcircuits.
 

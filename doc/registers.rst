@@ -2,8 +2,8 @@ Registers and sequencer
 =======================
 
 The logic ``rx_logic`` runs on WCLK (ring / 8). It holds the lock sequencer,
-the trim search, the frequency count, the PRBS checker and ten 16-bit
-registers, which set and report the sequence.
+the trim search, the frequency count, the centring decisions, the PRBS checker
+and ten 16-bit registers, which set and report the sequence.
 
 Ports
 -----
@@ -85,6 +85,19 @@ the first wclk edge after ``reset_n`` is asserted.
      - out
      - 1
      - Forces the loop capacitor to VREF.
+   * - cup
+     - out
+     - 1
+     - Centring pump up, one wclk long, which raises VFINE and speeds the
+       ring up.
+   * - cdn
+     - out
+     - 1
+     - Centring pump down, one wclk long.
+   * - crst
+     - out
+     - 1
+     - Forces VFINE to VREF, the midpoint of its range.
    * - word
      - out
      - 32
@@ -93,7 +106,8 @@ the first wclk edge after ``reset_n`` is asserted.
    * - locked
      - out
      - 1
-     - In TRACK, after a count within the hand-over limit.
+     - In TRACK, after a count within the hand-over limit and, with
+       CENTRING set, once the centring decisions have seen cmp change.
 
 Register port
 -------------
@@ -139,8 +153,8 @@ Register map
      - 1
      - 0
      - RW
-     - Drives band, trim, mode and lfrst from MANUAL, holds fup and fdn low
-       and keeps the sequencer in RESET.
+     - Drives band, trim, mode, lfrst and crst from MANUAL, holds fup, fdn,
+       cup and cdn low and keeps the sequencer in RESET.
    * -
      -
      - PRBS31
@@ -156,7 +170,15 @@ Register map
      - 0
      - WO
      - Clears PRBS_ERRORS and RESTARTS. The same write also sets bits 0 to
-       2, so they must be written with their intended values.
+       2 and 4, so they must be written with their intended values.
+   * -
+     -
+     - CENTRING
+     - 4
+     - 1
+     - RW
+     - Runs the centring decisions in TRACK. While it is 0, cup and cdn
+       stay low, VFINE holds and LOCKED follows the count alone.
    * - 0x1
      - MANUAL
      - BAND
@@ -186,6 +208,13 @@ Register map
      - 1
      - RW
      - Loop capacitor reset while OVERRIDE is set.
+   * -
+     -
+     - CRST
+     - 9
+     - 1
+     - RW
+     - VFINE reset while OVERRIDE is set.
    * - 0x2
      - STATUS
      - STATE
@@ -199,7 +228,7 @@ Register map
      - 3
      - 0
      - RO
-     - In TRACK, after a count within the hand-over limit.
+     - As the port locked.
    * -
      -
      - REF_LOST
@@ -236,6 +265,13 @@ Register map
      - 0
      - W1C
      - The band search needed more than 5 counts.
+   * -
+     -
+     - CENTRED
+     - 9
+     - 0
+     - RO
+     - The centring decisions have seen cmp change in this TRACK.
    * - 0x3
      - CODES
      - BAND
@@ -308,22 +344,25 @@ after the sequencer starts it. The count error is the count less 16384.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 10 8 48 24
+   :widths: 10 10 8 8 42 22
 
    * - State
      - mode
      - lfrst
+     - crst
      - Action
      - Ends
    * - RESET
      - HOLD
      - 1
-     - Band 4, trim 4. Waits 4096 WCLK for the loop capacitor to settle at
-       VREF through its 25 kohm source.
+     - 1
+     - Band 4, trim 4, VFINE at VREF. Waits 4096 WCLK for the loop capacitor
+       to settle at VREF through its 25 kohm source.
      - BAND
    * - BAND
      - HOLD
      - 1
+     - 0
      - Binary search of the band from bit 2 down, one count a step. A count
        below 16384 keeps the bit. The sequencer keeps the band whose count
        lies nearest 16384, and counts that band's neighbour towards 16384
@@ -332,10 +371,12 @@ after the sequencer starts it. The count error is the count less 16384.
    * - CAL
      - CAL or HOLD
      - see below
+     - 0
      - Trim search by ``rx_updn_cal``.
      - FLL
    * - FLL
      - FLL
+     - 0
      - 0
      - Count. Within 4 of 16384 ends the FLL. Otherwise FUP (count low) or
        FDN (count high) for N WCLK, then count again.
@@ -343,7 +384,9 @@ after the sequencer starts it. The count error is the count less 16384.
    * - TRACK
      - PD
      - 0
-     - Counts go on. The first count within 4 sets LOCKED.
+     - 0
+     - Counts go on and the centring decisions run. LOCKED is set once a
+       count has come within 4 and the decisions have seen cmp change.
      - LOCK_LOST when a count is further than LOCK_LIMIT
 
 With a ring whose frequency rises with the band, the binary search ends with
@@ -388,6 +431,30 @@ default of 2.3125 is sized for the least local ring gain measured
 count by 0.43 counts. The length is multiplied out by shift and add, so the
 pump starts 17 WCLK after the count ends.
 
+Centring
+~~~~~~~~
+
+In TRACK the detector holds the ring at a quarter of the data rate wherever
+that leaves VCTRL, up to half a band step from VREF after the FLL and further
+as the die warms or cools. The centring decisions of ``rx_centring_ctl`` bring
+the loop capacitor back to VREF through VFINE, the ring's slow second control.
+The trim is then used at VREF, where it was found, and each band only has to
+cover process and supply.
+
+* Every 256 WCLK a decision reads the synchronised cmp. A 1 (capacitor above
+  VREF) sends one wclk pulse on cup, which raises VFINE and speeds the ring up,
+  so that the detector lowers VCTRL. A 0 sends one pulse on cdn.
+* The first decision comes 256 WCLK after the sequencer enters TRACK.
+* CENTRED is set when two successive decisions read different values of cmp,
+  which is the first crossing of VREF by the capacitor. LOCKED waits for it,
+  so it is reported only once VCTRL is back at VREF.
+* crst is high in RESET alone. VFINE then holds through BAND, CAL and FLL,
+  because no pulse is sent before TRACK.
+
+One pulse moves VFINE by about 0.3 mV, which is 300 kHz (75 ppm) of the ring at
+1 GHz/V. The decisions therefore follow a drift of up to 580 MHz a millisecond,
+and they return the capacitor from half a band step (150 MHz) in about 256 us.
+
 Restarts and time-outs
 ~~~~~~~~~~~~~~~~~~~~~~
 
@@ -426,6 +493,12 @@ counting a restart.
    * - Longest FLL pump
      - 1024
      - 2.0 us
+   * - Centring decision interval
+     - 256
+     - 0.51 us
+   * - Return from half a band step
+     - about 128000
+     - 256 us
 
 Clocks and reset
 ----------------
@@ -442,5 +515,6 @@ clk1g, and refclk). The crossings are kept in named places:
   wclk on its rising edge. wclk is clk1g divided by two, so this transfer is
   synchronous and has half a clk1g period.
 
-band, trim, mode, lfrst, fup and fdn pass through one output register after
-the override selection, so they follow the sequencer by one WCLK.
+band, trim, mode, lfrst, crst, fup, fdn, cup and cdn pass through one output
+register after the override selection, so they follow the sequencer and the
+centring decisions by one WCLK.

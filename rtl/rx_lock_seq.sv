@@ -25,6 +25,11 @@ module rx_lock_seq #(
     input  logic               calibration_pulse,
     input  logic               calibration_lfrst,
 
+    // centring
+    input  logic               centring,         // register enable
+    input  logic               centred,          // cmp changed between two centring decisions
+    output logic               centre,           // centring decisions run
+
     // settings
     input  logic        [15:0] fll_gain,         // wclk cycles per count, 4 fraction bits
     input  logic        [15:0] lock_limit,
@@ -35,6 +40,7 @@ module rx_lock_seq #(
     output logic        [ 2:0] trim,
     output logic        [ 1:0] mode,
     output logic               lfrst,
+    output logic               crst,
     output logic               fup,
     output logic               fdn,
     output logic               locked,
@@ -82,6 +88,7 @@ module rx_lock_seq #(
   logic [1:0]             phase;
   logic [TIMER_WIDTH-1:0] timer;
   logic [2:0]             trim_kept;
+  logic                   count_within;    // a count in TRACK within the hand-over limit
 
   // COUNT ERROR
   logic signed [16:0] difference;
@@ -202,6 +209,7 @@ module rx_lock_seq #(
       fup               <= 1'b0;
       fdn               <= 1'b0;
       locked            <= 1'b0;
+      count_within      <= 1'b0;
       calibrate         <= 1'b0;
       count_start       <= 1'b0;
       count_error       <= '0;
@@ -222,16 +230,17 @@ module rx_lock_seq #(
       multiplier        <= '0;
       multiply_steps    <= '0;
     end else if (!run || restart) begin
-      state       <= RESET;
-      phase       <= WAIT;
-      timer       <= RESET_LAST;
-      band        <= START_CODE;
-      trim_kept   <= START_CODE;
-      fup         <= 1'b0;
-      fdn         <= 1'b0;
-      locked      <= 1'b0;
-      calibrate   <= 1'b0;
-      count_start <= 1'b0;
+      state        <= RESET;
+      phase        <= WAIT;
+      timer        <= RESET_LAST;
+      band         <= START_CODE;
+      trim_kept    <= START_CODE;
+      fup          <= 1'b0;
+      fdn          <= 1'b0;
+      locked       <= 1'b0;
+      count_within <= 1'b0;
+      calibrate    <= 1'b0;
+      count_start  <= 1'b0;
     end else begin
       count_start <= 1'b0;
 
@@ -298,9 +307,10 @@ module rx_lock_seq #(
 
           if (phase == DECIDE) begin
             if (within_handover) begin
-              state       <= TRACK;
-              phase       <= COUNT;
-              count_start <= 1'b1;
+              state        <= TRACK;
+              phase        <= COUNT;
+              count_start  <= 1'b1;
+              count_within <= 1'b0;
             end else begin
               phase             <= MULTIPLY;
               gain              <= step_gain;
@@ -336,12 +346,15 @@ module rx_lock_seq #(
           end
         end
 
+        // LOCKED waits for the centring path to bring the capacitor back to
+        // VREF, where the trim was found, so the count alone is not enough.
         TRACK: begin
           if (phase == DECIDE) begin
             phase       <= COUNT;
             count_start <= 1'b1;
-            if (within_handover) locked <= 1'b1;
+            if (within_handover) count_within <= 1'b1;
           end
+          if (count_within && (centred || !centring)) locked <= 1'b1;
         end
 
         default: state <= RESET;
@@ -360,6 +373,9 @@ module rx_lock_seq #(
   assign restart_event      = run && restart;
 
   // LOOP CONTROLS
+  assign crst   = state == RESET;
+  assign centre = state == TRACK && centring;
+
   always_comb begin
     case (state)
       CAL: begin

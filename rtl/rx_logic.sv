@@ -1,4 +1,4 @@
-// Logic of the receive slice on the word clock: gearbox, acquisition, PRBS check and registers.
+// Logic of the receive slice on the word clock: gearbox, acquisition, centring, PRBS check and registers.
 module rx_logic (
     input  logic        wclk,
     input  logic        clk1g,
@@ -16,6 +16,9 @@ module rx_logic (
     output logic        fup,
     output logic        fdn,
     output logic        lfrst,
+    output logic        cup,
+    output logic        cdn,
+    output logic        crst,
     output logic [31:0] word,
     output logic        locked
 );
@@ -112,6 +115,9 @@ module rx_logic (
   // SEQUENCER
   logic               enable;
   logic               override;
+  logic               centring;
+  logic               centre;
+  logic               centred;
   logic        [15:0] fll_gain;
   logic        [15:0] lock_limit;
   logic        [ 2:0] state;
@@ -119,6 +125,7 @@ module rx_logic (
   logic        [ 2:0] sequence_trim;
   logic        [ 1:0] sequence_mode;
   logic               sequence_lfrst;
+  logic               sequence_crst;
   logic               sequence_fup;
   logic               sequence_fdn;
   logic signed [15:0] count_error;
@@ -143,6 +150,9 @@ module rx_logic (
       .calibration_trim  (calibration_trim),
       .calibration_pulse (calibration_pulse),
       .calibration_lfrst (calibration_lfrst),
+      .centring          (centring),
+      .centred           (centred),
+      .centre            (centre),
       .fll_gain          (fll_gain),
       .lock_limit        (lock_limit),
       .state             (state),
@@ -150,6 +160,7 @@ module rx_logic (
       .trim              (sequence_trim),
       .mode              (sequence_mode),
       .lfrst             (sequence_lfrst),
+      .crst              (sequence_crst),
       .fup               (sequence_fup),
       .fdn               (sequence_fdn),
       .locked            (locked),
@@ -160,6 +171,20 @@ module rx_logic (
       .lock_lost_event   (lock_lost_event),
       .band_timeout_event(band_timeout_event),
       .restart_event     (restart_event)
+  );
+
+  // CENTRING
+  logic sequence_cup;
+  logic sequence_cdn;
+
+  rx_centring_ctl centring_ctl (
+      .wclk        (wclk),
+      .wclk_reset_n(wclk_reset_n),
+      .enable      (centre),
+      .cmp         (cmp_sync),
+      .cup         (sequence_cup),
+      .cdn         (sequence_cdn),
+      .crossed     (centred)
   );
 
   // PRBS CHECKER
@@ -183,6 +208,7 @@ module rx_logic (
   logic [2:0] manual_trim;
   logic [1:0] manual_mode;
   logic       manual_lfrst;
+  logic       manual_crst;
 
   rx_regs regs (
       .wclk              (wclk),
@@ -194,15 +220,18 @@ module rx_logic (
       .enable            (enable),
       .override          (override),
       .order31           (order31),
+      .centring          (centring),
       .prbs_clear        (prbs_clear),
       .manual_band       (manual_band),
       .manual_trim       (manual_trim),
       .manual_mode       (manual_mode),
       .manual_lfrst      (manual_lfrst),
+      .manual_crst       (manual_crst),
       .fll_gain          (fll_gain),
       .lock_limit        (lock_limit),
       .state             (state),
       .locked            (locked),
+      .centred           (centred),
       .band              (sequence_band),
       .trim              (sequence_trim),
       .count_error       (count_error),
@@ -223,22 +252,31 @@ module rx_logic (
       trim  <= 3'd4;
       mode  <= 2'b11;
       lfrst <= 1'b1;
+      crst  <= 1'b1;
       fup   <= 1'b0;
       fdn   <= 1'b0;
+      cup   <= 1'b0;
+      cdn   <= 1'b0;
     end else if (override) begin
       band  <= manual_band;
       trim  <= manual_trim;
       mode  <= manual_mode;
       lfrst <= manual_lfrst;
+      crst  <= manual_crst;
       fup   <= 1'b0;
       fdn   <= 1'b0;
+      cup   <= 1'b0;
+      cdn   <= 1'b0;
     end else begin
       band  <= sequence_band;
       trim  <= sequence_trim;
       mode  <= sequence_mode;
       lfrst <= sequence_lfrst;
+      crst  <= sequence_crst;
       fup   <= sequence_fup;
       fdn   <= sequence_fdn;
+      cup   <= sequence_cup;
+      cdn   <= sequence_cdn;
     end
   end
 

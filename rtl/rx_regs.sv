@@ -13,17 +13,20 @@ module rx_regs (
     output logic               enable,
     output logic               override,
     output logic               order31,
+    output logic               centring,
     output logic               prbs_clear,
     output logic        [ 2:0] manual_band,
     output logic        [ 2:0] manual_trim,
     output logic        [ 1:0] manual_mode,
     output logic               manual_lfrst,
+    output logic               manual_crst,
     output logic        [15:0] fll_gain,
     output logic        [15:0] lock_limit,
 
     // sequencer
     input  logic        [ 2:0] state,
     input  logic               locked,
+    input  logic               centred,
     input  logic        [ 2:0] band,
     input  logic        [ 2:0] trim,
     input  logic signed [15:0] count_error,
@@ -69,10 +72,12 @@ module rx_regs (
       enable       <= 1'b1;
       override     <= 1'b0;
       order31      <= 1'b0;
+      centring     <= 1'b1;
       manual_band  <= 3'd4;
       manual_trim  <= 3'd4;
       manual_mode  <= 2'b11;
       manual_lfrst <= 1'b1;
+      manual_crst  <= 1'b1;
       fll_gain     <= GAIN_DEFAULT;
       lock_limit   <= LIMIT_DEFAULT;
     end else if (write) begin
@@ -81,12 +86,14 @@ module rx_regs (
           enable   <= write_data[0];
           override <= write_data[1];
           order31  <= write_data[2];
+          centring <= write_data[4];
         end
         MANUAL: begin
           manual_band  <= write_data[2:0];
           manual_trim  <= write_data[5:3];
           manual_mode  <= write_data[7:6];
           manual_lfrst <= write_data[8];
+          manual_crst  <= write_data[9];
         end
         FLL_GAIN:   fll_gain <= write_data;
         LOCK_LIMIT: lock_limit <= write_data;
@@ -127,9 +134,9 @@ module rx_regs (
 
   always_comb begin
     case (address)
-      CONTROL:     selected = {13'd0, order31, override, enable};
-      MANUAL:      selected = {7'd0, manual_lfrst, manual_mode, manual_trim, manual_band};
-      STATUS:      selected = {7'd0, flags, locked, state};
+      CONTROL:     selected = {11'd0, centring, 1'b0, order31, override, enable};
+      MANUAL:      selected = {6'd0, manual_crst, manual_lfrst, manual_mode, manual_trim, manual_band};
+      STATUS:      selected = {6'd0, centred, flags, locked, state};
       CODES:       selected = {10'd0, trim, band};
       COUNT_ERROR: selected = $unsigned(count_error);
       FLL_GAIN:    selected = fll_gain;

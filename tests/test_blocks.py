@@ -274,6 +274,38 @@ def test_ring_schedule_steps_bands_at_fixed_vctrl():
     assert [volts for band, volts, *_ in schedule if band == 1] == list(blocks.RING_VCTRL[::-1])
 
 
+def test_fine_slope_takes_vctrl_back_along_the_gain():
+    # 1.6 GHz/V of VFINE and 1.5 GHz/V of VCTRL, read 2 mV above the middle VCTRL and 25 mV up in VFINE
+    middle, gain, fine = 4.0e9, 1.5e9, 1.6e9
+    hertz = middle + gain * 0.002 + fine * 0.025
+    assert blocks.fine_slope(hertz, 0.352, 0.375, middle, gain) == pytest.approx(fine)
+    # a ring that slows as VFINE rises reads negative, which Blocks.check rejects
+    assert blocks.fine_slope(middle - fine * 0.025, 0.35, 0.375, middle, gain) == pytest.approx(-fine)
+
+
+def test_fine_slope_needs_vfine_raised():
+    with pytest.raises(MeasurementError):
+        blocks.fine_slope(4.0e9, 0.35, 0.351, 4.0e9, 1.5e9)
+
+
+def test_fine_point_follows_the_last_band():
+    schedule = blocks.ring_schedule(range(4, 8))
+    band, volts, change, start, stop = blocks.fine_point(schedule)
+    assert (band, volts) == (blocks.FINE_BAND, blocks.RING_VCTRL[2])
+    assert change == pytest.approx(schedule[-1][4])
+    # band 7 to band 4 steps BAND0 and BAND1, so it waits for the select inverters
+    assert start - change == pytest.approx(blocks.SELECT_SETTLE)
+    assert stop - start == pytest.approx(blocks.RING_WINDOW)
+
+
+def test_ring_deck_raises_vfine_at_the_fine_point_only(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    for bands, levels in ((range(4), ["0.35"]), (range(4, 8), ["0.35", "0.35", "0.375"])):
+        source = next(line for line in blocks.ring_deck(bands, "ring.txt").splitlines() if line.startswith("VVFINE"))
+        points = source[source.index("PWL(") + 4:-1].split()
+        assert points[1::2] == levels
+
+
 def phase_loads(text):
     """Phase nodes of each CAL gate and dummy pair device in a netlist, in a sorted list."""
     found = []
@@ -373,3 +405,28 @@ def test_operating_figures_of_a_wrong_state_fail():
         blocks.operating_figures(operating_log(fll1=-2.98e-6))
     with pytest.raises(MeasurementError):
         blocks.operating_figures(operating_log().replace("result pull", "result pulled"))
+
+
+def write_vfine(path, up, down):
+    """A wrdata file of VFINE stepped up at FINE_UP and down at FINE_DOWN from 0.35 V."""
+    time = numpy.linspace(0, blocks.FINE_STOP, 701)
+    vfine = 0.35 + up * (time > blocks.FINE_UP + 1e-9) - down * (time > blocks.FINE_DOWN + 1e-9)
+    numpy.savetxt(path, numpy.column_stack([time, vfine]))
+    return path
+
+
+def test_fine_step_is_the_mean_of_up_and_down(tmp_path):
+    assert blocks.fine_step(write_vfine(tmp_path / "a.txt", 0.14e-3, 0.12e-3)) == pytest.approx(0.13e-3, rel=1e-6)
+    assert blocks.fine_step(write_vfine(tmp_path / "b.txt", 0.12e-3, 0.14e-3)) == pytest.approx(0.13e-3, rel=1e-6)
+
+
+def test_fine_step_the_wrong_way_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        blocks.fine_step(write_vfine(tmp_path / "a.txt", -0.14e-3, -0.14e-3))
+    with pytest.raises(MeasurementError):
+        blocks.fine_step(write_vfine(tmp_path / "b.txt", 0.14e-3, 0.0))
+
+
+def test_fine_step_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        blocks.fine_step(tmp_path / "absent.txt")

@@ -20,15 +20,23 @@ def load_bench():
 
 
 # CHUNK BOOKKEEPING
-def chunk_word(cycles, mode, band, trim, fup, fdn, lfrst):
-    return cycles << 11 | mode << 9 | band << 6 | trim << 3 | fup << 2 | fdn << 1 | lfrst
+def chunk_word(cycles, mode, band, trim, fup, fdn, lfrst, cup=0, cdn=0, crst=0):
+    return (cycles << 14 | mode << 12 | band << 9 | trim << 6 | fup << 5 | fdn << 4 | lfrst << 3
+            | cup << 2 | cdn << 1 | crst)
 
 
 def test_chunk_fields_in_their_places():
     chunk = harness.decode_chunk(chunk_word(13, 1, 6, 3, 1, 0, 0))
-    assert chunk == harness.Chunk(cycles=13, mode="fll", band=6, trim=3, fup=1, fdn=0, lfrst=0)
-    chunk = harness.decode_chunk(chunk_word(16, 3, 3, 6, 0, 1, 1))
-    assert chunk == harness.Chunk(cycles=16, mode="hold", band=3, trim=6, fup=0, fdn=1, lfrst=1)
+    assert chunk == harness.Chunk(cycles=13, mode="fll", band=6, trim=3, fup=1, fdn=0, lfrst=0, cup=0, cdn=0, crst=0)
+    chunk = harness.decode_chunk(chunk_word(64, 3, 3, 6, 0, 1, 1, 0, 0, 1))
+    assert chunk == harness.Chunk(cycles=64, mode="hold", band=3, trim=6, fup=0, fdn=1, lfrst=1, cup=0, cdn=0, crst=1)
+
+
+def test_centring_pulses_in_their_places():
+    chunk = harness.decode_chunk(chunk_word(1, 0, 5, 2, 0, 0, 0, 1, 0, 0))
+    assert (chunk.cup, chunk.cdn, chunk.crst, chunk.lfrst, chunk.mode) == (1, 0, 0, 0, "pd")
+    chunk = harness.decode_chunk(chunk_word(1, 0, 5, 2, 0, 0, 0, 0, 1, 0))
+    assert (chunk.cup, chunk.cdn, chunk.crst, chunk.fdn) == (0, 1, 0, 0)
 
 
 def test_every_mode_code():
@@ -36,7 +44,7 @@ def test_every_mode_code():
         ["pd", "fll", "cal", "hold"]
 
 
-@pytest.mark.parametrize("word", [chunk_word(0, 0, 4, 4, 0, 0, 1), chunk_word(17, 0, 4, 4, 0, 0, 1), 1 << 16, -1])
+@pytest.mark.parametrize("word", [chunk_word(0, 0, 4, 4, 0, 0, 1), chunk_word(65, 0, 4, 4, 0, 0, 1), 1 << 21, -1])
 def test_impossible_chunks_fail(word):
     with pytest.raises(harness.HarnessError):
         harness.decode_chunk(word)
@@ -56,9 +64,10 @@ def test_impossible_ring_frequencies_fail(hertz):
 
 # REGISTER FIELDS
 def test_status_flags_in_their_places():
-    word = 0b1_0010_1_100                   # BAND_TIMEOUT, CAL_FAIL, locked, TRACK
+    word = 0b1_1_0010_1_100                 # CENTRED, BAND_TIMEOUT, CAL_FAIL, locked, TRACK
     assert harness.field("state", word) == 4
     assert harness.field("locked", word) == 1
+    assert harness.field("centred", word) == 1 and harness.field("centred", word >> 1) == 0
     assert [name for name in harness.FLAGS if harness.field(name, word)] == ["cal_fail", "band_timeout"]
     assert harness.field("ref_lost", 1 << 4) == 1 and harness.field("cal_fail", 1 << 4) == 0
 
@@ -126,13 +135,15 @@ module rx_logic (input logic wclk, input logic clk1g, input logic reset_n, input
                  input logic [15:0] dout, input logic [3:0] reg_address, input logic reg_write,
                  input logic [15:0] reg_write_data, output logic [15:0] reg_read_data, output logic [2:0] band,
                  output logic [2:0] trim, output logic [1:0] mode, output logic fup, output logic fdn,
-                 output logic lfrst, output logic [31:0] word, output logic locked);
+                 output logic lfrst, output logic cup, output logic cdn, output logic crst,
+                 output logic [31:0] word, output logic locked);
   always_ff @(posedge wclk or negedge reset_n) begin
     if (!reset_n) begin
       reg_read_data <= '0; band <= '0; trim <= '0; mode <= '0; fup <= 0; fdn <= 0; lfrst <= 0; word <= '0;
+      cup <= 0; cdn <= 0; crst <= 1;
     end else begin
       reg_read_data <= dout; band <= dout[2:0]; trim <= dout[5:3]; mode <= dout[7:6]; fup <= cmp; fdn <= refclk;
-      lfrst <= reg_write; word <= {dout, reg_write_data};
+      lfrst <= reg_write; word <= {dout, reg_write_data}; cup <= cmp; cdn <= !cmp; crst <= reg_write;
     end
   end
   LOCKED

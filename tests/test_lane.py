@@ -2,6 +2,7 @@ import numpy
 import pytest
 
 from caulix import lane
+from caulix.prbs import prbs
 from caulix.waveform import MeasurementError
 
 UNIT = lane.UNIT
@@ -176,3 +177,15 @@ def test_read_named_columns(tmp_path):
     assert columns["second"] == pytest.approx([2.0, 2.5, 2.6])
     with pytest.raises(lane.spice.SimulationError):
         lane.read(path, ("first", "second", "third"))
+
+
+def test_deck_drives_the_centring_pins_and_starts_vfine():
+    text = lane.deck(lane.State(band=5, vctrl=0.3312, vfine=0.4123), prbs(7, 8), 1e-9, "run.txt")
+    pins = next(line for line in text.splitlines() if line.startswith("Xslice")).split()[1:-1]
+    assert pins[pins.index("LFRST") + 1:pins.index("CMP")] == ["CUP", "CDN", "CRST"]
+    assert pins[-4:] == ["CLK1G", "WCLK", "VCTRL", "VFINE"] and len(pins) == 40
+    for name in ("CUP", "CDN", "CRST", "FUP"):
+        assert f"V{name} {name}_source 0 {{0}}" in text
+    assert ".ic v(xslice.cap)=0.3312 v(VCTRL)=0.3312 v(VFINE)=0.4123" in text
+    written = next(line for line in text.splitlines() if line.startswith("wrdata")).split()[2:]
+    assert len(written) == len(lane.COLUMNS) and written[lane.COLUMNS.index("vfine")] == "v(VFINE)"

@@ -153,6 +153,91 @@ def test_run_rejects_bad_controls(design):
             link.run(*arguments)
     with pytest.raises(ValueError):
         link.run(1, "fll", 3, 4, fup=2)
+    with pytest.raises(ValueError):
+        link.run(1, "pd", 3, 4, cup=-1)
+
+
+# CENTRING AND TEMPERATURE
+
+def test_vfine_and_drift_add_to_the_table(design):
+    link = Link(design, Conditions(temperature=-40.0, drift=-229e6 / 145))
+    link.band, link.vctrl = 4, 0.35
+    assert link.ring_frequency() == pytest.approx(4.225e9, rel=1e-12)
+    link.vfine = 0.45
+    assert link.ring_frequency() == pytest.approx(4.225e9 + 100e6, rel=1e-12)
+    link.vfine, link.temperature = 0.30, 105.0
+    assert link.ring_frequency() == pytest.approx(4.225e9 - 50e6 - 229e6, rel=1e-12)
+
+
+@pytest.mark.parametrize("pulse, sign", [({"cup": 1}, 1), ({"cdn": 1}, -1)])
+def test_each_pulse_moves_vfine_one_step(design, pulse, sign):
+    link, _ = held(design, 40, **pulse)
+    assert link.vfine - design.vref == pytest.approx(sign * 40 * 0.3e-3, rel=1e-9)
+    link.run(3, "hold", 3, 4, crst=1)
+    assert link.vfine == design.vref
+    link.run(5000, "hold", 3, 4, **pulse)
+    assert link.vfine == (design.vdd if sign > 0 else 0.0)
+
+
+def test_temperature_ramp_holds_at_both_ends(design):
+    heating = Link(design, Conditions(temperature=-40.0, ramp_start=1e-6, ramp_rate=1e8, ramp_end=105.0))
+    assert heating.temperature_at(0.5e-6) == -40.0
+    assert heating.temperature_at(1.5e-6) == pytest.approx(10.0, rel=1e-9)
+    assert heating.temperature_at(3e-6) == 105.0
+    cooling = Link(design, Conditions(temperature=105.0, ramp_start=0.0, ramp_rate=-1e8, ramp_end=-40.0))
+    assert cooling.temperature_at(1e-6) == pytest.approx(5.0, rel=1e-9)
+    assert cooling.temperature_at(2e-6) == -40.0
+    held_link = Link(design, Conditions(temperature=70.0))
+    assert held_link.temperature_at(1.0) == 70.0
+
+
+def test_ramp_moves_the_ring_at_the_drift(design):
+    conditions = Conditions(temperature=-40.0, drift=-1e6, ramp_start=0.0, ramp_rate=10e6, ramp_end=105.0)
+    link = Link(design, conditions)
+    link.run(5000, "hold", 3, 4)
+    # the temperature of the last cycle, taken at its start
+    assert link.temperature == pytest.approx(-40.0 + 10e6 * (link.time - link.wclk_period()), rel=1e-3)
+    assert link.ring_frequency() == pytest.approx(3.925e9 - 1e6 * (link.temperature + 40.0), rel=1e-12)
+
+
+def test_lock_takes_up_vfine_on_vctrl(design):
+    centred = model.lock(design, cycles=1000)
+    raised = model.lock(design, cycles=1000, vfine=0.38)
+    # 30 mV of VFINE at 1 GHz/V is 30 MHz, which 1.5 GHz/V of VCTRL gives back with 20 mV
+    assert centred.vctrl - raised.vctrl == pytest.approx(0.02, rel=1e-3)
+    assert raised.true_error_ppm() == pytest.approx(0, abs=1)
+
+
+def test_fast_detector_loop_follows_the_general_step(design):
+    bent = [[3e9, 3.5e9, 3.8e9, 3.95e9, 4.0e9]] + design.ring_hertz[1:]
+    blocks = dataclasses.replace(design, ring_hertz=bent,
+                                 detector_charge=[charge * (1 + 0.3 * phase) for charge, phase in
+                                                  zip(design.detector_charge, design.detector_phase)])
+    conditions = Conditions(ring_scale=1.05, ring_gain_scale=0.7, drift=2e6, temperature=30.0, ramp_start=0.0,
+                            ramp_rate=1e7, ramp_end=80.0)
+    fast, general = Link(blocks, conditions), Link(blocks, conditions)
+    for link in (fast, general):
+        link.capacitor = link.vctrl = 0.33
+        link.phase, link.vfine = 0.23, 0.31
+    fast.run(300, "pd", 0, 5)
+    general.band, general.trim = 0, 5
+    for _ in range(300):
+        general.temperature = general.temperature_at(general.time)
+        for _ in range(model.RING_PERIODS_PER_WCLK):
+            current = model.TRANSITION_DENSITY * 16e9 * general.detector_charge(general.phase)
+            general._step(current, 1 / general._ring(0, general.capacitor + current * 1e3))
+    assert fast.temperature > 30.0
+    for name in ("capacitor", "vctrl", "phase", "time"):
+        assert getattr(fast, name) == pytest.approx(getattr(general, name), rel=1e-9, abs=1e-12), name
+
+
+def test_pchip_slopes_against_known_curves():
+    # a straight line keeps its slope, and a peak is flat at its top
+    assert model.pchip_slopes([0.0, 1.0, 3.0], [1.0, 3.0, 7.0]) == pytest.approx([2.0, 2.0, 2.0])
+    assert model.pchip_slopes([0.0, 1.0, 2.0], [0.0, 1.0, 0.0]) == pytest.approx([2.0, 0.0, -2.0])
+    # interior: weighted harmonic mean of secants 2 and 0.5 over widths 1 and 2
+    slopes = model.pchip_slopes([0.0, 1.0, 3.0, 4.0], [0.0, 2.0, 3.0, 5.0])
+    assert slopes[1] == pytest.approx(9 / (5 / 2 + 4 / 0.5))
 
 
 # EYE AND ERROR RATE
@@ -317,6 +402,9 @@ def test_blocks_round_trip_through_json(design):
 
 @pytest.mark.parametrize("change", [
     lambda data: data.pop("filter_farads"),
+    lambda data: data.pop("fine_gain"),
+    lambda data: data.update(fine_gain=-1e9),
+    lambda data: data.update(fine_step=0.0),
     lambda data: data.update(ring_hertz=data["ring_hertz"][:7]),
     lambda data: data.update(ring_hertz=[row[:4] for row in data["ring_hertz"]]),
     lambda data: data.update(push_amperes=data["push_amperes"][:6]),

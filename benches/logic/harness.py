@@ -12,7 +12,10 @@ from cocotb.triggers import FallingEdge, Lock, RisingEdge, Timer
 from caulix import cosim
 
 MODES = ("pd", "fll", "cal", "hold")      # by {MODE1, MODE0}
-LONGEST_CHUNK = 16
+# A chunk retunes the wrapper's ring and sets CMP at its end. Steady controls run
+# 64 WCLK (128 ns) a chunk, because each chunk costs about 0.1 CPU ms in cocotb and
+# neither the ring nor the capacitor moves much in that time.
+LONGEST_CHUNK = 64
 LEAST_RING_HERTZ = 0.5e9                  # below this the wrapper's clocks would be meaningless
 GREATEST_RING_HERTZ = 20e9
 
@@ -31,17 +34,21 @@ class Chunk:
     fup: int
     fdn: int
     lfrst: int
+    cup: int
+    cdn: int
+    crst: int
 
 
 def decode_chunk(value):
-    """Split the wrapper's chunk word {cycles[4:0], mode[1:0], band[2:0], trim[2:0], fup, fdn, lfrst}."""
-    if not 0 <= value < 1 << 16:
-        raise HarnessError(f"chunk word {value} does not fit 16 bits")
-    cycles = value >> 11
+    """Split the wrapper's chunk word {cycles[6:0], mode[1:0], band[2:0], trim[2:0], fup, fdn, lfrst, cup, cdn, crst}."""
+    if not 0 <= value < 1 << 21:
+        raise HarnessError(f"chunk word {value} does not fit 21 bits")
+    cycles = value >> 14
     if not 1 <= cycles <= LONGEST_CHUNK:
         raise HarnessError(f"chunk of {cycles} WCLK cycles, expected 1 to {LONGEST_CHUNK}")
-    return Chunk(cycles=cycles, mode=MODES[(value >> 9) & 3], band=(value >> 6) & 7, trim=(value >> 3) & 7,
-                 fup=(value >> 2) & 1, fdn=(value >> 1) & 1, lfrst=value & 1)
+    return Chunk(cycles=cycles, mode=MODES[(value >> 12) & 3], band=(value >> 9) & 7, trim=(value >> 6) & 7,
+                 fup=(value >> 5) & 1, fdn=(value >> 4) & 1, lfrst=(value >> 3) & 1,
+                 cup=(value >> 2) & 1, cdn=(value >> 1) & 1, crst=value & 1)
 
 
 def ring_period_fs(hertz):
@@ -67,10 +74,12 @@ FIELDS = {
     "override": Field(0, 1, 1),
     "prbs31": Field(0, 2, 1),
     "clear": Field(0, 3, 1),
+    "centring": Field(0, 4, 1),
     "manual_band": Field(1, 0, 3),
     "manual_trim": Field(1, 3, 3),
     "manual_mode": Field(1, 6, 2),
     "manual_lfrst": Field(1, 8, 1),
+    "manual_crst": Field(1, 9, 1),
     "state": Field(2, 0, 3),
     "locked": Field(2, 3, 1),
     "ref_lost": Field(2, 4, 1),
@@ -78,6 +87,7 @@ FIELDS = {
     "fll_timeout": Field(2, 6, 1),
     "lock_lost": Field(2, 7, 1),
     "band_timeout": Field(2, 8, 1),
+    "centred": Field(2, 9, 1),
     "band": Field(3, 0, 3),
     "trim": Field(3, 3, 3),
     "count_error": Field(4, 0, 16, signed=True),
@@ -187,7 +197,8 @@ class Harness:
             chunk = decode_chunk(int(dut.chunk.value))
             if chunk.mode == "pd" and self.last is not None and self.last.mode != "pd":
                 self.handovers.append((self.link.time, self.link.true_error_ppm()))
-            self.link.run(chunk.cycles, chunk.mode, chunk.band, chunk.trim, chunk.fup, chunk.fdn, chunk.lfrst)
+            self.link.run(chunk.cycles, chunk.mode, chunk.band, chunk.trim, chunk.fup, chunk.fdn, chunk.lfrst,
+                          chunk.cup, chunk.cdn, chunk.crst)
             self.chunks += 1
             self.cycles += chunk.cycles
             period = ring_period_fs(self.link.ring_frequency())
@@ -236,7 +247,7 @@ class Harness:
     async def poll(self):
         """Status and the last count error, kept for the trace and the cases."""
         word = await self.read(STATUS)
-        status = {name: field(name, word) for name in ("state", "locked") + FLAGS}
+        status = {name: field(name, word) for name in ("state", "locked", "centred") + FLAGS}
         status["count_error"] = await self.get("count_error")
         self.status = status
         self.sample()
@@ -259,6 +270,8 @@ class Harness:
             "trim": self.link.trim,
             "capacitor_v": self.link.capacitor,
             "vctrl_v": self.link.vctrl,
+            "vfine_v": self.link.vfine,
+            "temperature_c": self.link.temperature,
             "phase_ui": self.link.phase,
             "ring_hz": self.link.ring_frequency(),
             "error_ppm": self.link.true_error_ppm(),

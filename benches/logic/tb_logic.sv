@@ -5,7 +5,7 @@
 module tb_logic;
 
   localparam longint REFERENCE_HALF_FS = 4_000_000;  // 125 MHz
-  localparam int LONGEST_CHUNK = 16;
+  localparam int LONGEST_CHUNK = 64;
 
   // SET FROM PYTHON
   reg [63:0] ring_period_fs = 0;
@@ -53,20 +53,23 @@ module tb_logic;
   wire fup;
   wire fdn;
   wire lfrst;
+  wire cup;
+  wire cdn;
+  wire crst;
   wire [31:0] word;
   wire locked;
 
   rx_logic slice_logic (.*);
 
   // CHUNKS OF HELD CONTROLS
-  wire [10:0] controls = {mode, band, trim, fup, fdn, lfrst};
+  wire [13:0] controls = {mode, band, trim, fup, fdn, lfrst, cup, cdn, crst};
 
-  reg [10:0] run_controls = 0;
-  reg [4:0] run_cycles = 0;
+  reg [13:0] run_controls = 0;
+  reg [6:0] run_cycles = 0;
   reg run_started = 0;
 
   reg chunk_strobe = 0;
-  reg [15:0] chunk = 0;                  // {cycles, mode, band, trim, fup, fdn, lfrst}
+  reg [20:0] chunk = 0;                  // {cycles, mode, band, trim, fup, fdn, lfrst, cup, cdn, crst}
   reg [31:0] chunk_number = 0;
   reg [63:0] wclk_cycles = 0;
 

@@ -30,6 +30,9 @@ module tb_reset;
   wire fup;
   wire fdn;
   wire lfrst;
+  wire cup;
+  wire cdn;
+  wire crst;
   wire [31:0] word;
   wire locked;
 
@@ -66,7 +69,7 @@ module tb_reset;
   end
 
   // COUNT OF UNKNOWN OUTPUT BITS
-  wire [59:0] outputs = {reg_read_data, band, trim, mode, fup, fdn, lfrst, word, locked};
+  wire [62:0] outputs = {reg_read_data, band, trim, mode, fup, fdn, lfrst, cup, cdn, crst, word, locked};
   integer unknowns = 0;
   integer checked = 0;
   integer cycle = 0;
@@ -74,7 +77,7 @@ module tb_reset;
 
   always @(negedge wclk) begin
     if (counting) begin
-      for (int index = 0; index < 60; index++) begin
+      for (int index = 0; index < 63; index++) begin
         if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) unknowns = unknowns + 1;
       end
       checked = checked + 1;

@@ -6,7 +6,7 @@ import random
 import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
-from caulix.model import ERR_WIDTH, Blocks, Conditions, Link
+from caulix.model import ERR_WIDTH, FINE_RANGE, Blocks, Conditions, Link
 from caulix.prbs import prbs
 from harness import FIELDS, FLAGS, STATES, Harness, load_blocks, place, save_figures, state_name
 
@@ -124,6 +124,7 @@ async def acquisition(dut, name, conditions=None, band=None, residual=0.0, gain=
     assert figures["restarts"] == 0, f"{figures['restarts']} restarts before LOCKED"
     assert harness.handovers and abs(harness.handovers[-1][1]) <= HANDOVER_PPM, \
         f"handed over at {harness.handovers} ppm"
+    assert status["centred"], "LOCKED before the centring saw the comparator change"
 
 
 # CI runs the corners of the grid, the largest residuals at the least and greatest
@@ -296,6 +297,96 @@ async def lock_loss(dut, name):
 case("lock_loss", lock_loss)
 
 
+# RETURN TO VREF AFTER HAND-OVER (C5)
+# Half a band step (150 MHz) at one 300 kHz step every 256 WCLK (0.512 us)
+# takes 256 us, and LOCKED must wait for it.
+RETURN_LIMIT = 300e-6              # s from hand-over to LOCKED
+HALF_STEP_VOLTS = 0.05             # VCTRL at hand-over at least this far from VREF
+LOCKED_VOLTS = 2e-3                # capacitor within this of VREF when LOCKED is first seen
+
+
+async def centring_return(dut, name, residual):
+    blocks = design()
+    harness = await begin(dut, placed(blocks, 4, residual))
+    tracking = await harness.wait_for(lambda status: status["state"] == STATES.index("TRACK"), ACQUISITION_LIMIT)
+    assert tracking is not None, "never reached TRACK"
+    handover_time, handover_capacitor = harness.handovers[-1][0], harness.link.capacitor
+    status = await harness.wait_for(lambda status: status["locked"] or flags_set(status), ACQUISITION_LIMIT)
+    figures = await outcome(harness, harness.released)
+    figures.update(handover_capacitor_v=handover_capacitor, return_s=harness.link.time - handover_time)
+    save_figures(name, figures)
+    assert status is not None and status["locked"], "not locked"
+    assert not flags_set(status), f"flags {flags_set(status)}"
+    assert abs(handover_capacitor - blocks.vref) >= HALF_STEP_VOLTS, \
+        f"handed over at {1e3 * (handover_capacitor - blocks.vref):.1f} mV from VREF, not half a band step away"
+    assert figures["return_s"] <= RETURN_LIMIT, f"LOCKED {1e6 * figures['return_s']:.0f} us after hand-over"
+    assert abs(figures["capacitor_v"] - blocks.vref) <= LOCKED_VOLTS, \
+        f"LOCKED with the capacitor {1e3 * (figures['capacitor_v'] - blocks.vref):.1f} mV from VREF"
+
+
+case("centring_return_plus150mhz", centring_return, residual=150e6)
+case("centring_return_minus150mhz", centring_return, residual=-150e6)
+
+
+async def centring_off(dut, name):
+    blocks = design()
+    harness = await begin(dut, placed(blocks, 4, 80e6))
+    await harness.set("centring", 0)
+    status = await acquire(harness)
+    figures = await outcome(harness, harness.released)
+    save_figures(name, figures)
+    assert status is not None and status["locked"] and not flags_set(status), "not locked"
+    assert not status["centred"], "CENTRED with the centring off"
+    assert figures["vfine_v"] == blocks.vref, f"VFINE moved to {figures['vfine_v']:.4f} V with the centring off"
+    # 80 MHz above the band's VREF frequency leaves the capacitor about 53 mV high
+    assert figures["capacitor_v"] - blocks.vref >= HALF_STEP_VOLTS / 2, "LOCKED waited for the capacitor"
+
+
+case("centring_off", centring_off)
+
+
+# TEMPERATURE RAMP (L7)
+# Band 4 moves 229 MHz at fixed VCTRL over the 145 K from -40 to 105 C, hot
+# being slow. The ramp takes 800 us, 286 MHz/ms against the 586 MHz/ms that one
+# 300 kHz step every 0.512 us can follow, far faster than a die warms.
+DRIFT = -229e6 / 145               # Hz/K
+RAMP_SECONDS = 800e-6
+RAMP_HOLD = 50e-6                  # s at the final temperature
+VCTRL_WINDOW = 0.05                # V about VREF at the end
+
+
+async def temperature_ramp(dut, name, start, end):
+    blocks = design()
+    harness = await begin(dut, placed(blocks, 4, 0.0, temperature=start, drift=DRIFT))
+    locked = await acquire(harness)
+    assert locked is not None and locked["locked"] and not flags_set(locked), "not locked before the ramp"
+    link = harness.link
+    link.conditions = dataclasses.replace(link.conditions, ramp_start=link.time, ramp_rate=(end - start) / RAMP_SECONDS,
+                                          ramp_end=end)
+    extremes = [link.vfine, link.vfine, 0.0]
+
+    def trouble(status):
+        extremes[0], extremes[1] = min(extremes[0], link.vfine), max(extremes[1], link.vfine)
+        extremes[2] = max(extremes[2], abs(link.vctrl - blocks.vref))
+        return not status["locked"] or bool(flags_set(status))
+
+    status = await harness.wait_for(trouble, RAMP_SECONDS + RAMP_HOLD)
+    figures = await outcome(harness, harness.released)
+    figures.update(vfine_lowest_v=extremes[0], vfine_highest_v=extremes[1], vctrl_farthest_v=extremes[2],
+                   ramp_k_per_us=(end - start) / 1e6 / RAMP_SECONDS)
+    save_figures(name, figures)
+    assert status is None, f"lost lock in the ramp at {link.temperature:.1f} C with flags {flags_set(harness.status)}"
+    assert figures["restarts"] == 0, f"{figures['restarts']} restarts"
+    assert link.temperature == end, f"the ramp stopped at {link.temperature:.1f} C"
+    assert FINE_RANGE[0] <= extremes[0] and extremes[1] <= FINE_RANGE[1], \
+        f"VFINE moved over {extremes[0]:.3f} to {extremes[1]:.3f} V"
+    assert abs(link.vctrl - blocks.vref) <= VCTRL_WINDOW, f"VCTRL {link.vctrl:.3f} V at the end"
+
+
+case("temperature_ramp_heating", temperature_ramp, start=-40.0, end=105.0)
+case("temperature_ramp_cooling", temperature_ramp, start=105.0, end=-40.0)
+
+
 # PRBS CHECKER AND GEARBOX
 PLANTED = {80: 1, 96: 2, 112: 3, 128: 7, 144: 5}     # dout word, wrong bits in it
 PRBS_WORDS = 240
@@ -367,8 +458,8 @@ case("prbs31_planted_errors", prbs_check, order=31, seed=31)
 
 
 # REGISTERS
-RESET_VALUES = {"enable": 1, "override": 0, "prbs31": 0, "fll_gain": 37, "lock_limit": 32, "manual_band": 4,
-                "manual_trim": 4, "manual_mode": 3, "manual_lfrst": 1}
+RESET_VALUES = {"enable": 1, "override": 0, "prbs31": 0, "centring": 1, "fll_gain": 37, "lock_limit": 32,
+                "manual_band": 4, "manual_trim": 4, "manual_mode": 3, "manual_lfrst": 1, "manual_crst": 1}
 
 
 async def registers(dut, name):

@@ -1,0 +1,103 @@
+"""Pd bench: static phase offset of the detector's lock point at the code that the search keeps, over fixed mismatch seeds."""
+
+import concurrent.futures
+import sys
+
+from caulix import blocks, calibration, mismatch, spice
+from caulix.calibration import CalibrationError
+from caulix.waveform import MeasurementError
+
+# ASAP7 has no mismatch models. Each of the seeds 1 to 10 (calibration.SEEDS) draws delvtrand on
+# every device of the gm stage, the loop filter, the comparator, the latches, the retimer, the XOR
+# and AND gates and the clock buffer, with sigma 20 mV / sqrt(nfin). The ring that drives the CAL
+# gates, its load and rx_bias are drawn without mismatch, and the detector's clocks come from the
+# block decks' stand-in for the ring.
+LEVELS = {"": None, "_020": 0.20, "_050": 0.50}    # OUT at VREF, then the ends of VCTRL
+
+
+def lock(text, found, volts, folder, seconds):
+    """Lock point against CKI and against CKQ of one seed's detector and gm stage, OUT held at VOLTS,
+    and the detector's gain against CKI."""
+    name = f"detector_seed{found.seed}_{round(volts * 1e3)}mv"
+    deck = calibration.detector_deck(volts, found.code, found.gm, f"{name}.txt")
+    deck, cells = calibration.drawn_detector(text, deck, found.seed)
+    path, _ = blocks.simulate(name, "\n".join([found.cells, cells, deck]), seconds, folder)
+    try:
+        curves = calibration.detector_curves(path)
+        locks = {clock: calibration.lock_point(*curves[clock]) for clock in calibration.CLOCK_NAMES}
+        return locks, calibration.detector_gain(*curves["cki"])
+    except MeasurementError as failure:
+        raise MeasurementError(f"seed {found.seed} at code {found.code} and OUT {volts:g} V: {failure}") from None
+
+
+def measure(text, seed, band, vref, hertz, folder, seconds):
+    """The code that the search keeps for one seed, its lock points at each OUT level, and the
+    failures of levels whose lock point lies outside the phases swept."""
+    found = calibration.calibrate(text, seed, band, vref, hertz, folder, seconds)
+    points, failures = {}, []
+    for suffix, volts in LEVELS.items():
+        try:
+            points[suffix] = lock(text, found, vref if volts is None else volts, folder, seconds)
+        except MeasurementError as failure:
+            failures.append(str(failure))
+    return found, points, failures
+
+
+def main():
+    folder = spice.workdir()
+    seconds = {}
+    text = calibration.netlist()
+
+    # REFERENCE AND BAND
+    _, log = blocks.simulate("reference", calibration.reference_deck(), seconds, folder)
+    vref = calibration.reference(log)
+    band, hertz = calibration.choose_band(vref, folder, seconds)
+    print(f"vref_v = {vref:.6g}")
+    print(f"cal_band = {band}")
+    print(f"cal_band_ghz = {hertz / 1e9:.6g}")
+
+    # SEEDS
+    with concurrent.futures.ThreadPoolExecutor(blocks.WORKERS) as pool:
+        jobs = {seed: pool.submit(measure, text, seed, band, vref, hertz, folder, seconds) for seed in calibration.SEEDS}
+        try:
+            results = {seed: job.result() for seed, job in jobs.items()}
+        except Exception:
+            for job in jobs.values():
+                job.cancel()
+            raise
+    worst = {suffix: {} for suffix in LEVELS}
+    gains, failures = {}, []
+    for seed, (found, points, missed) in results.items():
+        print(f"code_seed{seed} = {found.code}")
+        print(f"cal_fail_seed{seed} = {int(found.failed)}")
+        for suffix, (locks, _) in points.items():
+            for clock, value in locks.items():
+                print(f"lock{suffix}_{clock}_ui_seed{seed} = {value:.4f}")
+            worst[suffix][seed] = calibration.worst_clock(locks)[1]
+        if "" in points:
+            gains[seed] = points[""][1]            # at VREF
+        failures += missed
+
+    # WORST OVER THE SEEDS AND CLOCKS
+    for suffix in LEVELS:
+        if len(worst[suffix]) == len(calibration.SEEDS):
+            print(f"lock_offset{suffix}_ui = {abs(mismatch.worst(worst[suffix])[1]):.4f}")
+    if len(gains) == len(calibration.SEEDS):
+        print(f"gain_ua_per_ui = {min(gains.values()) * 1e6:.3f}")
+    kinds, total = calibration.cpu_minutes(seconds)
+    for kind, value in kinds.items():
+        print(f"cpu_{kind}_minutes = {value:.3f}")
+    print(f"cpu_minutes = {total:.3f}")
+
+    # A lock point outside the phases swept fails the bench, after every other figure is out.
+    for failure in failures:
+        print(f"pd bench failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, MeasurementError, CalibrationError, mismatch.NetlistError, OSError) as failure:
+        print(f"pd bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,479 @@
+"""UP/DN calibration of a mismatch seed as rx_updn_cal makes it, and the PD charge and lock point at the code found."""
+
+import dataclasses
+import os
+
+import numpy
+
+from caulix import blocks, mismatch, model, spice, waveform
+from caulix.waveform import MeasurementError
+
+# SEARCH RULE
+CODES = 8
+START_CODE = 4
+PULSE_WCLK = 2048              # PULSE_CYCLES of rx_updn_cal
+RING_PERIODS_PER_WCLK = 8
+FILTER_OHMS = 1e3              # rx_loop_filter's resistor, before rscale
+FILTER_FARADS = 45e-12         # and its capacitor, before cscale
+
+
+class CalibrationError(ValueError):
+    """The search was given readings that it cannot take."""
+
+
+def readings(charges, farads, offset):
+    """Comparator reading at each code: 1 when the net charge of the pulse window lifts the
+    capacitor above VREF by more than the comparator's offset."""
+    if len(charges) != CODES:
+        raise CalibrationError(f"{len(charges)} charges, one for each of the {CODES} codes expected")
+    if not (farads > 0 and numpy.isfinite(offset) and numpy.all(numpy.isfinite(charges))):
+        raise CalibrationError("the charges, capacitance and offset must be finite, the capacitance positive")
+    periods = PULSE_WCLK * RING_PERIODS_PER_WCLK
+    return [int(charge * periods / farads > offset) for charge in charges]
+
+
+def search(reading):
+    """The code that rx_updn_cal keeps for the comparator's reading at each code, and CAL_FAIL.
+
+    The first reading, at code 4, sets the direction: push winning steps down, else up.
+    The search stops at the first reading that differs, and keeps the lowest code at which
+    push wins. Reaching the end code with no change keeps the end code and fails.
+    """
+    if len(reading) != CODES or any(value not in (0, 1) for value in reading):
+        raise CalibrationError(f"the search needs a reading of 0 or 1 at each of the {CODES} codes")
+    code = START_CODE
+    down = reading[code]
+    while code != (0 if down else CODES - 1):
+        code += -1 if down else 1
+        if reading[code] != down:
+            return (code + 1 if down else code), False
+    return code, True
+
+
+# CHARGE
+def charge(time, current, start, stop):
+    """Charge between start and stop of a current taken as linear between its samples.
+
+    The ends are interpolated. A window cut at the samples inside it can lose up to a 2 ps step
+    at each end, which at a pulse edge is 0.3% of the pull charge of a PD period.
+    """
+    inside, value = waveform.window(time, current, start, stop)
+    keep = (inside > start) & (inside < stop)
+    ends = numpy.interp([start, stop], time, current)
+    span = numpy.concatenate([[start], inside[keep], [stop]])
+    return float(numpy.trapezoid(numpy.concatenate([[ends[0]], value[keep], [ends[1]]]), span))
+
+
+def charge_per_period(time, current, clock, start, stop):
+    """Mean charge of a current over the whole periods of a differential clock between start and stop."""
+    first, last, periods = blocks.whole_periods(time, clock, start, stop)
+    return charge(time, current, first, last) / periods
+
+
+# SEEDS AND DRAWN CELLS
+# ASAP7 has no mismatch models. Each seed draws delvtrand on every device of a drawn cell, with
+# sigma 20 mV / sqrt(nfin), from caulix.mismatch. The trim and pd benches share these seeds.
+SEEDS = tuple(range(1, 11))
+
+
+def netlist():
+    """The cells that signoff gives the bench."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        raise spice.SimulationError("SIGNOFF_NETLIST is not set: run the bench through signoff")
+    return open(path).read()
+
+
+def drawn(text, cell, seed, name=None):
+    """The cell flattened with this seed's threshold shifts, as its new name and its .subckt."""
+    name = name or f"{cell}_seed{seed}"
+    flat, count = mismatch.flatten(text, cell, seed, name=name)
+    if count == 0:
+        raise mismatch.NetlistError(f"{cell} has no device to draw")
+    return name, flat
+
+
+def renamed(deck, names):
+    """The deck with the instances of each cell in names turned into instances of its new name."""
+    lines = []
+    for line in deck.splitlines():
+        words = line.split()
+        if words and line[0] in "Xx+" and words[-1] in names:
+            line = line[:line.rstrip().rfind(words[-1])] + names[words[-1]]
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def grouped(deck, cells, name):
+    """The deck with every instance of the cells moved into one .subckt NAME, and that .subckt.
+
+    One instance of NAME takes the place of the first one moved. Every net of the moved
+    instances but ground becomes a port, so the .subckt can be flattened and drawn as a whole,
+    each device with its own shift.
+    """
+    physical = deck.splitlines()
+    kept, moved, nets, place = [], [], [], None
+    index = 0
+    while index < len(physical):
+        group = [physical[index]]
+        index += 1
+        while index < len(physical) and physical[index].startswith("+"):
+            group.append(physical[index])
+            index += 1
+        words = " ".join([group[0], *(line[1:] for line in group[1:])]).split()
+        if words and words[0][0] in "Xx" and words[-1] in cells:
+            place = len(kept) if place is None else place
+            moved.append(" ".join(words))
+            nets += [net for net in words[1:-1] if net != "0" and net not in nets]
+        else:
+            kept += group
+    if not moved:
+        raise mismatch.NetlistError(f"the deck has no instance of {', '.join(cells)}")
+    kept.insert(place, " ".join([f"X{name}", *nets, name]))
+    subcircuit = "\n".join([" ".join([".subckt", name, *nets]), *moved, f".ends {name}"])
+    return "\n".join(kept), subcircuit
+
+
+# REFERENCE AND BAND
+BAND_ORDER = (0, 1, 3, 2, 6, 7, 5, 4)   # one band bit changes at each step
+BAND_WINDOW = 0.8e-9                   # one whole period or more above 2 GHz
+TAIL = 10e-12                          # run past the last window, which .6g may round
+
+
+def reference_deck():
+    """Operating point of rx_bias alone, for VREF."""
+    return "\n".join([blocks.supply(), ".control", "op", "let result = v(VREF)", 'echo "result vref $&result"', ".endc"])
+
+
+def reference(text):
+    """VREF from the log of the reference deck."""
+    return blocks.results(text, ["vref"])["vref"]
+
+
+def band_schedule():
+    """Band, time of change and measuring window of each band, in the order run."""
+    points, now = [], 0.0
+    for index, band in enumerate(BAND_ORDER):
+        if not index:
+            settle = blocks.CAL_START
+        elif BAND_ORDER[index - 1] ^ band == 1:
+            settle = blocks.BAND_SETTLE
+        else:
+            settle = blocks.SELECT_SETTLE
+        points.append((band, now, now + settle, now + settle + BAND_WINDOW))
+        now += settle + BAND_WINDOW
+    return points
+
+
+def band_deck(vref, output):
+    """The ring with its load in the slice, VCTRL at VREF and the band stepped through every band."""
+    volts = blocks.corner_volts()
+    schedule = band_schedule()
+    lines = [blocks.supply(), "* VCTRL AT VREF AND VFINE AT ITS MIDPOINT THROUGH 1 KOHM, BAND BITS",
+             blocks.control("VCTRL", f"{vref:.6g}"), blocks.control("VFINE", f"{model.FINE_MIDPOINT:g}")]
+    for bit in range(3):
+        lines.append(blocks.control(f"BAND{bit}", blocks.staircase([(change, volts * (band >> bit & 1)) for band, change, _, _ in schedule])))
+    lines += ["* RING", blocks.RING, blocks.ring_load()]
+    lines.append(blocks.transient(schedule[-1][3] + TAIL, output, ["v(C0P)-v(C0N)", "v(VCTRL)"]))
+    return "\n".join(lines)
+
+
+def band_frequencies(path):
+    """Ring frequency of each band at VREF."""
+    time, (clock, vctrl) = blocks.columns(path, 2)
+    return {band: blocks.frequency_at(time, clock, vctrl, start, stop)[0] for band, _, start, stop in band_schedule()}
+
+
+def nearest_band(hertz):
+    """The band whose frequency lies nearest 4 GHz, as BAND leaves the ring for CAL."""
+    if not hertz or not all(numpy.isfinite(value) and value > 0 for value in hertz.values()):
+        raise MeasurementError("the band choice needs a positive frequency for every band")
+    return min(hertz, key=lambda band: abs(hertz[band] - blocks.CAL_BAND_TARGET))
+
+
+# CAL CHARGE
+CAL_WINDOW = 1.6               # ring periods in each window, so that it holds one whole period
+
+
+def cal_schedule(period):
+    """Code, time of change and measuring window of each code, for a ring of this period."""
+    slot = blocks.CAL_SETTLE + CAL_WINDOW * period
+    return [(code, 0.0 if code == 0 else blocks.CAL_START + code * slot,
+             blocks.CAL_START + code * slot + blocks.CAL_SETTLE, blocks.CAL_START + (code + 1) * slot)
+            for code in range(CODES)]
+
+
+def cal_deck(band, vref, period, gm, output):
+    """The loaded ring driving gm stage GM in CAL mode, OUT at VREF, trim stepped through the codes."""
+    volts = blocks.corner_volts()
+    schedule = cal_schedule(period)
+    lines = [blocks.supply(), "* VCTRL AT VREF AND VFINE AT ITS MIDPOINT THROUGH 1 KOHM, BAND BITS, MODE CAL",
+             blocks.control("VCTRL", f"{vref:.6g}"), blocks.control("VFINE", f"{model.FINE_MIDPOINT:g}")]
+    lines += [blocks.control(f"BAND{bit}", f"{volts * (band >> bit & 1):g}") for bit in range(3)]
+    lines += [blocks.control("MODE0", "0"), blocks.control("MODE1", f"{volts:g}"), "* TRIM THROUGH THE CODES"]
+    for bit in range(3):
+        lines.append(blocks.control(f"TRIM{bit}", blocks.staircase([(change, volts * (code >> bit & 1)) for code, change, _, _ in schedule])))
+    lines += ["* RING", blocks.RING, blocks.ring_load(cal_inputs=False),
+              "* GM STAGE",
+              "* ERR and REF inputs rest low, and the CAL gates take the ring's own phases.",
+              "VLOW LOW 0 {vdd-0.3}",
+              "Xgm LOW VDD LOW VDD LOW VDD LOW VDD LOW VDD LOW VDD LOW VDD LOW VDD C0P C0N C45P C45N C90P C90N",
+              f"+ C135P C135N MODE0 MODE1 TRIM0 TRIM1 TRIM2 0 0 OUT VBN VDD 0 {gm}",
+              "* OUT HELD AT VREF", f"VOUT OUT 0 {vref:.6g}"]
+    lines.append(blocks.transient(schedule[-1][3] + TAIL, output, ["i(VOUT)", "v(C0P)-v(C0N)"]))
+    return "\n".join(lines)
+
+
+def cal_charges(path, period):
+    """Net charge into OUT per ring period at each code."""
+    time, (current, clock) = blocks.columns(path, 2)
+    return [charge_per_period(time, current, clock, start, stop) for _, _, start, stop in cal_schedule(period)]
+
+
+# COMPARATOR OFFSET
+OFFSET_RANGE = 0.04            # V each side of VREF, about 6 sigma of the 16-fin pair
+DECISIONS = 16                 # 5 mV apart
+RAMP_START = 0.5e-9
+
+
+def comparator_deck(vref, loop_filter, comparator, output):
+    """Filter and comparator clocked like WCLK while the capacitor climbs at a steady rate through VREF.
+
+    VCTRL leads the capacitor by the ramp rate times the filter's RC from the start of the ramp,
+    so that the capacitor itself ramps straight from the first decision on.
+    """
+    stop = blocks.WCLK_FIRST + DECISIONS * blocks.WCLK_PERIOD
+    rate = 2 * OFFSET_RANGE / (DECISIONS * blocks.WCLK_PERIOD)
+    lead = rate * FILTER_OHMS * blocks.corner_scale("rscale") * FILTER_FARADS * blocks.corner_scale("cscale")
+    low = vref - OFFSET_RANGE - rate * (blocks.WCLK_FIRST - RAMP_START)
+    ramp = (f"PWL(0 {low:.6g} {RAMP_START:.6g} {low:.6g} {RAMP_START + blocks.EDGE:.6g} {low + lead + rate * blocks.EDGE:.6g} "
+            f"{stop:.6g} {low + lead + rate * (stop - RAMP_START):.6g})")
+    lines = [blocks.supply(),
+             "* WCLK AT 500 MHZ, CMOS EDGES",
+             f"VCLOCK CLOCK 0 PULSE(0 {{vdd}} {blocks.WCLK_FIRST - 7.5e-12:.6g} 15p 15p "
+             f"{blocks.WCLK_PERIOD / 2 - 15e-12:.6g} {blocks.WCLK_PERIOD:.6g})",
+             "RCLOCK CLOCK WCLK 500",
+             "* FILTER WITH A STEADY RAMP ON THE CAPACITOR",
+             f"VTUNE VCTRL 0 {ramp}",
+             blocks.control("LFRST", "0"),
+             f"Xfilter VCTRL CAP LFRST VREF VDD 0 {loop_filter}",
+             "* COMPARATOR",
+             f"Xcomparator CAP VREF WCLK CMP VDD 0 {comparator}",
+             "CCMP CMP 0 2f",
+             "* Start the latch low, away from its metastable midpoint.",
+             ".ic v(xcomparator.out)=0 v(xcomparator.outb)={vdd}"]
+    # Sparse with a 2 ps step, as the block decks run the comparator. KLU there, and a 10 ps step
+    # at ff_cold, stopped at a WCLK edge with a collapsed step on VREF.
+    options = blocks.TRANSIENT.replace("klu ", "")
+    lines.append(blocks.transient(stop + TAIL, output, ["v(CAP)-v(VREF)", "v(WCLK)", "v(CMP)"], options=options))
+    return "\n".join(lines)
+
+
+# ONE SEED
+@dataclasses.dataclass
+class Calibration:
+    seed: int
+    gm: str                    # the drawn gm stage's name
+    cells: str                 # and its .subckt
+    charges: list              # C, net charge into OUT per ring period at each code, at VREF
+    offset: float              # V, the comparator's offset
+    code: int
+    failed: bool               # CAL_FAIL
+
+
+def choose_band(vref, folder, seconds):
+    """The band that BAND leaves for CAL, and the ring's frequency there."""
+    path, _ = blocks.simulate("band", band_deck(vref, "band.txt"), seconds, folder)
+    hertz = band_frequencies(path)
+    band = nearest_band(hertz)
+    return band, hertz[band]
+
+
+def calibrate(text, seed, band, vref, hertz, folder, seconds):
+    """CAL charge at each code and the comparator's offset of one seed, and the code that the search keeps."""
+    gm, cells = drawn(text, "rx_gm_stage", seed)
+    loop_filter, filter_cells = drawn(text, "rx_loop_filter", seed)
+    comparator, comparator_cells = drawn(text, "rx_comparator", seed)
+    name = f"cal_seed{seed}"
+    path, _ = blocks.simulate(name, "\n".join([cells, cal_deck(band, vref, 1 / hertz, gm, f"{name}.txt")]), seconds, folder)
+    charges = cal_charges(path, 1 / hertz)
+    name = f"comparator_seed{seed}"
+    deck = comparator_deck(vref, loop_filter, comparator, f"{name}.txt")
+    path, _ = blocks.simulate(name, "\n".join([filter_cells, comparator_cells, deck]), seconds, folder)
+    offset = blocks.comparator_offset(path, blocks.corner_volts())
+    code, failed = search(readings(charges, FILTER_FARADS * blocks.corner_scale("cscale"), offset))
+    return Calibration(seed, gm, cells, charges, offset, code, failed)
+
+
+def cpu_minutes(seconds):
+    """CPU minutes of the decks by kind (the name before _seed), and of them all."""
+    kinds = {}
+    for name, value in seconds.items():
+        kind = name.split("_seed")[0]
+        kinds[kind] = kinds.get(kind, 0.0) + value / 60
+    return kinds, sum(kinds.values())
+
+
+# PD CHARGE AT THE FOUND CODE
+# ERR and REF trains as at lock, one pulse a path every 4 UI, ERRk 1.5 UI wide and REFk 1 UI wide
+# ending together, paths one UI apart. Each OUT level runs REF alone and then both trains, one
+# period to settle and PD_PERIODS to measure.
+TRAIN = 4 * blocks.UNIT
+TRAIN_START = 0.25 * blocks.UNIT   # keeps every edge off the window bounds
+PD_PERIODS = 1
+PD_SLOTS = ("pull", "both")
+INPUT_OHMS = 1e3                   # the AND gates' drive, as in the gm bench
+
+
+def pd_schedule(levels):
+    """OUT level, slot, start and measuring window of each slot, in the order run."""
+    points, now = [], 0.0
+    for volts in levels:
+        for slot in PD_SLOTS:
+            points.append((volts, slot, now, now + TRAIN, now + (1 + PD_PERIODS) * TRAIN))
+            now += (1 + PD_PERIODS) * TRAIN
+    return points
+
+
+def pulse_train(schedule, delay, width, slots):
+    """PWL times and levels (0 low, 1 high) of one path's pulses in the slots named."""
+    points = [(0.0, 0)]
+    for _, slot, start, _, stop in schedule:
+        if slot not in slots:
+            continue
+        for period in range(round((stop - start) / TRAIN)):
+            rise = start + period * TRAIN + TRAIN_START + delay
+            points += [(rise, 0), (rise + blocks.EDGE, 1), (rise + width, 1), (rise + width + blocks.EDGE, 0)]
+    return points
+
+
+def pd_deck(levels, code, gm, output):
+    """Gm stage GM in PD mode at one trim code, OUT stepped through the levels, fed ERR and REF trains."""
+    volts = blocks.corner_volts()
+    schedule = pd_schedule(levels)
+    low = volts - 0.3
+    lines = [blocks.supply(), "* MODE PD, TRIM AT THE FOUND CODE"]
+    lines += [blocks.control(name, "0") for name in ("MODE0", "MODE1")]
+    lines += [blocks.control(f"TRIM{bit}", f"{volts * (code >> bit & 1):g}") for bit in range(3)]
+    lines.append("* ERR AND REF TRAINS THROUGH 1 KOHM")
+    # The edges begin half an edge early, so that each pulse is its nominal width at half swing.
+    for path, width, slots in (("E", 1.5, ("both",)), ("F", 1.0, PD_SLOTS)):
+        for index in range(4):
+            delay = (index + (1.5 - width)) * blocks.UNIT - blocks.EDGE / 2
+            train = pulse_train(schedule, delay, width * blocks.UNIT, slots)
+            for side, high, rest in (("P", volts, low), ("N", low, volts)):
+                shape = " ".join(f"{moment:.7g} {rest + (high - rest) * level:.6g}" for moment, level in train)
+                lines += [f"V{path}{index}{side} {path}{index}{side}_SOURCE 0 PWL({shape})",
+                          f"R{path}{index}{side} {path}{index}{side}_SOURCE {path}{index}{side} {INPUT_OHMS:g}"]
+    lines += ["* GM STAGE",
+              "* The ring phases serve only CAL, so they rest at a CML level.",
+              "VLOW LOW 0 {vdd-0.3}",
+              "Xgm E0P E0N E1P E1N E2P E2N E3P E3N F0P F0N F1P F1N F2P F2N F3P F3N LOW VDD LOW VDD LOW VDD",
+              f"+ LOW VDD MODE0 MODE1 TRIM0 TRIM1 TRIM2 0 0 OUT VBN VDD 0 {gm}",
+              "* OUT STEPPED THROUGH THE LEVELS",
+              f"VOUT OUT 0 {blocks.staircase([(start, level) for level, _, start, _, _ in schedule])}"]
+    lines.append(blocks.transient(schedule[-1][4] + TAIL, output, ["i(VOUT)"]))
+    return "\n".join(lines)
+
+
+def pd_mismatch(path, levels):
+    """Net charge of both trains against REF alone at each OUT level, as a fraction of REF's charge."""
+    time, (current,) = blocks.columns(path, 1)
+    charges = {}
+    for volts, slot, _, start, stop in pd_schedule(levels):
+        charges[volts, slot] = charge(time, current, start, stop)
+    found = []
+    for volts in levels:
+        pull = -charges[volts, "pull"]
+        if not pull > 0:
+            raise MeasurementError(f"REF alone moves {pull:.3g} C out of OUT at {volts:g} V, no pull")
+        found.append(charges[volts, "both"] / pull)
+    return found
+
+
+# LOCK POINT AT THE FOUND CODE
+DETECTOR_CELLS = ("rx_clock_buffer", "rx_latch", "rx_retimer", "rx_xor", "rx_and")
+CLOCK_NAMES = ("cki", "ckq")
+# A 4 ps step moved the lock point of seed 1 at tt 0.002 UI from a 2 ps step, at two thirds
+# of the CPU time.
+DETECTOR_STEP = "4p"
+
+
+def detector_deck(volts, code, gm, output):
+    """Detector and gm stage GM in PD mode at one trim code, OUT held at VOLTS, the data moved a segment at a time.
+
+    The deck is the block decks' detector deck with the code and OUT level given and the gm stage
+    renamed. The detector's own cells keep their names, for grouped to gather and draw.
+    """
+    lines = [blocks.supply(), "* RING STAND-IN", blocks.CLOCKS, "* DATA", blocks.data_source(),
+             renamed(blocks.DETECTOR, {"rx_gm_stage": gm}), "* TRIM AT THE FOUND CODE"]
+    lines += [f"VTRIM{bit} TRIM{bit} 0 {{vdd*{code >> bit & 1}}}" for bit in range(3)]
+    lines += ["* OUT HELD", f"VOUT OUT 0 {volts:.6g}"]
+    stop = blocks.detector_segments()[-1][3]
+    vectors = ["i(VOUT)", "v(DP)-v(DN)", "v(CKIP)-v(CKIN)", "v(CKQP)-v(CKQN)"]
+    lines.append(blocks.transient(stop + 2 * blocks.UNIT, output, vectors, DETECTOR_STEP))
+    return "\n".join(lines)
+
+
+def drawn_detector(text, deck, seed):
+    """The deck with its detector cells drawn as one, each device with this seed's own shift, and their .subckt."""
+    deck, group = grouped(deck, DETECTOR_CELLS, "rx_detector")
+    name, cells = drawn(f"{text}\n{group}", "rx_detector", seed)
+    return renamed(deck, {"rx_detector": name}), cells
+
+
+def detector_gain(phases, charges):
+    """Detector gain at a transition density of 0.5, from the least-squares slope of charge against phase."""
+    phases = numpy.asarray(phases, dtype=float)
+    charges = numpy.asarray(charges, dtype=float)
+    if phases.size < 2 or phases.shape != charges.shape or numpy.ptp(phases) <= 0 \
+            or not (numpy.all(numpy.isfinite(phases)) and numpy.all(numpy.isfinite(charges))):
+        raise MeasurementError("the gain needs two finite phases or more apart, each with a charge")
+    slope = numpy.polyfit(phases, charges, 1)[0]
+    return float(slope * 0.5 / blocks.UNIT)
+
+
+def worst_clock(locks):
+    """The clock and lock point of larger magnitude, of CKI and CKQ."""
+    if sorted(locks) != sorted(CLOCK_NAMES) or not all(numpy.isfinite(value) for value in locks.values()):
+        raise MeasurementError(f"a finite lock point is needed for each of {', '.join(CLOCK_NAMES)}")
+    name = max(CLOCK_NAMES, key=lambda clock: abs(locks[clock]))
+    return name, locks[name]
+
+
+def detector_curves(path):
+    """Sampling phase against CKI and against CKQ, and net charge a transition, of each segment."""
+    time, (current, data, clock_i, clock_q) = blocks.columns(path, 4)
+    curves = {name: ([], []) for name in CLOCK_NAMES}
+    for _, _, start, stop in blocks.detector_segments():
+        value = charge(time, current, start, stop) / blocks.TRANSITIONS
+        for name, clock in zip(CLOCK_NAMES, (clock_i, clock_q)):
+            curves[name][0].append(blocks.sampling_phase(time, data, (clock,), start, stop))
+            curves[name][1].append(value)
+    return curves
+
+
+def lock_point(phases, charges):
+    """Phase at which the net charge crosses zero, between two of the measured phases.
+
+    The charge must change sign exactly once over the phases sorted. A crossing outside
+    them fails rather than being extrapolated.
+    """
+    phases = numpy.asarray(phases, dtype=float)
+    charges = numpy.asarray(charges, dtype=float)
+    if phases.size < 2 or phases.shape != charges.shape or not numpy.all(numpy.isfinite(phases)) \
+            or not numpy.all(numpy.isfinite(charges)):
+        raise MeasurementError("the lock point needs two finite phases or more, each with a charge")
+    order = numpy.argsort(phases)
+    phases, charges = phases[order], charges[order]
+    if numpy.any(numpy.diff(phases) <= 0):
+        raise MeasurementError("two segments gave the same phase")
+    found = [float(phase) for phase, value in zip(phases, charges) if value == 0]
+    for index in numpy.nonzero(charges[:-1] * charges[1:] < 0)[0]:
+        (first, second), (before, after) = phases[index:index + 2], charges[index:index + 2]
+        found.append(float(first - before * (second - first) / (after - before)))
+    if not found:
+        raise MeasurementError(f"the net charge keeps its sign from {phases[0]:.3f} to {phases[-1]:.3f} UI")
+    if len(found) > 1:
+        raise MeasurementError("the net charge changes sign more than once over the phases")
+    return found[0]

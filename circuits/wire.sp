@@ -1,2 +1,0 @@
-* Estimated wire load on every local net
-.param cwire=0.15f

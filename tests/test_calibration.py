@@ -1,0 +1,334 @@
+import pathlib
+import re
+import subprocess
+
+import numpy
+import pytest
+
+from caulix import blocks, calibration, mismatch
+from caulix.calibration import CalibrationError
+from caulix.waveform import MeasurementError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RESULT = re.compile(r"^reading ([01]{8}) (?:code (\d) failed ([01])|unfinished)$", re.M)
+
+
+def bits(value):
+    return [value >> code & 1 for code in range(calibration.CODES)]
+
+
+# SEARCH AGAINST THE RTL
+def rtl_search(folder, values):
+    """Code and CAL_FAIL that rx_updn_cal gives in Icarus for each 8-bit reading."""
+    readings = folder / "readings.txt"
+    readings.write_text("".join(f"{value:08b}\n" for value in values))
+    program = folder / "tb_updn_cal.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "rtl" / "rx_updn_cal.sv"),
+                    str(ROOT / "tests" / "cases" / "tb_updn_cal.sv")], check=True)
+    run = subprocess.run(["vvp", "-n", str(program), f"+readings={readings}", f"+count={len(values)}"],
+                         check=True, capture_output=True, text=True)
+    found = {}
+    for reading, code, failed in RESULT.findall(run.stdout):
+        assert code, f"rx_updn_cal did not finish for reading {reading}"
+        found[int(reading, 2)] = (int(code), bool(int(failed)))
+    return found
+
+
+def test_search_matches_the_rtl_for_every_reading(tmp_path):
+    values = list(range(2 ** calibration.CODES))
+    found = rtl_search(tmp_path, values)
+    assert sorted(found) == values
+    for value in values:
+        assert calibration.search(bits(value)) == found[value], f"reading {value:08b}"
+
+
+# SEARCH RULE
+@pytest.mark.parametrize("reading, expected", [
+    ([0, 0, 0, 0, 0, 0, 1, 1], (6, False)),      # push loses at 4, wins first at 6
+    ([0, 0, 1, 1, 1, 1, 1, 1], (2, False)),      # push wins at 4, loses first at 1
+    ([0, 0, 0, 0, 1, 1, 1, 1], (4, False)),      # loses at 3, so 4 is the lowest that wins
+    ([0, 0, 0, 0, 0, 1, 1, 1], (5, False)),
+    ([1, 1, 1, 1, 1, 1, 1, 1], (0, True)),       # no change down to the end code
+    ([0, 0, 0, 0, 0, 0, 0, 0], (7, True)),       # no change up to the end code
+    ([1, 0, 0, 0, 0, 0, 0, 1], (7, False)),      # codes behind the start are never read
+])
+def test_search_keeps_the_lowest_code_at_which_push_wins(reading, expected):
+    assert calibration.search(reading) == expected
+
+
+@pytest.mark.parametrize("reading", [[0] * 7, [0] * 9, [0, 0, 0, 0, 2, 0, 0, 0], [0, 0, 0, 0, None, 0, 0, 0]])
+def test_garbled_readings_fail(reading):
+    with pytest.raises(CalibrationError):
+        calibration.search(reading)
+
+
+def test_readings_against_the_comparator_offset():
+    farads = 45e-12
+    periods = calibration.PULSE_WCLK * calibration.RING_PERIODS_PER_WCLK
+    # a net charge that moves the capacitor 10 mV over the window, at each code
+    step = 0.010 * farads / periods
+    charges = [(code - 4) * step for code in range(calibration.CODES)]
+    assert calibration.readings(charges, farads, 0.0) == [0, 0, 0, 0, 0, 1, 1, 1]
+    assert calibration.readings(charges, farads, 0.015) == [0, 0, 0, 0, 0, 0, 1, 1]
+    assert calibration.readings(charges, farads, -0.015) == [0, 0, 0, 1, 1, 1, 1, 1]
+    # twice the capacitance halves the step
+    assert calibration.readings(charges, 2 * farads, 0.015) == [0, 0, 0, 0, 0, 0, 0, 1]
+
+
+@pytest.mark.parametrize("charges, farads, offset", [([0.0] * 7, 45e-12, 0.0), ([0.0] * 7 + [numpy.nan], 45e-12, 0.0),
+                                                     ([0.0] * 8, 0.0, 0.0), ([0.0] * 8, 45e-12, numpy.nan)])
+def test_garbled_charges_fail(charges, farads, offset):
+    with pytest.raises(CalibrationError):
+        calibration.readings(charges, farads, offset)
+
+
+# DECK SURGERY
+DECK = """* DECK
+Xone A B VDD 0 rx_latch
+Xtwo B C VDD 0 rx_latch
++ 
+Xgm C D
++ VDD 0 rx_gm_stage
+CB B 0 {1f*cscale}
+* a comment that ends in rx_latch
+"""
+
+CELLS = """.subckt rx_latch IN OUT VDD VSS
+N1 OUT IN VSS VSS nmos_lvt nfin=4
+.ends
+"""
+
+
+def test_renamed_turns_only_instances_of_the_cell():
+    deck = calibration.renamed(DECK, {"rx_gm_stage": "rx_gm_stage_seed3"})
+    assert "+ VDD 0 rx_gm_stage_seed3" in deck.splitlines()
+    assert "Xone A B VDD 0 rx_latch" in deck.splitlines()
+    assert deck.splitlines()[-1] == "* a comment that ends in rx_latch"
+
+
+def test_grouped_moves_every_instance_into_one_cell():
+    deck, group = calibration.grouped(DECK, ("rx_latch",), "detector")
+    lines = deck.splitlines()
+    assert lines[1] == "Xdetector A B VDD C detector"
+    assert not any(line.startswith(("Xone", "Xtwo")) for line in lines)
+    assert "CB B 0 {1f*cscale}" in lines and "+ VDD 0 rx_gm_stage" in lines
+    assert group.splitlines() == [".subckt detector A B VDD C", "Xone A B VDD 0 rx_latch",
+                                  "Xtwo B C VDD 0 rx_latch", ".ends detector"]
+    # each moved instance draws its own shift
+    flat, count = mismatch.flatten(CELLS + group, "detector", 5)
+    shifts = mismatch.shifts(flat)
+    assert count == 2 and shifts["NXone_N1"] != shifts["NXtwo_N1"]
+
+
+def test_grouped_without_the_cells_fails():
+    with pytest.raises(mismatch.NetlistError):
+        calibration.grouped(DECK, ("rx_xor",), "detector")
+
+
+# BAND
+def test_nearest_band_in_either_order():
+    assert calibration.nearest_band({3: 3.90e9, 4: 4.05e9, 5: 4.20e9}) == 4
+    assert calibration.nearest_band({5: 4.20e9, 4: 4.05e9, 3: 3.90e9}) == 4
+    assert calibration.nearest_band({2: 3.70e9, 1: 3.96e9, 0: 4.30e9}) == 1
+    assert calibration.nearest_band({0: 4.30e9, 1: 3.96e9, 2: 3.70e9}) == 1
+
+
+@pytest.mark.parametrize("hertz", [{}, {4: numpy.nan}, {4: 4e9, 5: -1.0}])
+def test_nearest_band_of_garbled_frequencies_fails(hertz):
+    with pytest.raises(MeasurementError):
+        calibration.nearest_band(hertz)
+
+
+def test_band_schedule_visits_every_band_once():
+    schedule = calibration.band_schedule()
+    assert sorted(band for band, _, _, _ in schedule) == list(range(8))
+    for (band, _, _, stop), (following, change, start, _) in zip(schedule, schedule[1:]):
+        assert bin(band ^ following).count("1") == 1
+        assert change == pytest.approx(stop, abs=1e-18) and start > change
+
+
+# CAL CHARGE
+def test_cal_charges_of_a_known_run(tmp_path, monkeypatch):
+    hertz = 4.1e9
+    period = 1 / hertz
+    time = numpy.arange(0, calibration.cal_schedule(period)[-1][3] + 20e-12, 0.1e-12)
+    clock = 0.3 * numpy.sin(2 * numpy.pi * hertz * time + 0.4)
+    # a net of (code - 3) x 0.2 fC a period, as 10 uA on for a quarter period against a steady pull
+    code = numpy.zeros_like(time)
+    for step, change, _, _ in calibration.cal_schedule(period):
+        code[time >= change] = step
+    steady = 10e-6 / 4 - (code - 3) * 0.2e-15 * hertz
+    current = numpy.where((time * hertz + 0.4 / (2 * numpy.pi)) % 1 < 0.25, 10e-6, 0.0) - steady
+    path = tmp_path / "cal.txt"
+    numpy.savetxt(path, numpy.column_stack([time, current, time, clock]))
+    charges = calibration.cal_charges(path, period)
+    assert charges == pytest.approx([(code - 3) * 0.2e-15 for code in range(8)], abs=0.005e-15)
+
+
+def test_cal_charges_of_a_short_run_fail(tmp_path):
+    period = 250e-12
+    time = numpy.arange(0, 3e-9, 1e-12)
+    path = tmp_path / "cal.txt"
+    numpy.savetxt(path, numpy.column_stack([time, 0 * time, time, numpy.sin(2 * numpy.pi * time / period)]))
+    with pytest.raises(MeasurementError):
+        calibration.cal_charges(path, period)
+
+
+# PD CHARGE
+def test_pulse_trains_have_their_widths_and_slots():
+    schedule = calibration.pd_schedule((0.35, 0.2))
+    assert [(volts, slot) for volts, slot, _, _, _ in schedule] == [(0.35, "pull"), (0.35, "both"), (0.2, "pull"), (0.2, "both")]
+    train = calibration.pulse_train(schedule, 62.5e-12, 93.75e-12, ("both",))
+    times = numpy.array([moment for moment, _ in train[1:]]).reshape(-1, 4)
+    # pulses only in the two slots with both trains, one a train period
+    periods = (1 + calibration.PD_PERIODS) * 2
+    assert times.shape == (periods, 4)
+    assert times[:, 2] - times[:, 0] == pytest.approx(numpy.full(periods, 93.75e-12), abs=1e-18)
+    starts = times[:, 0] - calibration.TRAIN_START - 62.5e-12
+    assert starts[0] == pytest.approx(schedule[1][2], abs=1e-18)
+    assert numpy.diff(starts)[0] == pytest.approx(calibration.TRAIN, abs=1e-18)
+
+
+def pd_run(path, levels, pull, net):
+    """A PD run with steady currents: the pull alone, then the net of both trains, at each level,
+    each changing while its slot settles."""
+    schedule = calibration.pd_schedule(levels)
+    time = numpy.arange(0, schedule[-1][4] + 20e-12, 1e-12)
+    current = numpy.zeros_like(time)
+    for (volts, slot, start, settled, _), amperes in zip(schedule, [value for pair in zip(pull, net) for value in pair]):
+        current[time >= (start + settled) / 2] = -amperes if slot == "pull" else amperes
+    numpy.savetxt(path, numpy.column_stack([time, current]))
+
+
+def test_pd_mismatch_of_a_known_run(tmp_path):
+    levels = (0.35, 0.2, 0.5)
+    path = tmp_path / "pd.txt"
+    pd_run(path, levels, [60e-6, 58e-6, 61e-6], [1.2e-6, -2.9e-6, 0.0])
+    assert calibration.pd_mismatch(path, levels) == pytest.approx([0.02, -0.05, 0.0], abs=1e-4)
+
+
+def test_pd_mismatch_without_a_pull_fails(tmp_path):
+    levels = (0.35,)
+    path = tmp_path / "pd.txt"
+    pd_run(path, levels, [-1e-6], [1e-6])
+    with pytest.raises(MeasurementError):
+        calibration.pd_mismatch(path, levels)
+
+
+def test_pd_mismatch_of_a_missing_run_fails(tmp_path):
+    with pytest.raises(OSError):
+        calibration.pd_mismatch(tmp_path / "pd.txt", (0.35,))
+
+
+# LOCK POINT
+def test_lock_point_between_two_phases_in_either_order():
+    phases, charges = [-0.3, 0.0, 0.3], [-0.4e-15, 0.2e-15, 0.9e-15]
+    assert calibration.lock_point(phases, charges) == pytest.approx(-0.1)
+    assert calibration.lock_point(phases[::-1], charges[::-1]) == pytest.approx(-0.1)
+    # a falling charge crosses at the same place
+    assert calibration.lock_point(phases, [-value for value in charges]) == pytest.approx(-0.1)
+    assert calibration.lock_point([-0.3, 0.0, 0.3], [-0.4e-15, 0.0, 0.9e-15]) == 0.0
+
+
+@pytest.mark.parametrize("phases, charges", [
+    ([-0.3, 0.0, 0.3], [0.1e-15, 0.2e-15, 0.9e-15]),      # crossing below the phases swept
+    ([-0.3, 0.0, 0.3], [-0.4e-15, 0.2e-15, -0.9e-15]),    # two crossings
+    ([-0.3, 0.0, 0.0], [-0.4e-15, 0.2e-15, 0.9e-15]),     # two segments at one phase
+    ([-0.3, 0.0], [-0.4e-15, 0.2e-15, 0.9e-15]),
+    ([-0.3, numpy.nan, 0.3], [-0.4e-15, 0.2e-15, 0.9e-15]),
+    ([0.0], [0.0]),
+])
+def test_lock_point_of_garbled_curves_fails(phases, charges):
+    with pytest.raises(MeasurementError):
+        calibration.lock_point(phases, charges)
+
+
+def test_worst_clock_in_either_order():
+    assert calibration.worst_clock({"cki": -0.08, "ckq": 0.05}) == ("cki", -0.08)
+    assert calibration.worst_clock({"cki": 0.05, "ckq": -0.08}) == ("ckq", -0.08)
+
+
+@pytest.mark.parametrize("locks", [{"cki": 0.05}, {"cki": 0.05, "ckq": numpy.nan}, {"cki": 0.0, "ckq": 0.0, "ckx": 0.1}])
+def test_worst_clock_of_garbled_locks_fails(locks):
+    with pytest.raises(MeasurementError):
+        calibration.worst_clock(locks)
+
+
+def detector_run(path, early_q, lock, gain):
+    """A detector run: data as the block decks' segments, CKI edges 0.3 UI late in the first
+    segment, CKQ edges early_q UI earlier, and a net charge a transition of gain x (CKI phase - lock)."""
+    unit, edge = blocks.UNIT, 15e-12
+    stop = blocks.detector_segments()[-1][3] + 2 * unit
+    time = numpy.arange(0, stop, 0.2e-12)
+    points, level, index = [(0.0, -1.0)], -1.0, 0
+    for shift, bits, _, _ in blocks.detector_segments():
+        for bit in bits:
+            new = 1.0 if bit else -1.0
+            if new != level:
+                moment = blocks.DATA_START + shift + index * unit
+                points += [(moment - edge / 2, level), (moment + edge / 2, new)]
+                level = new
+            index += 1
+    data = numpy.interp(time, *zip(*points))
+    first = blocks.DATA_START + blocks.SHIFTS[0] + 0.8 * unit
+    clock_i = numpy.cos(numpy.pi * (time - first) / (2 * unit))
+    clock_q = numpy.cos(numpy.pi * (time - first - (1 - early_q) * unit) / (2 * unit))
+    current = numpy.zeros_like(time)
+    for shift, _, start, end in blocks.detector_segments():
+        phase = 0.3 + (blocks.SHIFTS[0] - shift) / unit
+        inside = (time >= start) & (time <= end)
+        current[inside] = gain * (phase - lock) * blocks.TRANSITIONS / (end - start)
+    numpy.savetxt(path, numpy.column_stack([time, current, time, data, time, clock_i, time, clock_q]))
+
+
+def test_detector_curves_read_each_clock_on_its_own(tmp_path):
+    path = tmp_path / "detector.txt"
+    detector_run(path, 0.04, -0.1, 2e-15)
+    curves = calibration.detector_curves(path)
+    locks = {clock: calibration.lock_point(*curves[clock]) for clock in calibration.CLOCK_NAMES}
+    assert locks["cki"] == pytest.approx(-0.1, abs=0.002)
+    assert locks["ckq"] == pytest.approx(-0.14, abs=0.002)
+    assert calibration.worst_clock(locks)[0] == "ckq"
+
+
+def test_detector_curves_of_a_run_without_clocks_fail(tmp_path):
+    path = tmp_path / "detector.txt"
+    time = numpy.arange(0, 5e-9, 1e-12)
+    numpy.savetxt(path, numpy.column_stack([time, 0 * time, time, numpy.sin(time / 62.5e-12), time, 0 * time + 0.1,
+                                            time, 0 * time + 0.1]))
+    with pytest.raises(MeasurementError):
+        calibration.detector_curves(path)
+
+
+def test_cpu_minutes_by_kind():
+    kinds, total = calibration.cpu_minutes({"band": 60.0, "cal_seed1": 30.0, "cal_seed2": 90.0, "pd_seed1": 12.0})
+    assert kinds == {"band": 1.0, "cal": 2.0, "pd": 0.2}
+    assert total == pytest.approx(3.2)
+
+
+# CHARGE
+def test_charge_takes_the_window_between_samples():
+    time = numpy.array([0.0, 2e-12, 4e-12, 6e-12, 8e-12])
+    current = numpy.array([0.0, 20e-6, 20e-6, -20e-6, 0.0])
+    # 1 ps of the ramp from 10 to 20 uA, 20 uA to 4 ps, then down to 0 A at 5 ps
+    assert calibration.charge(time, current, 1e-12, 5e-12) == pytest.approx(15e-18 + 40e-18 + 10e-18, rel=1e-9, abs=0)
+    assert calibration.charge(time, -current, 1e-12, 5e-12) == pytest.approx(-65e-18, rel=1e-9, abs=0)
+
+
+def test_charge_outside_the_run_fails():
+    with pytest.raises(MeasurementError):
+        calibration.charge(numpy.array([0.0, 1e-12]), numpy.array([1.0, 1.0]), 0.0, 2e-12)
+
+
+def test_detector_gain_of_a_line():
+    # 2 fC a transition per UI is 16 uA/UI at half the transitions
+    phases = [-0.3, 0.0, 0.3]
+    assert calibration.detector_gain(phases, [-0.4e-15, 0.2e-15, 0.8e-15]) == pytest.approx(16e-6, rel=1e-9, abs=0)
+    assert calibration.detector_gain(phases[::-1], [0.8e-15, 0.2e-15, -0.4e-15]) == pytest.approx(16e-6, rel=1e-9, abs=0)
+    assert calibration.detector_gain(phases, [0.4e-15, -0.2e-15, -0.8e-15]) == pytest.approx(-16e-6, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("phases, charges", [([0.1, 0.1], [0.0, 1e-15]), ([0.1], [0.0]), ([0.0, 0.3], [numpy.nan, 1e-15])])
+def test_detector_gain_of_garbled_curves_fails(phases, charges):
+    with pytest.raises(MeasurementError):
+        calibration.detector_gain(phases, charges)

@@ -1,0 +1,107 @@
+import importlib.util
+import pathlib
+import re
+
+import pytest
+
+from caulix import spice
+from caulix.mismatch import NetlistError
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+NETLIST = """.subckt rx_bias IREF VBN VREF VDD VSS
+N1 IREF IREF VSS VSS nmos_lvt nfin=2
+R1 VDD VREF {50k*rscale}
+.ends
+.subckt rx_centring CUP CDN CRST VFINE VREF VBN VDD VSS
+N1 VFINE CUP PUSH VDD pmos_sram nfin=2
+C1 VFINE VSS {20p*cscale}
+.ends
+"""
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("leakage_bench", ROOT / "benches" / "leakage.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+leakage = load_bench()
+
+
+def fine_log(rows):
+    return "\n".join(f"fine_{kind}_{index} = {value}" for kind, index, value in rows)
+
+
+GOOD = [("leak", 0, "0.02"), ("up", 0, "3.1"), ("down", 0, "2.9"),
+        ("leak", 1, "-0.004"), ("up", 1, "3.0"), ("down", 1, "2.8"),
+        ("leak", 2, "-0.09"), ("up", 2, "1.6"), ("down", 2, "3.2")]
+
+
+# FINE DECK
+def test_fine_deck_pulses_fall_in_their_own_windows(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    deck = leakage.fine_deck(3, 105.0, True)
+    assert ".temp 105" in deck
+    assert "Xcentring CUP CDN CRST VFINE VREF VBN VDD 0 rx_centring_seed3" in deck
+    windows = {name: (float(first), float(last)) for name, first, last in
+               re.findall(r"meas tran (up|down) integ i\(vfine\) from=(\S+) to=(\S+)", deck)}
+    assert set(windows) == {"up", "down"}
+    for name, source in (("up", "VCUP"), ("down", "VCDN")):
+        times = [float(word) for word in re.search(rf"^{source} \S+ 0 PWL\((.*)\)$", deck, re.M)[1].split()[0::2]]
+        rise, stop = times[2], times[4]
+        assert stop - rise == pytest.approx(leakage.PULSE)
+        first, last = windows[name]
+        assert first < rise and stop + leakage.EDGE < last
+        other = windows["down" if name == "up" else "up"]
+        assert not other[0] < rise < other[1]
+    assert leakage.DECISION_INTERVAL == pytest.approx(0.512e-6)
+
+
+# FINE LOG
+def test_fine_currents_are_read_by_voltage():
+    cases = leakage.fine_currents(fine_log(GOOD))
+    assert cases == {0.10: (0.02, 3.1, 2.9), 0.35: (-0.004, 3.0, 2.8), 0.60: (-0.09, 1.6, 3.2)}
+
+
+@pytest.mark.parametrize("rows", [
+    GOOD[:-1],
+    GOOD[:-1] + [("down", 2, "nan")],
+    GOOD[:-1] + [("down", 2, "3.2.1")],
+    GOOD[:-3] + [("leak", 2, "-900"), ("up", 2, "1.6"), ("down", 2, "3.2")],
+])
+def test_fine_currents_fail_on_missing_garbled_or_absurd_figures(rows):
+    with pytest.raises(spice.SimulationError):
+        leakage.fine_currents(fine_log(rows))
+
+
+# STEP FRACTION
+def test_step_fraction_known_answer():
+    # 0.2 nA for 512 ns moves 0.1024 fC, a twentieth of the 2 fC step.
+    assert leakage.step_fraction(0.2, 2.0, 3.0) == pytest.approx(0.0512)
+
+
+def test_step_fraction_takes_the_smaller_step_and_either_sign():
+    assert leakage.step_fraction(-0.2, 3.0, 2.0) == pytest.approx(leakage.step_fraction(0.2, 2.0, 3.0))
+
+
+@pytest.mark.parametrize("up, down", [(0.0, 2.0), (2.0, -1.0)])
+def test_step_fraction_fails_without_a_step(up, down):
+    with pytest.raises(ValueError):
+        leakage.step_fraction(0.1, up, down)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fine_summary_picks_each_worst(order):
+    cases = dict(list({"hot": (-0.12, 2.0, 1.5), "cold": (0.05, 0.2, 3.0)}.items())[::order])
+    label, leak, step, fraction = leakage.fine_summary(cases)
+    assert (label, leak) == ("hot", -0.12)
+    assert step == 0.2
+    assert fraction == pytest.approx(0.05e-9 * 512e-9 / 0.2e-15)
+
+
+def test_fine_summary_fails_on_no_cases():
+    with pytest.raises(NetlistError):
+        leakage.fine_summary({})

@@ -140,8 +140,11 @@ configuration in `signoff/`, and print the open items:
 
     make test
 
-`make model`, `make blocks`, `make stream`, `make leakage`, `make ring`,
-`make pd` and the other block benches run one bench at the typical corner.
+`make model`, `make blocks`, `make stream`, `make leakage`, `make offset`,
+`make centring`, `make trim`, `make ring`, `make pd` and the other block
+benches run one bench at the typical corner. After `make signoff`,
+`make wires` runs the whole sign-off again with 0.30 fF on every local net
+and writes `doc/margins.rst` and `doc/margins.png` from the two runs.
 `make logic` runs the logic bench and the reset test, `make lint` reads the
 logic with Verilator and Yosys and fails on any warning, and `make plots`
 renews the plots in `doc/`. `python3 benches/logic.py --all` runs the whole
@@ -153,9 +156,9 @@ grid of acquisition and hand-over cases, of which CI runs a subset.
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the slice top `rx_slice` |
 | `rtl/` | the logic in SystemVerilog, one module a file, top `rx_logic` |
-| `benches/` | ngspice decks and the command benches (`lane.py` for the lane and model benches, `stream.py`, `leakage.py`, `logic.py`, `channel.py`), the channel ladder and the behavioural stand-ins used to close the lane before the transistor blocks |
+| `benches/` | ngspice decks and the command benches (`lane.py` for the lane and model benches, `stream.py`, `leakage.py`, `offset.py`, `trim.py`, `pd.py`, `logic.py`, `channel.py`), the channel ladder and the behavioural stand-ins used to close the lane before the transistor blocks |
 | `benches/logic/` | the cocotb bench of the logic around the link model, its wrapper and the reset test |
 | `caulix/` | the channel model, the link model, the block decks behind it, the lane deck, PRBS comparison, mismatch draws, waveform measurements and plots |
-| `tests/` | unit tests of the measurements and the models |
+| `tests/` | unit tests of the measurements and the models, test inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | block interfaces, registers, design review, design notes and plots |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
