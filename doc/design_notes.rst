@@ -619,3 +619,19 @@ Stream bench settling counted in time
   same run had no error in 128 bits.
 * Fix. None was needed once the ring ran at 4 GHz again. The settling time
   stays a fixed time, which holds only near 4 GHz.
+
+Mismatch of the low-leakage gm stage beyond the trim
+----------------------------------------------------
+
+* Failure. Over the trim bench's 10 seeds, the worst seed stays 28.0%,
+  26.3% and 29.5% from balance after the search at tt, ss_hot and ff_cold,
+  against 5%, and several seeds end at an end code with CAL_FAIL. The pd
+  bench at each seed's code locks up to 0.259 UI from the data centre at tt,
+  and at ss_hot one seed's net charge keeps its sign over the whole sweep.
+* Cause. Not isolated yet. The mismatch that the trim must correct lies
+  beyond its reach of 14%, and the nominal stage with the same detector
+  locks at 0.019 to 0.079 UI, so the spread comes from the threshold draws
+  of 20 mV / sqrt(nfin). The low-leakage output carries its currents in
+  devices of few fins, which are the first suspects.
+* Fix. Not made yet. The rows charge_mismatch and lock_offset stand in
+  ``signoff/pending`` with these figures.
