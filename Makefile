@@ -54,8 +54,9 @@ plots: venv
 # MARGIN RUN AT DOUBLED WIRE LOADS
 # Compares with the sign-off run of the same commit in build/signoff/caulix, so run make signoff
 # first. A row missed at 0.30 fF is recorded in doc/margins.rst rather than stopping the target.
-WIRES_RUNS = whole sign-off runs of commit $(shell git rev-parse --short HEAD) with wire_load single and doubled
+# The planted faults are left out, as they judge the design rather than its margin.
+WIRES_RUNS = sign-off runs of commit $(shell git rev-parse --short HEAD) with wire_load single (whole) and doubled (rows only)
 
 wires: venv
-	-signoff run signoff/caulix.toml -D wire_load=doubled --out build/signoff/caulix-wires
+	-signoff run signoff/caulix.toml -D wire_load=doubled --only spec --out build/signoff/caulix-wires
 	$(PYTHON) -m caulix.margins build/signoff/caulix/spec/values.csv build/signoff/caulix-wires/spec/values.csv "$(WIRES_RUNS)"

@@ -159,6 +159,17 @@ def main(bench):
     for name, value in blocks.figures(figures, extra).items():
         print(f"block_{name} = {value:.6g}")
 
+    # CLOSED FRONT END
+    # A buffer output that never crosses the latch's offset carries no data, so the link has no
+    # eye, no lock and no jitter tolerance. The model bench prints those as zero, the lane fails.
+    if not model.front_end_open(figures):
+        if bench == "lane":
+            raise waveform.ClosedEye("the model's buffer output never crosses the latch's offset, so no lock is possible")
+        for name in ("model_eye_width_ui", "stat_eye_width_ui", "jtol_20mhz_uipp"):
+            show(name, 0.0)
+        show("front_end_closed", 1, "d")
+        return 0
+
     # ACQUISITION BY THE LOGIC ON THE MODEL
     found, logic_seconds = acquire(folder, figures)
     show("band", found["band_found"], "d")

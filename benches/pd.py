@@ -12,7 +12,7 @@ from caulix.waveform import MeasurementError
 # and AND gates and the clock buffer, with sigma 20 mV / sqrt(nfin). The ring that drives the CAL
 # gates, its load and rx_bias are drawn without mismatch, and the detector's clocks come from the
 # block decks' stand-in for the ring.
-LEVELS = {"": None, "_020": 0.20, "_050": 0.50}    # OUT at VREF, then the ends of VCTRL
+ENDS = {"_020": 0.20, "_050": 0.50}    # OUT at the ends of VCTRL
 
 
 def lock(text, found, volts, folder, seconds):
@@ -31,16 +31,13 @@ def lock(text, found, volts, folder, seconds):
 
 
 def measure(text, seed, band, vref, hertz, folder, seconds):
-    """The code that the search keeps for one seed, its lock points at each OUT level, and the
-    failures of levels whose lock point lies outside the phases swept."""
+    """The code that the search keeps for one seed, and its lock points at VREF, or the failure
+    of a lock point outside the phases swept."""
     found = calibration.calibrate(text, seed, band, vref, hertz, folder, seconds)
-    points, failures = {}, []
-    for suffix, volts in LEVELS.items():
-        try:
-            points[suffix] = lock(text, found, vref if volts is None else volts, folder, seconds)
-        except MeasurementError as failure:
-            failures.append(str(failure))
-    return found, points, failures
+    try:
+        return found, lock(text, found, vref, folder, seconds), None
+    except MeasurementError as failure:
+        return found, None, str(failure)
 
 
 def main():
@@ -56,7 +53,7 @@ def main():
     print(f"cal_band = {band}")
     print(f"cal_band_ghz = {hertz / 1e9:.6g}")
 
-    # SEEDS
+    # SEEDS AT VREF
     with concurrent.futures.ThreadPoolExecutor(blocks.WORKERS) as pool:
         jobs = {seed: pool.submit(measure, text, seed, band, vref, hertz, folder, seconds) for seed in calibration.SEEDS}
         try:
@@ -65,25 +62,36 @@ def main():
             for job in jobs.values():
                 job.cancel()
             raise
-    worst = {suffix: {} for suffix in LEVELS}
-    gains, failures = {}, []
-    for seed, (found, points, missed) in results.items():
+    worst, gains = {}, {}
+    failures = [missed for _, _, missed in results.values() if missed]
+    for seed, (found, point, _) in results.items():
         print(f"code_seed{seed} = {found.code}")
         print(f"cal_fail_seed{seed} = {int(found.failed)}")
-        for suffix, (locks, _) in points.items():
+        if point:
+            locks, gains[seed] = point
             for clock, value in locks.items():
-                print(f"lock{suffix}_{clock}_ui_seed{seed} = {value:.4f}")
-            worst[suffix][seed] = calibration.worst_clock(locks)[1]
-        if "" in points:
-            gains[seed] = points[""][1]            # at VREF
-        failures += missed
+                print(f"lock_{clock}_ui_seed{seed} = {value:.4f}")
+            worst[seed] = calibration.worst_clock(locks)[1]
 
-    # WORST OVER THE SEEDS AND CLOCKS
-    for suffix in LEVELS:
-        if len(worst[suffix]) == len(calibration.SEEDS):
-            print(f"lock_offset{suffix}_ui = {abs(mismatch.worst(worst[suffix])[1]):.4f}")
-    if len(gains) == len(calibration.SEEDS):
+    # WORST SEED AT THE ENDS OF VCTRL
+    # Only the seed worst at VREF runs at 0.20 and 0.50 V, as the state before centring.
+    if len(worst) == len(calibration.SEEDS):
+        label, value = mismatch.worst(worst)
+        print(f"lock_offset_ui = {abs(value):.4f}")
+        print(f"lock_offset_seed = {label}")
         print(f"gain_ua_per_ui = {min(gains.values()) * 1e6:.3f}")
+        found = results[label][0]
+        with concurrent.futures.ThreadPoolExecutor(blocks.WORKERS) as pool:
+            jobs = {suffix: pool.submit(lock, text, found, volts, folder, seconds) for suffix, volts in ENDS.items()}
+            for suffix, job in jobs.items():
+                try:
+                    locks, _ = job.result()
+                except MeasurementError as failure:
+                    failures.append(str(failure))
+                    continue
+                for clock, value in locks.items():
+                    print(f"lock{suffix}_{clock}_ui_seed{label} = {value:.4f}")
+                print(f"lock_offset{suffix}_ui = {abs(calibration.worst_clock(locks)[1]):.4f}")
     kinds, total = calibration.cpu_minutes(seconds)
     for kind, value in kinds.items():
         print(f"cpu_{kind}_minutes = {value:.3f}")

@@ -723,16 +723,29 @@ def pattern_deck(output):
 
 
 def pattern_eye(path):
-    """Eye width (UI) at the buffer output of the front-end run, after the settling bits."""
-    time, (_, buffer) = columns(path, 2)
+    """Eye width (UI) at the buffer output of the front-end run, after the settling bits.
+
+    A buffer output that never crosses zero while the pads carry the pattern has a closed
+    eye, 0 UI. Pads that carry no pattern leave the run unusable.
+    """
+    time, (pad, buffer) = columns(path, 2)
     start = PULSE_START + PATTERN_SETTLE * UNIT
-    return waveform.eye_width(time, buffer, UNIT, start, time[-1])[0]
+    try:
+        return waveform.eye_width(time, buffer, UNIT, start, time[-1])[0]
+    except waveform.ClosedEye:
+        if waveform.crossings(time, pad, 0.0, start, time[-1]).size < 4:
+            raise MeasurementError("the pads carry no pattern in the front-end run") from None
+        return 0.0
 
 
 def model_pattern_eye(blocks):
-    """Eye width (UI) of the model's buffer output for the bits of the front-end run, after the same settling bits."""
+    """Eye width (UI) of the model's buffer output for the bits of the front-end run, after the same
+    settling bits, 0 UI where the output never crosses the latch's offset."""
     time, value = model.pattern_waveform(blocks, prbs(7, PATTERN_BITS), UNIT)
-    return waveform.eye_width(time, value, UNIT, PATTERN_SETTLE * UNIT, time[-1], blocks.latch_offset)[0]
+    try:
+        return waveform.eye_width(time, value, UNIT, PATTERN_SETTLE * UNIT, time[-1], blocks.latch_offset)[0]
+    except waveform.ClosedEye:
+        return 0.0
 
 
 # OPERATING POINTS
@@ -947,7 +960,10 @@ def figures(blocks, extra):
     found["eye_width_ui"] = model.eye_width_ui(blocks)
     found["front_end_eye_width_ui"] = extra["front_end_eye"]
     found["front_end_model_eye_width_ui"] = model_pattern_eye(blocks)
-    found["front_end_eye_error_pct"] = 100 * abs(found["front_end_model_eye_width_ui"] / extra["front_end_eye"] - 1)
+    # The error is taken against the transistors' eye, so a closed one is flagged in its place.
+    found["front_end_eye_closed"] = float(extra["front_end_eye"] == 0)
+    if extra["front_end_eye"] > 0:
+        found["front_end_eye_error_pct"] = 100 * abs(found["front_end_model_eye_width_ui"] / extra["front_end_eye"] - 1)
     found["latch_aperture_ui"] = blocks.latch_aperture
     found["latch_offset_mv"] = blocks.latch_offset * 1e3
     for name, value in extra["seconds"].items():

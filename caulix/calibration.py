@@ -193,6 +193,9 @@ def nearest_band(hertz):
 
 # CAL CHARGE
 CAL_WINDOW = 1.6               # ring periods in each window, so that it holds one whole period
+# A 4 ps step moved the CAL charge of seed 2 at tt by at most 0.007 fC a period (a 70th of a trim
+# step) and the PD mismatch by 0.02% from a 2 ps step, at 60% and 68% of the CPU time.
+CHARGE_STEP = "4p"
 
 
 def cal_schedule(period):
@@ -220,7 +223,7 @@ def cal_deck(band, vref, period, gm, output):
               "Xgm LOW VDD LOW VDD LOW VDD LOW VDD LOW VDD LOW VDD LOW VDD LOW VDD C0P C0N C45P C45N C90P C90N",
               f"+ C135P C135N MODE0 MODE1 TRIM0 TRIM1 TRIM2 0 0 OUT VBN VDD 0 {gm}",
               "* OUT HELD AT VREF", f"VOUT OUT 0 {vref:.6g}"]
-    lines.append(blocks.transient(schedule[-1][3] + TAIL, output, ["i(VOUT)", "v(C0P)-v(C0N)"]))
+    lines.append(blocks.transient(schedule[-1][3] + TAIL, output, ["i(VOUT)", "v(C0P)-v(C0N)"], CHARGE_STEP))
     return "\n".join(lines)
 
 
@@ -372,7 +375,7 @@ def pd_deck(levels, code, gm, output):
               f"+ LOW VDD MODE0 MODE1 TRIM0 TRIM1 TRIM2 0 0 OUT VBN VDD 0 {gm}",
               "* OUT STEPPED THROUGH THE LEVELS",
               f"VOUT OUT 0 {blocks.staircase([(start, level) for level, _, start, _, _ in schedule])}"]
-    lines.append(blocks.transient(schedule[-1][4] + TAIL, output, ["i(VOUT)"]))
+    lines.append(blocks.transient(schedule[-1][4] + TAIL, output, ["i(VOUT)"], CHARGE_STEP))
     return "\n".join(lines)
 
 

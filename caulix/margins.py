@@ -1,7 +1,7 @@
 """Margin report of the wire-load run: every row at single and doubled wire loads.
 
 python3 -m caulix.margins SINGLE DOUBLE NAME writes doc/margins.rst and doc/margins.png from the
-spec/values.csv of two whole sign-off runs (wire_load single and doubled), with NAME as the words
+spec/values.csv of two sign-off runs (wire_load single and doubled), with NAME as the words
 that name the two runs.
 """
 

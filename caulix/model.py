@@ -267,7 +267,7 @@ def pattern(blocks, bits, unit):
     span = int(math.ceil(len(blocks.pad_response) * blocks.pulse_step / unit)) + 1
     steady = found[(found >= span) & (found < len(bits) - 2)]
     if steady.size < 4:
-        raise waveform.MeasurementError(f"only {steady.size} crossings in a pattern of {len(bits)} bits")
+        raise waveform.ClosedEye(f"only {steady.size} crossings in a pattern of {len(bits)} bits")
     angle = numpy.angle(numpy.mean(numpy.exp(2j * numpy.pi * steady)))
     phase = (angle / (2 * numpy.pi)) % 1.0
     boundary = numpy.round(found - phase).astype(int)
@@ -750,8 +750,21 @@ def eye_width_ui(blocks, periods=EYE_PERIODS):
     settle = int(math.ceil(len(blocks.pad_response) * blocks.pulse_step / unit)) + 1
     bits = prbs(7, settle + 127 * periods)
     time, value = pattern_waveform(blocks, bits, unit)
-    width, _ = waveform.eye_width(time, value, unit, settle * unit, time[-1], blocks.latch_offset)
+    try:
+        width, _ = waveform.eye_width(time, value, unit, settle * unit, time[-1], blocks.latch_offset)
+    except waveform.ClosedEye:
+        return 0.0
     return width
+
+
+def front_end_open(blocks, periods=EYE_PERIODS):
+    """Whether the buffer output crosses the latch's offset over PRBS7, so that the link can lock at all."""
+    unit = 1 / Conditions().data_rate
+    try:
+        pattern(blocks, prbs(7, 127 * periods), unit)
+    except waveform.ClosedEye:
+        return False
+    return True
 
 
 STAT_BITS = 16384

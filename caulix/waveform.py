@@ -7,6 +7,10 @@ class MeasurementError(ValueError):
     """The waveform cannot give the figure asked for."""
 
 
+class ClosedEye(MeasurementError):
+    """The waveform crosses its decision level fewer than four times, so a pattern sent through it has no eye there."""
+
+
 def _checked(time, value):
     time = numpy.asarray(time, dtype=float)
     value = numpy.asarray(value, dtype=float)
@@ -49,7 +53,7 @@ def eye_width(time, value, unit, start, stop, level=0.0):
     """Horizontal eye opening at level, in units of `unit`, from the spread of crossing phases."""
     found = crossings(time, value, level, start, stop)
     if found.size < 4:
-        raise MeasurementError(f"only {found.size} crossings between {start:g} and {stop:g} s")
+        raise ClosedEye(f"only {found.size} crossings between {start:g} and {stop:g} s")
     phase = 2 * numpy.pi * (found / unit % 1.0)
     centre = numpy.angle(numpy.mean(numpy.exp(1j * phase)))
     offset = (phase - centre + numpy.pi) % (2 * numpy.pi) - numpy.pi

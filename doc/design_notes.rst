@@ -635,3 +635,19 @@ Mismatch of the low-leakage gm stage beyond the trim
   devices of few fins, which are the first suspects.
 * Fix. Not made yet. The rows charge_mismatch and lock_offset stand in
   ``signoff/pending`` with these figures.
+
+Model bench stopped by a closed front end
+-----------------------------------------
+
+* Failure. With the planted buffer fault (one load of rx_input_buffer
+  written 1500 ohm), the model bench at ss_hot stopped on "only 0 crossings"
+  and gave the jitter tolerance no value, so the fault's row never went from
+  met to missed (CI run of commit 13484f4).
+* Cause. The buffer's differential output stayed between -0.42 and -0.04 V
+  over the whole PRBS7 run, and the eye measurement took an output that never
+  crosses as a broken run rather than a closed eye.
+* Fix. A buffer output with fewer than four crossings while the pads carry the
+  pattern has a closed eye of 0 UI. The model bench checks that the model's
+  buffer output crosses the latch's offset before the logic acquires, and
+  prints the eye, the statistical eye and the jitter tolerance as zero when it
+  does not. The same fault at ss_hot then gives 0 UIpp against 0.35 UIpp.

@@ -205,6 +205,20 @@ def test_pattern_eye_of_a_front_end_run(tmp_path):
     assert blocks.pattern_eye(path) == pytest.approx(0.9, abs=0.01)
 
 
+def test_pattern_eye_is_closed_when_the_buffer_never_crosses(tmp_path):
+    time = numpy.arange(0, blocks.PULSE_START + blocks.PATTERN_BITS * UNIT, 0.25e-12)
+    edges = numpy.arange(blocks.PATTERN_BITS + 1) * UNIT + blocks.PULSE_START
+    value = numpy.where(numpy.searchsorted(edges, time) % 2, 0.25, -0.25)
+    path = tmp_path / "pattern.txt"
+    # the pads carry the pattern, the buffer output stays below zero
+    numpy.savetxt(path, numpy.column_stack([time, 0.4 * value, time, value - 0.3]))
+    assert blocks.pattern_eye(path) == 0.0
+    # with no pattern at the pads the run is unusable
+    numpy.savetxt(path, numpy.column_stack([time, 0.4 * value - 0.2, time, value - 0.3]))
+    with pytest.raises(MeasurementError):
+        blocks.pattern_eye(path)
+
+
 def test_front_end_decks_carry_the_latch_loads(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     transfer = blocks.transfer_deck("transfer.txt")
@@ -373,6 +387,10 @@ def test_figures_flatten_the_tables():
     assert found["eye_width_ui"] == pytest.approx(model.eye_width_ui(design))
     # the model's eye against the transistors' on the same bits
     assert found["front_end_eye_error_pct"] == pytest.approx(100 * abs(found["front_end_model_eye_width_ui"] / 0.8 - 1))
+    assert found["front_end_eye_closed"] == 0.0
+    # a closed transistor eye is flagged, with no error against it
+    closed = blocks.figures(design, dict(extra, front_end_eye=0.0))
+    assert closed["front_end_eye_closed"] == 1.0 and "front_end_eye_error_pct" not in closed
     assert found["ring_band4_vctrl350_ghz"] == pytest.approx(4.225)
     assert found["ring_band0_vctrl275_gain_ghz_per_v"] == pytest.approx(1.5)
     assert found["detector_gain_ua_per_ui"] == pytest.approx(20.0)

@@ -7,7 +7,7 @@ import numpy
 import pytest
 from scipy.special import ndtri
 
-from caulix import model, plots
+from caulix import model, plots, waveform
 from caulix.model import Blocks, BlocksError, Conditions, Link
 from caulix.prbs import prbs
 from caulix.waveform import MeasurementError
@@ -344,6 +344,16 @@ def test_buffer_curve_leaves_the_crossings_without_a_pole(design):
     # A slower pole closes the eye.
     slow = dataclasses.replace(design, buffer_hertz=8e9)
     assert model.eye_width_ui(slow) < model.eye_width_ui(design) - 0.05
+
+
+def test_buffer_that_never_crosses_has_no_eye(design):
+    # The buffer's output held 0.5 V to one side of the latch's offset: no crossing, no lock.
+    shifted = dataclasses.replace(design, buffer_output=[value - 0.5 for value in design.buffer_output])
+    assert model.front_end_open(design)
+    assert not model.front_end_open(shifted)
+    assert model.eye_width_ui(shifted) == 0.0
+    with pytest.raises(waveform.ClosedEye):
+        model.lock(shifted, Conditions()).track(prbs(7, 512))
 
 
 def test_channel_closes_the_eye(design):

@@ -44,8 +44,11 @@ def test_eye_width_of_a_known_jitter():
 
 def test_eye_width_without_crossings_fails():
     time = numpy.linspace(0, 1e-9, 101)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(waveform.ClosedEye):
         waveform.eye_width(time, numpy.ones_like(time), UNIT, 0, 1e-9)
+    # three crossings are still too few for an eye
+    with pytest.raises(waveform.ClosedEye):
+        waveform.eye_width(time, numpy.where((time > 0.2e-9) & (time < 0.4e-9) | (time > 0.6e-9), 1.0, -1.0), UNIT, 0, 1e-9)
 
 
 def test_energy_of_a_constant_current():
