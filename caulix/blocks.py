@@ -183,28 +183,33 @@ def control(name, source):
     return f"V{name} {name}_source 0 {source}\nR{name} {name}_source {name} {SOURCE_OHMS:g}"
 
 
-# The gm stage's own CAL gates and dummy pairs on the phases, wired as in rx_gm_stage, with
-# VBNCAL at VSS as outside CAL. A lump of 1 fF a side in their place read the ring 0.5% slow
-# against the slice, since the gates of the idle pairs load the phases far less.
-CAL_INPUTS = """* CAL INPUTS OF THE GM STAGE
-Xerrcal0 C0P C0N C135N C135P ERRCAL0P ERRCAL0N 0 VDD 0 rx_gm_cal_gate
-Xerrcal1 C90P C90N C45P C45N ERRCAL1P ERRCAL1N 0 VDD 0 rx_gm_cal_gate
-Xerrcal2 C0N C0P C135P C135N ERRCAL2P ERRCAL2N 0 VDD 0 rx_gm_cal_gate
-Xerrcal3 C90N C90P C45N C45P ERRCAL3P ERRCAL3N 0 VDD 0 rx_gm_cal_gate
-Xrefcal0 C45P C45N C135N C135P REFCAL0P REFCAL0N 0 VDD 0 rx_gm_cal_gate
-Xrefcal1 C135P C135N C45P C45N REFCAL1P REFCAL1N 0 VDD 0 rx_gm_cal_gate
-Xrefcal2 C45N C45P C135P C135N REFCAL2P REFCAL2N 0 VDD 0 rx_gm_cal_gate
-Xrefcal3 C135N C135P C45N C45P REFCAL3P REFCAL3N 0 VDD 0 rx_gm_cal_gate
-N680 VDD C0P DUMMY0 0 nmos_lvt nfin=8 asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter} $ dummy pair of the gm stage on C0
-N681 VDD C0N DUMMY0 0 nmos_lvt nfin=8 asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter} $ matches N680
-N682 DUMMY0 0 0 0 nmos_lvt nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter} $ dummy tail, off with VBNCAL
-N690 VDD C90P DUMMY90 0 nmos_lvt nfin=8 asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter} $ dummy pair of the gm stage on C90
-N691 VDD C90N DUMMY90 0 nmos_lvt nfin=8 asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter} $ matches N690
-N692 DUMMY90 0 0 0 nmos_lvt nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter} $ dummy tail, off with VBNCAL
-CDUMMY0 DUMMY0 0 {cwire*cscale}
-CDUMMY90 DUMMY90 0 {cwire*cscale}
-""" + "\n".join(f"C{path}CAL{index}{side} {path}CAL{index}{side} 0 {{cwire*cscale}}"
-                for path in ("ERR", "REF") for index in range(4) for side in "PN")
+# The gm stage's CAL phase slicers, wired as in rx_gm_stage, with VBNCAL at VSS as outside CAL.
+# The gates and dummy pairs behind them do not touch the ring.
+def fins(count):
+    """nfin and the junction areas of a device of this many fins."""
+    return (f"nfin={count} asej={{{count}*junction_area}} adej={{{count}*junction_area}} "
+            f"psej={{{count}*junction_perimeter}} pdej={{{count}*junction_perimeter}}")
+
+
+def phase_slicer(phase, first):
+    """Both stages of the slicer on one ring phase, its devices numbered from FIRST as in rx_gm_stage."""
+    lines = [f"N{first} PRE{phase}N C{phase}P SLICE{phase} 0 nmos_lvt {fins(12)}",
+             f"N{first + 1} PRE{phase}P C{phase}N SLICE{phase} 0 nmos_lvt {fins(12)}",
+             f"N{first + 2} SLICE{phase} 0 0 0 nmos_lvt {fins(6)}",
+             f"R{first} VDD PRE{phase}N {{5k*rscale}}",
+             f"R{first + 1} VDD PRE{phase}P {{5k*rscale}}",
+             f"N{first + 3} D{phase}N PRE{phase}P STAGE{phase} 0 nmos_lvt {fins(16)}",
+             f"N{first + 4} D{phase}P PRE{phase}N STAGE{phase} 0 nmos_lvt {fins(16)}",
+             f"N{first + 5} STAGE{phase} 0 0 0 nmos_lvt {fins(16)}",
+             f"R{first + 2} VDD D{phase}N {{1.875k*rscale}}",
+             f"R{first + 3} VDD D{phase}P {{1.875k*rscale}}"]
+    lines += [f"C{net}{phase}{side} {net}{phase}{side} 0 {{cwire*cscale}}" for net in ("PRE", "D") for side in "PN"]
+    lines += [f"C{net}{phase} {net}{phase} 0 {{cwire*cscale}}" for net in ("SLICE", "STAGE")]
+    return "\n".join(lines)
+
+
+CAL_INPUTS = "\n".join(["* CAL INPUTS OF THE GM STAGE"] + [phase_slicer(phase, first) for phase, first in
+                                                             ((0, 680), (45, 690), (90, 700), (135, 710))])
 
 
 def ring_load(cal_inputs=True):

@@ -1,19 +1,20 @@
 .subckt rx_gm_cal_gate OPENP OPENN CLOSEP CLOSEN OUTP OUTN VBNCAL VDD VSS
 * AND OF TWO PHASES
-R1 VDD ANDP {22.5k*rscale} $ three times the N load puts the threshold midway between one and two inputs high
-R2 VDD ANDN {7.5k*rscale} $ 0.15 V with both inputs high, 0.3 V differential
-N1 ANDN OPENP OPEN VSS nmos_lvt nfin=2 asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter} $ opening phase steers 10 uA
-N2 ANDP OPENN OPEN VSS nmos_lvt nfin=2 asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter} $ opening phase steers 10 uA
-N3 OPEN VBNCAL VSS VSS nmos_lvt nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter} $ 10 uA from VBN
-N4 ANDN CLOSEP CLOSE VSS nmos_lvt nfin=2 asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter} $ closing phase, the same pair as the opening one
-N5 ANDP CLOSEN CLOSE VSS nmos_lvt nfin=2 asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter} $ closing phase, the same pair as the opening one
-N6 CLOSE VBNCAL VSS VSS nmos_lvt nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter} $ 10 uA from VBN
+* The phases come from the shared slicers, so the pairs can be large without loading the ring.
+R1 VDD ANDP {8.125k*rscale} $ 3.25 times the N load, a little past midway, holds the ERR to REF width ratio within 1% of 3 : 2 at every corner
+R2 VDD ANDN {2.5k*rscale} $ 0.2 V either side of the threshold at 40 uA
+N1 ANDN OPENP OPEN VSS nmos_lvt nfin=8 asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter} $ opening phase steers 40 uA, eight fins for 7 mV sigma
+N2 ANDP OPENN OPEN VSS nmos_lvt nfin=8 asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter} $ opening phase steers 40 uA, eight fins for 7 mV sigma
+N3 OPEN VBNCAL VSS VSS nmos_lvt nfin=4 asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter} $ 40 uA from VBN
+N4 ANDN CLOSEP CLOSE VSS nmos_lvt nfin=8 asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter} $ closing phase, the same pair as the opening one
+N5 ANDP CLOSEN CLOSE VSS nmos_lvt nfin=8 asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter} $ closing phase, the same pair as the opening one
+N6 CLOSE VBNCAL VSS VSS nmos_lvt nfin=4 asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter} $ 40 uA from VBN
 * BUFFER TO THE DETECTOR'S LEVELS
-R3 VDD OUTP {20k*rscale} $ restores the PD input levels, VDD and VDD - 0.3 V
-R4 VDD OUTN {20k*rscale} $ restores the PD input levels, VDD and VDD - 0.3 V
-N7 OUTN ANDP BUFFER VSS nmos_lvt nfin=2 asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter} $ buffer pair, full switching from 0.3 V
-N8 OUTP ANDN BUFFER VSS nmos_lvt nfin=2 asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter} $ buffer pair, full switching from 0.3 V
-N9 BUFFER VBNCAL VSS VSS nmos_lvt nfin=2 asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter} $ buffer tail, 0.3 V swing
+R3 VDD OUTP {1.875k*rscale} $ 0.3 V at 160 uA, the PD input levels VDD and VDD - 0.3 V
+R4 VDD OUTN {1.875k*rscale} $ 0.3 V at 160 uA, the PD input levels VDD and VDD - 0.3 V
+N7 OUTN ANDP BUFFER VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ sixteen fins, 5 mV sigma
+N8 OUTP ANDN BUFFER VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ sixteen fins, 5 mV sigma
+N9 BUFFER VBNCAL VSS VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ 160 uA from VBN, drawn in CAL only
 * WIRE LOADS
 Cw1 ANDP VSS {cwire*cscale}
 Cw2 ANDN VSS {cwire*cscale}
@@ -144,20 +145,89 @@ C131 PBIAS VSS {100f*cscale} $ decouples the PMOS reference
 N140 VBNCAL CALEN VBN VSS nmos_lvt nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter} $ passes VBN to the CAL tails in CAL only
 N141 VBNCAL CALENB VBN VDD pmos_lvt nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter} $ passes VBN to the CAL tails in CAL only
 N142 VBNCAL CALENB VSS VSS nmos_lvt nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter} $ turns the CAL tails off outside CAL
-Xerrcal0 C0P C0N C135N C135P ERRCAL0P ERRCAL0N VBNCAL VDD VSS rx_gm_cal_gate
-Xerrcal1 C90P C90N C45P C45N ERRCAL1P ERRCAL1N VBNCAL VDD VSS rx_gm_cal_gate
-Xerrcal2 C0N C0P C135P C135N ERRCAL2P ERRCAL2N VBNCAL VDD VSS rx_gm_cal_gate
-Xerrcal3 C90N C90P C45N C45P ERRCAL3P ERRCAL3N VBNCAL VDD VSS rx_gm_cal_gate
-Xrefcal0 C45P C45N C135N C135P REFCAL0P REFCAL0N VBNCAL VDD VSS rx_gm_cal_gate
-Xrefcal1 C135P C135N C45P C45N REFCAL1P REFCAL1N VBNCAL VDD VSS rx_gm_cal_gate
-Xrefcal2 C45N C45P C135P C135N REFCAL2P REFCAL2N VBNCAL VDD VSS rx_gm_cal_gate
-Xrefcal3 C135N C135P C45N C45P REFCAL3P REFCAL3N VBNCAL VDD VSS rx_gm_cal_gate
-N680 VDD C0P DUMMY0 VSS nmos_lvt nfin=8 asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter} $ four pair loads, balances the ring phases
-N681 VDD C0N DUMMY0 VSS nmos_lvt nfin=8 asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter} $ four pair loads, balances the ring phases
-N682 DUMMY0 VBNCAL VSS VSS nmos_lvt nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter} $ keeps the dummy pair biased
-N690 VDD C90P DUMMY90 VSS nmos_lvt nfin=8 asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter} $ four pair loads, balances the ring phases
-N691 VDD C90N DUMMY90 VSS nmos_lvt nfin=8 asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter} $ four pair loads, balances the ring phases
-N692 DUMMY90 VBNCAL VSS VSS nmos_lvt nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter} $ keeps the dummy pair biased
+Xerrcal0 D0P D0N D135N D135P ERRCAL0P ERRCAL0N VBNCAL VDD VSS rx_gm_cal_gate
+Xerrcal1 D90P D90N D45P D45N ERRCAL1P ERRCAL1N VBNCAL VDD VSS rx_gm_cal_gate
+Xerrcal2 D0N D0P D135P D135N ERRCAL2P ERRCAL2N VBNCAL VDD VSS rx_gm_cal_gate
+Xerrcal3 D90N D90P D45N D45P ERRCAL3P ERRCAL3N VBNCAL VDD VSS rx_gm_cal_gate
+Xrefcal0 D45P D45N D135N D135P REFCAL0P REFCAL0N VBNCAL VDD VSS rx_gm_cal_gate
+Xrefcal1 D135P D135N D45P D45N REFCAL1P REFCAL1N VBNCAL VDD VSS rx_gm_cal_gate
+Xrefcal2 D45N D45P D135P D135N REFCAL2P REFCAL2N VBNCAL VDD VSS rx_gm_cal_gate
+Xrefcal3 D135N D135P D45N D45P REFCAL3P REFCAL3N VBNCAL VDD VSS rx_gm_cal_gate
+* CAL PHASE SLICERS
+* One slicer per ring phase feeds every gate. Its offset delays one edge of the phase and
+* advances the other, and each phase opens as many pulses of a path kind as it closes, so the
+* offset leaves the summed ERR and the summed REF charge unchanged.
+N680 PRE0N C0P SLICE0 VSS nmos_lvt nfin=12 asej={12*junction_area} adej={12*junction_area} psej={12*junction_perimeter} pdej={12*junction_perimeter} $ as the six 2-fin gate pairs it replaces, so the ring's load is unchanged
+N681 PRE0P C0N SLICE0 VSS nmos_lvt nfin=12 asej={12*junction_area} adej={12*junction_area} psej={12*junction_perimeter} pdej={12*junction_perimeter} $ as the six 2-fin gate pairs it replaces, so the ring's load is unchanged
+N682 SLICE0 VBNCAL VSS VSS nmos_lvt nfin=6 asej={6*junction_area} adej={6*junction_area} psej={6*junction_perimeter} pdej={6*junction_perimeter} $ 60 uA, as six gate tails
+R680 VDD PRE0N {5k*rscale} $ 0.3 V at 60 uA
+R681 VDD PRE0P {5k*rscale} $ 0.3 V at 60 uA
+N683 D0N PRE0P STAGE0 VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ second stage, steepens the edges four times
+N684 D0P PRE0N STAGE0 VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ second stage, steepens the edges four times
+N685 STAGE0 VBNCAL VSS VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ 160 uA
+R682 VDD D0N {1.875k*rscale} $ 0.3 V at 160 uA
+R683 VDD D0P {1.875k*rscale} $ 0.3 V at 160 uA
+N690 PRE45N C45P SLICE45 VSS nmos_lvt nfin=12 asej={12*junction_area} adej={12*junction_area} psej={12*junction_perimeter} pdej={12*junction_perimeter} $ as the six 2-fin gate pairs it replaces, so the ring's load is unchanged
+N691 PRE45P C45N SLICE45 VSS nmos_lvt nfin=12 asej={12*junction_area} adej={12*junction_area} psej={12*junction_perimeter} pdej={12*junction_perimeter} $ as the six 2-fin gate pairs it replaces, so the ring's load is unchanged
+N692 SLICE45 VBNCAL VSS VSS nmos_lvt nfin=6 asej={6*junction_area} adej={6*junction_area} psej={6*junction_perimeter} pdej={6*junction_perimeter} $ 60 uA, as six gate tails
+R690 VDD PRE45N {5k*rscale} $ 0.3 V at 60 uA
+R691 VDD PRE45P {5k*rscale} $ 0.3 V at 60 uA
+N693 D45N PRE45P STAGE45 VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ second stage, steepens the edges four times
+N694 D45P PRE45N STAGE45 VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ second stage, steepens the edges four times
+N695 STAGE45 VBNCAL VSS VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ 160 uA
+R692 VDD D45N {1.875k*rscale} $ 0.3 V at 160 uA
+R693 VDD D45P {1.875k*rscale} $ 0.3 V at 160 uA
+N700 PRE90N C90P SLICE90 VSS nmos_lvt nfin=12 asej={12*junction_area} adej={12*junction_area} psej={12*junction_perimeter} pdej={12*junction_perimeter} $ as the six 2-fin gate pairs it replaces, so the ring's load is unchanged
+N701 PRE90P C90N SLICE90 VSS nmos_lvt nfin=12 asej={12*junction_area} adej={12*junction_area} psej={12*junction_perimeter} pdej={12*junction_perimeter} $ as the six 2-fin gate pairs it replaces, so the ring's load is unchanged
+N702 SLICE90 VBNCAL VSS VSS nmos_lvt nfin=6 asej={6*junction_area} adej={6*junction_area} psej={6*junction_perimeter} pdej={6*junction_perimeter} $ 60 uA, as six gate tails
+R700 VDD PRE90N {5k*rscale} $ 0.3 V at 60 uA
+R701 VDD PRE90P {5k*rscale} $ 0.3 V at 60 uA
+N703 D90N PRE90P STAGE90 VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ second stage, steepens the edges four times
+N704 D90P PRE90N STAGE90 VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ second stage, steepens the edges four times
+N705 STAGE90 VBNCAL VSS VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ 160 uA
+R702 VDD D90N {1.875k*rscale} $ 0.3 V at 160 uA
+R703 VDD D90P {1.875k*rscale} $ 0.3 V at 160 uA
+N710 PRE135N C135P SLICE135 VSS nmos_lvt nfin=12 asej={12*junction_area} adej={12*junction_area} psej={12*junction_perimeter} pdej={12*junction_perimeter} $ as the six 2-fin gate pairs it replaces, so the ring's load is unchanged
+N711 PRE135P C135N SLICE135 VSS nmos_lvt nfin=12 asej={12*junction_area} adej={12*junction_area} psej={12*junction_perimeter} pdej={12*junction_perimeter} $ as the six 2-fin gate pairs it replaces, so the ring's load is unchanged
+N712 SLICE135 VBNCAL VSS VSS nmos_lvt nfin=6 asej={6*junction_area} adej={6*junction_area} psej={6*junction_perimeter} pdej={6*junction_perimeter} $ 60 uA, as six gate tails
+R710 VDD PRE135N {5k*rscale} $ 0.3 V at 60 uA
+R711 VDD PRE135P {5k*rscale} $ 0.3 V at 60 uA
+N713 D135N PRE135P STAGE135 VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ second stage, steepens the edges four times
+N714 D135P PRE135N STAGE135 VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ second stage, steepens the edges four times
+N715 STAGE135 VBNCAL VSS VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ 160 uA
+R712 VDD D135N {1.875k*rscale} $ 0.3 V at 160 uA
+R713 VDD D135P {1.875k*rscale} $ 0.3 V at 160 uA
+N720 VDD D0P DUMMY0 VSS nmos_lvt nfin=32 asej={32*junction_area} adej={32*junction_area} psej={32*junction_perimeter} pdej={32*junction_perimeter} $ four gate pairs' load, so every slicer drives six
+N721 VDD D0N DUMMY0 VSS nmos_lvt nfin=32 asej={32*junction_area} adej={32*junction_area} psej={32*junction_perimeter} pdej={32*junction_perimeter} $ four gate pairs' load, so every slicer drives six
+N722 DUMMY0 VBNCAL VSS VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ 160 uA, as four gate tails
+N730 VDD D90P DUMMY90 VSS nmos_lvt nfin=32 asej={32*junction_area} adej={32*junction_area} psej={32*junction_perimeter} pdej={32*junction_perimeter} $ four gate pairs' load, so every slicer drives six
+N731 VDD D90N DUMMY90 VSS nmos_lvt nfin=32 asej={32*junction_area} adej={32*junction_area} psej={32*junction_perimeter} pdej={32*junction_perimeter} $ four gate pairs' load, so every slicer drives six
+N732 DUMMY90 VBNCAL VSS VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ 160 uA, as four gate tails
+* SLICER WIRE LOADS
+Cs0 PRE0P VSS {cwire*cscale}
+Cs1 PRE0N VSS {cwire*cscale}
+Cs2 D0P VSS {cwire*cscale}
+Cs3 D0N VSS {cwire*cscale}
+Cs4 PRE45P VSS {cwire*cscale}
+Cs5 PRE45N VSS {cwire*cscale}
+Cs6 D45P VSS {cwire*cscale}
+Cs7 D45N VSS {cwire*cscale}
+Cs8 PRE90P VSS {cwire*cscale}
+Cs9 PRE90N VSS {cwire*cscale}
+Cs10 D90P VSS {cwire*cscale}
+Cs11 D90N VSS {cwire*cscale}
+Cs12 PRE135P VSS {cwire*cscale}
+Cs13 PRE135N VSS {cwire*cscale}
+Cs14 D135P VSS {cwire*cscale}
+Cs15 D135N VSS {cwire*cscale}
+Cs16 SLICE0 VSS {cwire*cscale}
+Cs17 STAGE0 VSS {cwire*cscale}
+Cs18 SLICE45 VSS {cwire*cscale}
+Cs19 STAGE45 VSS {cwire*cscale}
+Cs20 SLICE90 VSS {cwire*cscale}
+Cs21 STAGE90 VSS {cwire*cscale}
+Cs22 SLICE135 VSS {cwire*cscale}
+Cs23 STAGE135 VSS {cwire*cscale}
 * ERR PATHS
 Xerr0 E0P E0N ERRCAL0P ERRCAL0N SUME DUMPE NBIAS TRIM0 TRIM1 TRIM2 PDEN PDENB CALEN CALENB VDD VSS rx_gm_err_path
 Xerr1 E1P E1N ERRCAL1P ERRCAL1N SUME DUMPE NBIAS TRIM0 TRIM1 TRIM2 PDEN PDENB CALEN CALENB VDD VSS rx_gm_err_path
@@ -219,7 +289,8 @@ N517 SUMF MODE0B VDD VDD pmos_lvt nfin=1 asej={1*junction_area} adej={1*junction
 R520 VDD SRCCP {13k*rscale} $ 0.13 V, degeneration plus bottom drain of the push mirror
 N520 VCP VCP SRCCP VDD pmos_sram nfin=32 asej={32*junction_area} adej={32*junction_area} psej={32*junction_perimeter} pdej={32*junction_perimeter} $ cascode density at 10 uA
 N521 VCP MODE0B SINKCP VSS nmos_lvt nfin=2 asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter} $ removes the bias load in FLL and HOLD
-N522 SINKCP VBN VSS VSS nmos_lvt nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter} $ 10 uA from VBN
+N522 SINKCP VBN SINKCPSOURCE VSS nmos_lvt nfin=4 asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter} $ 10 uA from VBN, four fins and degeneration, as N130, because one fin's draw moved the push ratio 11%
+R523 SINKCPSOURCE VSS {10k*rscale} $ 0.1 V degeneration
 N523 VCP MODE0B VDD VDD pmos_lvt nfin=2 asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter} $ turns the reference push cascode off in FLL and HOLD
 C520 VCP VSS {200f*cscale} $ holds the cascode gate against kick-back
 N524 VCN PBIAS SVCN VDD pmos_lvt nfin=8 asej={8*junction_area} adej={8*junction_area} psej={8*junction_perimeter} pdej={8*junction_perimeter} $ 10 uA into the NMOS cascode bias
@@ -239,7 +310,8 @@ C521 VCN VSS {200f*cscale} $ holds the cascode gate against kick-back
 R530 VDD SRCCPOUT {12.3k*rscale} $ R520 less the sense current's drop at OUT = 0.35 V
 N530 VCPOUT VCPOUT SRCCPOUT VDD pmos_sram nfin=32 asej={32*junction_area} adej={32*junction_area} psej={32*junction_perimeter} pdej={32*junction_perimeter} $ as the reference bias
 N531 VCPOUT MODE0B SINKCPOUT VSS nmos_lvt nfin=2 asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter} $ removes the bias load in FLL and HOLD
-N532 SINKCPOUT VBN VSS VSS nmos_lvt nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter} $ 10 uA from VBN
+N532 SINKCPOUT VBN SINKCPOUTSOURCE VSS nmos_lvt nfin=4 asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter} $ 10 uA from VBN, four fins and degeneration, as N522
+R539 SINKCPOUTSOURCE VSS {10k*rscale} $ 0.1 V degeneration
 N533 VCPOUT MODE0B VDD VDD pmos_lvt nfin=2 asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter} $ turns the output push cascode off in FLL and HOLD
 C530 VCPOUT VSS {200f*cscale} $ holds the cascode gate against kick-back
 N534 PUSHDRAIN OUT PUSHSENSE VSS nmos_slvt nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter} $ 0.5 uA rising with OUT, SLVT to stay on at OUT = 0.20 V
@@ -332,4 +404,6 @@ Cw74 SRCCNOUT VSS {cwire*cscale}
 Cw75 PULLSENSE VSS {cwire*cscale}
 Cw76 PUSHDRAIN VSS {cwire*cscale}
 Cw77 PULLDRAIN VSS {cwire*cscale}
+Cw78 SINKCPSOURCE VSS {cwire*cscale}
+Cw79 SINKCPOUTSOURCE VSS {cwire*cscale}
 .ends

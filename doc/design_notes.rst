@@ -620,21 +620,67 @@ Stream bench settling counted in time
 * Fix. None was needed once the ring ran at 4 GHz again. The settling time
   stays a fixed time, which holds only near 4 GHz.
 
-Mismatch of the low-leakage gm stage beyond the trim
-----------------------------------------------------
+CAL pulses set by the gate's own small devices
+----------------------------------------------
 
-* Failure. Over the trim bench's 10 seeds, the worst seed stays 28.0%,
+* Failure. Over the trim bench's 10 seeds, the worst seed stayed 28.0%,
   26.3% and 29.5% from balance after the search at tt, ss_hot and ff_cold,
-  against 5%, and several seeds end at an end code with CAL_FAIL. The pd
-  bench at each seed's code locks up to 0.259 UI from the data centre at tt,
-  and at ss_hot one seed's net charge keeps its sign over the whole sweep.
-* Cause. Not isolated yet. The mismatch that the trim must correct lies
-  beyond its reach of 14%, and the nominal stage with the same detector
-  locks at 0.019 to 0.079 UI, so the spread comes from the threshold draws
-  of 20 mV / sqrt(nfin). The low-leakage output carries its currents in
-  devices of few fins, which are the first suspects.
-* Fix. Not made yet. The rows charge_mismatch and lock_offset stand in
-  ``signoff/pending`` with these figures.
+  against 5%, and four seeds ended at code 7 with CAL_FAIL. The pd bench at
+  each seed's code locked up to 0.259 UI from the data centre at tt.
+* Cause. We reran the CAL and PD decks of seed 2 at tt with the threshold
+  draws kept on one group of devices at a time. The CAL gates' draws moved
+  the CAL charge by -3.0 fC a ring period, six trim steps, and the PD charge
+  not at all, so the search balanced an error that PD never sees. Most of it
+  came from the gate's 2-fin buffer pair, which decided on an AND output that
+  10 uA moved slowly through 22.5 kohm. The mirrors' draws moved CAL and PD
+  alike, by 15%, which is what the trim is for.
+* First fix. An 8-fin buffer at 80 uA into 3.75 kohm, with AND loads of 32.5
+  and 10 kohm, cut seed 2's gate shift to -1.11 fC. The trim then left 14.7%,
+  20.6% and 13.1%, and the pd bench 0.184 UI at tt. Buffers of 12 or 16 fins
+  gained under 0.3 ps, because the larger gate slows the AND output as much as
+  its offset falls. The 2-fin input pairs on the ring, about 2 ps an edge each,
+  were left.
+* Fix kept. A two-stage slicer of 12 and 16 fins on each ring phase now feeds
+  every gate, in place of the dummy pairs, so each phase still sees 12 fins
+  and the band frequencies stay as they were. A slicer's offset delays one edge
+  of its phase and advances the other, and each phase opens as many pulses of a
+  path kind as it closes, so the offset cancels in the summed ERR and REF
+  charge. The gates then take 8-fin pairs at 40 uA and a 16-fin buffer at
+  160 uA, and the stage draws about 3 mA more, in CAL only. The trim bench then
+  left 5.64% at tt, with one seed at code 7, and 5.02% at ss_hot.
+
+Push ratio moved by a one-fin bias source
+-----------------------------------------
+
+* Failure. With the CAL gates fixed, the worst seed still needed more than the
+  trim's range at tt, and the mismatch that the trim must correct had a spread
+  of about 8% over the seeds.
+* Cause. The same split on seed 2's PD deck put 11% of its mismatch on the
+  bias branch of the reference push cascode. Its 10 uA sink from VBN was one
+  fin without degeneration, so a 23 mV draw moved VCP, the drain of the push
+  mirror's reference device and with it the mirror's ratio. The output
+  cascode's own sink, N532, was built the same way.
+* Fix. Both sinks now have four fins and 10 kohm of degeneration, as the
+  PBIAS reference N130 has, for the same 10 uA.
+
+Trim range at ff_cold
+---------------------
+
+* Failure. With the CAL gates and the bias sinks fixed, the trim bench left
+  2.83%, 3.93% and 5.60% at tt, ss_hot and ff_cold, and the pd bench 0.087,
+  0.102 and 0.208 UI (sim runs in build/work/lead/v3). At ff_cold seed 1
+  ends at code 7 with CAL_FAIL, 5.6% short of balance.
+* Cause. Push runs about a step short of pull at ff_cold with no mismatch,
+  so the seeds' codes crowd the top of the range there (mean 5.7, against
+  4.7 at tt and 3.5 at ss_hot), and the trim's 14% either side leaves no room
+  for a seed 1.8 sigma out.
+* Attempt. A main ERR tail of 45 fins in place of 43, one step more push,
+  gave 3.02% and 3.78% at tt and ss_hot (build/work/lead/v4), but seed 1's
+  PD deck at ff_cold then found no operating point, with every gmin and
+  source stepping failing. We kept 43 fins, and charge_mismatch and
+  lock_offset stand in ``signoff/pending`` with the figures above. Recentring
+  the range, or widening it, needs that convergence failure understood
+  first.
 
 Model bench stopped by a closed front end
 -----------------------------------------

@@ -320,22 +320,24 @@ def test_ring_deck_raises_vfine_at_the_fine_point_only(monkeypatch):
         assert points[1::2] == levels
 
 
+PHASES = {f"C{phase}{side}" for phase in (0, 45, 90, 135) for side in "PN"}
+
+
 def phase_loads(text):
-    """Phase nodes of each CAL gate and dummy pair device in a netlist, in a sorted list."""
+    """Gate net and fins of each device whose gate is a ring phase, in a sorted list."""
     found = []
     for line in text.splitlines():
         words = line.split()
-        if words and words[-1] == "rx_gm_cal_gate":
-            found.append(tuple(words[1:5]))
-        elif words and words[0] in ("N680", "N681", "N690", "N691"):
-            found.append((words[2],))
+        if len(words) > 6 and words[0][0] in "Nn" and words[2] in PHASES:
+            found.append((words[2], words[6]))
     return sorted(found)
 
 
 def test_ring_load_carries_the_gm_stage_cal_inputs():
     stage = pathlib.Path(__file__).resolve().parents[1] / "circuits" / "rx_gm_stage.sp"
     expected = phase_loads(stage.read_text())
-    assert len(expected) == 12
+    # one 12-fin slicer pair on each phase
+    assert expected == sorted((phase, "nfin=12") for phase in PHASES)
     assert phase_loads(blocks.ring_load()) == expected
     # the CAL deck brings the whole gm stage instead
     assert phase_loads(blocks.ring_load(cal_inputs=False)) == []
@@ -346,7 +348,7 @@ def test_ring_deck_loads_the_ring_once(monkeypatch):
     deck = blocks.ring_deck(range(4), "ring.txt")
     assert deck.count("rx_ring") == 1
     assert deck.count("rx_clock_buffer") == 1
-    assert deck.count("rx_gm_cal_gate") == 8
+    assert len(phase_loads(deck)) == 8
     assert "CCAL" not in deck
 
 def test_detector_windows_hold_one_pattern():
