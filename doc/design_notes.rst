@@ -697,3 +697,18 @@ Model bench stopped by a closed front end
   buffer output crosses the latch's offset before the logic acquires, and
   prints the eye, the statistical eye and the jitter tolerance as zero when it
   does not. The same fault at ss_hot then gives 0 UIpp against 0.35 UIpp.
+
+Leakage deck without an operating point at ff_cold
+--------------------------------------------------
+
+* Failure. With the CAL phase slicers in the gm stage, the leakage bench at
+  ff_cold ran past its 20 minutes in the ``.ci/run`` of commit 7bca437. The
+  room-temperature deck of seed 3 found no operating point: dynamic and true
+  gmin stepping and source stepping all failed, and the transient operating
+  point crept on for the rest of the time.
+* Cause. The slicers' tail and output nodes, idle outside CAL, hang on
+  devices that are off, which the tight current tolerance of the deck
+  (abstol 1e-15) cannot resolve.
+* Fix. The leakage decks add a 1e13 ohm shunt on every node, at most 70 fA at
+  the capacitor node against the row's 250 pA. The same deck then found all
+  twelve operating points within 150 s.

@@ -165,8 +165,8 @@ Cases of the second reading
      - Measure the mismatch at 0.20 and 0.50 V with the code found at VREF,
        and keep the currents equal as VCTRL moves.
      - gm bench (own row gm_ratio_spread, at most 1%): the ratio spreads at
-       most 0.26, 0.53 and 0.49 points over OUT = 0.30 to 0.40 V at tt,
-       ss_hot and ff_cold, worst code. The centring path holds VCTRL at
+       most 0.25, 0.64 and 0.54 points over OUT = 0.30 to 0.40 V at tt,
+       ss_hot and ff_cold, worst code (the ``.ci/run`` of commit 7bca437). The centring path holds VCTRL at
        VREF in TRACK (L7).
    * - S4
      - The pd bench leaves out mismatch and the trim residual, which can add
@@ -175,8 +175,9 @@ Cases of the second reading
      - Run pd over fixed mismatch seeds with the trim code that the search
        finds for each.
      - pd bench over 10 fixed seeds, each at the code that the search
-       finds for it, worst of CKI and CKQ, at VREF with 0.20 and 0.50 V
-       printed beside it.
+       finds for it, worst of CKI and CKQ, at VREF, with the seed worst at
+       VREF also run at 0.20 and 0.50 V. It locks at 0.087, 0.102 and
+       0.208 UI at tt, ss_hot and ff_cold, listed as lock_offset (L4).
    * - S5
      - A sign-only search with 4% steps can keep 5.5% mismatch.
      - moderate
@@ -185,9 +186,9 @@ Cases of the second reading
      - The logic keeps the lowest code at which push wins during CAL, the
        rule that goes with the half-step imbalance (rx_updn_cal, logic
        bench). The gm stage adds one tail fin to each ERR path in CAL only,
-       0.43 to 0.47 of a step (gm bench, cal_imbalance_pct). The trim bench
-       shows that the stage's mismatch over seeds exceeds the trim range
-       (see L5), and charge_mismatch stands in ``signoff/pending``.
+       0.44 to 0.48 of a step (gm bench, cal_imbalance_pct). With the
+       search rule and the imbalance, nine of ten seeds end within 4% of
+       balance at every corner (trim bench, see L4).
 
 Findings of the review of the first lane
 ----------------------------------------
@@ -242,11 +243,13 @@ shaped the fixes of L4, L6 and L7 in the plan.
      - serious
      - Trim found and used at VREF, with the centring path holding VCTRL
        there.
-     - Still open for charge_mismatch. The trim is found and used at VREF,
-       the ratio holds within 1% about VREF (S3), and the centring path
-       returns VCTRL to VREF (L7). The trim bench finds the worst seed 28%
-       and 26% from balance after trim at tt and ss_hot, beyond the trim's
-       reach, so charge_mismatch stands in ``signoff/pending``.
+     - Still open at ff_cold, listed as charge_mismatch and lock_offset.
+       The trim is found and used at VREF, the ratio holds within 1% about
+       VREF (S3), and the centring path returns VCTRL to VREF (L7). With the
+       CAL pulses from shared phase slicers, the trim bench leaves 2.83%,
+       3.93% and 5.60% after the search at tt, ss_hot and ff_cold, and the
+       pd bench locks at 0.087, 0.102 and 0.208 UI (the ``.ci/run`` of
+       commit 7bca437). At ff_cold one seed lies beyond the trim's reach.
    * - L5
      - The pd and gm benches measure where the loop never runs.
      - serious
@@ -256,9 +259,9 @@ shaped the fixes of L4, L6 and L7 in the plan.
        every device of the gm stage, filter and comparator (and of the
        detector in pd), the CAL gates driven by rx_ring with its real load,
        the logic's search rule in ``caulix/calibration.py`` checked against
-       rx_updn_cal in Icarus. The trim bench shows the low-leakage stage's
-       few-fin mirrors mismatching by up to 28% at tt, which no code of the
-       trim corrects. Still open, listed as charge_mismatch.
+       rx_updn_cal in Icarus. Fixed as benches. They showed the CAL gates'
+       own small devices moving the CAL charge by up to six trim steps that
+       PD never sees, which the shared phase slicers removed (see L4).
    * - L6
      - 10.9 nA of leakage onto VCTRL at ss_hot, 40 times the bound.
      - serious
@@ -299,13 +302,13 @@ shaped the fixes of L4, L6 and L7 in the plan.
 CPU time of the benches
 -----------------------
 
-CPU minutes a corner in the ``.ci/run`` of commit 0fd70dd in a fresh clone
-with an empty HOME, on 8 cores with every core busy. The lane and model
-figures are the CPU time of the bench's child processes, which the bench
-prints. The whole run took 24.0 minutes of wall time and 145 CPU minutes,
-22.7 minutes of which in the sign-off run. The ``.ci/run`` of commit b2fc6af,
-whose stream bench reads its CPU time from the ngspice processes rather than
-from their logs, took 22.7 minutes of wall time.
+CPU minutes a corner in the ``.ci/run`` of commit 7bca437 in a fresh clone
+with an empty HOME, on 8 cores with every core busy and a second sign-off run
+at low priority beside it. The lane and model figures are the CPU time of the
+bench's child processes, and the pd, trim and offset figures that of their
+ngspice processes, as each bench prints them. The whole run took 64 minutes
+of wall time, against about 51 for the ``.ci/run`` of commit 13484f4 with
+lighter load beside it, and the 30 minutes that CI aims at.
 
 .. list-table::
    :header-rows: 1
@@ -315,27 +318,39 @@ from their logs, took 22.7 minutes of wall time.
      - ss_hot
      - ff_cold
    * - lane (block decks, acquisition on the model, two probes, 20 ns deck)
-     - 21.3
-     - 20.4
-     - 22.6
+     - 20.5
+     - 19.0
+     - 22.3
    * - of which the block decks
-     - 7.6
-     - 7.4
-     - 7.9
+     - 6.3
+     - 6.2
+     - 7.1
    * - model (block decks, acquisition, jitter tolerance sweep)
-     - 7.4
      - 7.3
-     - 7.7
+     - 7.3
+     - 8.1
+   * - pd (10 seeds, search, detector at VREF, worst seed at 0.20 and 0.50 V)
+     - 19.1
+     - 18.2
+     - 19.7
+   * - trim (10 seeds, search, PD charge at three OUT levels)
+     - 12.3
+     - 11.1
+     - 13.4
+   * - offset (30 seeds)
+     - 2.8
+     - 2.7
+     - 3.5
    * - stream (ring probe and data path), CPU time of its ngspice processes in the ``.ci/run`` of commit b2fc6af
      - 4.9
      - 4.5
      - 5.3
-   * - logic (27 cases and the reset test, once)
-     - 6.8
+   * - logic (cases and the reset test, once)
+     - 8.8
      -
      -
 
-The lane misses its 20 CPU minutes by up to 2.6 when every core is busy.
+The lane misses its 20 CPU minutes by up to 2.3 when every core is busy.
 Separate runs on a lighter machine took 18.4 to 20.4. The second probe, which
 the ring table's offset forces (R7), costs about two of them, and the lane
 cost stays in ``signoff/pending``.

@@ -32,7 +32,7 @@ Every figure below comes from a simulation of the schematic (transistors,
 with estimated wire loads and no layout), from the link model with block
 figures simulated at the same corner, from the channel model, or from the
 logic in Icarus. The run "sign-off" is `signoff run signoff/caulix.toml`
-inside `.ci/run` in a fresh clone of commit 0fd70dd, and "sim" is
+inside `.ci/run` in a fresh clone of commit 7bca437, and "sim" is
 `signoff sim signoff/caulix.toml BENCH --corner C` on the commit named.
 Rows of the specification that are not met or not built stand in
 `signoff/pending` with their reasons.
@@ -48,16 +48,17 @@ its loop closed.
 |---|---|---|---|---|---|---|
 | PRBS7 errors through the channel | 0 | 0 | 0 | 0 | sign-off (lane) | schematic |
 | PRBS7 bits compared | at least 127 | 224 | 224 | 224 | sign-off (lane) | schematic |
-| Energy of the lane | at most 2.5 pJ/bit | 1.34 pJ/bit (30.6 mA) | 1.06 pJ/bit (25.5 mA) | 1.71 pJ/bit (37.3 mA) | sign-off (lane) | schematic |
-| Band and trim found by the logic on the model | | 3, 5 | 5, 4 | 2, 5 | sign-off (lane) | model and RTL |
-| Acquisition time on the model, RESET to LOCKED | | 338 us | 304 us | 470 us | sign-off (lane) | model and RTL |
-| Hand-over error of the model's VCTRL | 1 mV in the plan | 2.2 mV | 4.4 mV | 2.1 mV | sign-off (lane) | schematic |
-| The same after one step and a second probe | | -0.02 mV | -0.04 mV | -0.20 mV | sign-off (lane) | schematic |
-| Mean phase error over the compared bits | | -0.014 UI | +0.038 UI | +0.012 UI | sign-off (lane) | schematic |
-| Latency, pad to DOUT sample | | 30.1 UI | 30.5 UI | 29.9 UI | sign-off (lane) | schematic |
-| Eye width at the buffer output | | 0.763 UI | 0.758 UI | 0.769 UI | sign-off (lane) | schematic |
-| The same in the model | | 0.776 UI | 0.768 UI | 0.784 UI | sign-off (lane) | model |
-| Model against transistor eye width | at most 20% | 1.6% | 1.3% | 2.1% | sign-off (lane) | model and schematic |
+| Energy of the lane | at most 2.5 pJ/bit | 1.35 pJ/bit (31.0 mA) | 1.08 pJ/bit (26.0 mA) | 1.73 pJ/bit (37.7 mA) | sign-off (lane) | schematic |
+| Band and trim found by the logic on the model | | 3, 4 | 3, 3 | 6, 5 | sign-off (lane) | model and RTL |
+| Acquisition time on the model, RESET to LOCKED | | 420 us | 442 us | 363 us | sign-off (lane) | model and RTL |
+| Hand-over error of the model's VCTRL | 1 mV in the plan | 6.6 mV | 2.4 mV | 5.9 mV | sign-off (lane) | schematic |
+| The same after one step and a second probe | | 0.07 mV | 0.09 mV | -0.39 mV | sign-off (lane) | schematic |
+| VFINE against the model's value at the hand-over | | -0.25 mV | -0.23 mV | -0.33 mV | sign-off (lane) | schematic |
+| Mean phase error over the compared bits | | +0.064 UI | +0.043 UI | +0.057 UI | sign-off (lane) | schematic |
+| Latency, pad to DOUT sample | | 30.5 UI | 31.0 UI | 30.2 UI | sign-off (lane) | schematic |
+| Eye width at the buffer output | | 0.756 UI | 0.749 UI | 0.762 UI | sign-off (lane) | schematic |
+| The same in the model | | 0.767 UI | 0.757 UI | 0.779 UI | sign-off (lane) | model |
+| Model against transistor eye width | at most 20% | 1.5% | 1.1% | 2.1% | sign-off (lane) | model and schematic |
 
 ### Link model
 
@@ -67,10 +68,10 @@ silent in transient, and a short run proves no low error rate.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run | Source |
 |---|---|---|---|---|---|---|
-| Jitter tolerance at 20 MHz, estimated 1e-12 | at least 0.35 UIpp | 0.78 UIpp | 0.76 UIpp | 0.89 UIpp | sign-off (model) | model |
-| Statistical eye width, estimated 1e-12 (stretch) | at least 0.45 UI | 0.507 UI | 0.504 UI | 0.511 UI | sign-off (model) | model |
-| Proportional bandwidth and damping | 19 MHz, 1.2 in the plan | 29.6 MHz, 1.45 | 24.1 MHz, 1.47 | 30.2 MHz, 1.28 | sign-off (model) | model |
-| Detector gain at 0.5 transition density | about 20 uA/UI | 22.2 uA/UI | 21.3 uA/UI | 21.9 uA/UI | sign-off (model) | model from schematic |
+| Jitter tolerance at 20 MHz, estimated 1e-12 | at least 0.35 UIpp | 0.64 UIpp | 0.66 UIpp | 0.61 UIpp | sign-off (model) | model |
+| Statistical eye width, estimated 1e-12 (stretch) | at least 0.45 UI | 0.497 UI | 0.491 UI | 0.504 UI | sign-off (model) | model |
+| Proportional bandwidth and damping | 19 MHz, 1.2 in the plan | 18.4 MHz, 1.14 | 19.3 MHz, 1.31 | 18.1 MHz, 0.99 | sign-off (model) | model |
+| Detector gain at 0.5 transition density | about 20 uA/UI | 19.4 uA/UI | 19.0 uA/UI | 19.9 uA/UI | sign-off (model) | model from schematic |
 
 ### Logic
 
@@ -85,15 +86,23 @@ silent in transient, and a short run proves no low error rate.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run | Source |
 |---|---|---|---|---|---|---|
-| Static phase offset of the lock point (magnitude) | at most 0.1 UI | 0.014 UI | 0.007 UI | 0.045 UI | sign-off (pd) | schematic |
-| Detector gain at 0.5 transition density | about 20 uA/UI | 22.0 uA/UI | 22.3 uA/UI | 21.1 uA/UI | sign-off (pd) | schematic |
+| Input offset of buffer and latch, mean magnitude plus 3 sigma, 30 seeds | at most 20 mV | 9.44 mV | 11.49 mV | 8.44 mV | sign-off (offset) | schematic |
+| UP/DN charge mismatch after the search, worst of 10 seeds | at most 5% | 2.83% | 3.93% | 5.60% (unmet) | sign-off (trim) | schematic |
+| The same at OUT = 0.20 and 0.50 V, before centring | | 4.33%, 3.71% | 8.20%, 6.93% | 4.67%, 6.35% | sign-off (trim) | schematic |
+| Static phase offset of the lock point, worst of 10 seeds at their codes | at most 0.1 UI | 0.087 UI | 0.102 UI (unmet) | 0.208 UI (unmet) | sign-off (pd) | schematic |
+| The same for the worst seed at OUT = 0.20 and 0.50 V, before centring | | 0.086, 0.086 UI | 0.081, 0.157 UI | 0.220, 0.195 UI | sign-off (pd) | schematic |
+| Detector gain at 0.5 transition density, least of 10 seeds | about 20 uA/UI | 18.6 uA/UI | 17.5 uA/UI | 19.0 uA/UI | sign-off (pd) | schematic |
 | Data path on the real ring's clocks, PRBS7 errors (own row) | 0 | 0 of 144 | 0 of 144 | 0 of 144 | sign-off (stream) | schematic |
-| Net leakage onto the loop capacitor, FLL and HOLD, 5 seeds (own row) | at most 0.25 nA | 0.137 nA (with 105 C) | 0.193 nA | 0.095 nA | sign-off (leakage) | schematic |
-| Ring coverage, low end | at most 3.8 GHz | 3.18 GHz | 2.98 GHz | 3.24 GHz | sign-off (ring) | schematic |
-| Ring coverage, high end | at least 4.2 GHz | 5.39 GHz | 4.52 GHz | 6.54 GHz | sign-off (ring) | schematic |
-| Least band overlap, in percent of a step | at least 30% | 74% | 53% | 93% | sign-off (ring) | schematic |
-| Largest band step | at most 300 MHz | 283 MHz | 196 MHz | 444 MHz | sign-off (ring) | schematic |
-| Ring gain in band 4 | about 1.5 GHz/V | 1.68 GHz/V | 1.05 GHz/V | 2.66 GHz/V | sign-off (ring) | schematic |
+| Net leakage onto the loop capacitor, FLL and HOLD, 5 seeds (own row) | at most 0.25 nA | 0.136 nA (with 105 C) | 0.191 nA | 0.095 nA (sim) | sign-off (leakage) | schematic |
+| Fine capacitor's leakage at 105 C against one centring step (own row) | at most 0.1 | 0.020 | 0.044 | 0.010 (sim) | sign-off (leakage) | schematic |
+| Largest centring step on VFINE (own row) | at most 0.3 mV | 0.154 mV | 0.154 mV | 0.160 mV | sign-off (centring) | schematic |
+| Ring coverage, low end | at most 3.8 GHz | 3.56 GHz | 3.69 GHz | 3.31 GHz | sign-off (ring) | schematic |
+| Ring coverage, high end | at least 4.2 GHz | 4.52 GHz | 4.54 GHz | 4.30 GHz | sign-off (ring) | schematic |
+| Least band overlap, in percent of a step | at least 30% | 533% | 567% | 490% | sign-off (ring) | schematic |
+| Largest band step | at most 300 MHz | 81 MHz | 70 MHz | 87 MHz | sign-off (ring) | schematic |
+| Local gain within a band, least and most, and their ratio (own row, ratio at most 2) | | 1.19 to 2.15 GHz/V, 1.54 | 1.14 to 1.80 GHz/V, 1.46 | 0.97 to 1.89 GHz/V, 1.55 | sign-off (ring) | schematic |
+| VFINE used to hold 4 GHz from -40 to 105 C, of its half range (own row) | at most 83% | 17% | 33% | 13% | sign-off (ring) | schematic |
+| gm stage ratio spread over OUT = 0.30 to 0.40 V, worst code (own row) | at most 1% | 0.25% | 0.64% | 0.54% | sign-off (gm) | schematic |
 | Channel loss at 8 GHz | at least 4 dB | 6.49 dB | | | sign-off (channel) | channel model |
 | Nyquist swing at the pad | at most 152 mVppd | 146.7 mVppd | | | sign-off (channel) | channel model |
 | Ladder pulse response against the inverse FFT of S21 | | 0.04% | | | sign-off (channel) | channel model |
@@ -107,9 +116,17 @@ silent in transient, and a short run proves no low error rate.
 | Buffer output for 150 mVppd at the pads | at least 300 mVppd | 390 mVppd | | | sim (buffer), commit 0c658ca | schematic |
 | Latch swing, clock to Q, wrong decisions | at least 0.3 V | 0.40 V, 7.6 ps, 0 of 127 | | | sim (latch), commit 0c658ca | schematic |
 
-The offset and trim benches, the logic's flow and the planted faults are
-later parts of the work and stand in `signoff/pending`, with the review
-findings that they close.
+The leakage figures at ff_cold come from a sim run of the leakage bench
+with the node shunt that its decks now carry, after the sign-off run of
+commit 7bca437 ran past the bench's 20 minutes there (design notes).
+
+charge_mismatch and lock_offset miss at ff_cold, where one seed lies beyond
+the trim's reach, and lock_offset also at ss_hot. Both stand in
+`signoff/pending`, as do the logic's flow, two of the four planted faults
+and the margin run at doubled wire loads where it is not committed. The two
+planted circuit faults (`tests/faults/`) are caught in the sign-off run: the
+fine capacitor written 2.4 pF moves centring_step, and one buffer load
+written 1500 ohm moves the model's jitter tolerance.
 
 ![Channel loss](doc/channel_loss.png)
 
