@@ -60,3 +60,59 @@ WIRES_RUNS = sign-off runs of commit $(shell git rev-parse --short HEAD) with wi
 wires: venv
 	-signoff run signoff/caulix.toml -D wire_load=doubled --only spec --out build/signoff/caulix-wires
 	$(PYTHON) -m caulix.margins build/signoff/caulix/spec/values.csv build/signoff/caulix-wires/spec/values.csv "$(WIRES_RUNS)"
+
+# CROSSED CORNERS
+# Each block's shortest bench, outside CI, at the crossings of process, supply, temperature and
+# passives that the specification's ranges allow beyond the locked corners, and at the nearest
+# locked ones. signoff sim --at refuses rscale and cscale for a deck that does not name them, so a
+# development configuration adds four corners to the project's own. Run with make -j2 crossed.
+CROSSED_DIR := build/crossed
+CROSSED_BENCHES := buffer latch retimer divider demux xor_and clock_buffer gm centring offset leakage ring
+CROSSED_CORNERS := ss_hot ss_cold ss_fast_passives ff_cold ff_hot ff_slow_passives
+CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),crossed/$(bench)/$(corner)))
+
+define CROSSED_CONFIG
+include = "signoff/caulix.toml"
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 0.665
+temp = -40
+params = {rscale = 1.15, cscale = 1.10}
+
+[[corner]]
+name = "ff_hot"
+process = "ff"
+vdd = 0.665
+temp = 105
+params = {rscale = 0.85, cscale = 0.90}
+
+[[corner]]
+name = "ss_fast_passives"
+process = "ss"
+vdd = 0.665
+temp = 105
+params = {rscale = 0.85, cscale = 0.90}
+
+[[corner]]
+name = "ff_slow_passives"
+process = "ff"
+vdd = 0.735
+temp = -40
+params = {rscale = 1.15, cscale = 1.10}
+endef
+
+.PHONY: crossed
+crossed: $(CROSSED_RUNS)
+
+$(CROSSED_DIR):
+	mkdir -p $@
+
+$(CROSSED_DIR)/crossed.toml: signoff/caulix.toml | venv $(CROSSED_DIR)
+	$(file >$@,$(CROSSED_CONFIG))
+
+# A missed row or a failed run is recorded in its log and does not stop the others.
+crossed/%: $(CROSSED_DIR)/crossed.toml
+	-signoff sim $< $(patsubst %/,%,$(dir $*)) --corner $(notdir $*) -j 1 --out $(CROSSED_DIR)/$(subst /,_,$*) \
+	  > $(CROSSED_DIR)/$(subst /,_,$*).txt 2>&1

@@ -299,6 +299,502 @@ shaped the fixes of L4, L6 and L7 in the plan.
      - gm bench, whose figures move by less than 0.25 points at tt with the
        subcircuits.
 
+Crossed corners
+---------------
+
+The locked corners pair slow transistors with 105 C, the low supply and slow
+passives, and fast transistors with -40 C, the high supply and fast passives.
+The specification's ranges (0.7 V within 5%, -40 to 105 C, resistors within
+15% and capacitors within 10%) also allow the four crossings below. We ran
+each block's shortest bench once at each crossing, outside CI, on the
+schematics of commit 7bca437, and at the locked corner of the same process
+for comparison. All figures are from the schematics. The ring, centring,
+offset and data-path benches ran before commit 7bca437, on cells that it
+leaves unchanged, since it changes rx_gm_stage alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - VDD
+     - Temperature
+     - rscale
+     - cscale
+     - Compared with
+   * - ss_cold
+     - ss
+     - 0.665 V
+     - -40 C
+     - 1.15
+     - 1.10
+     - ss_hot
+   * - ff_hot
+     - ff
+     - 0.665 V
+     - 105 C
+     - 0.85
+     - 0.90
+     - ff_cold
+   * - ss_fast_passives
+     - ss
+     - 0.665 V
+     - 105 C
+     - 0.85
+     - 0.90
+     - ss_hot
+   * - ff_slow_passives
+     - ff
+     - 0.735 V
+     - -40 C
+     - 1.15
+     - 1.10
+     - ff_cold
+
+``signoff sim --at`` sets the temperature and the supply. ff_cold with
+``--at vdd=0.665 --at temp=105`` gave the xor_and bench's figures at ff_hot
+to the last digit. It refuses a parameter that a deck does not write itself,
+although the cells apply it ("the deck of bench xor_and never uses
+{rscale}, which this row or its corners set"), and it cannot set the
+process. The runs therefore use a development configuration that includes
+the project's configuration and adds the four corners. It stays outside
+``signoff/`` and the repository, and the Makefile target ``crossed``
+(``make -j2 crossed``) writes it and reruns every bench run of the table.
+
+Results
+~~~~~~~
+
+Run folders are under ``build/work/crossed/``. A row of the project or the
+specification is named with its limit. Elsewhere the figures are those that
+the bench prints to show the block working.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 9 12 22 20 15 12
+
+   * - Block
+     - Bench
+     - Crossing
+     - Figure
+     - Locked corner
+     - Verdict
+     - Run folder
+   * - rx_input_buffer
+     - buffer
+     - ss_cold
+     - 9.99 dB, 455 mVppd
+     - 7.65 dB, 363 mVppd
+     - works
+     - runs/buffer_ss_cold
+   * - rx_input_buffer
+     - buffer
+     - ss_fast_passives
+     - 5.21 dB, 240 mVppd
+     - 7.65 dB, 363 mVppd
+     - works, worse
+     - runs/buffer_ss_fast_passives
+   * - rx_input_buffer
+     - buffer
+     - ff_hot
+     - 7.08 dB, 293 mVppd
+     - 9.97 dB, 392 mVppd
+     - works, worse
+     - runs/buffer_ff_hot
+   * - rx_input_buffer
+     - buffer
+     - ff_slow_passives
+     - 12.36 dB, 579 mVppd, 40.1 GHz
+     - 9.97 dB, 392 mVppd, 53.0 GHz
+     - works
+     - runs/buffer_ff_slow_passives
+   * - rx_latch
+     - latch
+     - ss_cold
+     - swing 0.398 V, track gain 1.28, 0 wrong of 127
+     - 0.331 V, 1.24, 0 of 127
+     - works
+     - runs/latch_ss_cold
+   * - rx_latch
+     - latch
+     - ss_fast_passives
+     - swing 0.240 V, track gain 0.93, 0 wrong of 127
+     - 0.331 V, 1.24, 0 of 127
+     - works, swing under 0.3 V
+     - runs/latch_ss_fast_passives
+   * - rx_latch
+     - latch
+     - ff_hot
+     - swing 0.351 V, track gain 1.10, 0 wrong of 127
+     - 0.451 V, 1.33, 0 of 127
+     - works, worse
+     - runs/latch_ff_hot
+   * - rx_latch
+     - latch
+     - ff_slow_passives
+     - swing 0.481 V, track gain 1.72, 0 wrong of 127
+     - 0.451 V, 1.33, 0 of 127
+     - works
+     - runs/latch_ff_slow_passives
+   * - rx_retimer
+     - retimer
+     - ss_cold
+     - 0 wrong of 128, 322 mV worst
+     - 0 of 128, 252 mV
+     - works
+     - runs/retimer_ss_cold
+   * - rx_retimer
+     - retimer
+     - ss_fast_passives
+     - 36 wrong of 128, all in paths 2 and 3
+     - 0 of 128
+     - fails
+     - runs/retimer_ss_fast_passives
+   * - rx_retimer
+     - retimer
+     - ff_hot
+     - 0 wrong of 128, 277 mV worst
+     - 0 of 128, 372 mV
+     - works, worse
+     - runs/retimer_ff_hot
+   * - rx_retimer
+     - retimer
+     - ff_slow_passives
+     - 0 wrong of 128, 439 mV worst
+     - 0 of 128, 372 mV
+     - works
+     - runs/retimer_ff_slow_passives
+   * - rx_divider
+     - divider
+     - ss_cold
+     - divides 7.2 and 2.2 GHz, duty 48.4%
+     - duty 48.1%
+     - works
+     - runs/divider_ss_cold
+   * - rx_divider
+     - divider
+     - ss_fast_passives
+     - divides 7.2 and 2.2 GHz, duty 48.2%
+     - duty 48.1%
+     - works
+     - runs/divider_ss_fast_passives
+   * - rx_divider
+     - divider
+     - ff_hot
+     - divides 7.2 and 2.2 GHz, duty 48.9%
+     - duty 49.3%
+     - works
+     - runs/divider_ff_hot
+   * - rx_divider
+     - divider
+     - ff_slow_passives
+     - divides 7.2 and 2.2 GHz, duty 49.2%
+     - duty 49.3%
+     - works
+     - runs/divider_ff_slow_passives
+   * - rx_demux
+     - demux
+     - ss_cold
+     - 0 errors of 160, window 234 ps
+     - 0 of 160, 219 ps
+     - works
+     - runs/demux_ss_cold
+   * - rx_demux
+     - demux
+     - ss_fast_passives
+     - 0 errors of 160, window 219 ps
+     - 0 of 160, 219 ps
+     - works
+     - runs/demux_ss_fast_passives
+   * - rx_demux
+     - demux
+     - ff_hot
+     - 0 errors of 160, window 219 ps
+     - 0 of 160, 234 ps
+     - works, worse
+     - runs/demux_ff_hot
+   * - rx_demux
+     - demux
+     - ff_slow_passives
+     - 0 errors of 160, window 234 ps
+     - 0 of 160, 234 ps
+     - works
+     - runs/demux_ff_slow_passives
+   * - rx_xor, rx_and
+     - xor_and
+     - ss_cold
+     - XOR pulse 0.092 V, AND 0.092 V
+     - 0.222 V, 0.283 V
+     - fails
+     - runs_7bca437/xor_and_ss_cold
+   * - rx_xor, rx_and
+     - xor_and
+     - ss_fast_passives
+     - XOR pulse 0.237 V, AND 0.283 V
+     - 0.222 V, 0.283 V
+     - as ss_hot
+     - runs_7bca437/xor_and_ss_fast_passives
+   * - rx_xor, rx_and
+     - xor_and
+     - ff_hot
+     - XOR pulse 0.334 V, AND 0.358 V
+     - 0.305 V, 0.318 V
+     - works
+     - runs_7bca437/xor_and_ff_hot
+   * - rx_xor, rx_and
+     - xor_and
+     - ff_slow_passives
+     - XOR pulse 0.298 V, AND 0.318 V
+     - 0.305 V, 0.318 V
+     - works
+     - runs_7bca437/xor_and_ff_slow_passives
+   * - rx_clock_buffer
+     - clock_buffer
+     - ss_cold
+     - swing 0.345 V, W3 window 0.855 UI
+     - 0.322 V, 0.977 UI
+     - works, W3 worse
+     - runs/clock_buffer_ss_cold
+   * - rx_clock_buffer
+     - clock_buffer
+     - ss_fast_passives
+     - swing 0.251 V, W3 window 0.980 UI
+     - 0.322 V, 0.977 UI
+     - works, swing worse
+     - runs/clock_buffer_ss_fast_passives
+   * - rx_clock_buffer
+     - clock_buffer
+     - ff_hot
+     - swing 0.272 V, W3 window 0.990 UI
+     - 0.284 V, 0.989 UI
+     - works
+     - runs/clock_buffer_ff_hot
+   * - rx_clock_buffer
+     - clock_buffer
+     - ff_slow_passives
+     - swing 0.377 V, W3 window 0.981 UI
+     - 0.284 V, 0.989 UI
+     - works
+     - runs/clock_buffer_ff_slow_passives
+   * - rx_gm_stage
+     - gm
+     - ss_cold
+     - gm_ratio_spread (1%) 0.173%, CAL imbalance 0.50 step
+     - 0.644%, 0.44 step
+     - row met
+     - runs_7bca437/gm_ss_cold
+   * - rx_gm_stage
+     - gm
+     - ss_fast_passives
+     - gm_ratio_spread 0.814%, CAL imbalance -0.26 step
+     - 0.644%, 0.44 step
+     - row met, worse, CAL imbalance reversed
+     - runs_7bca437/gm_ss_fast_passives
+   * - rx_gm_stage
+     - gm
+     - ff_hot
+     - gm_ratio_spread 0.104%, CAL imbalance 0.31 step
+     - 0.537%, 0.48 step
+     - row met, CAL imbalance smaller
+     - runs_7bca437/gm_ff_hot
+   * - rx_gm_stage
+     - gm
+     - ff_slow_passives
+     - gm_ratio_spread 0.406%, CAL imbalance 0.49 step
+     - 0.537%, 0.48 step
+     - row met
+     - runs_7bca437/gm_ff_slow_passives
+   * - rx_centring
+     - centring
+     - ss_cold
+     - centring_step (0.3 mV) 0.117 mV printed, reset leaves 2.04 mV at 6 us
+     - 0.154 mV, reset within 1 mV in 5.04 us
+     - bench does not finish
+     - runs/centring_ss_cold
+   * - rx_centring
+     - centring
+     - ss_fast_passives
+     - centring_step 0.238 mV
+     - 0.154 mV
+     - row met, worse
+     - runs/centring_ss_fast_passives
+   * - rx_centring
+     - centring
+     - ff_hot
+     - centring_step 0.210 mV
+     - 0.160 mV
+     - row met, worse
+     - runs/centring_ff_hot
+   * - rx_centring
+     - centring
+     - ff_slow_passives
+     - centring_step 0.100 mV
+     - 0.160 mV
+     - row met
+     - runs/centring_ff_slow_passives
+   * - rx_input_buffer, rx_latch
+     - offset
+     - ss_cold
+     - input_offset (20 mV) 8.71 mV
+     - 11.49 mV
+     - row met
+     - runs/offset_ss_cold
+   * - rx_input_buffer, rx_latch
+     - offset
+     - ss_fast_passives
+     - input_offset 17.77 mV
+     - 11.49 mV
+     - row met, worse
+     - runs/offset_ss_fast_passives
+   * - rx_input_buffer, rx_latch
+     - offset
+     - ff_hot
+     - input_offset 12.09 mV
+     - 8.44 mV
+     - row met, worse
+     - runs/offset_ff_hot
+   * - rx_input_buffer, rx_latch
+     - offset
+     - ff_slow_passives
+     - input_offset 6.95 mV
+     - 8.44 mV
+     - row met
+     - runs/offset_ff_slow_passives
+   * - rx_gm_stage, rx_loop_filter, rx_comparator, rx_centring
+     - leakage
+     - ss_cold
+     - the operating point of seed 1 at -40 C fails
+     - gm_leakage 0.191 nA, fine_leakage 0.044 step
+     - bench does not finish
+     - runs_7bca437/leakage_ss_cold
+   * - rx_gm_stage, rx_loop_filter, rx_comparator, rx_centring
+     - leakage
+     - ss_fast_passives
+     - gm_leakage (0.25 nA) 0.191 nA, fine_leakage (0.1 step) 0.034 step
+     - 0.191 nA, 0.044 step
+     - rows met
+     - runs_7bca437/leakage_ss_fast_passives
+   * - rx_gm_stage, rx_loop_filter, rx_comparator, rx_centring
+     - leakage
+     - ff_hot
+     - gm_leakage 0.321 nA, fine_leakage 0.063 step
+     - 0.095 nA, 0.010 step, from commit 97dc146 (runs_head/leakage_ff_cold)
+     - gm_leakage missed
+     - runs_7bca437/leakage_ff_hot
+   * - rx_gm_stage, rx_loop_filter, rx_comparator, rx_centring
+     - leakage
+     - ff_slow_passives
+     - gm_leakage 0.096 nA, fine_leakage 0.014 step
+     - 0.095 nA, 0.010 step, from commit 97dc146
+     - rows met
+     - runs_7bca437/leakage_ff_slow_passives
+   * - rx_ring
+     - ring
+     - ss_cold
+     - coverage 3.72 to 4.62 GHz, ring_gain_ratio (2) 1.84, fine_range_use (83%) 33%
+     - 3.69 to 4.54 GHz, 1.46, 33%
+     - rows met, gain ratio worse
+     - runs_head/ring_ss_cold
+   * - rx_ring
+     - ring
+     - ss_fast_passives
+     - coverage 4.41 to 5.43 GHz, fine_range_use 148%
+     - 3.69 to 4.54 GHz, 33%
+     - fails, ring_low and fine_range_use missed
+     - runs_head/ring_ss_fast_passives
+   * - rx_ring
+     - ring
+     - ff_hot
+     - coverage 3.56 to 4.67 GHz, ring_gain_ratio 1.54, fine_range_use 15%
+     - 3.31 to 4.30 GHz, 1.55, 13%
+     - rows met
+     - runs_head/ring_ff_hot
+   * - rx_ring
+     - ring
+     - ff_slow_passives
+     - coverage 2.75 to 3.63 GHz, 3.77 GHz at most, two temperature cases without a frequency
+     - 3.31 to 4.30 GHz
+     - fails, 4 GHz out of reach
+     - runs_head/ring_ff_slow_passives
+
+Failures
+~~~~~~~~
+
+* rx_ring cannot run at 4 GHz at ss_fast_passives or ff_slow_passives. Its
+  capacitance is almost all MOS varactors, which follow the threshold and
+  not cscale, so the ring slows at ff and speeds up at ss, while its load
+  resistors follow rscale. The locked corners pair ss with slow resistors and
+  ff with fast ones, which cancel. At a fixed process the resistors alone
+  move the coverage by about 20% (ss 3.69 to 4.54 GHz against 4.41 to
+  5.43 GHz, ff 3.31 to 4.30 GHz against 2.75 to 3.63 GHz), more than the
+  bands and VCTRL cover.
+* rx_retimer makes 36 errors in 128 bits at ss_fast_passives, all in paths
+  2 and 3. A rerun of the same deck that writes every stage
+  (diag/retimer_ss_fast_passives and diag/retimer_ss_hot) shows the
+  sampling latches moving 1.1 to 1.7 ps after the edge that closes the
+  first retimer latch, against 11.5 to 11.9 ps at ss_hot. The fast passives
+  shorten the latch outputs' RC while the slow transistors close the retimer
+  latches no sooner. Only the passives differ from ss_hot, and ff_cold, with
+  the same passives and fast transistors, makes no error. X02 and X12,
+  slowed by their 40 fF, keep 17.8 ps (34.4 ps at ss_hot). Paths 0 and 1
+  still decide correctly at 1.2 to 1.7 ps, and paths 2 and 3 do not at 1.1
+  to 1.4 ps.
+* rx_xor and rx_and swing 0.092 V at ss_cold, and the XOR supply falls from
+  0.347 to 0.227 mA. Their lower pairs have no tail and take their current
+  from the followers' level. At the operating point the on follower sits at
+  0.374 V against 0.419 V at ss_hot, because the weak-inversion drop, which
+  was sized to fall with heat at ss_hot, grows in the cold while the lower
+  pair's threshold rises with it. The W3 windows of rx_clock_buffer, which
+  come from two levels of rx_and gates, are 0.855 UI wide there against
+  0.977 UI.
+* gm_leakage is missed at ff_hot with 0.321 nA (HOLD, OUT = 0.50 V,
+  seed 4), of which 0.279 nA is the gm stage's (0.329 nA in commit
+  97dc146). The row is held at the locked corners and at tt at 105 C, none
+  of which pairs fast transistors with 105 C. An extra run of commit 97dc146
+  at ff, 105 C and 0.735 V (ff_cold with ``--at temp=105``,
+  runs_head/leakage_ff_cold_105c) gave 0.132 nA, so the low supply makes
+  the difference.
+* The gm stage's CAL imbalance reverses to -0.26 step at ss_fast_passives
+  and falls to 0.31 step at ff_hot, against 0.44 to 0.48 step at the
+  locked corners. The imbalance is read from operating points, where
+  capacitors do not act, so at ss_fast_passives the resistors set it. With
+  -0.26 step the search rule of S5 leaves up to 1.26 steps (about 5.0%) of
+  mismatch in place of half a step, before any device mismatch.
+
+Benches that do not finish
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* The centring bench at ss_cold stops because the reset from 0.60 V leaves
+  VFINE 2.04 mV from VREF at 6 us, so the settling measure finds nothing. At
+  ss_hot it settles within 1 mV in 5.04 us. Near VREF the reset path's RVT
+  and SRAM devices see about 0.33 V of gate drive, close to their
+  threshold, which rises at ss and -40 C. RESET lasts 8.2 us, which this
+  bench does not reach.
+* The leakage bench at ss_cold stops at an operating point at -40 C
+  (seed 1, case 3, in commit 7bca437, and seed 2 in commit 97dc146), which
+  fails although it starts from its own 25 C point. In commit 97dc146 seed 1
+  finished every case, with at most 0.050 nA onto the loop capacitor.
+* The leakage bench at the locked ff_cold corner does not finish in commit
+  7bca437. The 25 C operating point of seed 3, from which the -40 C cases
+  start, stays in its transient operating point after gmin and source
+  stepping fail, until the bench's 20 minutes run out. An extra run at
+  105 C sat at the same point for 5 minutes before it was stopped. Commit
+  97dc146 finished at ff_cold with 0.095 nA. The next commit shunts every
+  node of the leakage decks with 1e13 ohm, and the bench then finished at
+  ff_cold with 0.095 nA (design notes). The crossings were not rerun with
+  the shunt.
+* The gm bench of commit 97dc146 stopped at ss_cold on the HOLD operating
+  point at OUT = 0.20 V. Commit 7bca437 finishes there.
+
+Not run
+~~~~~~~
+
+The lane, model, pd, trim, stream and comparator benches were not run at
+the crossings. Nor were the other points that the ranges allow, such as ss
+at 0.735 V or ff at 105 C and 0.735 V, except the single leakage run above.
+The pd bench would show what the narrow W3 window and the collapsed XOR
+pulses at ss_cold do to the lock point, and the stream bench what the
+retimer's errors at ss_fast_passives do to the data path.
+
 CPU time of the benches
 -----------------------
 
