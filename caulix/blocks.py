@@ -183,33 +183,10 @@ def control(name, source):
     return f"V{name} {name}_source 0 {source}\nR{name} {name}_source {name} {SOURCE_OHMS:g}"
 
 
-# The gm stage's CAL phase slicers, wired as in rx_gm_stage, with VBNCAL at VSS as outside CAL.
+# The gm stage's CAL phase slicers, as rx_gm_stage places them, with VBNCAL at VSS as outside CAL.
 # The gates and dummy pairs behind them do not touch the ring.
-def fins(count):
-    """nfin and the junction areas of a device of this many fins."""
-    return (f"nfin={count} asej={{{count}*junction_area}} adej={{{count}*junction_area}} "
-            f"psej={{{count}*junction_perimeter}} pdej={{{count}*junction_perimeter}}")
-
-
-def phase_slicer(phase, first):
-    """Both stages of the slicer on one ring phase, its devices numbered from FIRST as in rx_gm_stage."""
-    lines = [f"N{first} PRE{phase}N C{phase}P SLICE{phase} 0 nmos_lvt {fins(12)}",
-             f"N{first + 1} PRE{phase}P C{phase}N SLICE{phase} 0 nmos_lvt {fins(12)}",
-             f"N{first + 2} SLICE{phase} 0 0 0 nmos_lvt {fins(6)}",
-             f"R{first} VDD PRE{phase}N {{5k*rscale}}",
-             f"R{first + 1} VDD PRE{phase}P {{5k*rscale}}",
-             f"N{first + 3} D{phase}N PRE{phase}P STAGE{phase} 0 nmos_lvt {fins(16)}",
-             f"N{first + 4} D{phase}P PRE{phase}N STAGE{phase} 0 nmos_lvt {fins(16)}",
-             f"N{first + 5} STAGE{phase} 0 0 0 nmos_lvt {fins(16)}",
-             f"R{first + 2} VDD D{phase}N {{1.875k*rscale}}",
-             f"R{first + 3} VDD D{phase}P {{1.875k*rscale}}"]
-    lines += [f"C{net}{phase}{side} {net}{phase}{side} 0 {{cwire*cscale}}" for net in ("PRE", "D") for side in "PN"]
-    lines += [f"C{net}{phase} {net}{phase} 0 {{cwire*cscale}}" for net in ("SLICE", "STAGE")]
-    return "\n".join(lines)
-
-
-CAL_INPUTS = "\n".join(["* CAL INPUTS OF THE GM STAGE"] + [phase_slicer(phase, first) for phase, first in
-                                                             ((0, 680), (45, 690), (90, 700), (135, 710))])
+CAL_INPUTS = "\n".join(["* CAL INPUTS OF THE GM STAGE"] + [
+    f"Xslicer{phase} C{phase}P C{phase}N D{phase}P D{phase}N 0 VDD 0 rx_gm_phase_slicer" for phase in (0, 45, 90, 135)])
 
 
 def ring_load(cal_inputs=True):

@@ -108,6 +108,28 @@ Cw5 CALGATEP VSS {cwire*cscale}
 Cw6 CALGATEN VSS {cwire*cscale}
 .ends
 
+.subckt rx_gm_phase_slicer INP INN OUTP OUTN VBNCAL VDD VSS
+* FIRST STAGE ON THE RING PHASE
+N1 PREN INP SLICE VSS nmos_lvt nfin=12 asej={12*junction_area} adej={12*junction_area} psej={12*junction_perimeter} pdej={12*junction_perimeter} $ as the six 2-fin gate pairs it replaces, so the ring's load is unchanged
+N2 PREP INN SLICE VSS nmos_lvt nfin=12 asej={12*junction_area} adej={12*junction_area} psej={12*junction_perimeter} pdej={12*junction_perimeter} $ as the six 2-fin gate pairs it replaces, so the ring's load is unchanged
+N3 SLICE VBNCAL VSS VSS nmos_lvt nfin=6 asej={6*junction_area} adej={6*junction_area} psej={6*junction_perimeter} pdej={6*junction_perimeter} $ 60 uA, as six gate tails
+R1 VDD PREN {5k*rscale} $ 0.3 V at 60 uA
+R2 VDD PREP {5k*rscale} $ 0.3 V at 60 uA
+* SECOND STAGE
+N4 OUTN PREP STAGE VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ second stage, steepens the edges four times
+N5 OUTP PREN STAGE VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ second stage, steepens the edges four times
+N6 STAGE VBNCAL VSS VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ 160 uA
+R3 VDD OUTN {1.875k*rscale} $ 0.3 V at 160 uA
+R4 VDD OUTP {1.875k*rscale} $ 0.3 V at 160 uA
+* WIRE LOADS
+Cw1 PREP VSS {cwire*cscale}
+Cw2 PREN VSS {cwire*cscale}
+Cw3 OUTP VSS {cwire*cscale}
+Cw4 OUTN VSS {cwire*cscale}
+Cw5 SLICE VSS {cwire*cscale}
+Cw6 STAGE VSS {cwire*cscale}
+.ends
+
 .subckt rx_gm_stage E0P E0N E1P E1N E2P E2N E3P E3N F0P F0N F1P F1N F2P F2N F3P F3N C0P C0N C45P C45N C90P C90N C135P C135N MODE0 MODE1 TRIM0 TRIM1 TRIM2 FUP FDN OUT VBN VDD VSS
 * MODE DECODE
 N100 MODE0B MODE0 VSS VSS nmos_lvt nfin=1 asej={1*junction_area} adej={1*junction_area} psej={1*junction_perimeter} pdej={1*junction_perimeter} $ static control, minimum size
@@ -157,77 +179,16 @@ Xrefcal3 D135N D135P D45N D45P REFCAL3P REFCAL3N VBNCAL VDD VSS rx_gm_cal_gate
 * One slicer per ring phase feeds every gate. Its offset delays one edge of the phase and
 * advances the other, and each phase opens as many pulses of a path kind as it closes, so the
 * offset leaves the summed ERR and the summed REF charge unchanged.
-N680 PRE0N C0P SLICE0 VSS nmos_lvt nfin=12 asej={12*junction_area} adej={12*junction_area} psej={12*junction_perimeter} pdej={12*junction_perimeter} $ as the six 2-fin gate pairs it replaces, so the ring's load is unchanged
-N681 PRE0P C0N SLICE0 VSS nmos_lvt nfin=12 asej={12*junction_area} adej={12*junction_area} psej={12*junction_perimeter} pdej={12*junction_perimeter} $ as the six 2-fin gate pairs it replaces, so the ring's load is unchanged
-N682 SLICE0 VBNCAL VSS VSS nmos_lvt nfin=6 asej={6*junction_area} adej={6*junction_area} psej={6*junction_perimeter} pdej={6*junction_perimeter} $ 60 uA, as six gate tails
-R680 VDD PRE0N {5k*rscale} $ 0.3 V at 60 uA
-R681 VDD PRE0P {5k*rscale} $ 0.3 V at 60 uA
-N683 D0N PRE0P STAGE0 VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ second stage, steepens the edges four times
-N684 D0P PRE0N STAGE0 VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ second stage, steepens the edges four times
-N685 STAGE0 VBNCAL VSS VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ 160 uA
-R682 VDD D0N {1.875k*rscale} $ 0.3 V at 160 uA
-R683 VDD D0P {1.875k*rscale} $ 0.3 V at 160 uA
-N690 PRE45N C45P SLICE45 VSS nmos_lvt nfin=12 asej={12*junction_area} adej={12*junction_area} psej={12*junction_perimeter} pdej={12*junction_perimeter} $ as the six 2-fin gate pairs it replaces, so the ring's load is unchanged
-N691 PRE45P C45N SLICE45 VSS nmos_lvt nfin=12 asej={12*junction_area} adej={12*junction_area} psej={12*junction_perimeter} pdej={12*junction_perimeter} $ as the six 2-fin gate pairs it replaces, so the ring's load is unchanged
-N692 SLICE45 VBNCAL VSS VSS nmos_lvt nfin=6 asej={6*junction_area} adej={6*junction_area} psej={6*junction_perimeter} pdej={6*junction_perimeter} $ 60 uA, as six gate tails
-R690 VDD PRE45N {5k*rscale} $ 0.3 V at 60 uA
-R691 VDD PRE45P {5k*rscale} $ 0.3 V at 60 uA
-N693 D45N PRE45P STAGE45 VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ second stage, steepens the edges four times
-N694 D45P PRE45N STAGE45 VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ second stage, steepens the edges four times
-N695 STAGE45 VBNCAL VSS VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ 160 uA
-R692 VDD D45N {1.875k*rscale} $ 0.3 V at 160 uA
-R693 VDD D45P {1.875k*rscale} $ 0.3 V at 160 uA
-N700 PRE90N C90P SLICE90 VSS nmos_lvt nfin=12 asej={12*junction_area} adej={12*junction_area} psej={12*junction_perimeter} pdej={12*junction_perimeter} $ as the six 2-fin gate pairs it replaces, so the ring's load is unchanged
-N701 PRE90P C90N SLICE90 VSS nmos_lvt nfin=12 asej={12*junction_area} adej={12*junction_area} psej={12*junction_perimeter} pdej={12*junction_perimeter} $ as the six 2-fin gate pairs it replaces, so the ring's load is unchanged
-N702 SLICE90 VBNCAL VSS VSS nmos_lvt nfin=6 asej={6*junction_area} adej={6*junction_area} psej={6*junction_perimeter} pdej={6*junction_perimeter} $ 60 uA, as six gate tails
-R700 VDD PRE90N {5k*rscale} $ 0.3 V at 60 uA
-R701 VDD PRE90P {5k*rscale} $ 0.3 V at 60 uA
-N703 D90N PRE90P STAGE90 VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ second stage, steepens the edges four times
-N704 D90P PRE90N STAGE90 VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ second stage, steepens the edges four times
-N705 STAGE90 VBNCAL VSS VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ 160 uA
-R702 VDD D90N {1.875k*rscale} $ 0.3 V at 160 uA
-R703 VDD D90P {1.875k*rscale} $ 0.3 V at 160 uA
-N710 PRE135N C135P SLICE135 VSS nmos_lvt nfin=12 asej={12*junction_area} adej={12*junction_area} psej={12*junction_perimeter} pdej={12*junction_perimeter} $ as the six 2-fin gate pairs it replaces, so the ring's load is unchanged
-N711 PRE135P C135N SLICE135 VSS nmos_lvt nfin=12 asej={12*junction_area} adej={12*junction_area} psej={12*junction_perimeter} pdej={12*junction_perimeter} $ as the six 2-fin gate pairs it replaces, so the ring's load is unchanged
-N712 SLICE135 VBNCAL VSS VSS nmos_lvt nfin=6 asej={6*junction_area} adej={6*junction_area} psej={6*junction_perimeter} pdej={6*junction_perimeter} $ 60 uA, as six gate tails
-R710 VDD PRE135N {5k*rscale} $ 0.3 V at 60 uA
-R711 VDD PRE135P {5k*rscale} $ 0.3 V at 60 uA
-N713 D135N PRE135P STAGE135 VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ second stage, steepens the edges four times
-N714 D135P PRE135N STAGE135 VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ second stage, steepens the edges four times
-N715 STAGE135 VBNCAL VSS VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ 160 uA
-R712 VDD D135N {1.875k*rscale} $ 0.3 V at 160 uA
-R713 VDD D135P {1.875k*rscale} $ 0.3 V at 160 uA
+Xslicer0 C0P C0N D0P D0N VBNCAL VDD VSS rx_gm_phase_slicer
+Xslicer45 C45P C45N D45P D45N VBNCAL VDD VSS rx_gm_phase_slicer
+Xslicer90 C90P C90N D90P D90N VBNCAL VDD VSS rx_gm_phase_slicer
+Xslicer135 C135P C135N D135P D135N VBNCAL VDD VSS rx_gm_phase_slicer
 N720 VDD D0P DUMMY0 VSS nmos_lvt nfin=32 asej={32*junction_area} adej={32*junction_area} psej={32*junction_perimeter} pdej={32*junction_perimeter} $ four gate pairs' load, so every slicer drives six
 N721 VDD D0N DUMMY0 VSS nmos_lvt nfin=32 asej={32*junction_area} adej={32*junction_area} psej={32*junction_perimeter} pdej={32*junction_perimeter} $ four gate pairs' load, so every slicer drives six
 N722 DUMMY0 VBNCAL VSS VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ 160 uA, as four gate tails
 N730 VDD D90P DUMMY90 VSS nmos_lvt nfin=32 asej={32*junction_area} adej={32*junction_area} psej={32*junction_perimeter} pdej={32*junction_perimeter} $ four gate pairs' load, so every slicer drives six
 N731 VDD D90N DUMMY90 VSS nmos_lvt nfin=32 asej={32*junction_area} adej={32*junction_area} psej={32*junction_perimeter} pdej={32*junction_perimeter} $ four gate pairs' load, so every slicer drives six
 N732 DUMMY90 VBNCAL VSS VSS nmos_lvt nfin=16 asej={16*junction_area} adej={16*junction_area} psej={16*junction_perimeter} pdej={16*junction_perimeter} $ 160 uA, as four gate tails
-* SLICER WIRE LOADS
-Cs0 PRE0P VSS {cwire*cscale}
-Cs1 PRE0N VSS {cwire*cscale}
-Cs2 D0P VSS {cwire*cscale}
-Cs3 D0N VSS {cwire*cscale}
-Cs4 PRE45P VSS {cwire*cscale}
-Cs5 PRE45N VSS {cwire*cscale}
-Cs6 D45P VSS {cwire*cscale}
-Cs7 D45N VSS {cwire*cscale}
-Cs8 PRE90P VSS {cwire*cscale}
-Cs9 PRE90N VSS {cwire*cscale}
-Cs10 D90P VSS {cwire*cscale}
-Cs11 D90N VSS {cwire*cscale}
-Cs12 PRE135P VSS {cwire*cscale}
-Cs13 PRE135N VSS {cwire*cscale}
-Cs14 D135P VSS {cwire*cscale}
-Cs15 D135N VSS {cwire*cscale}
-Cs16 SLICE0 VSS {cwire*cscale}
-Cs17 STAGE0 VSS {cwire*cscale}
-Cs18 SLICE45 VSS {cwire*cscale}
-Cs19 STAGE45 VSS {cwire*cscale}
-Cs20 SLICE90 VSS {cwire*cscale}
-Cs21 STAGE90 VSS {cwire*cscale}
-Cs22 SLICE135 VSS {cwire*cscale}
-Cs23 STAGE135 VSS {cwire*cscale}
 * ERR PATHS
 Xerr0 E0P E0N ERRCAL0P ERRCAL0N SUME DUMPE NBIAS TRIM0 TRIM1 TRIM2 PDEN PDENB CALEN CALENB VDD VSS rx_gm_err_path
 Xerr1 E1P E1N ERRCAL1P ERRCAL1N SUME DUMPE NBIAS TRIM0 TRIM1 TRIM2 PDEN PDENB CALEN CALENB VDD VSS rx_gm_err_path

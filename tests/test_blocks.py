@@ -320,24 +320,28 @@ def test_ring_deck_raises_vfine_at_the_fine_point_only(monkeypatch):
         assert points[1::2] == levels
 
 
-PHASES = {f"C{phase}{side}" for phase in (0, 45, 90, 135) for side in "PN"}
+PHASES = [(f"C{phase}P", f"C{phase}N") for phase in (0, 45, 90, 135)]
 
 
 def phase_loads(text):
-    """Gate net and fins of each device whose gate is a ring phase, in a sorted list."""
+    """Ring phase pins of each CAL phase slicer in a netlist, in a sorted list."""
     found = []
     for line in text.splitlines():
         words = line.split()
-        if len(words) > 6 and words[0][0] in "Nn" and words[2] in PHASES:
-            found.append((words[2], words[6]))
+        if words and words[0][0] in "Xx" and words[-1] == "rx_gm_phase_slicer":
+            found.append(tuple(words[1:3]))
     return sorted(found)
 
 
 def test_ring_load_carries_the_gm_stage_cal_inputs():
-    stage = pathlib.Path(__file__).resolve().parents[1] / "circuits" / "rx_gm_stage.sp"
-    expected = phase_loads(stage.read_text())
-    # one 12-fin slicer pair on each phase
-    assert expected == sorted((phase, "nfin=12") for phase in PHASES)
+    stage = (pathlib.Path(__file__).resolve().parents[1] / "circuits" / "rx_gm_stage.sp").read_text()
+    expected = phase_loads(stage)
+    # one slicer on each phase, whose 12-fin input pair is the ring's load
+    assert expected == sorted(PHASES)
+    slicer = stage[stage.index(".subckt rx_gm_phase_slicer"):]
+    slicer = slicer[:slicer.index(".ends")]
+    inputs = [line.split() for line in slicer.splitlines() if line[:1] == "N" and line.split()[2] in ("INP", "INN")]
+    assert sorted((words[2], words[6]) for words in inputs) == [("INN", "nfin=12"), ("INP", "nfin=12")]
     assert phase_loads(blocks.ring_load()) == expected
     # the CAL deck brings the whole gm stage instead
     assert phase_loads(blocks.ring_load(cal_inputs=False)) == []
@@ -348,7 +352,7 @@ def test_ring_deck_loads_the_ring_once(monkeypatch):
     deck = blocks.ring_deck(range(4), "ring.txt")
     assert deck.count("rx_ring") == 1
     assert deck.count("rx_clock_buffer") == 1
-    assert len(phase_loads(deck)) == 8
+    assert len(phase_loads(deck)) == 4
     assert "CCAL" not in deck
 
 def test_detector_windows_hold_one_pattern():
