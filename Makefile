@@ -71,36 +71,18 @@ CROSSED_BENCHES := buffer latch retimer divider demux xor_and clock_buffer gm ce
 CROSSED_CORNERS := ss_hot ss_cold ss_fast_passives ff_cold ff_hot ff_slow_passives
 CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),crossed/$(bench)/$(corner)))
 
-define CROSSED_CONFIG
-include = "signoff/caulix.toml"
+# name:process:vdd:temp:rscale:cscale
+CROSSED_POINTS := ss_cold:ss:0.665:-40:1.15:1.10 ff_hot:ff:0.665:105:0.85:0.90 \
+  ss_fast_passives:ss:0.665:105:0.85:0.90 ff_slow_passives:ff:0.735:-40:1.15:1.10
+
+define CROSSED_CORNER
 
 [[corner]]
-name = "ss_cold"
-process = "ss"
-vdd = 0.665
-temp = -40
-params = {rscale = 1.15, cscale = 1.10}
-
-[[corner]]
-name = "ff_hot"
-process = "ff"
-vdd = 0.665
-temp = 105
-params = {rscale = 0.85, cscale = 0.90}
-
-[[corner]]
-name = "ss_fast_passives"
-process = "ss"
-vdd = 0.665
-temp = 105
-params = {rscale = 0.85, cscale = 0.90}
-
-[[corner]]
-name = "ff_slow_passives"
-process = "ff"
-vdd = 0.735
-temp = -40
-params = {rscale = 1.15, cscale = 1.10}
+name = "$(word 1,$1)"
+process = "$(word 2,$1)"
+vdd = $(word 3,$1)
+temp = $(word 4,$1)
+params = {rscale = $(word 5,$1), cscale = $(word 6,$1)}
 endef
 
 .PHONY: crossed
@@ -110,7 +92,8 @@ $(CROSSED_DIR):
 	mkdir -p $@
 
 $(CROSSED_DIR)/crossed.toml: signoff/caulix.toml | venv $(CROSSED_DIR)
-	$(file >$@,$(CROSSED_CONFIG))
+	$(file >$@,include = "signoff/caulix.toml")
+	$(foreach point,$(CROSSED_POINTS),$(file >>$@,$(call CROSSED_CORNER,$(subst :, ,$(point)))))
 
 # A missed row or a failed run is recorded in its log and does not stop the others.
 crossed/%: $(CROSSED_DIR)/crossed.toml
