@@ -122,9 +122,8 @@ def circuit(seed, temperature, hot, clock, start=None):
         lines += ["* Start the comparator's latch on a side, not at its midpoint.",
                   ".nodeset v(xcomparator.setb)={vdd} v(xcomparator.resetb)=0 v(cmp)=0 v(xcomparator.outb)={vdd}"]
     lines += [
-        "* A 1e13 ohm shunt on every node adds at most 70 fA at the capacitor node. Without it",
-        "* seed 3 at ff_cold found no operating point with the CAL slicers' idle nodes.",
-        ".options method=trap rshunt=1e13" if clock else ".options abstol=1e-15 rshunt=1e13",
+        "* No rshunt: it would add tens of pA at the capacitor node.",
+        ".options method=trap" if clock else ".options abstol=1e-15",
     ]
     return lines
 

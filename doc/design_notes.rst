@@ -706,9 +706,16 @@ Leakage deck without an operating point at ff_cold
   room-temperature deck of seed 3 found no operating point: dynamic and true
   gmin stepping and source stepping all failed, and the transient operating
   point crept on for the rest of the time.
-* Cause. The slicers' tail and output nodes, idle outside CAL, hang on
-  devices that are off, which the tight current tolerance of the deck
-  (abstol 1e-15) cannot resolve.
-* Fix. The leakage decks add a 1e13 ohm shunt on every node, at most 70 fA at
-  the capacitor node against the row's 250 pA. The same deck then found all
-  twelve operating points within 150 s.
+* Cause. Not isolated. The slicers' tail and output nodes, idle outside CAL,
+  hang on devices that are off, which the deck's current tolerance (abstol
+  1e-15) finds hard to resolve.
+* Attempts. A shunt of 1e13 ohm on every node let that deck and the whole
+  bench finish at ff_cold (0.095 nA, sim run build/work/lead/leak_ff_cold),
+  but in the ``.ci/run`` of the commit that carried it, seed 3 at ss_hot and
+  105 C then crept on in its transient operating point for 18 minutes. With
+  3e12 ohm, seed 3 at ff_cold and -40 C failed its operating point and seed 1
+  at ss_hot and 105 C crept on (sim runs build/work/lead/leak3_*). The shunt
+  also moves the figure. On the ss_hot deck, 1e12 ohm read 2.4 pA more net
+  leakage than 3e12 ohm, and 1e11 ohm 34 pA more. The bench is back without a
+  shunt, and gm_leakage and fine_leakage at ff_cold stand in
+  ``signoff/pending``.

@@ -778,10 +778,9 @@ Benches that do not finish
   start, stays in its transient operating point after gmin and source
   stepping fail, until the bench's 20 minutes run out. An extra run at
   105 C sat at the same point for 5 minutes before it was stopped. Commit
-  97dc146 finished at ff_cold with 0.095 nA. The next commit shunts every
-  node of the leakage decks with 1e13 ohm, and the bench then finished at
-  ff_cold with 0.095 nA (design notes). The crossings were not rerun with
-  the shunt.
+  97dc146 finished at ff_cold with 0.095 nA. A shunt on every node of the
+  leakage decks moved the stall to other seeds and corners and was not kept
+  (design notes).
 * The gm bench of commit 97dc146 stopped at ss_cold on the HOLD operating
   point at OUT = 0.20 V. Commit 7bca437 finishes there.
 

@@ -93,8 +93,8 @@ silent in transient, and a short run proves no low error rate.
 | The same for the worst seed at OUT = 0.20 and 0.50 V, before centring | | 0.086, 0.086 UI | 0.081, 0.157 UI | 0.220, 0.195 UI | sign-off (pd) | schematic |
 | Detector gain at 0.5 transition density, least of 10 seeds | about 20 uA/UI | 18.6 uA/UI | 17.5 uA/UI | 19.0 uA/UI | sign-off (pd) | schematic |
 | Data path on the real ring's clocks, PRBS7 errors (own row) | 0 | 0 of 144 | 0 of 144 | 0 of 144 | sign-off (stream) | schematic |
-| Net leakage onto the loop capacitor, FLL and HOLD, 5 seeds (own row) | at most 0.25 nA | 0.136 nA (with 105 C) | 0.191 nA | 0.095 nA (sim) | sign-off (leakage) | schematic |
-| Fine capacitor's leakage at 105 C against one centring step (own row) | at most 0.1 | 0.020 | 0.044 | 0.010 (sim) | sign-off (leakage) | schematic |
+| Net leakage onto the loop capacitor, FLL and HOLD, 5 seeds (own row) | at most 0.25 nA | 0.136 nA (with 105 C) | 0.191 nA | no value, see below | sign-off (leakage) | schematic |
+| Fine capacitor's leakage at 105 C against one centring step (own row) | at most 0.1 | 0.020 | 0.044 | no value, see below | sign-off (leakage) | schematic |
 | Largest centring step on VFINE (own row) | at most 0.3 mV | 0.154 mV | 0.154 mV | 0.160 mV | sign-off (centring) | schematic |
 | Ring coverage, low end | at most 3.8 GHz | 3.56 GHz | 3.69 GHz | 3.31 GHz | sign-off (ring) | schematic |
 | Ring coverage, high end | at least 4.2 GHz | 4.52 GHz | 4.54 GHz | 4.30 GHz | sign-off (ring) | schematic |
@@ -116,9 +116,10 @@ silent in transient, and a short run proves no low error rate.
 | Buffer output for 150 mVppd at the pads | at least 300 mVppd | 390 mVppd | | | sim (buffer), commit 0c658ca | schematic |
 | Latch swing, clock to Q, wrong decisions | at least 0.3 V | 0.40 V, 7.6 ps, 0 of 127 | | | sim (latch), commit 0c658ca | schematic |
 
-The leakage figures at ff_cold come from a sim run of the leakage bench
-with the node shunt that its decks now carry, after the sign-off run of
-commit 7bca437 ran past the bench's 20 minutes there (design notes).
+The leakage bench at ff_cold ran past its 20 minutes in the sign-off run of
+commit 7bca437, because one seed's operating point no longer converges with
+the CAL phase slicers. gm_leakage and fine_leakage at ff_cold stand in
+`signoff/pending` (design notes).
 
 charge_mismatch and lock_offset miss at ff_cold, where one seed lies beyond
 the trim's reach, and lock_offset also at ss_hot. Both stand in
