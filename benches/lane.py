@@ -15,7 +15,7 @@ from caulix.prbs import ComparisonError, compare, prbs
 ACQUISITION = pathlib.Path(__file__).resolve().parent / "logic" / "test_acquire.py"
 TARGET = 4.0e9
 PROBE = 3.0e-9          # short run of the slice in HOLD, for the ring's phase
-STOP = 20e-9
+STOP = 15e-9            # 144 bits after SETTLE, more than one PRBS7 period
 SETTLE = 6e-9
 LEAST_BITS = 128
 LOCK_BITS = 4096
@@ -188,6 +188,8 @@ def main(bench):
         transistor_lane(folder, found, link, corner, volts, model_eye)
     show("cpu_logic_s", logic_seconds, ".1f")
     show("cpu_children_s", children_seconds(), ".1f")
+    show("decks_shared", len(spice.SHARED), "d")
+    show("decks_retried", len(spice.RETRIED), "d")
     return 0
 
 

@@ -372,6 +372,7 @@ def main():
     print(f"fine_worst_na = {abs(leak):.4f}")
     print(f"fine_step_fc = {step:.4f}")
     print(f"fine_step_fraction = {fraction:.4f}")
+    print(f"decks_retried = {len(spice.RETRIED)}")
     return 0
 
 

@@ -210,6 +210,7 @@ def main():
     print(f"offset_3sigma_mv = {figures['three_sigma']:.3f}")
     print(f"seeds = {len(offsets)}")
     print(f"cpu_minutes = {seconds / 60:.2f}")
+    print(f"decks_retried = {len(spice.RETRIED)}")
     return 0
 
 

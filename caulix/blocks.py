@@ -22,6 +22,9 @@ CAL_BAND_TARGET = 4.0e9
 EDGE = 20e-12              # CMOS control edges
 SOURCE_OHMS = 1e3          # CMOS controls and VCTRL, as from the loop filter
 TRANSIENT = ".options klu method=trap pivrel=0.1"
+# Decks without the ring keep the default pivrel. With pivrel=0.1, which only the ring's
+# varactors need, the PD deck of one seed at ff_cold found no operating point.
+TRANSIENT_WITHOUT_RING = ".options klu method=trap"
 MAXIMUM_STEP = "2p"
 
 # Latch aperture from the architecture's timing budget, since no bench measures it yet, and

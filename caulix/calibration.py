@@ -375,7 +375,8 @@ def pd_deck(levels, code, gm, output):
               f"+ LOW VDD MODE0 MODE1 TRIM0 TRIM1 TRIM2 0 0 OUT VBN VDD 0 {gm}",
               "* OUT STEPPED THROUGH THE LEVELS",
               f"VOUT OUT 0 {blocks.staircase([(start, level) for level, _, start, _, _ in schedule])}"]
-    lines.append(blocks.transient(schedule[-1][4] + TAIL, output, ["i(VOUT)"], CHARGE_STEP))
+    lines.append(blocks.transient(schedule[-1][4] + TAIL, output, ["i(VOUT)"], CHARGE_STEP,
+                                  blocks.TRANSIENT_WITHOUT_RING))
     return "\n".join(lines)
 
 
@@ -414,7 +415,7 @@ def detector_deck(volts, code, gm, output):
     lines += ["* OUT HELD", f"VOUT OUT 0 {volts:.6g}"]
     stop = blocks.detector_segments()[-1][3]
     vectors = ["i(VOUT)", "v(DP)-v(DN)", "v(CKIP)-v(CKIN)", "v(CKQP)-v(CKQN)"]
-    lines.append(blocks.transient(stop + 2 * blocks.UNIT, output, vectors, DETECTOR_STEP))
+    lines.append(blocks.transient(stop + 2 * blocks.UNIT, output, vectors, DETECTOR_STEP, blocks.TRANSIENT_WITHOUT_RING))
     return "\n".join(lines)
 
 

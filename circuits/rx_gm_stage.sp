@@ -25,8 +25,8 @@ Cw5 BUFFER VSS {cwire*cscale}
 
 .subckt rx_gm_err_path PDP PDN CALP CALN SUM DUMP NBIAS TRIM0 TRIM1 TRIM2 PDEN PDENB CALEN CALENB VDD VSS
 * TAIL AND TRIM
-N1 TAIL NBIAS SOURCE VSS nmos_lvt nfin=43 asej={43*junction_area} adej={43*junction_area} psej={43*junction_perimeter} pdej={43*junction_perimeter} $ 86% of I_E, 43 fins for matching
-R1 SOURCE VSS {2.907k*rscale} $ 0.1 V degeneration cuts tail mismatch threefold
+N1 TAIL NBIAS SOURCE VSS nmos_lvt nfin=45 asej={45*junction_area} adej={45*junction_area} psej={45*junction_perimeter} pdej={45*junction_perimeter} $ 90% of I_E, so that the seeds' codes centre over the corners
+R1 SOURCE VSS {2.778k*rscale} $ 0.1 V degeneration cuts tail mismatch threefold
 N2 TRIM0TAIL NBIAS TRIM0SOURCE VSS nmos_lvt nfin=2 asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter} $ TRIM0, 4% of I_E
 R2 TRIM0SOURCE VSS {62.5k*rscale} $ tail degeneration per fin
 N3 TAIL TRIM0 TRIM0TAIL VSS nmos_lvt nfin=2 asej={2*junction_area} adej={2*junction_area} psej={2*junction_perimeter} pdej={2*junction_perimeter} $ TRIM0 switch, under 5 mV drop

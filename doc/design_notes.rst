@@ -677,10 +677,52 @@ Trim range at ff_cold
 * Attempt. A main ERR tail of 45 fins in place of 43, one step more push,
   gave 3.02% and 3.78% at tt and ss_hot (build/work/lead/v4), but seed 1's
   PD deck at ff_cold then found no operating point, with every gmin and
-  source stepping failing. We kept 43 fins, and charge_mismatch and
-  lock_offset stand in ``signoff/pending`` with the figures above. Recentring
-  the range, or widening it, needs that convergence failure understood
-  first.
+  source stepping failing.
+* Fix. That operating point failed on ``pivrel=0.1``, which every deck took
+  for the ring's varactors although the PD and detector decks have no ring.
+  With their default pivrel the same deck converges by gmin stepping. We kept
+  the 45-fin tail, and the trim bench leaves 3.02%, 3.78% and 3.26% at tt,
+  ss_hot and ff_cold, with codes from 1 to 7 and no seed at CAL_FAIL (sim
+  runs build/work/s12/v5).
+
+Lock point of one seed beyond what CAL sees
+-------------------------------------------
+
+* Failure. With the codes centred, the pd bench locks 0.085, 0.101 and
+  0.144 UI from the data centre at tt, ss_hot and ff_cold, against 0.1 UI
+  (sim runs build/work/s12/v5). Seed 1 is the worst at every corner, although
+  the trim leaves it 0.02%, -0.28% and -1.99% from balance.
+* Cause, in part. We reran seed 1's detector deck at tt and code 6 with the
+  threshold draws kept on one group of devices at a time (runs in
+  build/work/s12/split). From -0.149 UI with no draws, the push mirror moved
+  the lock by +0.102 UI, the pull mirror by +0.078 UI, the PD steering pairs
+  by +0.018 UI, the rest of the ERR paths by +0.023 UI and the detector's own
+  devices by +0.008 UI. The trim bench's PD deck, fed ideal ERR and REF
+  trains, reads the same mirror draws as -5.8% and -4.2% of push, so they
+  weigh 0.0175 and 0.0184 UI a percent with real pulses, against 0.0125 UI a
+  percent for the nominal stage's 11.9% at code 6 and 0.0118 for the ERR
+  tails. Why the
+  mirrors weigh more with real pulses is not isolated. They run at 0.3 uA a
+  fin in weak inversion, and the detector's pulses come on data transitions
+  only, while the trains and CAL pulse every slot. At ss_hot, seed 8's
+  detector devices moved its lock by +0.082 UI, of which the clock buffer's
+  windows gave 0.037 UI and the ERR and REF AND gates 0.021 and 0.017 UI.
+* Not fixed. Mirrors whose ratio holds between pulses, or CAL pulses at the
+  data's density, and larger devices in the windows and AND gates are the
+  candidates. lock_offset stands in ``signoff/pending``.
+
+Operating points that turn on the pivot threshold
+-------------------------------------------------
+
+* Failure. With the 45-fin ERR tail, the block decks' operating deck at
+  ff_cold found no operating point for HOLD at OUT = 0.50 V, and the lane
+  bench stopped there (sim run build/work/s12/v5).
+* Cause. The deck includes the ring and so takes ``pivrel=0.1``. The same
+  deck converges at pivrel 0.05 and 0.2, and its HOLD currents there lie
+  within 0.4% of those at 0.1 for the operating points that 0.1 finds.
+* Fix. A deck whose operating point fails runs again at pivrel 0.2 and then
+  0.05, and keeps the failed log beside the new one. Each command bench
+  prints how many decks it ran again (``decks_retried``).
 
 Model bench stopped by a closed front end
 -----------------------------------------
@@ -717,5 +759,11 @@ Leakage deck without an operating point at ff_cold
   at ss_hot and 105 C crept on (sim runs build/work/lead/leak3_*). The shunt
   also moves the figure. On the ss_hot deck, 1e12 ohm read 2.4 pA more net
   leakage than 3e12 ohm, and 1e11 ohm 34 pA more. The bench is back without a
-  shunt, and gm_leakage and fine_leakage at ff_cold stand in
-  ``signoff/pending``.
+  shunt.
+* Outcome. Without the shunt, the bench finished at ff_cold in the CI run of
+  commit 9f16322 and in a sim run alone on the machine (0.0951 nA and 0.0098
+  of a step, build/work/s12). There, seed 3's room-temperature deck fails both
+  gmin steppings and finds its operating point by source stepping, so its
+  convergence stays narrow. In the run of commit 7bca437, before the slicer
+  became one subcircuit and the deck's nodes were ordered anew, source
+  stepping had failed on the same deck.

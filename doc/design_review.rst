@@ -72,8 +72,8 @@ Findings of the first review
      - 250 bits less settling and latency leave fewer than 127 bits in whole
        words.
      - serious
-     - The lane runs 20 ns (320 bits) and compares whole words after the
-       measured latency.
+     - The lane runs 15 ns (240 bits) and compares whole words after the
+       measured latency, which leaves 144 bits, more than one PRBS7 period.
      - lane bench (``bits_compared``, ``latency_ui``) and the comparison's
        unit tests with a known latency and word offset.
    * - R7

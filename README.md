@@ -41,7 +41,7 @@ Rows of the specification that are not met or not built stand in
 
 The lane measures the blocks at its corner, lets the real logic acquire on
 the link model from RESET to TRACK, and runs the whole transistor slice for
-20 ns from the band, trim, VCTRL and lock phase that the logic found, with
+15 ns from the band, trim, VCTRL and lock phase that the logic found, with
 its loop closed.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run | Source |
