@@ -683,7 +683,8 @@ Trim range at ff_cold
   With their default pivrel the same deck converges by gmin stepping. We kept
   the 45-fin tail, and the trim bench leaves 3.02%, 3.78% and 3.26% at tt,
   ss_hot and ff_cold, with codes from 1 to 7 and no seed at CAL_FAIL (sim
-  runs build/work/s12/v5).
+  runs build/work/s12/v5, and the same in the ``.ci/run`` of commit
+  1026371).
 
 Lock point of one seed beyond what CAL sees
 -------------------------------------------
@@ -701,10 +702,9 @@ Lock point of one seed beyond what CAL sees
   trains, reads the same mirror draws as -5.8% and -4.2% of push, so they
   weigh 0.0175 and 0.0184 UI a percent with real pulses, against 0.0125 UI a
   percent for the nominal stage's 11.9% at code 6 and 0.0118 for the ERR
-  tails. Why the
-  mirrors weigh more with real pulses is not isolated. They run at 0.3 uA a
-  fin in weak inversion, and the detector's pulses come on data transitions
-  only, while the trains and CAL pulse every slot. At ss_hot, seed 8's
+  tails. Why the mirrors weigh more with real pulses is not isolated. They
+  run at 0.3 uA a fin in weak inversion, and the detector's pulses come on
+  data transitions only, while the trains and CAL pulse every slot. At ss_hot, seed 8's
   detector devices moved its lock by +0.082 UI, of which the clock buffer's
   windows gave 0.037 UI and the ERR and REF AND gates 0.021 and 0.017 UI.
 * Not fixed. Mirrors whose ratio holds between pulses, or CAL pulses at the
@@ -723,6 +723,19 @@ Operating points that turn on the pivot threshold
 * Fix. A deck whose operating point fails runs again at pivrel 0.2 and then
   0.05, and keeps the failed log beside the new one. Each command bench
   prints how many decks it ran again (``decks_retried``).
+
+Stream error at doubled wire loads
+----------------------------------
+
+* Failure. With 0.30 fF on every local net, the stream bench at ss_hot made
+  one error in 144 bits, in DOUT 0, with the ring at 4.12 GHz and a mean
+  phase error of -0.091 UI (margin run of commit e7915f0). The lane at the
+  same loads made none.
+* Cause. Not isolated. DOUT 0 is fed by stream 0, the path of the retimer's
+  hold race (finding L1 of the design review), and the stream bench runs its
+  ring 3% above 4 GHz, which shortens every retimer window.
+* Not fixed. stream_errors at 0.30 fF stands in ``signoff/pending`` under
+  wire_loads.
 
 Model bench stopped by a closed front end
 -----------------------------------------

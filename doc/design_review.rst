@@ -140,8 +140,9 @@ Cases of the second reading
      - Hold LFRST through BAND, bound the net VCTRL leakage in FLL at 0.25 nA,
        and carry the measured leakage in the link model.
      - The logic holds LFRST through BAND. The leakage bench (own row
-       gm_leakage, five seeds) measures at most 0.137 nA at tt with its
-       105 C cases and 0.193 nA at ss_hot, with the gm stage, filter and
+       gm_leakage, five seeds) measures at most 0.136 nA at tt with its
+       105 C cases, 0.191 nA at ss_hot and 0.095 nA at ff_cold (the
+       ``.ci/run`` of commit 1026371), with the gm stage, filter and
        comparator attached. The model carries the leakage that the block
        decks measure at the corner, the ring's VCTRL input included. In the
        logic bench 0.25 nA locks, and 10.9 nA times the FLL out, sets
@@ -165,9 +166,9 @@ Cases of the second reading
      - Measure the mismatch at 0.20 and 0.50 V with the code found at VREF,
        and keep the currents equal as VCTRL moves.
      - gm bench (own row gm_ratio_spread, at most 1%): the ratio spreads at
-       most 0.25, 0.64 and 0.54 points over OUT = 0.30 to 0.40 V at tt,
-       ss_hot and ff_cold, worst code (the ``.ci/run`` of commit 7bca437). The centring path holds VCTRL at
-       VREF in TRACK (L7).
+       most 0.26, 0.69 and 0.57 points over OUT = 0.30 to 0.40 V at tt,
+       ss_hot and ff_cold, worst code (the ``.ci/run`` of commit 1026371).
+       The centring path holds VCTRL at VREF in TRACK (L7).
    * - S4
      - The pd bench leaves out mismatch and the trim residual, which can add
        0.07 UI to the lock point.
@@ -176,8 +177,9 @@ Cases of the second reading
        finds for each.
      - pd bench over 10 fixed seeds, each at the code that the search
        finds for it, worst of CKI and CKQ, at VREF, with the seed worst at
-       VREF also run at 0.20 and 0.50 V. It locks at 0.087, 0.102 and
-       0.208 UI at tt, ss_hot and ff_cold, listed as lock_offset (L4).
+       VREF also run at 0.20 and 0.50 V. It locks at 0.085, 0.101 and
+       0.144 UI at tt, ss_hot and ff_cold (the ``.ci/run`` of commit
+       1026371), listed as lock_offset (L4).
    * - S5
      - A sign-only search with 4% steps can keep 5.5% mismatch.
      - moderate
@@ -187,7 +189,7 @@ Cases of the second reading
        rule that goes with the half-step imbalance (rx_updn_cal, logic
        bench). The gm stage adds one tail fin to each ERR path in CAL only,
        0.44 to 0.48 of a step (gm bench, cal_imbalance_pct). With the
-       search rule and the imbalance, nine of ten seeds end within 4% of
+       search rule and the imbalance, every seed ends within 3.8% of
        balance at every corner (trim bench, see L4).
 
 Findings of the review of the first lane
@@ -218,7 +220,7 @@ shaped the fixes of L4, L6 and L7 in the plan.
        ring's clocks): 0 errors in 144 bits at every corner, and 29 errors
        at ss_hot without the fix. The retimer bench, with 60 ps clock edges,
        makes 34 errors in 128 at ss_hot without the fix and none with it.
-       The lane: 0 errors in 224 bits at every corner.
+       The lane: 0 errors in 144 bits at every corner.
    * - L2
      - The lane could not start at ff_cold or finish at ss_hot.
      - serious
@@ -232,24 +234,26 @@ shaped the fixes of L4, L6 and L7 in the plan.
      - serious
      - The model's ring table in place of five probes and secant steps, and
        the deck settings of L2.
-     - lane bench: 20.4 to 22.6 CPU minutes a corner in ``.ci/run`` with
-       every core busy, 18.4 to 20.4 on a lighter machine, with the block
-       decks and the logic's acquisition, of which the 20 ns deck is about
-       10. The table's offset costs a second probe (R7), and the cost stays
-       in ``signoff/pending``.
+     - lane bench: 15.8 to 21.2 CPU minutes a corner in the ``.ci/run`` of
+       commit 1026371, with the block decks and the logic's acquisition, of
+       which the 15 ns deck is about 7. The table's offset costs a second
+       probe (R7), and the cost stays in ``signoff/pending``.
    * - L4
      - The calibrated loop locks outside 0.1 UI at ss_hot, because the push
        to pull ratio moves 7.7% over VCTRL.
      - serious
      - Trim found and used at VREF, with the centring path holding VCTRL
        there.
-     - Still open at ff_cold, listed as charge_mismatch and lock_offset.
-       The trim is found and used at VREF, the ratio holds within 1% about
-       VREF (S3), and the centring path returns VCTRL to VREF (L7). With the
-       CAL pulses from shared phase slicers, the trim bench leaves 2.83%,
-       3.93% and 5.60% after the search at tt, ss_hot and ff_cold, and the
-       pd bench locks at 0.087, 0.102 and 0.208 UI (the ``.ci/run`` of
-       commit 7bca437). At ff_cold one seed lies beyond the trim's reach.
+     - Still open at ss_hot and ff_cold, listed as lock_offset. The trim is
+       found and used at VREF, the ratio holds within 1% about VREF (S3),
+       and the centring path returns VCTRL to VREF (L7). With the CAL
+       pulses from shared phase slicers and a 45-fin ERR tail that centres
+       the codes, the trim bench leaves 3.02%, 3.78% and 3.26% after the
+       search at tt, ss_hot and ff_cold (charge_mismatch met), and the pd
+       bench locks at 0.085, 0.101 and 0.144 UI (the ``.ci/run`` of commit
+       1026371). Seed 1 is the worst at every corner, because its mirror
+       draws move the lock about 1.45 times as far as the trim's reading
+       of them gives (design notes).
    * - L5
      - The pd and gm benches measure where the loop never runs.
      - serious
@@ -797,13 +801,22 @@ retimer's errors at ss_fast_passives do to the data path.
 CPU time of the benches
 -----------------------
 
-CPU minutes a corner in the ``.ci/run`` of commit 7bca437 in a fresh clone
-with an empty HOME, on 8 cores with every core busy and a second sign-off run
-at low priority beside it. The lane and model figures are the CPU time of the
-bench's child processes, and the pd, trim and offset figures that of their
-ngspice processes, as each bench prints them. The whole run took 64 minutes
-of wall time, against about 51 for the ``.ci/run`` of commit 13484f4 with
-lighter load beside it, and the 30 minutes that CI aims at.
+CPU minutes a corner in the ``.ci/run`` of commit 1026371 in a fresh clone
+with an empty HOME, on 8 cores with nothing else running. The lane and model
+figures are the CPU time of the bench's child processes, and the pd, trim,
+offset and stream figures that of their ngspice processes, as each bench
+prints them. The whole ``.ci/run`` took 30.4 minutes (1823 s), of which
+28.2 in the specification check and 1.1 in the planted faults, against the
+30 minutes that CI aims at.
+
+A deck that two benches of one run need at the same corner runs once. Its
+key is a digest of the deck, the corner's header with the files that it
+includes, and every cell that the deck reaches. The first bench to reach it
+runs it and the others copy its log and outputs. The model bench copies the
+lane's ten block decks, the trim and pd benches split the band, CAL and
+comparator decks of the ten seeds between them, and a planted fault's run
+copies every deck of the whole run that does not reach the patched cell. A
+copied deck counts no CPU time in the bench that copied it.
 
 .. list-table::
    :header-rows: 1
@@ -812,40 +825,41 @@ lighter load beside it, and the 30 minutes that CI aims at.
      - tt
      - ss_hot
      - ff_cold
-   * - lane (block decks, acquisition on the model, two probes, 20 ns deck)
-     - 20.5
-     - 19.0
-     - 22.3
+   * - lane (block decks, acquisition on the model, two probes, 15 ns deck)
+     - 18.4
+     - 15.8
+     - 21.2
    * - of which the block decks
+     - 6.4
      - 6.3
-     - 6.2
-     - 7.1
-   * - model (block decks, acquisition, jitter tolerance sweep)
-     - 7.3
-     - 7.3
-     - 8.1
+     - 10.5
+   * - model (acquisition and the jitter tolerance sweep, block decks copied), child processes only
+     - 0.1
+     - 0.2
+     - 0.1
    * - pd (10 seeds, search, detector at VREF, worst seed at 0.20 and 0.50 V)
-     - 19.1
-     - 18.2
-     - 19.7
-   * - trim (10 seeds, search, PD charge at three OUT levels)
-     - 12.3
-     - 11.1
      - 13.4
-   * - offset (30 seeds)
-     - 2.8
-     - 2.7
+     - 16.3
+     - 18.4
+   * - trim (10 seeds, search, PD charge at three OUT levels)
+     - 7.6
      - 3.5
-   * - stream (ring probe and data path), CPU time of its ngspice processes in the ``.ci/run`` of commit b2fc6af
-     - 4.9
+     - 2.8
+   * - offset (30 seeds)
+     - 2.9
+     - 2.7
+     - 2.9
+   * - stream (ring probe and data path)
+     - 4.0
+     - 3.9
      - 4.5
-     - 5.3
    * - logic (cases and the reset test, once)
-     - 8.8
+     - 7.2
      -
      -
 
-The lane misses its 20 CPU minutes by up to 2.3 when every core is busy.
-Separate runs on a lighter machine took 18.4 to 20.4. The second probe, which
-the ring table's offset forces (R7), costs about two of them, and the lane
-cost stays in ``signoff/pending``.
+The lane meets its 20 CPU minutes at tt and ss_hot. At ff_cold the block
+decks' operating deck fails its operating point at pivrel 0.1 and runs again
+at 0.2 (design notes), which costs 4.2 of the 21.2 minutes. The second probe,
+which the ring table's offset forces (R7), costs about two of them, and the
+lane cost stays in ``signoff/pending``.

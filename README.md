@@ -32,7 +32,7 @@ Every figure below comes from a simulation of the schematic (transistors,
 with estimated wire loads and no layout), from the link model with block
 figures simulated at the same corner, from the channel model, or from the
 logic in Icarus. The run "sign-off" is `signoff run signoff/caulix.toml`
-inside `.ci/run` in a fresh clone of commit 7bca437, and "sim" is
+inside `.ci/run` in a fresh clone of commit 1026371, and "sim" is
 `signoff sim signoff/caulix.toml BENCH --corner C` on the commit named.
 Rows of the specification that are not met or not built stand in
 `signoff/pending` with their reasons.
@@ -47,18 +47,18 @@ its loop closed.
 | Figure | Limit | tt | ss_hot | ff_cold | Run | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors through the channel | 0 | 0 | 0 | 0 | sign-off (lane) | schematic |
-| PRBS7 bits compared | at least 127 | 224 | 224 | 224 | sign-off (lane) | schematic |
+| PRBS7 bits compared | at least 127 | 144 | 144 | 144 | sign-off (lane) | schematic |
 | Energy of the lane | at most 2.5 pJ/bit | 1.35 pJ/bit (31.0 mA) | 1.08 pJ/bit (26.0 mA) | 1.73 pJ/bit (37.7 mA) | sign-off (lane) | schematic |
-| Band and trim found by the logic on the model | | 3, 4 | 3, 3 | 6, 5 | sign-off (lane) | model and RTL |
-| Acquisition time on the model, RESET to LOCKED | | 420 us | 442 us | 363 us | sign-off (lane) | model and RTL |
+| Band and trim found by the logic on the model | | 3, 3 | 3, 2 | 6, 4 | sign-off (lane) | model and RTL |
+| Acquisition time on the model, RESET to LOCKED | | 432 us | 454 us | 363 us | sign-off (lane) | model and RTL |
 | Hand-over error of the model's VCTRL | 1 mV in the plan | 6.6 mV | 2.4 mV | 5.9 mV | sign-off (lane) | schematic |
 | The same after one step and a second probe | | 0.07 mV | 0.09 mV | -0.39 mV | sign-off (lane) | schematic |
-| VFINE against the model's value at the hand-over | | -0.25 mV | -0.23 mV | -0.33 mV | sign-off (lane) | schematic |
-| Mean phase error over the compared bits | | +0.064 UI | +0.043 UI | +0.057 UI | sign-off (lane) | schematic |
+| VFINE against the model's value at the hand-over | | -0.24 mV | -0.23 mV | -0.33 mV | sign-off (lane) | schematic |
+| Mean phase error over the compared bits | | +0.039 UI | +0.005 UI | +0.043 UI | sign-off (lane) | schematic |
 | Latency, pad to DOUT sample | | 30.5 UI | 31.0 UI | 30.2 UI | sign-off (lane) | schematic |
-| Eye width at the buffer output | | 0.756 UI | 0.749 UI | 0.762 UI | sign-off (lane) | schematic |
+| Eye width at the buffer output | | 0.771 UI | 0.764 UI | 0.776 UI | sign-off (lane) | schematic |
 | The same in the model | | 0.767 UI | 0.757 UI | 0.779 UI | sign-off (lane) | model |
-| Model against transistor eye width | at most 20% | 1.5% | 1.1% | 2.1% | sign-off (lane) | model and schematic |
+| Model against transistor eye width | at most 20% | 0.5% | 0.9% | 0.3% | sign-off (lane) | model and schematic |
 
 ### Link model
 
@@ -70,14 +70,14 @@ silent in transient, and a short run proves no low error rate.
 |---|---|---|---|---|---|---|
 | Jitter tolerance at 20 MHz, estimated 1e-12 | at least 0.35 UIpp | 0.64 UIpp | 0.66 UIpp | 0.61 UIpp | sign-off (model) | model |
 | Statistical eye width, estimated 1e-12 (stretch) | at least 0.45 UI | 0.497 UI | 0.491 UI | 0.504 UI | sign-off (model) | model |
-| Proportional bandwidth and damping | 19 MHz, 1.2 in the plan | 18.4 MHz, 1.14 | 19.3 MHz, 1.31 | 18.1 MHz, 0.99 | sign-off (model) | model |
-| Detector gain at 0.5 transition density | about 20 uA/UI | 19.4 uA/UI | 19.0 uA/UI | 19.9 uA/UI | sign-off (model) | model from schematic |
+| Proportional bandwidth and damping | 19 MHz, 1.2 in the plan | 18.4 MHz, 1.14 | 19.2 MHz, 1.31 | 18.1 MHz, 0.99 | sign-off (model) | model |
+| Detector gain at 0.5 transition density | about 20 uA/UI | 19.4 uA/UI | 18.9 uA/UI | 19.9 uA/UI | sign-off (model) | model from schematic |
 
 ### Logic
 
 | Figure | Limit | Result | Run | Source |
 |---|---|---|---|---|
-| Failed cases of the logic bench around the model | 0 | 0 of 27 | sign-off (logic) | RTL and model |
+| Failed cases of the logic bench around the model | 0 | 0 of 32 | sign-off (logic) | RTL and model |
 | Output bits unknown after reset, random inputs | 0 | 0 over 6020 WCLK | sign-off (logic) | RTL in Icarus |
 | Lint, Verilator and Yosys with read_slang | no warning | none | `make lint` in `.ci/run` | RTL |
 | Cells after Yosys's generic synthesis | | 2963, of which 492 flip-flops | Yosys, commit 0fd70dd | RTL |
@@ -87,14 +87,14 @@ silent in transient, and a short run proves no low error rate.
 | Figure | Limit | tt | ss_hot | ff_cold | Run | Source |
 |---|---|---|---|---|---|---|
 | Input offset of buffer and latch, mean magnitude plus 3 sigma, 30 seeds | at most 20 mV | 9.44 mV | 11.49 mV | 8.44 mV | sign-off (offset) | schematic |
-| UP/DN charge mismatch after the search, worst of 10 seeds | at most 5% | 2.83% | 3.93% | 5.60% (unmet) | sign-off (trim) | schematic |
-| The same at OUT = 0.20 and 0.50 V, before centring | | 4.33%, 3.71% | 8.20%, 6.93% | 4.67%, 6.35% | sign-off (trim) | schematic |
-| Static phase offset of the lock point, worst of 10 seeds at their codes | at most 0.1 UI | 0.087 UI | 0.102 UI (unmet) | 0.208 UI (unmet) | sign-off (pd) | schematic |
-| The same for the worst seed at OUT = 0.20 and 0.50 V, before centring | | 0.086, 0.086 UI | 0.081, 0.157 UI | 0.220, 0.195 UI | sign-off (pd) | schematic |
+| UP/DN charge mismatch after the search, worst of 10 seeds | at most 5% | 3.02% | 3.78% | 3.26% | sign-off (trim) | schematic |
+| The same at OUT = 0.20 and 0.50 V, before centring | | 4.54%, 3.45% | 8.03%, 6.72% | 3.14%, 4.28% | sign-off (trim) | schematic |
+| Static phase offset of the lock point, worst of 10 seeds at their codes | at most 0.1 UI | 0.085 UI | 0.101 UI (unmet) | 0.144 UI (unmet) | sign-off (pd) | schematic |
+| The same for the worst seed at OUT = 0.20 and 0.50 V, before centring | | 0.084, 0.084 UI | 0.080, 0.155 UI | 0.156, 0.132 UI | sign-off (pd) | schematic |
 | Detector gain at 0.5 transition density, least of 10 seeds | about 20 uA/UI | 18.6 uA/UI | 17.5 uA/UI | 19.0 uA/UI | sign-off (pd) | schematic |
 | Data path on the real ring's clocks, PRBS7 errors (own row) | 0 | 0 of 144 | 0 of 144 | 0 of 144 | sign-off (stream) | schematic |
-| Net leakage onto the loop capacitor, FLL and HOLD, 5 seeds (own row) | at most 0.25 nA | 0.136 nA (with 105 C) | 0.191 nA | no value, see below | sign-off (leakage) | schematic |
-| Fine capacitor's leakage at 105 C against one centring step (own row) | at most 0.1 | 0.020 | 0.044 | no value, see below | sign-off (leakage) | schematic |
+| Net leakage onto the loop capacitor, FLL and HOLD, 5 seeds (own row) | at most 0.25 nA | 0.136 nA (with 105 C) | 0.191 nA | 0.095 nA | sign-off (leakage) | schematic |
+| Fine capacitor's leakage at 105 C against one centring step (own row) | at most 0.1 | 0.020 | 0.044 | 0.010 | sign-off (leakage) | schematic |
 | Largest centring step on VFINE (own row) | at most 0.3 mV | 0.154 mV | 0.154 mV | 0.160 mV | sign-off (centring) | schematic |
 | Ring coverage, low end | at most 3.8 GHz | 3.56 GHz | 3.69 GHz | 3.31 GHz | sign-off (ring) | schematic |
 | Ring coverage, high end | at least 4.2 GHz | 4.52 GHz | 4.54 GHz | 4.30 GHz | sign-off (ring) | schematic |
@@ -102,7 +102,7 @@ silent in transient, and a short run proves no low error rate.
 | Largest band step | at most 300 MHz | 81 MHz | 70 MHz | 87 MHz | sign-off (ring) | schematic |
 | Local gain within a band, least and most, and their ratio (own row, ratio at most 2) | | 1.19 to 2.15 GHz/V, 1.54 | 1.14 to 1.80 GHz/V, 1.46 | 0.97 to 1.89 GHz/V, 1.55 | sign-off (ring) | schematic |
 | VFINE used to hold 4 GHz from -40 to 105 C, of its half range (own row) | at most 83% | 17% | 33% | 13% | sign-off (ring) | schematic |
-| gm stage ratio spread over OUT = 0.30 to 0.40 V, worst code (own row) | at most 1% | 0.25% | 0.64% | 0.54% | sign-off (gm) | schematic |
+| gm stage ratio spread over OUT = 0.30 to 0.40 V, worst code (own row) | at most 1% | 0.26% | 0.69% | 0.57% | sign-off (gm) | schematic |
 | Channel loss at 8 GHz | at least 4 dB | 6.49 dB | | | sign-off (channel) | channel model |
 | Nyquist swing at the pad | at most 152 mVppd | 146.7 mVppd | | | sign-off (channel) | channel model |
 | Ladder pulse response against the inverse FFT of S21 | | 0.04% | | | sign-off (channel) | channel model |
@@ -116,18 +116,18 @@ silent in transient, and a short run proves no low error rate.
 | Buffer output for 150 mVppd at the pads | at least 300 mVppd | 390 mVppd | | | sim (buffer), commit 0c658ca | schematic |
 | Latch swing, clock to Q, wrong decisions | at least 0.3 V | 0.40 V, 7.6 ps, 0 of 127 | | | sim (latch), commit 0c658ca | schematic |
 
-The leakage bench at ff_cold ran past its 20 minutes in the sign-off run of
-commit 7bca437, because one seed's operating point no longer converges with
-the CAL phase slicers. gm_leakage and fine_leakage at ff_cold stand in
-`signoff/pending` (design notes).
+lock_offset misses at ss_hot and ff_cold. Seed 1 is the worst at every
+corner, because its mirror draws move the lock further than the trim's view
+of them gives (design notes). It stands in `signoff/pending`, as do the
+logic's flow, two of the four planted faults and the parts not yet built.
 
-charge_mismatch and lock_offset miss at ff_cold, where one seed lies beyond
-the trim's reach, and lock_offset also at ss_hot. Both stand in
-`signoff/pending`, as do the logic's flow, two of the four planted faults
-and the margin run at doubled wire loads where it is not committed. The two
-planted circuit faults (`tests/faults/`) are caught in the sign-off run: the
-fine capacitor written 2.4 pF moves centring_step, and one buffer load
-written 1500 ohm moves the model's jitter tolerance.
+`doc/margins.rst` gives every row at each corner with 0.15 fF and with
+0.30 fF on every local net. At 0.30 fF the stream bench makes one error in
+144 bits at ss_hot, so stream_errors is missed there, which also stands in
+`signoff/pending`.
+The two planted circuit faults (`tests/faults/`) are caught in the sign-off
+run: the fine capacitor written 2.4 pF moves centring_step, and one buffer
+load written 1500 ohm moves the model's jitter tolerance.
 
 ![Channel loss](doc/channel_loss.png)
 
@@ -161,7 +161,7 @@ configuration in `signoff/`, and print the open items:
 `make model`, `make blocks`, `make stream`, `make leakage`, `make offset`,
 `make centring`, `make trim`, `make ring`, `make pd` and the other block
 benches run one bench at the typical corner. After `make signoff`,
-`make wires` runs the whole sign-off again with 0.30 fF on every local net
+`make wires` runs the sign-off's rows again with 0.30 fF on every local net
 and writes `doc/margins.rst` and `doc/margins.png` from the two runs.
 `make logic` runs the logic bench and the reset test, `make lint` reads the
 logic with Verilator and Yosys and fails on any warning, and `make plots`
@@ -178,5 +178,5 @@ grid of acquisition and hand-over cases, of which CI runs a subset.
 | `benches/logic/` | the cocotb bench of the logic around the link model, its wrapper and the reset test |
 | `caulix/` | the channel model, the link model, the block decks behind it, the lane deck, PRBS comparison, mismatch draws, waveform measurements and plots |
 | `tests/` | unit tests of the measurements and the models, test inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | block interfaces, registers, design review, design notes and plots |
+| `doc/` | block interfaces, registers, design review, design notes, margins at doubled wire loads and plots |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
