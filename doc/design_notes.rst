@@ -702,14 +702,19 @@ Lock point of one seed beyond what CAL sees
   trains, reads the same mirror draws as -5.8% and -4.2% of push, so they
   weigh 0.0175 and 0.0184 UI a percent with real pulses, against 0.0125 UI a
   percent for the nominal stage's 11.9% at code 6 and 0.0118 for the ERR
-  tails. Why the mirrors weigh more with real pulses is not isolated. They
-  run at 0.3 uA a fin in weak inversion, and the detector's pulses come on
-  data transitions only, while the trains and CAL pulse every slot. At ss_hot, seed 8's
+  tails. The same PD deck with its trains on every other period, as data
+  with half its bits changing would give them, reads the stage with no draws
+  at 8.45% instead of 11.88%, the push mirror's draws at -6.67% instead of
+  -5.84% and the pull mirror's at -5.34% instead of -4.24% (runs in
+  build/work/s12/dens). The push to pull ratio thus moves with the density
+  of the pulses, although the static idle current into OUT is only -13 nA
+  at tt (the lane bench's block decks), and the mirrors' draws weigh more at the data's density than at
+  the density of CAL, which pulses every period. At ss_hot, seed 8's
   detector devices moved its lock by +0.082 UI, of which the clock buffer's
   windows gave 0.037 UI and the ERR and REF AND gates 0.021 and 0.017 UI.
-* Not fixed. Mirrors whose ratio holds between pulses, or CAL pulses at the
-  data's density, and larger devices in the windows and AND gates are the
-  candidates. lock_offset stands in ``signoff/pending``.
+* Not fixed. A stage whose ratio does not move with the pulses' density, or
+  CAL pulses at the data's density, and larger devices in the windows and
+  AND gates are the candidates. lock_offset stands in ``signoff/pending``.
 
 Operating points that turn on the pivot threshold
 -------------------------------------------------
