@@ -106,11 +106,12 @@ let tshort = 50p + 5 * period + 1p
 let pulses = 4
 
 * PD MODE
-* Pull alone at each OUT, then push alone through the codes.
+* Pull alone at each OUT, then push alone through the codes. Only OUT about VREF runs here:
+* the trim bench reads 0.20 and 0.50 V at each seed's code.
 set pdmismatch = ( )
 set mismatch300 = ( )
 set mismatch400 = ( )
-foreach vo 200 300 350 400 500
+foreach vo 300 350 400
   let volts = $vo / 1000
   alterparam vout = $&volts
   alterparam eon = 0
