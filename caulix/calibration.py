@@ -1,7 +1,6 @@
 """UP/DN calibration of a mismatch seed as rx_updn_cal makes it, and the PD charge and lock point at the code found."""
 
 import dataclasses
-import os
 
 import numpy
 
@@ -78,10 +77,7 @@ SEEDS = tuple(range(1, 11))
 
 def netlist():
     """The cells that signoff gives the bench."""
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if not path:
-        raise spice.SimulationError("SIGNOFF_NETLIST is not set: run the bench through signoff")
-    return open(path).read()
+    return spice.input_text("SIGNOFF_NETLIST")
 
 
 def drawn(text, cell, seed, name=None):

@@ -29,13 +29,20 @@ def workdir():
 
 def header():
     """Model, corner and cell includes that every deck starts with."""
-    lines = []
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        path = os.environ.get(name)
-        if not path:
-            raise SimulationError(f"{name} is not set: run the bench through signoff")
-        lines.append(f".include {path}")
-    return "\n".join(lines)
+    return "\n".join(f".include {input_path(name)}" for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+
+
+def input_path(variable):
+    """The file that signoff names in VARIABLE."""
+    path = os.environ.get(variable)
+    if not path:
+        raise SimulationError(f"{variable} is not set: run the bench through signoff")
+    return path
+
+
+def input_text(variable):
+    """The text of the file that signoff names in VARIABLE."""
+    return pathlib.Path(input_path(variable)).read_text()
 
 
 def run(name, body, folder=None, outputs=()):
@@ -174,13 +181,13 @@ def deck_key(name, body):
     the body reaches."""
     digest = hashlib.sha256()
     digest.update(f"{name}\n{body}\n".encode())
-    for line in _read_input("SIGNOFF_HEADER").splitlines():
+    for line in input_text("SIGNOFF_HEADER").splitlines():
         included = re.match(r'(?i)\s*\.include\s+"?([^"\s]+)"?', line)
         if included and not pathlib.Path(included.group(1)).is_file():
             raise SimulationError(f"the corner header includes {included.group(1)}, which is missing")
         digest.update(pathlib.Path(included.group(1)).read_bytes() if included else line.encode())
         digest.update(b"\n")
-    netlist = _read_input("SIGNOFF_NETLIST")
+    netlist = input_text("SIGNOFF_NETLIST")
     digest.update("\n".join(top_level(netlist)).encode())
     cells = mismatch.subcircuits(netlist)
     included = {}
@@ -244,12 +251,6 @@ def _place(source, target):
     except OSError:
         shutil.copyfile(source, target)
 
-
-def _read_input(variable):
-    path = os.environ.get(variable)
-    if not path:
-        raise SimulationError(f"{variable} is not set: run the bench through signoff")
-    return pathlib.Path(path).read_text()
 
 
 def _check(deck, log, text, code, outputs):
