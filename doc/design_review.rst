@@ -807,9 +807,10 @@ figures are the CPU time of the bench's child processes, and the pd, trim,
 offset and stream figures that of their ngspice processes, as each bench
 prints them. The whole ``.ci/run`` took 30.4 minutes (1823 s), of which
 28.2 in the specification check and 1.1 in the planted faults, against the
-30 minutes that CI aims at. The same ``.ci/run`` of commits 81dacd2 and
-967f45e, which change the order of the own rows, the documents and the gm
-bench's sweep, took 32.5 and 35.4 minutes with the same figures. In the
+30 minutes that CI aims at. The same ``.ci/run`` of commits 81dacd2,
+967f45e and b206644, which change the order of the own rows, the documents,
+the gm bench's sweep and one helper, took 32.5, 35.4 and 37.4 minutes with
+the same figures. In the
 second of them the lane's child processes took 17 to 19% more CPU time for
 the same decks than in the first run, so the machine ran slower, and the
 30-minute aim is not held with margin.
