@@ -94,8 +94,10 @@ X1 E0P E0N E1P E1N E2P E2N E3P E3N F0P F0N F1P F1N F2P F2N F3P F3N
 + C0P C0N C45P C45N C90P C90N C135P C135N MODE0 MODE1 TRIM0 TRIM1 TRIM2 FUP FDN
 + OUT VBN VDD 0 rx_gm_stage
 
-* A 2 ps step limit gives the charges within 1e-4 of a 1 ps limit at two thirds of the CPU time.
-.options maxstep=2p
+* Each tran's step sets its step limit, since ngspice takes no maxstep option. A 2 ps step with
+* KLU gives every figure within 0.1 of a percentage point of a 1 ps step at under half the CPU
+* time. Pivot at 0.2: at the default, KLU lost the CAL imbalance operating points at ff_cold.
+.options klu method=trap pivrel=0.2
 
 .control
 * Code c is held from first + c * slot, code 0 from the start, and is integrated over the
@@ -117,7 +119,7 @@ foreach vo 300 350 400
   alterparam eon = 0
   alterparam fon = 1
   reset
-  tran 1p $&tshort
+  tran 2p $&tshort
   let tto = 50p + 5 * period
   let tfrom = tto - period
   unlet qpull
@@ -128,7 +130,7 @@ foreach vo 300 350 400
   alterparam eon = 1
   alterparam fon = 0
   reset
-  tran 1p $&tsweep
+  tran 2p $&tsweep
   foreach code 0 1 2 3 4 5 6 7
     let tto = 1000p + $code * 500p
     let tfrom = tto - period
@@ -191,7 +193,7 @@ alterparam vout = 0.35
 alterparam eon = 1
 alterparam fon = 1
 reset
-tran 1p $&tsweep
+tran 2p $&tsweep
 foreach code 3 4
   let tto = 1000p + $code * 500p
   let tfrom = tto - period
@@ -212,7 +214,7 @@ echo supply_ua_pd = $&stageua
 alterparam mode0 = 0
 alterparam mode1 = 1
 reset
-tran 1p $&tsweep
+tran 2p $&tsweep
 foreach code 0 1 2 3 4 5 6 7
   let tto = 1000p + $code * 500p
   let tfrom = tto - period

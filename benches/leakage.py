@@ -157,8 +157,9 @@ def currents(case, phase):
     return lines
 
 
-def phases(seed, temperature, hot):
-    """Operating points of both modes and the three voltages, with WCLK low and with WCLK high.
+def phases(seed, temperature, hot, voltages=False):
+    """Operating points of both modes and the three voltages, with WCLK low and with WCLK high,
+    and with VOLTAGES every node voltage of each.
 
     The comparator's kick-back returns within each WCLK period, so what it leaves on the
     capacitor is the mean of its DC currents in the two phases of a 50% clock.
@@ -167,17 +168,19 @@ def phases(seed, temperature, hot):
     for case, (mode, volts) in enumerate(CASES):
         for phase in PHASES:
             lines += control(mode, volts, phase) + currents(case, phase)
+            if voltages:
+                lines += [f"echo start_{case}_{phase}", "print all", f"echo end_{case}_{phase}"]
     return "\n".join(lines + [".endc"])
 
 
 def room_points(seed, folder):
     """Node voltages of every case at 25 C, by case and phase, with the corner's process and supply."""
     name = f"leakage_seed{seed}_room"
-    lines = circuit(seed, ROOM, True, clock=False) + [".control", "set num_threads=1"]
-    for case, (mode, volts) in enumerate(CASES):
-        for phase in PHASES:
-            lines += control(mode, volts, phase) + [f"echo start_{case}_{phase}", "print all", f"echo end_{case}_{phase}"]
-    text = run(name, "\n".join(lines + [".endc"]), folder, ROOM)
+    return node_voltages(run(name, phases(seed, ROOM, True, voltages=True), folder, ROOM), name)
+
+
+def node_voltages(text, name):
+    """Node voltages of every case, by case and phase, from a log of phases with voltages."""
     points = {}
     for case, phase, block in POINT.findall(text):
         voltages = {node: float(value) for node, value in NODE.findall(block) if "#" not in node}
@@ -189,13 +192,14 @@ def room_points(seed, folder):
     return points
 
 
-def extreme_phases(seed, temperature, hot, folder):
+def extreme_phases(seed, temperature, hot, folder, points=None):
     """As phases, with each case started from its own operating point at 25 C, one deck a case.
 
     A cold start at -40 C left the stack nodes between two off devices floating, and
-    Newton diverged at ff_cold for seed 5 through gmin and source stepping.
+    Newton diverged at ff_cold for seed 5 through gmin and source stepping. POINTS are the
+    operating points at 25 C where the bench has them already.
     """
-    points = room_points(seed, folder)
+    points = points or room_points(seed, folder)
     text = ""
     for case, (mode, volts) in enumerate(CASES):
         for phase in PHASES:
@@ -309,17 +313,19 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     temperature = float(os.environ.get("SIGNOFF_TEMP", "25"))
     temperatures = [(temperature, False)] + ([(HOT, True)] if corner == "tt" and temperature != HOT else [])
-    nets, splits, runs = {}, {}, {}
+    nets, splits, runs, room = {}, {}, {}, {}
     blocks = {"gm": 0.0, "filter": 0.0, "comparator": 0.0}
 
     # BOTH CLOCK PHASES
+    # At tt the 25 C decks also give the starting points of the 105 C cases.
     for degrees, hot in temperatures:
         for seed in SEEDS:
             name = f"leakage_seed{seed}_{degrees:g}c"
             if extreme(degrees):
-                text = extreme_phases(seed, degrees, hot, folder)
+                text = extreme_phases(seed, degrees, hot, folder, room.get(seed))
             else:
-                text = spice.run(name, phases(seed, degrees, hot), folder)
+                text = spice.run(name, phases(seed, degrees, hot, voltages=True), folder)
+                room[seed] = node_voltages(text, name)
             found = {(kind, int(index), phase): float(value) for kind, index, phase, value in FIGURE.findall(text)}
             if not all(map(math.isfinite, found.values())):
                 raise spice.SimulationError(f"{name}: a current is not a finite number")

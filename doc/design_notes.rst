@@ -785,3 +785,63 @@ Leakage deck without an operating point at ff_cold
   convergence stays narrow. In the run of commit 7bca437, before the slicer
   became one subcircuit and the deck's nodes were ordered anew, source
   stepping had failed on the same deck.
+
+Pull mirror that weighs its pulses by their density
+---------------------------------------------------
+
+* Failure. lock_offset stays at 0.085, 0.101 and 0.144 UI at tt, ss_hot and
+  ff_cold (``.ci/run`` of commit 1026371). Over the ten seeds the lock points
+  average +0.014, -0.011 and +0.058 UI, so ff_cold carries a common shift
+  beside seed 1's own.
+* Cause. We fed seed 1's trim PD deck at its code with trains on every period,
+  as CAL pulses, and on every other period, as data with half its bits
+  changing, four measured periods each (runs in build/work/s13/bias). With no
+  draws the push excess falls by 3.2, 0.85 and 4.6 points at tt, ss_hot and
+  ff_cold at the data's density, which at 0.0125 UI a point is a lock shift of
+  +0.040, +0.011 and +0.058 UI, the trend of the seed averages. Current-driven
+  sources in place of one mirror stage at a time put the shift on the pull
+  path's PMOS stage (N510 and N511): with it ideal the shift is +0.39 points,
+  with the NMOS stage ideal -3.0. At CAL's density every mirror carries an
+  almost steady current, while data pulses in bursts. Between bursts the
+  mirror gates relax through weak inversion, where the drain of N511 swings
+  with GATEN and the degeneration no longer damps the threshold draws. The
+  draws of seed 1's push and pull mirrors therefore weigh 0.87 and 1.11 points
+  more at the data's density than CAL reads them.
+* Attempt 1. A standing current of 6, 12 or 20 uA through both mirrors (ideal
+  sinks on SUME and SUMF) cut the shift with no draws to 1.4, 0.95 and 0.70
+  points at tt. The standing current runs in deep weak inversion in the
+  192-fin mirrors, though, and seed 1's push mirror draws move it by 1.24 uA
+  of 12 uA. CAL, which pulses every period, weighs that static error half as
+  much as data does, so seed 1's uncorrected part grows to 2.7 points for
+  each mirror. Rejected.
+* Attempt 2. Cascodes on the PMOS pull mirror (128 and 112 SRAM fins, their
+  gate from a 16 kohm diode branch as VCP) turned the shift to +0.96, -0.27
+  and +2.37 points with N511 at 180 fins. The push excess at seed 1's codes
+  then moved to 16.7%, 10.3% and 21.3%, beyond the trim's reach at ff_cold,
+  and the pull mirror draws weighed 2.1 points more at the data's density
+  instead of 1.1. Rejected.
+* Attempt 3. LVT in place of SLVT for N510 and N511 left the shift at 3.3
+  points at tt. Rejected.
+* Not fixed. The mirrors' weak inversion is set by their headroom at
+  OUT = 0.50 V and 0.665 V, so every change that tames the tails moved either
+  the static error or the trim range. CAL pulsing at the data's density would
+  make both readings agree, and needs each CAL gate enabled on every other
+  ring period by a divider on its own phase. lock_offset stands in
+  ``signoff/pending`` with its best figure.
+
+Step limit that ngspice never took
+----------------------------------
+
+* Failure. The gm bench took 618 to 639 s a corner in the ``.ci/run`` of
+  commit b206644, the longest of the own benches.
+* Cause. The deck set its step limit by ``.options maxstep=2p``, which is no
+  option of ngspice. Each ``tran 1p`` set the limit instead, at 1 ps, and the
+  earlier comparison of 2 ps against 4 ps changed nothing but that card.
+* Fix. Each tran now takes a 2 ps step, with KLU and trapezoidal integration.
+  With KLU at the default pivot, the CAL imbalance operating points at
+  ff_cold fell back to a transient operating point, which failed and left
+  -0.47 steps in place of +0.48. At pivrel 0.2 every operating point
+  converged. The deck then ran in 262 to 273 s a corner alone on the machine,
+  and every figure stayed within 0.1 of a percentage point of the 1 ps run
+  (ratio_spread_pct 0.2638, 0.6889 and 0.5697% against 0.2649, 0.6885 and
+  0.5709%, runs in build/work/s13/gmtime).

@@ -251,9 +251,11 @@ shaped the fixes of L4, L6 and L7 in the plan.
        the codes, the trim bench leaves 3.02%, 3.78% and 3.26% after the
        search at tt, ss_hot and ff_cold (charge_mismatch met), and the pd
        bench locks at 0.085, 0.101 and 0.144 UI (the ``.ci/run`` of commit
-       1026371). Seed 1 is the worst at every corner, because its mirror
-       draws move the lock about 1.45 times as far as the trim's reading
-       of them gives (design notes).
+       1026371). The pull mirror weighs its pulses by their density, so
+       CAL, which pulses every period, reads the stage and the mirror draws
+       differently from data. With no draws that moves the lock by +0.040,
+       +0.011 and +0.058 UI, and seed 1 is the worst at every corner. Three
+       recorded attempts on the mirrors failed (design notes).
    * - L5
      - The pd and gm benches measure where the loop never runs.
      - serious

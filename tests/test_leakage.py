@@ -105,3 +105,28 @@ def test_fine_summary_picks_each_worst(order):
 def test_fine_summary_fails_on_no_cases():
     with pytest.raises(NetlistError):
         leakage.fine_summary({})
+
+
+# NODE VOLTAGES
+def voltage_log(skip=None, value="0.35"):
+    blocks = []
+    for case in range(len(leakage.CASES)):
+        for phase in leakage.PHASES:
+            if (case, phase) == skip:
+                continue
+            blocks += [f"net_{case}_{phase} = 0.01", f"start_{case}_{phase}",
+                       f"cap = {value if case == 1 else case / 10}", "vdd#branch = -1e-4", f"end_{case}_{phase}"]
+    return "\n".join(blocks)
+
+
+def test_node_voltages_are_read_by_case_and_phase():
+    points = leakage.node_voltages(voltage_log(), "deck")
+    assert len(points) == len(leakage.CASES) * len(leakage.PHASES)
+    assert points[1, "high"] == {"cap": 0.35}
+    assert points[4, "low"] == {"cap": 0.4}
+
+
+@pytest.mark.parametrize("skip, value", [((5, "high"), "0.35"), (None, "nan")])
+def test_node_voltages_fail_on_a_missing_or_garbled_point(skip, value):
+    with pytest.raises(spice.SimulationError):
+        leakage.node_voltages(voltage_log(skip, value), "deck")

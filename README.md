@@ -116,9 +116,12 @@ silent in transient, and a short run proves no low error rate.
 | Buffer output for 150 mVppd at the pads | at least 300 mVppd | 390 mVppd | | | sim (buffer), commit 0c658ca | schematic |
 | Latch swing, clock to Q, wrong decisions | at least 0.3 V | 0.40 V, 7.6 ps, 0 of 127 | | | sim (latch), commit 0c658ca | schematic |
 
-lock_offset misses at ss_hot and ff_cold. Seed 1 is the worst at every
-corner, because its mirror draws move the lock further than the trim's view
-of them gives (design notes). It stands in `signoff/pending`, as do the
+lock_offset misses at ss_hot and ff_cold. The pull mirror weighs its pulses
+by their density, so CAL, which pulses every period, reads the stage and the
+mirror draws differently from data with half its bits changing. Seed 1 is the
+worst at every corner. Three recorded attempts on the mirrors moved the
+static error or the trim range instead (design notes). The row stands in
+`signoff/pending` with its best figure, as do the
 logic's flow, two of the four planted faults and the parts not yet built.
 
 `doc/margins.rst` gives every row at each corner with 0.15 fF and with
