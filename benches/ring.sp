@@ -97,17 +97,28 @@ let scan = vector(30)*0
 let wstart = vector(40)*0
 let wband = vector(40)*0
 let wpoint = vector(40)*0
-let currents = vector(2)*0
+let currents = vector(5)*0
 let middle = vector(3)*0
 let top = vector(2)*0
 let swing = 1
 let failed = 0
 
 * DC CURRENTS AT BAND 0 AND VCTRL 0.20 V
+* VFINE's gate current is read at the middle and both ends of its range.
 op
 let currents[0] = -i(vdd)*1e3
 let currents[1] = -i(vtune)*1e9
+let currents[2] = -i(vfine)*1e9
 destroy
+alter @vfine[pwl] = [ 0 0.10 1n 0.10 ]
+op
+let currents[3] = -i(vfine)*1e9
+destroy
+alter @vfine[pwl] = [ 0 0.60 1n 0.60 ]
+op
+let currents[4] = -i(vfine)*1e9
+destroy
+alter @vfine[pwl] = [ 0 0.35 1n 0.35 ]
 
 * BAND SWEEP SCHEDULE
 * VCTRL climbs through the five points in one band and falls in the next, so that a band
@@ -571,6 +582,9 @@ let swing_min_v = swing
 let cases_failed = failed
 let ring_current_ma = currents[0]
 let vctrl_current_na = currents[1]
+let vfine_current_na_350 = currents[2]
+let vfine_current_na_100 = currents[3]
+let vfine_current_na_600 = currents[4]
 let quadrature_error_ps = middle[0]
 let vctrl_ripple_mv = middle[1]
 let common_mode_v = middle[2]
@@ -599,6 +613,9 @@ echo "quadrature_error_ps = $&quadrature_error_ps"
 echo "vctrl_ripple_mv = $&vctrl_ripple_mv"
 echo "common_mode_v = $&common_mode_v"
 echo "vctrl_current_na = $&vctrl_current_na"
+echo "vfine_current_na_100 = $&vfine_current_na_100"
+echo "vfine_current_na_350 = $&vfine_current_na_350"
+echo "vfine_current_na_600 = $&vfine_current_na_600"
 let band = 0
 while band < 8
   let low = flow[band]

@@ -822,12 +822,28 @@ Pull mirror that weighs its pulses by their density
   instead of 1.1. Rejected.
 * Attempt 3. LVT in place of SLVT for N510 and N511 left the shift at 3.3
   points at tt. Rejected.
+* Attempt 4. We fed the same PD deck with ideal pulses in the pd bench's
+  16-bit pattern, one pulse a transition (runs in build/work/s13/pattern).
+  Seed 1's push and pull mirror draws then move the push excess by -7.42 and
+  -5.65 points at tt, against -5.82 and -4.17 with CAL's pulses. That is the
+  0.021 and 0.020 UI that the split runs found, so the pattern stands in for
+  the detector. Pulses on paths 0 and 2 alone, every period, read the draws
+  at -8.07 and -5.88 points at tt, and within 0.9 points of the data pattern
+  at ss_hot and ff_cold as well. CAL on those two paths (the gates of paths
+  1 and 3 removed, their CAL inputs tied off, dummy pairs keeping six gate
+  loads on every slicer) brought seed 1 to 0.006 UI at tt, but the pd bench
+  then locked from -0.132 to +0.019 UI (run build/work/s13/exp/p02, where
+  the same harness on the unchanged stage gave the ``.ci/run``'s tt figures
+  to the last digit, build/work/s13/exp/base). With
+  two gates of a kind in place of four, each gate's own width error weighs
+  twice as much: seed 6 moved five codes and seed 5 three. Rejected.
 * Not fixed. The mirrors' weak inversion is set by their headroom at
   OUT = 0.50 V and 0.665 V, so every change that tames the tails moved either
-  the static error or the trim range. CAL pulsing at the data's density would
-  make both readings agree, and needs each CAL gate enabled on every other
-  ring period by a divider on its own phase. lock_offset stands in
-  ``signoff/pending`` with its best figure.
+  the static error or the trim range, and CAL needs all four gates of a kind
+  to average their widths. CAL pulsing every other period on all four paths
+  would make both readings agree, and needs each CAL gate enabled by a
+  divider on its closing phase, with a CAL window twice as long. We have not
+  built it. lock_offset stands in ``signoff/pending`` with its best figure.
 
 Step limit that ngspice never took
 ----------------------------------

@@ -254,8 +254,8 @@ shaped the fixes of L4, L6 and L7 in the plan.
        1026371). The pull mirror weighs its pulses by their density, so
        CAL, which pulses every period, reads the stage and the mirror draws
        differently from data. With no draws that moves the lock by +0.040,
-       +0.011 and +0.058 UI, and seed 1 is the worst at every corner. Three
-       recorded attempts on the mirrors failed (design notes).
+       +0.011 and +0.058 UI, and seed 1 is the worst at every corner. Four
+       recorded attempts failed (design notes).
    * - L5
      - The pd and gm benches measure where the loop never runs.
      - serious
@@ -316,7 +316,10 @@ each block's shortest bench once at each crossing, outside CI, on the
 schematics of commit 7bca437, and at the locked corner of the same process
 for comparison. All figures are from the schematics. The ring, centring,
 offset and data-path benches ran before commit 7bca437, on cells that it
-leaves unchanged, since it changes rx_gm_stage alone.
+leaves unchanged, since it changes rx_gm_stage alone. The gm and leakage
+benches ran again on commit 133ce90, after the 45-fin ERR tail, and their
+rows below, with the locked corners beside them, come from those runs and
+the ``.ci/run`` of the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -584,31 +587,31 @@ the bench prints to show the block working.
    * - rx_gm_stage
      - gm
      - ss_cold
-     - gm_ratio_spread (1%) 0.173%, CAL imbalance 0.50 step
-     - 0.644%, 0.44 step
+     - gm_ratio_spread (1%) 0.185%, CAL imbalance 0.50 step
+     - 0.689%, 0.44 step
      - row met
-     - runs_7bca437/gm_ss_cold
+     - runs_133ce90/gm_ss_cold
    * - rx_gm_stage
      - gm
      - ss_fast_passives
-     - gm_ratio_spread 0.814%, CAL imbalance -0.26 step
-     - 0.644%, 0.44 step
+     - gm_ratio_spread 0.875%, CAL imbalance -0.23 step
+     - 0.689%, 0.44 step
      - row met, worse, CAL imbalance reversed
-     - runs_7bca437/gm_ss_fast_passives
+     - runs_133ce90/gm_ss_fast_passives
    * - rx_gm_stage
      - gm
      - ff_hot
-     - gm_ratio_spread 0.104%, CAL imbalance 0.31 step
-     - 0.537%, 0.48 step
+     - gm_ratio_spread 0.113%, CAL imbalance 0.31 step
+     - 0.570%, 0.48 step
      - row met, CAL imbalance smaller
-     - runs_7bca437/gm_ff_hot
+     - runs_133ce90/gm_ff_hot
    * - rx_gm_stage
      - gm
      - ff_slow_passives
-     - gm_ratio_spread 0.406%, CAL imbalance 0.49 step
-     - 0.537%, 0.48 step
+     - gm_ratio_spread 0.430%, CAL imbalance 0.49 step
+     - 0.570%, 0.48 step
      - row met
-     - runs_7bca437/gm_ff_slow_passives
+     - runs_133ce90/gm_ff_slow_passives
    * - rx_centring
      - centring
      - ss_cold
@@ -671,28 +674,28 @@ the bench prints to show the block working.
      - the operating point of seed 1 at -40 C fails
      - gm_leakage 0.191 nA, fine_leakage 0.044 step
      - bench does not finish
-     - runs_7bca437/leakage_ss_cold
+     - runs_133ce90/leakage_ss_cold
    * - rx_gm_stage, rx_loop_filter, rx_comparator, rx_centring
      - leakage
      - ss_fast_passives
      - gm_leakage (0.25 nA) 0.191 nA, fine_leakage (0.1 step) 0.034 step
      - 0.191 nA, 0.044 step
      - rows met
-     - runs_7bca437/leakage_ss_fast_passives
+     - runs_133ce90/leakage_ss_fast_passives
    * - rx_gm_stage, rx_loop_filter, rx_comparator, rx_centring
      - leakage
      - ff_hot
      - gm_leakage 0.321 nA, fine_leakage 0.063 step
-     - 0.095 nA, 0.010 step, from commit 97dc146 (runs_head/leakage_ff_cold)
+     - 0.095 nA, 0.010 step
      - gm_leakage missed
-     - runs_7bca437/leakage_ff_hot
+     - runs_133ce90/leakage_ff_hot
    * - rx_gm_stage, rx_loop_filter, rx_comparator, rx_centring
      - leakage
      - ff_slow_passives
      - gm_leakage 0.096 nA, fine_leakage 0.014 step
-     - 0.095 nA, 0.010 step, from commit 97dc146
+     - 0.095 nA, 0.010 step
      - rows met
-     - runs_7bca437/leakage_ff_slow_passives
+     - runs_133ce90/leakage_ff_slow_passives
    * - rx_ring
      - ring
      - ss_cold
@@ -776,8 +779,9 @@ Benches that do not finish
   threshold, which rises at ss and -40 C. RESET lasts 8.2 us, which this
   bench does not reach.
 * The leakage bench at ss_cold stops at an operating point at -40 C
-  (seed 1, case 3, in commit 7bca437, and seed 2 in commit 97dc146), which
-  fails although it starts from its own 25 C point. In commit 97dc146 seed 1
+  (seed 1, case 3, in commits 7bca437 and 133ce90, and seed 2 in commit
+  97dc146), which fails although it starts from its own 25 C point and runs
+  again at pivrel 0.2 and 0.05. In commit 97dc146 seed 1
   finished every case, with at most 0.050 nA onto the loop capacitor.
 * The leakage bench at the locked ff_cold corner does not finish in commit
   7bca437. The 25 C operating point of seed 3, from which the -40 C cases
@@ -803,19 +807,19 @@ retimer's errors at ss_fast_passives do to the data path.
 CPU time of the benches
 -----------------------
 
-CPU minutes a corner in the ``.ci/run`` of commit 1026371 in a fresh clone
+CPU minutes a corner in the ``.ci/run`` of commit 133ce90 in a fresh clone
 with an empty HOME, on 8 cores with nothing else running. The lane and model
 figures are the CPU time of the bench's child processes, and the pd, trim,
 offset and stream figures that of their ngspice processes, as each bench
-prints them. The whole ``.ci/run`` took 30.4 minutes (1823 s), of which
-28.2 in the specification check and 1.1 in the planted faults, against the
-30 minutes that CI aims at. The same ``.ci/run`` of commits 81dacd2,
-967f45e and b206644, which change the order of the own rows, the documents,
-the gm bench's sweep and one helper, took 32.5, 35.4 and 37.4 minutes with
-the same figures. In the
-second of them the lane's child processes took 17 to 19% more CPU time for
-the same decks than in the first run, so the machine ran slower, and the
-30-minute aim is not held with margin.
+prints them. The whole ``.ci/run`` took 29.3 minutes (1756 s), of which
+26.9 in the specification check and 1.0 in the planted faults, against the
+30 minutes that CI aims at. Before that commit the same ``.ci/run`` took
+30.4 to 37.4 minutes (commits 1026371 to b206644). The gm bench now takes
+its 2 ps step (design notes), 298 to 315 s a corner in place of 618 to
+639 s, and the leakage bench at tt takes its 105 C starting points from its
+own 25 C decks, 315 s in place of 573 s. The lane's child processes took
+12% less CPU time for the same decks than in the run of commit b206644, so
+part of the gain is the machine's, and the margin is small.
 
 A deck that two benches of one run need at the same corner runs once. Its
 key is a digest of the deck, the corner's header with the files that it
@@ -834,40 +838,41 @@ copied deck counts no CPU time in the bench that copied it.
      - ss_hot
      - ff_cold
    * - lane (block decks, acquisition on the model, two probes, 15 ns deck)
-     - 18.4
-     - 15.8
-     - 21.2
+     - 20.0
+     - 17.0
+     - 22.7
    * - of which the block decks
-     - 6.4
-     - 6.3
-     - 10.5
+     - 7.0
+     - 6.9
+     - 10.7
    * - model (acquisition and the jitter tolerance sweep, block decks copied), child processes only
-     - 0.1
      - 0.2
-     - 0.1
+     - 0.2
+     - 0.2
    * - pd (10 seeds, search, detector at VREF, worst seed at 0.20 and 0.50 V)
-     - 13.4
-     - 16.3
-     - 18.4
+     - 14.5
+     - 16.6
+     - 19.6
    * - trim (10 seeds, search, PD charge at three OUT levels)
-     - 7.6
-     - 3.5
-     - 2.8
+     - 6.8
+     - 4.6
+     - 3.6
    * - offset (30 seeds)
-     - 2.9
-     - 2.7
-     - 2.9
+     - 3.3
+     - 3.2
+     - 2.4
    * - stream (ring probe and data path)
-     - 4.0
-     - 3.9
-     - 4.5
+     - 4.4
+     - 4.2
+     - 4.6
    * - logic (cases and the reset test, once)
-     - 7.2
+     - 7.6
      -
      -
 
-The lane meets its 20 CPU minutes at tt and ss_hot. At ff_cold the block
-decks' operating deck fails its operating point at pivrel 0.1 and runs again
-at 0.2 (design notes), which costs 4.2 of the 21.2 minutes. The second probe,
-which the ring table's offset forces (R7), costs about two of them, and the
-lane cost stays in ``signoff/pending``.
+The lane meets its 20 CPU minutes at ss_hot and is at 20.0 at tt. At ff_cold
+the block decks' operating deck fails its operating point at pivrel 0.1 and
+runs again at 0.2 (design notes), which cost 4.2 of the 21.2 minutes in the
+run of commit 1026371. The second probe, which the ring table's offset
+forces (R7), costs about two of them, and the lane cost stays in
+``signoff/pending``.

@@ -119,8 +119,9 @@ silent in transient, and a short run proves no low error rate.
 lock_offset misses at ss_hot and ff_cold. The pull mirror weighs its pulses
 by their density, so CAL, which pulses every period, reads the stage and the
 mirror draws differently from data with half its bits changing. Seed 1 is the
-worst at every corner. Three recorded attempts on the mirrors moved the
-static error or the trim range instead (design notes). The row stands in
+worst at every corner. Four recorded attempts failed (design notes): three
+on the mirrors moved the static error or the trim range instead, and CAL on
+two of the four paths lost the averaging of the CAL gates. The row stands in
 `signoff/pending` with its best figure, as do the
 logic's flow, two of the four planted faults and the parts not yet built.
 
