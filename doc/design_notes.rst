@@ -861,3 +861,25 @@ Step limit that ngspice never took
   and every figure stayed within 0.1 of a percentage point of the 1 ps run
   (ratio_spread_pct 0.2638, 0.6889 and 0.5697% against 0.2649, 0.6885 and
   0.5709%, runs in build/work/s13/gmtime).
+
+Fine varactors leaking onto VFINE at the low end
+------------------------------------------------
+
+* Failure. The ring bench, reading VFINE's gate current at the middle and both
+  ends of its range, found the ring's fine varactors driving -0.640, -0.018
+  and +0.131 nA into VFINE at 0.10, 0.35 and 0.60 V at ss_hot and 105 C, and
+  -0.540 nA at 0.10 V at tt (``.ci/run`` of commit 37238ab). With a step of
+  1.61 fC at ss_hot, 0.640 nA moves VFINE by 0.20 of a step in the 512 ns
+  between two centring decisions, against the 0.1 that fine_leakage allows
+  the centring cell alone.
+* Cause. Each of the eight fine varactors is 480 SLVT fins with its gate on a
+  ring output near 0.5 V and its source and drain on VFINE. With VFINE low
+  the channel is on, and the gate tunnelling current of 3840 fins flows into
+  VFINE.
+* Not fixed. fine_range_use shows VFINE needing at most 83 mV either side of
+  VREF (33% of its range at ss_hot). An exponential between the points at
+  0.10 and 0.35 V puts the current there under 0.06 nA, 0.02 of a step, an
+  estimate that no run has measured. The fine_leakage row covers rx_centring
+  alone, and the ring's share stands under ring_leakage in
+  ``signoff/pending``.
+

@@ -819,7 +819,11 @@ its 2 ps step (design notes), 298 to 315 s a corner in place of 618 to
 639 s, and the leakage bench at tt takes its 105 C starting points from its
 own 25 C decks, 315 s in place of 573 s. The lane's child processes took
 12% less CPU time for the same decks than in the run of commit b206644, so
-part of the gain is the machine's, and the margin is small.
+part of the gain is the machine's. The ``.ci/run`` of commit 37238ab, which
+adds three operating points to the ring bench, took 35.8 minutes (spec
+1990 s), with 17 to 20% more CPU time in the same lane decks than in the run
+of commit 133ce90. The 30-minute aim therefore holds only on the faster days,
+and ci_time stays in ``signoff/pending``.
 
 A deck that two benches of one run need at the same corner runs once. Its
 key is a digest of the deck, the corner's header with the files that it
