@@ -94,9 +94,9 @@ X1 E0P E0N E1P E1N E2P E2N E3P E3N F0P F0N F1P F1N F2P F2N F3P F3N
 + C0P C0N C45P C45N C90P C90N C135P C135N MODE0 MODE1 TRIM0 TRIM1 TRIM2 FUP FDN
 + OUT VBN VDD 0 rx_gm_stage
 
-* Each tran's step sets its step limit, since ngspice takes no maxstep option. A 2 ps step with
-* KLU gives every figure within 0.1 of a percentage point of a 1 ps step at under half the CPU
-* time. Pivot at 0.2: at the default, KLU lost the CAL imbalance operating points at ff_cold.
+* Each tran's step sets its step limit: a maxstep option left the step where tran put it. A 2 ps
+* step with KLU gives every figure within 0.1 of a percentage point of a 1 ps step at under half
+* the CPU time. Pivot at 0.2: at the default, KLU lost the CAL imbalance operating points at ff_cold.
 .options klu method=trap pivrel=0.2
 
 .control

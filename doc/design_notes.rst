@@ -850,14 +850,16 @@ Step limit that ngspice never took
 
 * Failure. The gm bench took 618 to 639 s a corner in the ``.ci/run`` of
   commit b206644, the longest of the own benches.
-* Cause. The deck set its step limit by ``.options maxstep=2p``, which is no
-  option of ngspice. Each ``tran 1p`` set the limit instead, at 1 ps, and the
-  earlier comparison of 2 ps against 4 ps changed nothing but that card.
+* Cause. The deck set its step limit by ``.options maxstep=2p``, which limits
+  nothing here: with ``tran 4p`` the deck ran as fast under ``maxstep=2p`` as
+  under ``maxstep=4p``. Each ``tran 1p`` set the limit instead, at 1 ps, and
+  the earlier comparison of 2 ps against 4 ps changed nothing but that card.
 * Fix. Each tran now takes a 2 ps step, with KLU and trapezoidal integration.
   With KLU at the default pivot, the CAL imbalance operating points at
   ff_cold fell back to a transient operating point, which failed and left
   -0.47 steps in place of +0.48. At pivrel 0.2 every operating point
-  converged. The deck then ran in 262 to 273 s a corner alone on the machine,
+  converged. The deck then ran in 262 to 273 s a corner, three at a time with
+  nothing else running,
   and every figure stayed within 0.1 of a percentage point of the 1 ps run
   (ratio_spread_pct 0.2638, 0.6889 and 0.5697% against 0.2649, 0.6885 and
   0.5709%, runs in build/work/s13/gmtime).
