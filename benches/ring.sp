@@ -110,14 +110,14 @@ let currents[0] = -i(vdd)*1e3
 let currents[1] = -i(vtune)*1e9
 let currents[2] = -i(vfine)*1e9
 destroy
-alter @vfine[pwl] = [ 0 0.10 1n 0.10 ]
-op
-let currents[3] = -i(vfine)*1e9
-destroy
-alter @vfine[pwl] = [ 0 0.60 1n 0.60 ]
-op
-let currents[4] = -i(vfine)*1e9
-destroy
+let slot = 3
+foreach volts 0.10 0.60
+  alter @vfine[pwl] = [ 0 $volts 1n $volts ]
+  op
+  let currents[slot] = -i(vfine)*1e9
+  destroy
+  let slot = slot + 1
+end
 alter @vfine[pwl] = [ 0 0.35 1n 0.35 ]
 
 * BAND SWEEP SCHEDULE
