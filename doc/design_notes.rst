@@ -885,3 +885,16 @@ Fine varactors leaking onto VFINE at the low end
   alone, and the ring's share stands under ring_leakage in
   ``signoff/pending``.
 
+Ring deck reading a node voltage for its own vector
+---------------------------------------------------
+
+* Failure. With two more operating points for VFINE's gate current, the ring
+  bench at tt stopped every later measurement on "indexing a scalar
+  (vfine)", and ring_low and ring_high gave no value (``signoff sim`` run of
+  this stop).
+* Cause. Each ``op`` leaves a plot holding the node voltage ``vfine``, which
+  hides the control vector of the same name. One ``destroy`` after the three
+  operating points removed only the last plot.
+* Fix. Each operating point is destroyed before the next, and the ring
+  figures then matched the ``.ci/run`` of commit 133ce90 to the last digit.
+

@@ -874,6 +874,31 @@ copied deck counts no CPU time in the bench that copied it.
      - 7.6
      -
      -
+   * - gm (one ngspice deck), wall time in the run
+     - 5.3
+     - 5.0
+     - 5.1
+   * - leakage (five seeds, one ngspice run at a time), wall time in the run
+     - 5.3
+     - 5.5
+     - 4.7
+   * - ring (one ngspice deck), wall time in the run
+     - 4.0
+     - 3.3
+     - 4.1
+   * - centring (one ngspice deck), wall time in the run
+     - 0.4
+     - 0.4
+     - 0.4
+   * - channel (once)
+     - 0.1
+     -
+     -
+
+The gm, leakage, ring, centring and channel benches print no CPU time. Each
+runs one ngspice process at a time, so its wall time in the run, from its
+first file to its last, bounds its CPU time from above while the 8 cores are
+shared.
 
 The lane meets its 20 CPU minutes at ss_hot and is at 20.0 at tt. At ff_cold
 the block decks' operating deck fails its operating point at pivrel 0.1 and
