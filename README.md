@@ -121,8 +121,10 @@ by their density, so CAL, which pulses every period, reads the stage and the
 mirror draws differently from data with half its bits changing. Seed 1 is the
 worst at every corner. Four recorded attempts failed (design notes): three
 on the mirrors moved the static error or the trim range instead, and CAL on
-two of the four paths lost the averaging of the CAL gates. The row stands in
-`signoff/pending` with its best figure, as do the
+two of the four paths lost the averaging of the CAL gates. CAL on all four
+paths in alternate ring periods, staggered between neighbours, would keep
+that averaging and show the mirrors the data's run lengths. It is not built
+yet. The row stands in `signoff/pending` with its best figure, as do the
 logic's flow, two of the four planted faults and the parts not yet built.
 
 `doc/margins.rst` gives every row at each corner with 0.15 fF and with
