@@ -859,8 +859,8 @@ Step limit that ngspice never took
   ff_cold fell back to a transient operating point, which failed and left
   -0.47 steps in place of +0.48. At pivrel 0.2 every operating point
   converged. The deck then ran in 262 to 273 s a corner, three at a time with
-  nothing else running,
-  and every figure stayed within 0.1 of a percentage point of the 1 ps run
+  nothing else running, and every figure stayed within 0.1 of a percentage
+  point of the 1 ps run
   (ratio_spread_pct 0.2638, 0.6889 and 0.5697% against 0.2649, 0.6885 and
   0.5709%, runs in build/work/s13/gmtime).
 
@@ -891,7 +891,7 @@ Ring deck reading a node voltage for its own vector
 * Failure. With two more operating points for VFINE's gate current, the ring
   bench at tt stopped every later measurement on "indexing a scalar
   (vfine)", and ring_low and ring_high gave no value (``signoff sim`` run of
-  this stop).
+  the ring bench on the change that became commit 37238ab).
 * Cause. Each ``op`` leaves a plot holding the node voltage ``vfine``, which
   hides the control vector of the same name. One ``destroy`` after the three
   operating points removed only the last plot.
