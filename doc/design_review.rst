@@ -824,8 +824,9 @@ adds three operating points to the ring bench, took 35.8 minutes (spec
 1990 s), with 17 to 20% more CPU time in the same lane decks than in the run
 of commit 133ce90. Those of commits 2ec14c0 and d47c656, which change only
 text and the form of the ring bench's loop, took 31.0 and 30.4 minutes
-(spec 1713 and 1656 s). That of commit cd6dbd4, which changes only text,
-took 34.1 minutes (spec 1896 s, faults 76 s) with the same figures. The
+(spec 1713 and 1656 s). Those of commits cd6dbd4 and d3b6727, which
+change only text, took 34.1 and 28.0 minutes (spec 1896 and 1542 s, faults
+76 and 41 s) with the same figures. The
 30-minute aim therefore holds only on the faster days, and ci_time stays in
 ``signoff/pending``.
 
