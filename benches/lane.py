@@ -188,7 +188,6 @@ def main(bench):
         transistor_lane(folder, found, link, corner, volts, model_eye)
     show("cpu_logic_s", logic_seconds, ".1f")
     show("cpu_children_s", children_seconds(), ".1f")
-    show("decks_shared", len(spice.SHARED), "d")
     show("decks_retried", len(spice.RETRIED), "d")
     return 0
 

@@ -96,7 +96,6 @@ def main():
     for kind, value in kinds.items():
         print(f"cpu_{kind}_minutes = {value:.3f}")
     print(f"cpu_minutes = {total:.3f}")
-    print(f"decks_shared = {len(spice.SHARED)}")
     print(f"decks_retried = {len(spice.RETRIED)}")
 
     # A lock point outside the phases swept fails the bench, after every other figure is out.

@@ -1,7 +1,5 @@
 """Running ngspice decks for the command benches."""
 
-import fcntl
-import hashlib
 import os
 import pathlib
 import re
@@ -10,8 +8,6 @@ import subprocess
 import threading
 
 import numpy
-
-from caulix import mismatch
 
 FAILURES = re.compile(r"(?i)\berror\b|aborted|timestep too small|singular matrix|no convergence|simulation interrupted")
 
@@ -51,35 +47,8 @@ def run(name, body, folder=None, outputs=()):
 
 
 def run_timed(name, body, folder=None, outputs=()):
-    """As run, and also the CPU seconds that the ngspice process took: zero for a deck that
-    another bench of the same sign-off run has already run."""
-    folder = pathlib.Path(folder or workdir())
-    store = shared_folder()
-    if store is None:
-        return _run_here(name, body, folder, outputs)
-    key = deck_key(name, body)
-    store.mkdir(parents=True, exist_ok=True)
-    kept = store / key
-    # Hold the deck's lock while it runs, so that a second bench waits for it rather than
-    # running it too. A bench that fails leaves no copy, and the next one runs the deck itself.
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (kept / "done").is_file():
-            for file in [f"{name}.sp", f"{name}.log", *outputs]:
-                if not (kept / file).is_file():
-                    raise SimulationError(f"the shared copy of {name} in {kept} has no {file}")
-                _place(kept / file, folder / file)
-            text = (folder / f"{name}.log").read_text()
-            _check(folder / f"{name}.sp", folder / f"{name}.log", text, 0, outputs)
-            with _SHARED_LOCK:
-                SHARED.append(name)
-            return text, 0.0
-        text, cpu = _run_here(name, body, folder, outputs)
-        kept.mkdir(exist_ok=True)
-        for file in [f"{name}.sp", f"{name}.log", *outputs]:
-            _place(folder / file, kept / file)
-        (kept / "done").write_text(f"{cpu:.3f}\n")
-    return text, cpu
+    """As run, and also the CPU seconds that the ngspice processes took."""
+    return _run_here(name, body, pathlib.Path(folder or workdir()), outputs)
 
 
 # OPERATING POINT RETRIES
@@ -146,111 +115,6 @@ def _run_once(name, body, folder, outputs):
         failure.cpu = cpu
         raise
     return text, cpu
-
-
-# SHARED DECKS
-# Benches of one sign-off run at one corner run some decks that are the same to the byte: the
-# trim and pd benches calibrate the same seeds, and the lane and model benches measure the same
-# blocks. The first bench to reach such a deck runs it, and the others copy its log and outputs.
-SHARED = []                 # names of the decks that this process copied rather than ran
-_SHARED_LOCK = threading.Lock()
-
-
-def shared_folder():
-    """The folder that the benches of this sign-off run share at this corner, or None outside a
-    whole run's layout (ROOT/spec/BENCH/CORNER).
-
-    A planted fault's run (ROOT/faults/NAME/run) shares the whole run's folder, where the decks
-    that never reach the patched cell are already kept.
-    """
-    folder, corner = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_CORNER")
-    if not folder or not corner:
-        return None
-    path = pathlib.Path(folder).resolve()
-    if path.name != corner or path.parent.parent.name != "spec":
-        return None
-    root = path.parents[2]
-    if root.name == "run" and root.parent.parent.name == "faults":
-        root = root.parents[2]
-    return root / "shared" / corner
-
-
-def deck_key(name, body):
-    """A digest of all that decides a deck's result: its name and body, the corner header with
-    the files that it includes read in place of their paths, and every cell of the netlist that
-    the body reaches."""
-    digest = hashlib.sha256()
-    digest.update(f"{name}\n{body}\n".encode())
-    for line in input_text("SIGNOFF_HEADER").splitlines():
-        included = re.match(r'(?i)\s*\.include\s+"?([^"\s]+)"?', line)
-        if included and not pathlib.Path(included.group(1)).is_file():
-            raise SimulationError(f"the corner header includes {included.group(1)}, which is missing")
-        digest.update(pathlib.Path(included.group(1)).read_bytes() if included else line.encode())
-        digest.update(b"\n")
-    netlist = input_text("SIGNOFF_NETLIST")
-    digest.update("\n".join(top_level(netlist)).encode())
-    cells = mismatch.subcircuits(netlist)
-    included = {}
-    for line in top_level(body):
-        words = line.split()
-        if words[0].lower() == ".include":
-            path = pathlib.Path(words[1].strip('"'))
-            if not path.is_file():
-                raise SimulationError(f"deck {name} includes {path}, which is missing")
-            text = path.read_text()
-            digest.update(text.encode())
-            included |= mismatch.subcircuits(text)
-    for cell in reached(body, cells, included):
-        ports, lines = cells[cell]
-        digest.update(f".subckt {cell} {' '.join(ports)}\n".encode())
-        digest.update("\n".join(lines).encode())
-    return digest.hexdigest()[:32]
-
-
-def top_level(text):
-    """Logical lines of the text outside every .subckt."""
-    lines, inside = [], False
-    for line in mismatch.logical_lines(text):
-        keyword = line.split()[0].lower()
-        if keyword in (".subckt", ".ends"):
-            inside = keyword == ".subckt"
-        elif not inside:
-            lines.append(line)
-    return lines
-
-
-def reached(body, cells, included=None):
-    """Names of the netlist's cells that the body's instances reach, directly or through other
-    cells, sorted. Cells that the body defines itself, or includes, are followed but not named."""
-    own = (included or {}) | mismatch.subcircuits(body)
-    pending = top_level(body)
-    found, followed = set(), set()
-    while pending:
-        words = pending.pop().split()
-        if words[0][0] not in "Xx":
-            continue
-        cell = [word for word in words[1:] if "=" not in word][-1].lower()
-        if cell in followed or cell in found:
-            continue
-        if cell in own:
-            followed.add(cell)
-            pending += own[cell][1]
-        elif cell in cells:
-            found.add(cell)
-            pending += cells[cell][1]
-        else:
-            raise SimulationError(f"an instance names {cell}, which neither the deck nor the netlist defines")
-    return sorted(found)
-
-
-def _place(source, target):
-    """Target as a hard link to source, or a copy where the two lie on different file systems."""
-    target.unlink(missing_ok=True)
-    try:
-        os.link(source, target)
-    except OSError:
-        shutil.copyfile(source, target)
-
 
 
 def _check(deck, log, text, code, outputs):
