@@ -62,7 +62,8 @@ def main():
     folder = spice.workdir()
 
     # INSERTION LOSS
-    spice.run("channel_ac", AC, folder, ["channel_ac.txt"])
+    seconds = []
+    seconds.append(spice.run_timed("channel_ac", AC, folder, ["channel_ac.txt"])[1])
     data = spice.table(folder / "channel_ac.txt")
     frequency = data[:, 0]
     s21 = 2 * (data[:, 1] + 1j * data[:, 3])
@@ -72,13 +73,14 @@ def main():
 
     # NYQUIST PATTERN AT THE PAD
     stop = 4e-9
-    spice.run("channel_nyquist", differential([1, 0] * 30, "channel_nyquist", stop), folder, ["channel_nyquist.txt"])
+    seconds.append(spice.run_timed("channel_nyquist", differential([1, 0] * 30, "channel_nyquist", stop), folder,
+                                   ["channel_nyquist.txt"])[1])
     wave = spice.table(folder / "channel_nyquist.txt")
     print(f"pad_nyquist_mvppd = {1e3 * swing(wave[:, 0], wave[:, 1], 2e-9, stop):.2f}")
 
     # PULSE RESPONSE AGAINST S21
     bits = [0] * 4 + [1] + [0] * 40
-    spice.run("channel_pulse", differential(bits, "channel_pulse", 3e-9), folder, ["channel_pulse.txt"])
+    seconds.append(spice.run_timed("channel_pulse", differential(bits, "channel_pulse", 3e-9), folder, ["channel_pulse.txt"])[1])
     wave = spice.table(folder / "channel_pulse.txt")
     time = wave[:, 0]
     measured = wave[:, 1] - wave[0, 1]
@@ -86,6 +88,7 @@ def main():
     error = numpy.max(numpy.abs(measured - expected)) / numpy.max(numpy.abs(expected))
     print(f"pulse_peak_mv = {1e3 * measured.max():.2f}")
     print(f"pulse_error_pct = {100 * error:.3f}")
+    print(f"cpu_minutes = {sum(seconds) / 60:.3f}")
 
     loss_plot(frequency, loss, folder / "channel_loss.png",
               f"Host channel with pad capacitance, channel bench ({numpy.interp(8e9, frequency, loss):.2f} dB at 8 GHz)")

@@ -66,7 +66,9 @@ def main(arguments):
     print(f"cases = {len(results)}")
     print(f"reset_unknowns = {unknowns}")
     print(f"reset_cycles = {cycles}")
-    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.0f}")
+    seconds = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+    print(f"cpu_seconds = {seconds:.0f}")
+    print(f"cpu_minutes = {seconds / 60:.2f}")
     return 0
 
 

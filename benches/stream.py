@@ -153,6 +153,7 @@ def main():
         print(f"dout{index}_errors = {count}")
     print(f"probe_seconds = {sum(spent[:-1]):.1f}")
     print(f"stream_seconds = {spent[-1]:.1f}")
+    print(f"cpu_minutes = {sum(spent) / 60:.3f}")
     print(f"decks_retried = {len(spice.RETRIED)}")
     return 0
 

@@ -668,34 +668,37 @@ Trim range at ff_cold
 
 * Failure. With the CAL gates and the bias sinks fixed, the trim bench left
   2.83%, 3.93% and 5.60% at tt, ss_hot and ff_cold, and the pd bench 0.087,
-  0.102 and 0.208 UI (sim runs in build/work/lead/v3). At ff_cold seed 1
+  0.102 and 0.208 UI (trim and pd bench runs at the three corners on the
+  change that became commit 7bca437, before the attempt below). At ff_cold seed 1
   ends at code 7 with CAL_FAIL, 5.6% short of balance.
 * Cause. Push runs about a step short of pull at ff_cold with no mismatch,
   so the seeds' codes crowd the top of the range there (mean 5.7, against
   4.7 at tt and 3.5 at ss_hot), and the trim's 14% either side leaves no room
   for a seed 1.8 sigma out.
 * Attempt. A main ERR tail of 45 fins in place of 43, one step more push,
-  gave 3.02% and 3.78% at tt and ss_hot (build/work/lead/v4), but seed 1's
+  gave 3.02% and 3.78% at tt and ss_hot (trim bench runs on the same change),
+  but seed 1's
   PD deck at ff_cold then found no operating point, with every gmin and
   source stepping failing.
 * Fix. That operating point failed on ``pivrel=0.1``, which every deck took
   for the ring's varactors although the PD and detector decks have no ring.
   With their default pivrel the same deck converges by gmin stepping. We kept
   the 45-fin tail, and the trim bench leaves 3.02%, 3.78% and 3.26% at tt,
-  ss_hot and ff_cold, with codes from 1 to 7 and no seed at CAL_FAIL (sim
-  runs build/work/s12/v5, and the same in the ``.ci/run`` of commit
-  1026371).
+  ss_hot and ff_cold, with codes from 1 to 7 and no seed at CAL_FAIL (trim
+  bench runs on the change that became commit 1026371, and the same in the
+  ``.ci/run`` of that commit).
 
 Lock point of one seed beyond what CAL sees
 -------------------------------------------
 
 * Failure. With the codes centred, the pd bench locks 0.085, 0.101 and
   0.144 UI from the data centre at tt, ss_hot and ff_cold, against 0.1 UI
-  (sim runs build/work/s12/v5). Seed 1 is the worst at every corner, although
+  (pd bench runs on the change that became commit 1026371). Seed 1 is the
+  worst at every corner, although
   the trim leaves it 0.02%, -0.28% and -1.99% from balance.
 * Cause, in part. We reran seed 1's detector deck at tt and code 6 with the
-  threshold draws kept on one group of devices at a time (runs in
-  build/work/s12/split). From -0.149 UI with no draws, the push mirror moved
+  threshold draws kept on one group of devices at a time (detector decks of
+  the pd bench on the change that became commit 1026371). From -0.149 UI with no draws, the push mirror moved
   the lock by +0.102 UI, the pull mirror by +0.078 UI, the PD steering pairs
   by +0.018 UI, the rest of the ERR paths by +0.023 UI and the detector's own
   devices by +0.008 UI. The trim bench's PD deck, fed ideal ERR and REF
@@ -705,8 +708,8 @@ Lock point of one seed beyond what CAL sees
   tails. The same PD deck with its trains on every other period, as data
   with half its bits changing would give them, reads the stage with no draws
   at 8.45% instead of 11.88%, the push mirror's draws at -6.67% instead of
-  -5.84% and the pull mirror's at -5.34% instead of -4.24% (runs in
-  build/work/s12/dens). The push to pull ratio thus moves with the density
+  -5.84% and the pull mirror's at -5.34% instead of -4.24% (PD decks of the
+  trim bench on commit 1026371, for the note of commit 81dacd2). The push to pull ratio thus moves with the density
   of the pulses, although the static idle current into OUT is only -13 nA
   at tt (the lane bench's block decks), and the mirrors' draws weigh more at the data's density than at
   the density of CAL, which pulses every period. At ss_hot, seed 8's
@@ -721,7 +724,7 @@ Operating points that turn on the pivot threshold
 
 * Failure. With the 45-fin ERR tail, the block decks' operating deck at
   ff_cold found no operating point for HOLD at OUT = 0.50 V, and the lane
-  bench stopped there (sim run build/work/s12/v5).
+  bench stopped there (lane bench on the change that became commit 1026371).
 * Cause. The deck includes the ring and so takes ``pivrel=0.1``. The same
   deck converges at pivrel 0.05 and 0.2, and its HOLD currents there lie
   within 0.4% of those at 0.1 for the operating points that 0.1 finds.
@@ -770,17 +773,20 @@ Leakage deck without an operating point at ff_cold
   hang on devices that are off, which the deck's current tolerance (abstol
   1e-15) finds hard to resolve.
 * Attempts. A shunt of 1e13 ohm on every node let that deck and the whole
-  bench finish at ff_cold (0.095 nA, sim run build/work/lead/leak_ff_cold),
+  bench finish at ff_cold (0.095 nA, leakage bench run on the change after
+  commit 7bca437),
   but in the ``.ci/run`` of the commit that carried it, seed 3 at ss_hot and
   105 C then crept on in its transient operating point for 18 minutes. With
   3e12 ohm, seed 3 at ff_cold and -40 C failed its operating point and seed 1
-  at ss_hot and 105 C crept on (sim runs build/work/lead/leak3_*). The shunt
+  at ss_hot and 105 C crept on (leakage bench runs on the change that became
+  commit 9f16322). The shunt
   also moves the figure. On the ss_hot deck, 1e12 ohm read 2.4 pA more net
   leakage than 3e12 ohm, and 1e11 ohm 34 pA more. The bench is back without a
   shunt.
 * Outcome. Without the shunt, the bench finished at ff_cold in the CI run of
   commit 9f16322 and in a sim run alone on the machine (0.0951 nA and 0.0098
-  of a step, build/work/s12). There, seed 3's room-temperature deck fails both
+  of a step, leakage bench on the change that became commit 1026371). There,
+  seed 3's room-temperature deck fails both
   gmin steppings and finds its operating point by source stepping, so its
   convergence stays narrow. In the run of commit 7bca437, before the slicer
   became one subcircuit and the deck's nodes were ordered anew, source
@@ -795,7 +801,8 @@ Pull mirror that weighs its pulses by their density
   beside seed 1's own.
 * Cause. We fed seed 1's trim PD deck at its code with trains on every period,
   as CAL pulses, and on every other period, as data with half its bits
-  changing, four measured periods each (runs in build/work/s13/bias). With no
+  changing, four measured periods each (PD decks of the trim bench on the
+  change that became commit 133ce90). With no
   draws the push excess falls by 3.2, 0.85 and 4.6 points at tt, ss_hot and
   ff_cold at the data's density, which at 0.0125 UI a point is a lock shift of
   +0.040, +0.011 and +0.058 UI, the trend of the seed averages. Current-driven
@@ -823,7 +830,8 @@ Pull mirror that weighs its pulses by their density
 * Attempt 3. LVT in place of SLVT for N510 and N511 left the shift at 3.3
   points at tt. Rejected.
 * Attempt 4. We fed the same PD deck with ideal pulses in the pd bench's
-  16-bit pattern, one pulse a transition (runs in build/work/s13/pattern).
+  16-bit pattern, one pulse a transition (PD decks of the trim bench on the
+  change that became commit 37238ab).
   Seed 1's push and pull mirror draws then move the push excess by -7.42 and
   -5.65 points at tt, against -5.82 and -4.17 with CAL's pulses. That is the
   0.021 and 0.020 UI that the split runs found, so the pattern stands in for
@@ -832,9 +840,9 @@ Pull mirror that weighs its pulses by their density
   at ss_hot and ff_cold as well. CAL on those two paths (the gates of paths
   1 and 3 removed, their CAL inputs tied off, dummy pairs keeping six gate
   loads on every slicer) brought seed 1 to 0.006 UI at tt, but the pd bench
-  then locked from -0.132 to +0.019 UI (run build/work/s13/exp/p02, where
-  the same harness on the unchanged stage gave the ``.ci/run``'s tt figures
-  to the last digit, build/work/s13/exp/base). With
+  then locked from -0.132 to +0.019 UI (pd bench at tt on that trial stage,
+  on the change that became commit 37238ab, where the same bench on the
+  unchanged stage gave the ``.ci/run``'s tt figures to the last digit). With
   two gates of a kind in place of four, each gate's own width error weighs
   twice as much: seed 6 moved five codes and seed 5 three. Rejected.
 * Not fixed. The mirrors' weak inversion is set by their headroom at
@@ -862,7 +870,7 @@ Step limit that ngspice never took
   nothing else running, and every figure stayed within 0.1 of a percentage
   point of the 1 ps run
   (ratio_spread_pct 0.2638, 0.6889 and 0.5697% against 0.2649, 0.6885 and
-  0.5709%, runs in build/work/s13/gmtime).
+  0.5709%, gm bench runs on the change that became commit 133ce90).
 
 Fine varactors leaking onto VFINE at the low end
 ------------------------------------------------
