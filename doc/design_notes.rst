@@ -9,19 +9,22 @@ Channel loss set by the pad swing
 
 * Failure. A ladder fitted to 4.0 dB at 8 GHz gave about 190 mVppd at the pad
   for a Nyquist pattern from the 240 mVppd transmitter, above the 150 mVppd
-  against which the receiver is specified.
+  against which the receiver is specified (channel bench on the change that
+  became commit 5fe89b6).
 * Cause. A 1010 pattern carries its fundamental with 4/pi of the swing, so
   4 dB of loss leaves 0.63 x 1.27 of 240 mVppd, not 150 mVppd.
 * Fix. The skin and dielectric losses were raised until the Nyquist pattern
   gives 150 mVppd at the pad. The channel then has 6.5 dB of loss at 8 GHz,
   which meets the specification's least loss of 4 dB with margin and hands the
-  receiver the swing that it is specified against.
+  receiver the swing that it is specified against (channel bench on the change
+  that became commit 5fe89b6).
 
 Slow offset from the off-die coupling capacitors
 ------------------------------------------------
 
 * Failure. The transmitter started on the level of its first bit, and the
-  pads carried a differential offset that decayed over about a microsecond.
+  pads carried a differential offset that decayed over about a microsecond
+  (figure of the change that became commit 5fe89b6).
 * Cause. The operating point charged the coupling capacitors to the first
   bit's level rather than to the pattern's mean.
 * Fix. Each side of the transmitter starts at the pattern's mean before the
@@ -30,7 +33,8 @@ Slow offset from the off-die coupling capacitors
 Behavioural ring with no operating point
 ----------------------------------------
 
-* Failure. The first behavioural lane spent minutes on a 2.5 ns run.
+* Failure. The first behavioural lane spent minutes on a 2.5 ns run (lane
+  bench on the change that became commit 5fe89b6).
 * Cause. The ring's phase was a current integrated on a capacitor with no DC
   path, so the operating point had no solution.
 * Fix. The phase comes from an XSPICE integrator, whose output has an initial
@@ -40,27 +44,30 @@ Comparator holding its old decision
 -----------------------------------
 
 * Failure. The comparator kept its previous decision for inputs of plus and
-  minus 2 mV.
+  minus 2 mV (comparator bench on the change that became commit 5fe89b6).
 * Cause. The gates of a NAND set-reset latch loaded the two StrongARM outputs
   unequally, depending on the latch's state.
 * Fix. Both StrongARM outputs drive equal inverters ahead of a NOR latch. The
-  comparator now resolves 0.1 mV.
+  comparator now resolves 0.1 mV (figure of the change that became
+  commit 5fe89b6).
 
 Input buffer gain at the slow corner
 ------------------------------------
 
-* Failure. With 240-fin input devices the buffer's gain fell to 1.92 at
-  ss_hot.
+* Failure. With 240-fin input devices the buffer's gain fell to 1.92 at ss_hot
+  (figure of the change that became commit 5fe89b6).
 * Cause. The output common mode fixes the load drop near 0.15 V, so the gain
   is close to gm/Id times 0.15 V whatever the current.
 * Fix. The input pair was widened to 400 fins a side, which works in weak
-  inversion and gives a gain of 2.41 at ss_hot.
+  inversion and gives a gain of 2.41 at ss_hot (figure of the change that
+  became commit 5fe89b6).
 
 Latch losing its state after the clock edge
 -------------------------------------------
 
 * Failure. The first latch (12-fin cross pair, 32-fin clock devices,
-  0.49 mA) lost its decision after the falling clock edge.
+  0.49 mA) lost its decision after the falling clock edge (figures of the
+  change that became commit ff120c4).
 * Cause. The hold clock device sat in triode, so the cross-coupled loop gain
   stayed below one.
 * Fix. A 64-fin cross pair over a larger hold clock device.
@@ -68,12 +75,14 @@ Latch losing its state after the clock edge
 Latch following the data while holding at ss_hot
 ------------------------------------------------
 
-* Failure. At ss_hot the latch followed D during hold in 17 of 34 decisions.
+* Failure. At ss_hot the latch followed D during hold in 17 of 34 decisions
+  (figures of the change that became commit ff120c4).
 * Cause. The AC-coupled clock swings only about 0.14 V about VBN at the clock
   pair, so the off device still passes a ninth of the on current a fin at
   105 C, and the input pair steers it.
 * Fix. The hold clock device is twice the track device, under a 64-fin cross
-  pair. The worst swing at ss_hot rose from 0.22 V to 0.33 V.
+  pair. The worst swing at ss_hot rose from 0.22 V to 0.33 V (latch bench on
+  the change that became commit ff120c4).
 
 Replica latch that cannot be held transparent
 ---------------------------------------------
@@ -90,7 +99,8 @@ Glitch in the window clock
 --------------------------
 
 * Failure. W2 formed as the XOR of two replicas glitched for about 5 ps where
-  their edges met, inside the windows of k = 2 and 3, which take W2 swapped.
+  their edges met, inside the windows of k = 2 and 3, which take W2 swapped
+  (figure of the change that became commit ff120c4).
 * Cause. The XOR output passes through its threshold whenever both inputs
   move together.
 * Fix. An AND combiner with the rising edge on its slower W input, which
@@ -100,7 +110,8 @@ XOR output falling before the windows close
 -------------------------------------------
 
 * Failure. ERR and REF were cut short in a pattern-dependent way, which moved
-  the lock point by 0.1 UI.
+  the lock point by 0.1 UI (pd bench on the change that became
+  commit ff120c4).
 * Cause. Xk fell at CKk rising, through Qk, before the window clocks closed
   the AND gates.
 * Fix. Qk drives the slow input of the XOR, whose followers carry 2 fF, and
@@ -111,25 +122,30 @@ Tail-less gates with resistor loads at ss_hot
 ---------------------------------------------
 
 * Failure. XOR and AND gates with resistor loads swung only 0.2 V at ss_hot,
-  short of the gm stage's 0.3 V input.
+  short of the gm stage's 0.3 V input (xor_and bench on the change that became
+  commit ff120c4).
 * Cause. With no tail the current follows the follower level, which falls at
   the slow corner.
 * Fix. PMOS loads with their gates at VSS, which hold the swing at 0.29 to
-  0.32 V over the corners.
+  0.32 V over the corners (xor_and bench on the change that became
+  commit ff120c4).
 
 Clock driver pair pulling its tail down
 ---------------------------------------
 
-* Failure. A 24-fin clock driver pair at 1 mA swung 0.19 V.
-* Cause. The pair needed so much gate drive that the tail node fell to
-  0.09 V.
-* Fix. A 96-fin pair, which swings 0.32 V.
+* Failure. A 24-fin clock driver pair at 1 mA swung 0.19 V (clock_buffer bench
+  on the change that became commit ff120c4).
+* Cause. The pair needed so much gate drive that the tail node fell to 0.09 V
+  (figure of the change that became commit ff120c4).
+* Fix. A 96-fin pair, which swings 0.32 V (clock_buffer bench on the change
+  that became commit ff120c4).
 
 Retimer landing on CK90
 -----------------------
 
 * Failure. The plan retimes the four bits to CK180, which needs ten latches
-  and about 1.6 mA beyond the 7 mA budget of the retimer and converters.
+  and about 1.6 mA beyond the 7 mA budget of the retimer and converters
+  (figures of the change that became commit ff120c4).
 * Cause. Each path must hold its bit across the final latch's transparent
   phase, and the paths start one UI apart.
 * Fix. Eight latches (three, two, two and one on paths 0 to 3), all ending on
@@ -138,7 +154,8 @@ Retimer landing on CK90
 Deselected gm pairs left floating
 ---------------------------------
 
-* Failure. 7% to 20% of the gm stage's charge was lost.
+* Failure. 7% to 20% of the gm stage's charge was lost (figures of the change
+  that became commit ff120c4).
 * Cause. Series select switches left the idle pair's source floating, and
   VDD leaked through it into the summing node.
 * Fix. The mode switches act on the pair gates, so every pair sits on its
@@ -148,7 +165,8 @@ Stacked calibration pairs losing charge
 ---------------------------------------
 
 * Failure. CAL pulses formed by stacked steering pairs moved 3.5% less
-  charge than the detector's pulses.
+  charge than the detector's pulses (figure of the change that became
+  commit ff120c4).
 * Cause. The middle node's charge was lost at every opening.
 * Fix. Single-level AND gates on the ring phases, a buffer that restores the
   detector's levels, and a CAL pair identical to the PD pair.
@@ -156,7 +174,8 @@ Stacked calibration pairs losing charge
 Dump side of the gm pairs at VDD
 --------------------------------
 
-* Failure. The charge of a pulse fell by 2% for each 30 ps of edge time.
+* Failure. The charge of a pulse fell by 2% for each 30 ps of edge time
+  (figures of the change that became commit ff120c4).
 * Cause. The dump side at VDD and the signal side near 0.45 V switched at
   different thresholds.
 * Fix. The dump sides go to PMOS diodes held at the summing node's voltage.
@@ -164,8 +183,10 @@ Dump side of the gm pairs at VDD
 Push mirror in triode
 ---------------------
 
-* Failure. Two overlapping ERR pulses pushed 60 uA instead of 80 uA.
-* Cause. The push mirror's cascode bias left 0.05 V on the bottom device.
+* Failure. Two overlapping ERR pulses pushed 60 uA instead of 80 uA (figures
+  of the change that became commit ff120c4).
+* Cause. The push mirror's cascode bias left 0.05 V on the bottom device
+  (figure of the change that became commit ff120c4).
 * Fix. About 0.1 V on the bottom device from a 13 kohm replica, and
   192-fin mirrors.
 
@@ -173,31 +194,36 @@ Leakage of the gm stage at 105 C
 --------------------------------
 
 * Failure. The gm stage leaked 340 nA in FLL idle and 70 to 90 nA in HOLD at
-  ss_hot.
+  ss_hot (gm bench on the change that became commit ff120c4).
 * Cause. SLVT output devices.
 * Fix. The FLL pump drives OUT directly with the mirrors cut off, the output
   cascodes are RVT, and the pairs are LVT. HOLD leakage is now at most
-  10.9 nA at ss_hot (gm bench), still above the 0.25 nA that acquisition
-  needs (review case S1).
+  10.9 nA at ss_hot (gm bench on the change that became commit 0c658ca), still
+  above the 0.25 nA that acquisition needs (review case S1).
 
 Ring that did not oscillate
 ---------------------------
 
 * Failure. The first ring settled to DC.
-* Cause. A 32-fin pair at 0.5 mA a side had a gain of 0.85.
-* Fix. A 160-fin pair in moderate inversion, with a gain of about 2.7.
+* Cause. A 32-fin pair at 0.5 mA a side had a gain of 0.85 (figure of the
+  change that became commit ff120c4).
+* Fix. A 160-fin pair in moderate inversion, with a gain of about 2.7 (figure
+  of the change that became commit ff120c4).
 
 Ring tuning below the VCTRL range
 ---------------------------------
 
-* Failure. The ring's frequency hardly moved above 0.35 V.
+* Failure. The ring's frequency hardly moved above 0.35 V (figure of the
+  change that became commit ff120c4).
 * Cause. The C-V step of lvt varactors lies below 0.20 to 0.50 V.
-* Fix. nmos_slvt varactors, whose step lies about 50 mV higher.
+* Fix. nmos_slvt varactors, whose step lies about 50 mV higher (figure of the
+  change that became commit ff120c4).
 
 Band steps with binary weights
 ------------------------------
 
-* Failure. The top band steps came out about three times the bottom ones.
+* Failure. The top band steps came out about three times the bottom ones
+  (figure of the change that became commit ff120c4).
 * Cause. Binary capacitor weights give equal steps in period, not in
   frequency.
 * Fix. Three two-bit terms on their own select nets reshape the band table.
@@ -206,18 +232,20 @@ Band overlap at ss_hot
 ----------------------
 
 * Failure. A ring whose bands started at 2.8 GHz at tt overlapped by only 4%
-  at ss_hot.
+  at ss_hot (ring bench on the change that became commit ff120c4).
 * Cause. The band capacitance is MOS varactors, which follow the output
   common mode rather than cscale, so the ring moves far less over the
   corners than R x C would, and tuning is smaller at ss_hot.
 * Fix. The bands start at 3.18 GHz at tt with 74% overlap, which keeps 53% at
-  ss_hot, and ff_cold still reaches down to 3.24 GHz.
+  ss_hot, and ff_cold still reaches down to 3.24 GHz (ring bench in the
+  sign-off run of commit 0c658ca).
 
 Operating point of the ring at ff_cold
 --------------------------------------
 
 * Failure. In about 15% of band and VCTRL cases at ff_cold the operating
-  point went to NaN after gmin and source stepping failed.
+  point went to NaN after gmin and source stepping failed (ring bench on the
+  change that became commit ff120c4).
 * Cause. The varactors' internal nodes leave the matrix ill-conditioned.
 * Fix. Every deck that includes the ring sets ``pivrel=0.1``.
 
@@ -234,10 +262,12 @@ Operating point of latch-heavy circuits at -40 C
 Converter duty cycle at 7.2 GHz
 -------------------------------
 
-* Failure. The CML-to-CMOS converter gave a 44.7% duty cycle at 7.2 GHz.
+* Failure. The CML-to-CMOS converter gave a 44.7% duty cycle at 7.2 GHz
+  (figure of the change that became commit ff120c4).
 * Cause. Its mirror node balanced at 0.24 V, below the first inverter's
   threshold.
-* Fix. An 8-fin mirror and a 1:1 inverter, which give 51.3%.
+* Fix. An 8-fin mirror and a 1:1 inverter, which give 51.3% (figure of the
+  change that became commit ff120c4).
 
 First-level demux outputs racing CLK1G
 --------------------------------------
@@ -285,19 +315,23 @@ Retimer losing held bits at ss_hot
 ----------------------------------
 
 * Failure. Once its deck ran through, the lane at ss_hot made 41 errors in
-  224 bits, all in DOUT 0, 1, 4, 5, 8, 9, 12 and 13, which are streams 0 and
-  1. The data path on an ideal ring stand-in was error-free.
+  224 bits, all in DOUT 0, 1, 4, 5, 8, 9, 12 and 13, which are streams 0 and 1
+  (lane bench on the change that became commit 8fbf639). The data path on an
+  ideal ring stand-in was error-free.
 * Cause. A hold race inside rx_retimer. X01 and X11 open on the clock edge at
   which X02 and X12 close, and their sources L0 and L1 already hold the next
   bit at full swing, so S01 and S11 moved within the edge itself. With the
   ring's clock edges at ss_hot (about 60 ps, 12 V/ns at the crossing) X02 and
-  X12 lost their bit. The stream bench with the real ring showed 29 errors in
-  144 bits at ss_hot, all in streams 0 and 1.
+  X12 lost their bit (figures of the change that became commit 8fbf639). The
+  stream bench with the real ring showed 29 errors in 144 bits at ss_hot, all
+  in streams 0 and 1 (run on the change that became commit 8fbf639).
 * Fix. 40 fF a side on S01 and S11, scaled by cscale, which moves their
-  crossings to about 31 ps after the clock crossing. A plan with a quarter
-  period between every handover needs ten latches and about 8.4 mA with the
-  converters at tt, against the 7 mA budget, so the eight latches stay. The
-  retimer, stream and lane benches give no errors at any corner.
+  crossings to about 31 ps after the clock crossing (figure of the change that
+  became commit 8fbf639). A plan with a quarter period between every handover
+  needs ten latches and about 8.4 mA with the converters at tt, against the
+  7 mA budget, so the eight latches stay (figures of the change that became
+  commit 8fbf639). The retimer, stream and lane benches give no errors at any
+  corner (runs on the change that became commit 8fbf639).
 
 Retimer bench blind to the race
 -------------------------------
@@ -305,7 +339,8 @@ Retimer bench blind to the race
 * Failure. The retimer bench passed at ss_hot while the lane failed there.
 * Cause. Its clocks had 15 ps edges, much faster than the ring's.
 * Fix. The bench drives its clocks with 60 ps edges. On the unfixed retimer
-  it then makes 34 errors in 128 bits at ss_hot and none at tt or ff_cold.
+  it then makes 34 errors in 128 bits at ss_hot and none at tt or ff_cold
+  (runs on the change that became commit 8fbf639).
 
 Comparator start on a port
 --------------------------
@@ -320,9 +355,11 @@ Ring table taken from a VCTRL ramp
 ----------------------------------
 
 * Failure. A ring table read from a VCTRL ramp of 80 mV/ns in band 4 at tt
-  was 3 to 7 MHz low going up and as much high going down.
+  was 3 to 7 MHz low going up and as much high going down (block decks of the
+  ring table on the change that became commit 8fbf639).
 * Cause. The varactors' inner nodes lag the VCTRL pin by about 35 ps.
-  Averaging both directions still left 0.3 to 3.4 MHz.
+  Averaging both directions still left 0.3 to 3.4 MHz (figures of the change
+  that became commit 8fbf639).
 * Fix. VCTRL steps through the table's points in one transient a group of
   bands, each point settles, and the small remainder is taken out along the
   local gain.
@@ -331,9 +368,11 @@ Ring drifting while VBN settles
 -------------------------------
 
 * Failure. At fixed VCTRL the ring drifted 330 ppm over the first 4 ns of a
-  table run.
+  table run (block decks of the ring table on the change that became
+  commit 8fbf639).
 * Cause. VBN rose 0.38 mV through the 2 kohm and 2 pF filter of rx_bias, and
-  the ring moves about 3.7 GHz per volt of VBN.
+  the ring moves about 3.7 GHz per volt of VBN (figures of the change that
+  became commit 8fbf639).
 * Fix. The table's first point is taken after 2.5 ns, and every band of a
   group runs in one transient, so VBN settles once.
 
@@ -341,7 +380,8 @@ Band select settling
 --------------------
 
 * Failure. With 0.4 ns after a band step, bands 2 and 6 at 0.20 V read
-  30 MHz low at ss_hot.
+  30 MHz low at ss_hot (block decks of the ring table on the change that
+  became commit 8fbf639).
 * Cause. The select inverters slew the large BAND1 and BAND2 varactors.
 * Fix. The table waits 1.5 ns after a step of BAND1 or BAND2 and 0.6 ns
   after BAND0 alone.
@@ -359,7 +399,9 @@ Block operating points at ff_cold
 ---------------------------------
 
 * Failure. From the second operating point on, gmin and source stepping
-  failed at ff_cold and ngspice fell into a transient that ran for minutes.
+  failed at ff_cold and ngspice fell into a transient that ran for minutes
+  (operating deck of the block decks on the change that became
+  commit 8fbf639).
 * Cause. At -40 C off devices leave nodes floating.
 * Fix. The block decks shunt every node with 100 Gohm (about 10 pA), and a
   deck whose operating point draws a current outside its 100 nA bound fails.
@@ -368,23 +410,27 @@ FLL stalled outside the hand-over
 ---------------------------------
 
 * Failure. On the block figures of tt the logic never reached TRACK. The FLL
-  settled at a count error of -10 to -12 and timed out three times in
-  1.5 ms.
+  settled at a count error of -10 to -12 and timed out three times in 1.5 ms
+  (figures of the change that became commit 8fbf639).
 * Cause. The gain had been halved at each overshoot until one count's pump
   (one to three WCLK) no longer outweighed the leakage onto the floating
-  capacitor during a count (-0.87 nA at 0.35 V with the first gm stage).
+  capacitor during a count (-0.87 nA at 0.35 V with the first gm stage, a
+  figure of the change that became commit 8fbf639).
 * Fix. The gain is doubled, up to its register value, when the error keeps
   its sign but does not shrink to half. The same figures then reach TRACK
-  after six FLL counts, and every case of the logic bench still passes.
+  after six FLL counts, and every case of the logic bench still passes (runs
+  on the change that became commit 8fbf639).
 
 Pump length by a combinational multiplier
 -----------------------------------------
 
 * Failure. rx_lock_seq took 2271 of the logic's 3795 cells, with a long path
-  on WCLK.
+  on WCLK (Yosys's generic synthesis on the change that became
+  commit 8fbf639).
 * Cause. A 32-bit combinational multiply of the count error by the gain.
 * Fix. Shift and add over 16 WCLK cycles, which brought the whole logic
-  from 3795 to 2663 cells in Yosys's generic synthesis.
+  from 3795 to 2663 cells in Yosys's generic synthesis (on the change that
+  became commit 8fbf639).
 
 Sticky flag lagging its restart
 -------------------------------
@@ -398,7 +444,8 @@ Statistical eye on a sparse pattern
 -----------------------------------
 
 * Failure. The model's bathtub without ISI read 2.9e-10 where the Gaussian
-  tail gives 4.9e-10.
+  tail gives 4.9e-10 (the model's unit test of the bathtub without ISI, on the
+  change that became commit 8fbf639).
 * Cause. PRBS31 from the all-ones seed has a transition density of only 0.30
   over its first 2048 bits.
 * Fix. The statistical eye starts PRBS31 from a fixed seed whose density is
@@ -428,22 +475,27 @@ Cascode leakage onto the loop capacitor
 ---------------------------------------
 
 * Failure. In FLL and HOLD the gm stage leaked +10.9 and -8.8 nA onto OUT at
-  0.20 and 0.50 V at ss_hot, against the 0.25 nA that acquisition allows.
+  0.20 and 0.50 V at ss_hot, against the 0.25 nA that acquisition allows
+  (figures of the change that became commit 8fbf639, the 10.9 nA from the gm
+  bench on the change that became commit 0c658ca).
 * Cause. Each output cascode, RVT with 128 fins, was held off only at a
   gate-source voltage of zero and leaked 40 to 70 nA, and the net was the
-  difference of the push and pull cascodes.
+  difference of the push and pull cascodes (figures of the change that became
+  commit 8fbf639).
 * Fix. In FLL and HOLD a clamp holds each cascode's source at the far rail,
   so the device at OUT sits at least 0.16 V past off, and the cascodes, FLL
   pump switches and their references are SRAM flavour. The pump and the
   filter's reset switch are two devices in series with the middle node
   clamped when off. The net leakage is at most 0.19 nA over five seeds at
-  ss_hot and at tt with 105 C (leakage bench).
+  ss_hot and at tt with 105 C (leakage bench on the change that became
+  commit 8fbf639).
 
 Smaller cascodes moving the push to pull ratio
 ----------------------------------------------
 
 * Failure. Output cascodes of 64 and 36 fins moved the mismatch at 0.20 V by
-  4.7 points at ss_hot, and 32 and 24 fins by 3.6 points at tt.
+  4.7 points at ss_hot, and 32 and 24 fins by 3.6 points at tt (gm bench on
+  the change that became commit 8fbf639).
 * Cause. A denser reference cascode runs nearer triode and its drop grows.
 * Fix. The push cascodes stay at 128 fins and the pull cascodes take 36.
 
@@ -462,35 +514,38 @@ Model eye narrower than the transistor eye
 
 * Failure. The model's eye at the buffer output was 0.653, 0.675 and
   0.586 UI against the transistor lane's 0.763, 0.758 and 0.768 UI at tt,
-  ss_hot and ff_cold, so ff_cold missed the 20% of the eye agreement.
+  ss_hot and ff_cold, so ff_cold missed the 20% of the eye agreement (lane
+  bench on the change that became commit f1db65d).
 * Cause. The model superposed one large pulse response of the buffer, which
   compresses: 160 mV at the pads gives 306 mV at its output, not the 448 mV
-  that its gain would give. Superposition then overstates the ISI that a
-  limiting stage passes.
+  that its gain would give (figures of the change that became commit f1db65d).
+  Superposition then overstates the ISI that a limiting stage passes.
 * Fix. The model superposes the pad's pulse response, which is linear, then
   applies the buffer's DC transfer curve and one pole, both measured at the
   corner. The model's eye then lies within 2.2% of the lane's at every
-  corner (block decks), and within 4% of a transient of the front end on
-  the same bits. The remaining 3 to 4% comes from the pads and is not
-  explained yet.
+  corner (block decks), and within 4% of a transient of the front end on the
+  same bits (figures of the change that became commit f1db65d). The remaining
+  3 to 4% comes from the pads and is not explained yet.
 
 Ring table slower than the ring in the slice
 --------------------------------------------
 
 * Failure. The model's ring table read 0.67% below the ring in the slice at
   the same band and VCTRL at tt, about 13 mV of VCTRL against the 1 mV of the
-  hand-over. The lane's deck from the model's VCTRL then made 46 errors in
-  224 bits.
+  hand-over. The lane's deck from the model's VCTRL then made 46 errors in 224
+  bits (lane bench on the change that became commit f1db65d).
 * Cause. Two loads of the table's deck differed from the slice. A lumped
   1 fF a side on every phase stood for the gm stage's CAL inputs, which load
   the phases far less when idle (0.51%). The twelve clocked latches on CKI
   and CKQ inject a DC current into the shared VBN, whose mean sits 0.85 mV
-  higher in the slice, and the ring gains 7.7 GHz per volt of VBN (0.16%).
+  higher in the slice, and the ring gains 7.7 GHz per volt of VBN (0.16%, all
+  figures of the change that became commit f1db65d).
 * Fix. The table's deck carries the gm stage's real CAL gates and dummy
   pairs. The remaining 0.16% would need the sampling latches and the
   retimer in the deck, at 50 to 90% more CPU time for the ring decks, so the
   lane instead probes the slice once more after one step along the table's
-  local gain when the first probe is more than 1 mV off.
+  local gain when the first probe is more than 1 mV off (figures of the change
+  that became commit f1db65d).
 
 Leakage operating points at -40 C
 ---------------------------------
@@ -498,34 +553,39 @@ Leakage operating points at -40 C
 * Failure. At ff_cold the leakage bench's operating point of one mismatch
   seed failed at -40 C through gmin and source stepping, so the bench gave
   no figure. A 100 Gohm shunt on every node converged but added about 50 pA
-  at the capacitor, more than a quarter of the bound.
+  at the capacitor, more than a quarter of the bound (leakage bench on the
+  change that became commit f1db65d).
 * Cause. Stack nodes between two off devices float at -40 C, and a cold
   start leaves Newton far from the solution.
 * Fix. Each case at an extreme temperature starts from its own solution at
   25 C with the corner's process and supply, as a nodeset, with Newton
   allowed 1000 iterations, and the bench checks the temperature that each
   deck ran at. Every case then converges without a shunt, and the figures at
-  tt and ss_hot moved by less than 1 pA.
+  tt and ss_hot moved by less than 1 pA (leakage bench on the change that
+  became commit f1db65d).
 
 Offset search on a staircase
 ----------------------------
 
 * Failure. A PWL staircase rising from below found the latch's flip at
   -0.85 mV for seed 1 at tt, against -1.33 mV after a held 1, and cost 37
-  CPU seconds a seed for 40 ns of transient.
+  CPU seconds a seed for 40 ns of transient (figures of the change that became
+  commit 13484f4).
 * Cause. The latch keeps up to 0.5 mV (referred to the pads) of its previous
-  decision, and a staircase from below always follows a string of 0
-  decisions.
+  decision, and a staircase from below always follows a string of 0 decisions
+  (figure of the change that became commit 13484f4).
 * Fix. The offset bench searches the flip by short trials, once after a
   decided 0 and once after a decided 1, takes the centre of the two flips as
   the offset and prints half their difference as the latch's memory. A seed
-  costs about 6 CPU seconds.
+  costs about 6 CPU seconds (offset bench on the change that became
+  commit 13484f4).
 
 Centring steps from weak-inversion mirrors
 ------------------------------------------
 
 * Failure. The first centring pump, with mirrors of 1 to 4 fins, moved its
-  step charge from 0.45 to 2.5 times nominal over the five leakage seeds.
+  step charge from 0.45 to 2.5 times nominal over the five leakage seeds
+  (leakage bench on the change that became commit 13484f4).
 * Cause. The pump's currents of about 1.6 uA put single narrow devices deep
   in weak inversion, where a threshold shift of 10 mV changes the current by
   a third.
@@ -534,17 +594,20 @@ Centring steps from weak-inversion mirrors
   narrower top device in each stack, tried against charge sharing, raised
   the pull current's sigma to 24% and was dropped, because the narrowest
   device sets a weak-inversion stack's current. Stacks eight deep lost two
-  thirds of the push step at 0.60 V at ss_hot and were cut to four.
+  thirds of the push step at 0.60 V at ss_hot and were cut to four (figures of
+  the change that became commit 13484f4).
 
 Reset PMOS leaking at the top of VFINE
 --------------------------------------
 
 * Failure. An RVT reset PMOS of 4 fins leaked 0.26 nA onto the fine
-  capacitor at 0.60 V at ss_hot.
+  capacitor at 0.60 V at ss_hot (leakage bench on the change that became
+  commit 13484f4).
 * Cause. A PMOS switch at VFINE is only VDD less VFINE beyond its off state,
   65 mV at 0.60 V and 0.665 V.
 * Fix. The PMOS side of the reset is SRAM with 2 fins. The NMOS side stays
-  RVT, because SRAM on both sides slowed the reset beyond 6 us.
+  RVT, because SRAM on both sides slowed the reset beyond 6 us (centring bench
+  on the change that became commit 13484f4).
 
 Fine deck stopped by its tolerance
 ----------------------------------
@@ -560,16 +623,19 @@ Push to pull ratio moving with OUT
 
 * Failure. With the low-leakage output the push to pull ratio moved 1.70
   points over OUT = 0.30 to 0.40 V at ss_hot at code 4, against 1% about
-  VREF, and 9.7 points over 0.20 to 0.50 V.
+  VREF, and 9.7 points over 0.20 to 0.50 V (gm bench, the 1.70 points on the
+  change that became commit 13484f4 and the 9.7 points from the change that
+  became commit f1db65d).
 * Cause. On a fixed gate, each output cascode's source follows OUT by about
   30 mV a volt, and the bottom devices sit near triode, so push falls and
-  pull rises as OUT climbs. A new fixed bias gained little (1.83 to 1.38
-  points in a DC sweep).
+  pull rises as OUT climbs. A new fixed bias gained little (1.83 to
+  1.38 points in a DC sweep on the change that became commit 13484f4).
 * Fix. Each output cascode gate has its own bias branch, which a sense
   device with its gate on OUT moves down by about 30 mV a volt. The spread
-  is now at most 0.53 points over every code and corner. A gain-boosted
-  cascode flattened the DC ratio to 0.1% but had not settled 1.3 ns after a
-  pulse began, and was dropped.
+  is now at most 0.53 points over every code and corner (gm bench on the
+  change that became commit 13484f4). A gain-boosted cascode flattened the DC
+  ratio to 0.1% but had not settled 1.3 ns after a pulse began, and was
+  dropped (figures of the change that became commit 13484f4).
 
 Sense branches at -40 C
 -----------------------
@@ -585,7 +651,8 @@ Ring slowed by band varactor junctions
 --------------------------------------
 
 * Failure. With junction areas on every device, the ring at tt stopped in
-  bands 0 and 1 over part of the sweep, and band 7 reached only 2.66 GHz.
+  bands 0 and 1 over part of the sweep, and band 7 reached only 2.66 GHz (ring
+  bench on the change that became commit 13484f4).
 * Cause. The band varactors were PMOS devices with source and drain on the
   ring's stage node, so about 1400 fins of junction, some 0.074 fF a fin,
   sat on every output.
@@ -593,30 +660,33 @@ Ring slowed by band varactor junctions
   select or control net, and only the gate on the stage node. The tuning
   sections are staggered so that the local gain of every band stays within
   2:1 over 0.20 to 0.50 V at every corner, and VFINE drives its own
-  sections in the same way.
+  sections in the same way (ring bench on the change that became
+  commit 13484f4).
 
 Lock point moved by the junctions
 ---------------------------------
 
 * Failure. With junction areas the pd bench's lock point moved to 0.099,
-  0.185 and 0.029 UI at tt, ss_hot and ff_cold, against 0.1 UI.
-* Cause. The junctions slowed the window input of every AND gate by about
-  8 ps at ss_hot. The window path passes two such inputs and a replica
-  latch, so ERR lengthened against REF.
+  0.185 and 0.029 UI at tt, ss_hot and ff_cold, against 0.1 UI (pd bench runs
+  on the change that became commit 13484f4).
+* Cause. The junctions slowed the window input of every AND gate by about 8 ps
+  at ss_hot (figure of the change that became commit 13484f4). The window path
+  passes two such inputs and a replica latch, so ERR lengthened against REF.
 * Fix. 3 kohm in series with the XOR's B inputs delays the data side by
   about 8 ps, which puts the lock point of ideal pulses within 0.04 UI at
-  every corner. The nominal detector then locks at 0.019, 0.053 and 0.079
-  UI.
+  every corner. The nominal detector then locks at 0.019, 0.053 and 0.079 UI
+  (pd bench runs on the change that became commit 13484f4).
 
 Stream bench settling counted in time
 -------------------------------------
 
 * Failure. With the slowed ring of the first junction run, the stream bench
-  made 66 errors in 144 bits at tt.
+  made 66 errors in 144 bits at tt (run on the change that became
+  commit 13484f4).
 * Cause. The bench settles for a fixed 2 ns, about 20 UI at 2.52 GHz, while
-  the latency is 27.5 UI, so the first compared word was taken before any
-  data arrived. The data path itself was right: with that word dropped the
-  same run had no error in 128 bits.
+  the latency is 27.5 UI, so the first compared word was taken before any data
+  arrived (figures of the same run). The data path itself was right: with that
+  word dropped the same run had no error in 128 bits.
 * Fix. None was needed once the ring ran at 4 GHz again. The settling time
   stays a fixed time, which holds only near 4 GHz.
 
@@ -626,38 +696,46 @@ CAL pulses set by the gate's own small devices
 * Failure. Over the trim bench's 10 seeds, the worst seed stayed 28.0%,
   26.3% and 29.5% from balance after the search at tt, ss_hot and ff_cold,
   against 5%, and four seeds ended at code 7 with CAL_FAIL. The pd bench at
-  each seed's code locked up to 0.259 UI from the data centre at tt.
+  each seed's code locked up to 0.259 UI from the data centre at tt (trim and
+  pd bench runs on the change that became commit 13484f4, the ff_cold trim
+  figure first given with commit 636768c).
 * Cause. We reran the CAL and PD decks of seed 2 at tt with the threshold
-  draws kept on one group of devices at a time. The CAL gates' draws moved
-  the CAL charge by -3.0 fC a ring period, six trim steps, and the PD charge
-  not at all, so the search balanced an error that PD never sees. Most of it
-  came from the gate's 2-fin buffer pair, which decided on an AND output that
-  10 uA moved slowly through 22.5 kohm. The mirrors' draws moved CAL and PD
-  alike, by 15%, which is what the trim is for.
+  draws kept on one group of devices at a time (decks of the trim bench on the
+  change that became commit 7bca437). The CAL gates' draws moved the CAL
+  charge by -3.0 fC a ring period, six trim steps, and the PD charge not at
+  all, so the search balanced an error that PD never sees. Most of it came
+  from the gate's 2-fin buffer pair, which decided on an AND output that 10 uA
+  moved slowly through 22.5 kohm. The mirrors' draws moved CAL and PD alike,
+  by 15%, which is what the trim is for.
 * First fix. An 8-fin buffer at 80 uA into 3.75 kohm, with AND loads of 32.5
   and 10 kohm, cut seed 2's gate shift to -1.11 fC. The trim then left 14.7%,
-  20.6% and 13.1%, and the pd bench 0.184 UI at tt. Buffers of 12 or 16 fins
-  gained under 0.3 ps, because the larger gate slows the AND output as much as
-  its offset falls. The 2-fin input pairs on the ring, about 2 ps an edge each,
-  were left.
+  20.6% and 13.1%, and the pd bench 0.184 UI at tt (trim and pd bench runs on
+  the change that became commit 7bca437). Buffers of 12 or 16 fins gained
+  under 0.3 ps, because the larger gate slows the AND output as much as its
+  offset falls. The 2-fin input pairs on the ring, about 2 ps an edge each,
+  were left (figures of the change that became commit 7bca437).
 * Fix kept. A two-stage slicer of 12 and 16 fins on each ring phase now feeds
   every gate, in place of the dummy pairs, so each phase still sees 12 fins
   and the band frequencies stay as they were. A slicer's offset delays one edge
   of its phase and advances the other, and each phase opens as many pulses of a
   path kind as it closes, so the offset cancels in the summed ERR and REF
   charge. The gates then take 8-fin pairs at 40 uA and a 16-fin buffer at
-  160 uA, and the stage draws about 3 mA more, in CAL only. The trim bench then
-  left 5.64% at tt, with one seed at code 7, and 5.02% at ss_hot.
+  160 uA, and the stage draws about 3 mA more, in CAL only (figure of the
+  change that became commit 7bca437). The trim bench then left 5.64% at tt,
+  with one seed at code 7, and 5.02% at ss_hot (runs on the change that became
+  commit 7bca437).
 
 Push ratio moved by a one-fin bias source
 -----------------------------------------
 
 * Failure. With the CAL gates fixed, the worst seed still needed more than the
   trim's range at tt, and the mismatch that the trim must correct had a spread
-  of about 8% over the seeds.
+  of about 8% over the seeds (trim bench runs on the change that became
+  commit 7bca437).
 * Cause. The same split on seed 2's PD deck put 11% of its mismatch on the
-  bias branch of the reference push cascode. Its 10 uA sink from VBN was one
-  fin without degeneration, so a 23 mV draw moved VCP, the drain of the push
+  bias branch of the reference push cascode (PD deck of the trim bench on the
+  change that became commit 7bca437). Its 10 uA sink from VBN was one fin
+  without degeneration, so a 23 mV draw moved VCP, the drain of the push
   mirror's reference device and with it the mirror's ratio. The output
   cascode's own sink, N532, was built the same way.
 * Fix. Both sinks now have four fins and 10 kohm of degeneration, as the
