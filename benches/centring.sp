@@ -44,60 +44,90 @@ CRING VFINE 0 {0.2p*cscale}
 
 .control
 set num_threads=1
-set steps = ( )
+let steps = vector(12)*0
+let slot = 0
+let failed = 0
 
 * STEPS
 * Up and down steps of 1.1 ns, then of 2.5 ns, from each start. Each step is read 0.1 ns
 * before the next pulse. A step is a few parts in 1e4 of VFINE, yet the default tolerances
-* give the same steps within 0.1 uV as reltol = 1e-5.
+* give the same steps within 0.1 uV as reltol = 1e-5. A step counts positive when it moves
+* VFINE the way that its pulse commands, up for CUP and down for CDN.
 foreach volts 100 350 600
   let level = $volts / 1000
   alterparam start = $&level
   alterparam reset = 0
   reset
   tran 5p 20n
-  unlet s0 s1 s2 s3 s4
+  * Preset each read below any VFINE, since a failed measure keeps its old value
+  let s0 = -1
+  let s1 = -1
+  let s2 = -1
+  let s3 = -1
+  let s4 = -1
   meas tran s0 find v(vfine) at=1.9n
   meas tran s1 find v(vfine) at=5.9n
   meas tran s2 find v(vfine) at=9.9n
   meas tran s3 find v(vfine) at=14.9n
   meas tran s4 find v(vfine) at=19.9n
-  let upshort = 1000 * (s1 - s0)
-  let downshort = 1000 * (s1 - s2)
-  let uplong = 1000 * (s3 - s2)
-  let downlong = 1000 * (s3 - s4)
-  let asymmetryshort = 200 * (upshort - downshort) / (upshort + downshort)
-  let asymmetrylong = 200 * (uplong - downlong) / (uplong + downlong)
-  echo up_mv_{$volts}_short = $&upshort
-  echo down_mv_{$volts}_short = $&downshort
-  echo up_mv_{$volts}_long = $&uplong
-  echo down_mv_{$volts}_long = $&downlong
-  echo asymmetry_pct_{$volts}_short = $&asymmetryshort
-  echo asymmetry_pct_{$volts}_long = $&asymmetrylong
-  set steps = ( $steps $&upshort $&downshort $&uplong $&downlong )
+  if s0 > 0 & s1 > 0 & s2 > 0 & s3 > 0 & s4 > 0
+    let upshort = 1000 * (s1 - s0)
+    let downshort = 1000 * (s1 - s2)
+    let uplong = 1000 * (s3 - s2)
+    let downlong = 1000 * (s3 - s4)
+    let asymmetryshort = 200 * (upshort - downshort) / (upshort + downshort)
+    let asymmetrylong = 200 * (uplong - downlong) / (uplong + downlong)
+    echo up_mv_{$volts}_short = $&upshort
+    echo down_mv_{$volts}_short = $&downshort
+    echo up_mv_{$volts}_long = $&uplong
+    echo down_mv_{$volts}_long = $&downlong
+    echo asymmetry_pct_{$volts}_short = $&asymmetryshort
+    echo asymmetry_pct_{$volts}_long = $&asymmetrylong
+    let steps[slot] = upshort
+    let steps[slot + 1] = downshort
+    let steps[slot + 2] = uplong
+    let steps[slot + 3] = downlong
+  else
+    let failed = failed + 1
+  end
+  let slot = slot + 4
   if $volts = 350
     * Pulse widths at the pump's pins, and its idle supply current
     let upcross = v(cup) - v(half)
-    unlet widthshort widthlong supply
+    let widthshort = -1
+    let widthlong = -1
+    let supply = 1
     meas tran widthshort trig upcross val=0 rise=1 targ upcross val=0 fall=1
     meas tran widthlong trig upcross val=0 rise=2 targ upcross val=0 fall=2
     meas tran supply avg i(vdd) from=0.5n to=1.9n
-    let shortns = widthshort * 1e9
-    let longns = widthlong * 1e9
-    let supplyua = -supply * 1e6
-    echo width_ns_short = $&shortns
-    echo width_ns_long = $&longns
-    echo supply_ua = $&supplyua
+    if widthshort > 0 & widthlong > 0 & supply < 1
+      let shortns = widthshort * 1e9
+      let longns = widthlong * 1e9
+      let supplyua = -supply * 1e6
+      echo width_ns_short = $&shortns
+      echo width_ns_long = $&longns
+      echo supply_ua = $&supplyua
+    else
+      echo "pulse widths or supply current not measured"
+    end
   end
 end
-let largest = 0
-let smallest = 1
-foreach value $steps
-  let largest = max(largest, $value)
-  let smallest = min(smallest, $value)
+
+* The row takes the largest step in magnitude, so that a pump wired backwards reads its real
+* size, and the sign is a figure of its own, -1 when any step moves VFINE the other way.
+if failed = 0
+  let step_max_mv = vecmax(abs(steps))
+  let step_min_mv = vecmin(abs(steps))
+  let step_sign = 1
+  if vecmin(steps) <= 0
+    let step_sign = -1
+  end
+  echo step_max_mv = $&step_max_mv
+  echo step_min_mv = $&step_min_mv
+  echo step_sign = $&step_sign
+else
+  echo "steps not read at $&failed starts, no step figures"
 end
-echo step_max_mv = $&largest
-echo step_min_mv = $&smallest
 
 * RESET
 * From each end of the range, CRST rises at 1 ns and stays high. VFINE has settled within
@@ -109,17 +139,21 @@ foreach volts 100 600
   reset
   tran 1n 6u
   let offset = v(vfine) - v(vref)
-  unlet settled
+  let settled = -1
+  let held = 1
   if $volts = 100
     meas tran settled when offset = -1m rise=1
   else
     meas tran settled when offset = 1m fall=1
   end
-  let settleus = (settled - 1n) * 1e6
-  unlet held
   meas tran held find offset at=6u
-  let heldmv = held * 1000
-  echo reset_settle_us_{$volts} = $&settleus
-  echo reset_offset_mv_{$volts} = $&heldmv
+  if settled > 1n & abs(held) < 1
+    let settleus = (settled - 1n) * 1e6
+    let heldmv = held * 1000
+    echo reset_settle_us_{$volts} = $&settleus
+    echo reset_offset_mv_{$volts} = $&heldmv
+  else
+    echo "reset from $volts mV not measured"
+  end
 end
 .endc

@@ -71,15 +71,22 @@ CDIVIDER CLK 0 {1f*cscale}
 .control
 set noaskquit
 * TIMING
-* A run starts with 2.5 ns of ring start-up and VBN settling. A point then settles and has a
-* window that holds two whole periods from its first crossing down to 3.1 GHz. VCTRL settles
-* with a time constant of 0.35 ns through its 1 kohm, and each point is taken back to its
-* nominal VCTRL along the local gain. Every run takes a 4 ps step. It reads every band about
-* 0.1% slower than a 2 ps step, alike, and takes 45% less time.
+* Each run starts with 2.5 ns of ring start-up, after which VBN still falls about 0.3 mV over
+* 40 ns at tt. A point then settles and has a window that holds one whole period from its first
+* crossing down to 3.1 GHz. At tt a band step settles within 0.5 MHz in 0.4 ns, and a VFINE step
+* of 0.125 V within 1.5 MHz in 0.3 ns, which moves fine_use_pct by about 0.1 point. A VCTRL step
+* of 75 mV settles within 0.3 MHz only after 2 ns, and each point is still taken back to its
+* nominal VCTRL along the local gain. Every run takes a 4 ps step. It reads every band about 0.1%
+* slower than a 2 ps step, alike, and takes 45% less time. A period read on that step is off by
+* up to 0.5 MHz as its crossings fall between time points, yet windows of two periods read the
+* same gain ratio within 0.01 at tt.
 let start = 2.5e-9
-let band_settle = 1.0e-9
-let point_settle = 0.5e-9
-let window = 0.85e-9
+let tune_settle = 2.0e-9
+let band_settle = 0.4e-9
+let fine_settle = 0.3e-9
+let window = 0.5e-9
+let periods = 1
+let crossings = 2*periods + 1
 let edge = 20e-12
 let vtune = vector(5)*0.075 + 0.20
 let vfine = vector(5)*0.125 + 0.10
@@ -102,6 +109,7 @@ let middle = vector(3)*0
 let top = vector(2)*0
 let swing = 1
 let failed = 0
+let fine_failed = 0
 
 * DC CURRENTS AT BAND 0 AND VCTRL 0.20 V
 * VFINE's gate current is read at the middle and both ends of its range.
@@ -121,9 +129,13 @@ end
 alter @vfine[pwl] = [ 0 0.35 1n 0.35 ]
 
 * BAND SWEEP SCHEDULE
-* VCTRL climbs through the five points in one band and falls in the next, so that a band
-* step finds VCTRL in place. After band 7 the ring goes to VCTRL 0.50 V and VFINE 0.60 V,
-* its highest frequency.
+* VCTRL holds each of its five points while the bands step through them, up in one pass and
+* down in the next, so that only four steps of VCTRL need its long settling. VSHIFT, the
+* follower's copy of VCTRL on the upper varactor section, lags VCTRL, and a correction along the
+* local gain from VCTRL alone left points 2 to 7 MHz off at tt when each band took its five
+* points 0.5 ns apart. That sweep read the gain ratio 1.54, where this one reads 1.43 with 2 ns
+* and 1.47 with 4 ns after each VCTRL step. After the last pass, at VCTRL 0.50 V in band 7, VFINE
+* goes to 0.60 V for the ring's highest frequency.
 set tunepoints = ( 0 0.2 )
 set finepoints = ( 0 0.35 )
 set bit0points = ( 0 0 )
@@ -132,53 +144,49 @@ set bit2points = ( 0 0 )
 let now = 0
 let count = 0
 let last = 0
-let band = 0
-while band < 8
+let point = 0
+while point < 5
   let position = 0
-  while position < 5
-    let point = position
-    if band % 2 = 1
-      let point = 4 - position
+  while position < 8
+    let band = position
+    if point % 2 = 1
+      let band = 7 - position
     end
-    let settle = point_settle
     let ramp = now + edge
     if count = 0
       let settle = start
     else
       if position = 0
+        let settle = tune_settle
+        let old = vtune[point - 1]
+        let new = vtune[point]
+        set tunepoints = ( $tunepoints $&now $&old $&ramp $&new )
+      else
         let settle = band_settle
-        let before = band - 1
-        let old0 = (before % 2)*supply
-        let old1 = (floor(before/2) % 2)*supply
-        let old2 = floor(before/4)*supply
+        let old0 = (last % 2)*supply
+        let old1 = (floor(last/2) % 2)*supply
+        let old2 = floor(last/4)*supply
         let new0 = (band % 2)*supply
         let new1 = (floor(band/2) % 2)*supply
         let new2 = floor(band/4)*supply
         set bit0points = ( $bit0points $&now $&old0 $&ramp $&new0 )
         set bit1points = ( $bit1points $&now $&old1 $&ramp $&new1 )
         set bit2points = ( $bit2points $&now $&old2 $&ramp $&new2 )
-      else
-        let old = vtune[last]
-        let new = vtune[point]
-        set tunepoints = ( $tunepoints $&now $&old $&ramp $&new )
       end
     end
     let wstart[count] = now + settle
     let wband[count] = band
     let wpoint[count] = point
     let now = now + settle + window
-    let last = point
+    let last = band
     let count = count + 1
     let position = position + 1
   end
-  let band = band + 1
+  let point = point + 1
 end
 let ramp = now + edge
-let old = vtune[0]
-let new = vtune[4]
-set tunepoints = ( $tunepoints $&now $&old $&ramp $&new )
 set finepoints = ( $finepoints $&now 0.35 $&ramp 0.6 )
-let topstart = now + band_settle
+let topstart = now + fine_settle
 let stop = topstart + window
 
 * BAND SWEEP
@@ -192,7 +200,7 @@ tran 2p $&stop 0 4p
 let vdiff = v(c0p) - v(c0n)
 let vquad = v(c90p) - v(c90n)
 
-* Two whole periods from the first crossing of each window, and the mean of VCTRL over them
+* Whole periods from the first crossing of each window, and the mean of VCTRL over them
 let w = 0
 while w < 40
   let from = wstart[w]
@@ -200,13 +208,13 @@ while w < 40
   let crossing_first = -1
   let crossing_last = -1
   meas tran crossing_first when vdiff=0 cross=1 from=$&from to=$&until
-  meas tran crossing_last when vdiff=0 cross=5 from=$&from to=$&until
+  meas tran crossing_last when vdiff=0 cross=$&crossings from=$&from to=$&until
   if crossing_first > 0 & crossing_last > crossing_first
     meas tran vctrl_mean avg v(vctrl) from=$&crossing_first to=$&crossing_last
     meas tran level_high max v(c0p) from=$&crossing_first to=$&crossing_last
     meas tran level_low min v(c0p) from=$&crossing_first to=$&crossing_last
     let index = wband[w]*5 + wpoint[w]
-    let measured[index] = 2/(crossing_last - crossing_first)
+    let measured[index] = periods/(crossing_last - crossing_first)
     let reached[index] = vctrl_mean
     if level_high - level_low < swing
       let swing = level_high - level_low
@@ -225,6 +233,9 @@ while w < 40
       let middle[0] = (lag - 0.25)*1e12/measured[index]
       let middle[1] = (vctrl_high - vctrl_low)*1e3
       let middle[2] = (level_high + level_low)/2
+      if rising_first < from | quadrature_first < rising_first
+        let failed = failed + 1
+      end
     end
   else
     let failed = failed + 1
@@ -234,10 +245,10 @@ end
 let crossing_first = -1
 let crossing_last = -1
 meas tran crossing_first when vdiff=0 cross=1 from=$&topstart to=$&stop
-meas tran crossing_last when vdiff=0 cross=5 from=$&topstart to=$&stop
+meas tran crossing_last when vdiff=0 cross=$&crossings from=$&topstart to=$&stop
 if crossing_first > 0 & crossing_last > crossing_first
   meas tran vctrl_mean avg v(vctrl) from=$&crossing_first to=$&crossing_last
-  let top[0] = 2/(crossing_last - crossing_first)
+  let top[0] = periods/(crossing_last - crossing_first)
   let top[1] = vctrl_mean
 else
   let failed = failed + 1
@@ -271,6 +282,8 @@ while band < 8
     if x0 < x1 & x1 < x2 & y0 > 0 & y1 > 0 & y2 > 0
       let slope = y0*(2*x - x1 - x2)/((x0 - x1)*(x0 - x2)) + y1*(2*x - x0 - x2)/((x1 - x0)*(x1 - x2)) + y2*(2*x - x0 - x1)/((x2 - x0)*(x2 - x1))
       let table[base + k] = measured[base + k] + slope*(vtune[k] - x)
+    else
+      let failed = failed + 1
     end
     let k = k + 1
   end
@@ -327,7 +340,7 @@ while case < 2
       if slot = 1
         let point = 4 - position
       end
-      let settle = point_settle
+      let settle = fine_settle
       let ramp = now + edge
       if count = 0
         let settle = start
@@ -374,12 +387,12 @@ while case < 2
     let crossing_first = -1
     let crossing_last = -1
     meas tran crossing_first when vdiff=0 cross=1 from=$&from to=$&until
-    meas tran crossing_last when vdiff=0 cross=5 from=$&from to=$&until
+    meas tran crossing_last when vdiff=0 cross=$&crossings from=$&from to=$&until
     if crossing_first > 0 & crossing_last > crossing_first
       let index = case*15 + wband[w]*5 + wpoint[w]
-      let scan[index] = 2/(crossing_last - crossing_first)
+      let scan[index] = periods/(crossing_last - crossing_first)
     else
-      let failed = failed + 1
+      let fine_failed = fine_failed + 1
     end
     let w = w + 1
   end
@@ -418,7 +431,7 @@ while case < 2
   if (pick = 0 & centre > 1) | (pick = 2 & centre < 6)
     let inner = scan[case*15 + 5 + 2]
     if distance > abs(reference - inner)/2
-      let failed = failed + 1
+      let fine_failed = fine_failed + 1
     end
   end
   let side = -1
@@ -579,7 +592,7 @@ end
 let fine_band_cold = picks[0]
 let fine_band_hot = picks[1]
 let swing_min_v = swing
-let cases_failed = failed
+let cases_failed = failed + fine_failed
 let ring_current_ma = currents[0]
 let vctrl_current_na = currents[1]
 let vfine_current_na_350 = currents[2]
@@ -589,47 +602,59 @@ let quadrature_error_ps = middle[0]
 let vctrl_ripple_mv = middle[1]
 let common_mode_v = middle[2]
 
-echo "covered_low_ghz = $&covered_low_ghz"
-echo "covered_high_ghz = $&covered_high_ghz"
-echo "overlap_min_pct = $&overlap_min_pct"
-echo "step_max_ghz = $&step_max_ghz"
-echo "max_ghz = $&max_ghz"
-echo "gain_ghz_per_v = $&gain_ghz_per_v"
-echo "gain_ratio_max = $&gain_ratio_max"
-echo "gain_min_ghz_per_v = $&gain_min_ghz_per_v"
-echo "gain_max_ghz_per_v = $&gain_max_ghz_per_v"
-echo "fine_gain_low_ghz_per_v = $&fine_gain_low_ghz_per_v"
-echo "fine_gain_high_ghz_per_v = $&fine_gain_high_ghz_per_v"
-echo "drift_max_mhz = $&drift_max_mhz"
-echo "fine_band_cold = $&fine_band_cold"
-echo "fine_band_hot = $&fine_band_hot"
-echo "fine_needed_low_v = $&fine_needed_low_v"
-echo "fine_needed_high_v = $&fine_needed_high_v"
-echo "fine_use_pct = $&fine_use_pct"
-echo "swing_min_v = $&swing_min_v"
+* PRINTS
+* A window without its crossings, or a band whose points fit no parabola, withholds every figure
+* that it feeds, so that its row fails for want of a figure rather than pass on a zero. The
+* fine figures also rest on the band sweep, which picks their bands.
 echo "cases_failed = $&cases_failed"
 echo "ring_current_ma = $&ring_current_ma"
-echo "quadrature_error_ps = $&quadrature_error_ps"
-echo "vctrl_ripple_mv = $&vctrl_ripple_mv"
-echo "common_mode_v = $&common_mode_v"
 echo "vctrl_current_na = $&vctrl_current_na"
 echo "vfine_current_na_100 = $&vfine_current_na_100"
 echo "vfine_current_na_350 = $&vfine_current_na_350"
 echo "vfine_current_na_600 = $&vfine_current_na_600"
-let band = 0
-while band < 8
-  let low = flow[band]
-  let high = fhigh[band]
-  echo "band{$&band}_low_ghz = $&low"
-  echo "band{$&band}_high_ghz = $&high"
-  let k = 0
-  while k < 5
-    let millivolts = floor(vtune[k]*1000 + 0.5)
-    let slope = gains[band*5 + k]/1e9
-    echo "band{$&band}_gain{$&millivolts}_ghz_per_v = $&slope"
-    let k = k + 1
+if failed = 0
+  echo "covered_low_ghz = $&covered_low_ghz"
+  echo "covered_high_ghz = $&covered_high_ghz"
+  echo "overlap_min_pct = $&overlap_min_pct"
+  echo "step_max_ghz = $&step_max_ghz"
+  echo "max_ghz = $&max_ghz"
+  echo "gain_ghz_per_v = $&gain_ghz_per_v"
+  echo "gain_ratio_max = $&gain_ratio_max"
+  echo "gain_min_ghz_per_v = $&gain_min_ghz_per_v"
+  echo "gain_max_ghz_per_v = $&gain_max_ghz_per_v"
+  echo "swing_min_v = $&swing_min_v"
+  echo "quadrature_error_ps = $&quadrature_error_ps"
+  echo "vctrl_ripple_mv = $&vctrl_ripple_mv"
+  echo "common_mode_v = $&common_mode_v"
+  let band = 0
+  while band < 8
+    let low = flow[band]
+    let high = fhigh[band]
+    echo "band{$&band}_low_ghz = $&low"
+    echo "band{$&band}_high_ghz = $&high"
+    let k = 0
+    while k < 5
+      let millivolts = floor(vtune[k]*1000 + 0.5)
+      let slope = gains[band*5 + k]/1e9
+      echo "band{$&band}_gain{$&millivolts}_ghz_per_v = $&slope"
+      let k = k + 1
+    end
+    let band = band + 1
   end
-  let band = band + 1
+else
+  echo "band sweep failed in $&failed cases, its figures withheld"
+end
+if failed + fine_failed = 0
+  echo "fine_gain_low_ghz_per_v = $&fine_gain_low_ghz_per_v"
+  echo "fine_gain_high_ghz_per_v = $&fine_gain_high_ghz_per_v"
+  echo "drift_max_mhz = $&drift_max_mhz"
+  echo "fine_band_cold = $&fine_band_cold"
+  echo "fine_band_hot = $&fine_band_hot"
+  echo "fine_needed_low_v = $&fine_needed_low_v"
+  echo "fine_needed_high_v = $&fine_needed_high_v"
+  echo "fine_use_pct = $&fine_use_pct"
+else
+  echo "fine scan failed in $&cases_failed cases, its figures withheld"
 end
 .endc
 .end
