@@ -19,7 +19,10 @@ BLOCKS = ("net", "gm", "comparator")
 HOT = 105.0
 ROOM = 25.0
 WCLK_PERIOD = 2e-9
-SETTLE_PERIODS = 2
+# The clocked run reads one period after one period of settling. That period came within
+# 0.005 nA of the two after it at tt, a tenth of what the run resolves.
+SETTLE_PERIODS = 1
+MEASURED_PERIODS = 1
 # The clocked run must agree with the two phases within this. It resolves its average to
 # about 0.05 nA at a 1 ps step (at 5 ps the first-order steps after each clock edge left a
 # false 0.2 nA), so it guards against a dynamic term that the phases miss, not the last pA.
@@ -29,6 +32,8 @@ POINT = re.compile(r"^start_(\d+)_(low|high)$(.*?)^end_\1_\2$", re.M | re.S)
 NODE = re.compile(r"^(\S+) = (\S+)$", re.M)
 ANALYSIS = re.compile(r"Doing analysis at TEMP = (\S+)")
 CLOCKED = re.compile(r"^clocked_(\d) = (\S+)$", re.M)
+# CPU seconds of the ngspice processes, by kind of deck
+CPU = {"phases": 0.0, "clocked": 0.0, "fine": 0.0}
 
 # FINE CAPACITOR
 # The logic pulses CUP and CDN in TRACK alone, one WCLK of the locked ring each, and decides
@@ -40,6 +45,7 @@ PULSE = 2.0e-9
 DECISION_INTERVAL = 256 * PULSE
 PULSE_STARTS = {"up": 1e-9, "down": 5e-9}
 PULSE_WINDOW = 4e-9
+PULSE_LEAD = 0.5e-9         # each window opens this long before its pulse
 EDGE = 20e-12
 FINE_FIGURE = re.compile(r"^fine_(leak|up|down)_(\d+) = (\S+)$", re.M)
 
@@ -114,7 +120,7 @@ def circuit(seed, temperature, hot, clock, start=None):
         "Vcap CAP 0 {volts}",
     ]
     if start:
-        lines += ["* Start from the operating point of this case at 25 C.", spice.nodeset(start),
+        lines += ["* Start from an operating point at 25 C.", spice.nodeset(start),
                   "* Allow 1000 Newton iterations from it. At -40 C the floating stack nodes took more",
                   "* than the default 100, and gmin stepping then failed where Newton alone converged.",
                   ".options itl1=1000"]
@@ -133,9 +139,16 @@ def extreme(temperature):
     return abs(temperature - ROOM) > 0.5
 
 
-def run(name, body, folder, temperature):
+def simulate(name, body, folder, kind="phases"):
+    """Run a deck, and count its CPU time under KIND."""
+    text, seconds = spice.run_timed(name, body, folder)
+    CPU[kind] += seconds
+    return text
+
+
+def run(name, body, folder, temperature, kind="phases"):
     """Run a deck, and fail unless every analysis of its log ran at this temperature."""
-    text = spice.run(name, body, folder)
+    text = simulate(name, body, folder, kind)
     found = {float(value) for value in ANALYSIS.findall(text)}
     if not found or any(abs(value - temperature) > 0.01 for value in found):
         raise spice.SimulationError(f"{name} ran at {sorted(found)} C, not at {temperature:g} C")
@@ -169,14 +182,41 @@ def phases(seed, temperature, hot, voltages=False):
         for phase in PHASES:
             lines += control(mode, volts, phase) + currents(case, phase)
             if voltages:
-                lines += [f"echo start_{case}_{phase}", "print all", f"echo end_{case}_{phase}"]
+                lines += voltage_lines(case, phase)
     return "\n".join(lines + [".endc"])
 
 
-def room_points(seed, folder):
-    """Node voltages of every case at 25 C, by case and phase, with the corner's process and supply."""
-    name = f"leakage_seed{seed}_room"
-    return node_voltages(run(name, phases(seed, ROOM, True, voltages=True), folder, ROOM), name)
+def voltage_lines(case, phase):
+    """Control lines that print every node voltage of one case between two markers."""
+    return [f"echo start_{case}_{phase}", "print all", f"echo end_{case}_{phase}"]
+
+
+def started(seed, temperature, hot, case, phase, point, voltages=False):
+    """One case in one phase, started from the node voltages POINT, and with VOLTAGES every node
+    voltage of its own."""
+    mode, volts = CASES[case]
+    lines = circuit(seed, temperature, hot, clock=False, start=point)
+    lines += [".control", "set num_threads=1", *control(mode, volts, phase), *currents(case, phase)]
+    lines += voltage_lines(case, phase) if voltages else []
+    return "\n".join(lines + [".endc"])
+
+
+def room_phases(seed, temperature, hot, folder, points=None):
+    """The log of every case near 25 C with its node voltages: from a cold start in one deck, or
+    with POINTS, the operating points of another seed, from those in one deck a case.
+
+    A cold start takes gmin stepping, over 2 CPU s a case at tt, where a start from the same case
+    of another seed takes 0.2 s. Seeds differ in their threshold shifts alone.
+    """
+    name = f"leakage_seed{seed}_{temperature:g}c"
+    if not points:
+        return run(name, phases(seed, temperature, hot, voltages=True), folder, temperature)
+    text = ""
+    for case in range(len(CASES)):
+        for phase in PHASES:
+            body = started(seed, temperature, hot, case, phase, points[case, phase], voltages=True)
+            text += run(f"{name}_case{case}_{phase}", body, folder, temperature)
+    return text
 
 
 def node_voltages(text, name):
@@ -192,33 +232,31 @@ def node_voltages(text, name):
     return points
 
 
-def extreme_phases(seed, temperature, hot, folder, points=None):
-    """As phases, with each case started from its own operating point at 25 C, one deck a case.
+def extreme_phases(seed, temperature, hot, folder, points):
+    """As phases, with each case started from its own operating point at 25 C, POINTS, one deck a case.
 
     A cold start at -40 C left the stack nodes between two off devices floating, and
-    Newton diverged at ff_cold for seed 5 through gmin and source stepping. POINTS are the
-    operating points at 25 C where the bench has them already.
+    Newton diverged at ff_cold for seed 5 through gmin and source stepping.
     """
-    points = points or room_points(seed, folder)
     text = ""
-    for case, (mode, volts) in enumerate(CASES):
+    for case in range(len(CASES)):
         for phase in PHASES:
-            lines = circuit(seed, temperature, hot, clock=False, start=points[case, phase])
-            lines += [".control", "set num_threads=1", *control(mode, volts, phase), *currents(case, phase), ".endc"]
-            text += run(f"leakage_seed{seed}_{temperature:g}c_case{case}_{phase}", "\n".join(lines), folder, temperature)
+            body = started(seed, temperature, hot, case, phase, points[case, phase])
+            text += run(f"leakage_seed{seed}_{temperature:g}c_case{case}_{phase}", body, folder, temperature)
     return text
 
 
 def clocked(seed, temperature, hot, mode, volts):
-    """A run with WCLK clocking the comparator: the net current averaged over two whole periods."""
+    """A run with WCLK clocking the comparator: the net current averaged over whole periods."""
     mode0, mode1 = MODES[mode]
     start = SETTLE_PERIODS * WCLK_PERIOD
     lines = circuit(seed, temperature, hot, clock=True) + [
         ".control", "set num_threads=1",
         f"alterparam mode0 = {mode0}", f"alterparam mode1 = {mode1}", f"alterparam volts = {volts}", "reset",
-        f"tran 1p {start + 2.5 * WCLK_PERIOD:.4g}"]
-    for index, (first, last) in enumerate(((start, start + WCLK_PERIOD), (start + WCLK_PERIOD, start + 2 * WCLK_PERIOD))):
-        lines += [f"meas tran period{index} avg i(vcap) from={first:.4g} to={last:.4g}",
+        f"tran 1p {start + MEASURED_PERIODS * WCLK_PERIOD + 10e-12:.6g}"]
+    for index in range(MEASURED_PERIODS):
+        first = start + index * WCLK_PERIOD
+        lines += [f"meas tran period{index} avg i(vcap) from={first:.6g} to={first + WCLK_PERIOD:.6g}",
                   f"let value = 1e9 * period{index}", f"echo clocked_{index} = $&value"]
     return "\n".join(lines + [".endc"])
 
@@ -259,13 +297,15 @@ def fine_deck(seed, temperature, hot):
         ".control",
         "set num_threads=1",
     ]
-    last = max(PULSE_STARTS.values()) + PULSE_WINDOW
+    # End the transient with the last window. A 10 ps step read the smallest step charge 0.25%
+    # above a 5 ps step at tt, at 60% of the CPU time, and a 20 ps step 3.7% above.
+    end = max(PULSE_STARTS.values()) - PULSE_LEAD + PULSE_WINDOW
     for index, volts in enumerate(FINE_VOLTS):
         lines += [f"alterparam volts = {volts}", "reset", "option abstol=1e-15", "op",
                   "let value = 1e9 * i(vfine)", f"echo fine_leak_{index} = $&value",
-                  "option abstol=1e-12", f"tran 5p {last + 0.5e-9:.4g}"]
+                  "option abstol=1e-12", f"tran 10p {end + 10e-12:.6g}"]
         for direction, sign in (("up", 1), ("down", -1)):
-            first = PULSE_STARTS[direction] - 0.5e-9
+            first = PULSE_STARTS[direction] - PULSE_LEAD
             lines += [f"unlet {direction}", f"meas tran {direction} integ i(vfine) from={first:.4g} to={first + PULSE_WINDOW:.4g}",
                       f"let value = {sign}e15 * {direction}", f"echo fine_{direction}_{index} = $&value"]
     return "\n".join(lines + [".endc"])
@@ -317,14 +357,18 @@ def main():
     blocks = {"gm": 0.0, "filter": 0.0, "comparator": 0.0}
 
     # BOTH CLOCK PHASES
-    # At tt the 25 C decks also give the starting points of the 105 C cases.
+    # The first seed starts cold at 25 C and the others from its points. At tt the 25 C decks
+    # also give the starting points of the 105 C cases.
     for degrees, hot in temperatures:
         for seed in SEEDS:
             name = f"leakage_seed{seed}_{degrees:g}c"
             if extreme(degrees):
-                text = extreme_phases(seed, degrees, hot, folder, room.get(seed))
+                if seed not in room:
+                    text = room_phases(seed, ROOM, True, folder, room.get(SEEDS[0]))
+                    room[seed] = node_voltages(text, f"leakage_seed{seed}_{ROOM:g}c")
+                text = extreme_phases(seed, degrees, hot, folder, room[seed])
             else:
-                text = spice.run(name, phases(seed, degrees, hot, voltages=True), folder)
+                text = room_phases(seed, degrees, hot, folder, room.get(SEEDS[0]))
                 room[seed] = node_voltages(text, name)
             found = {(kind, int(index), phase): float(value) for kind, index, phase, value in FIGURE.findall(text)}
             if not all(map(math.isfinite, found.values())):
@@ -347,10 +391,10 @@ def main():
     mode, volts, degrees, hot, seed = runs[label]
 
     # CLOCKED CHECK OF THE WORST CASE
-    text = spice.run("leakage_clocked", clocked(seed, degrees, hot, mode, volts), folder)
+    text = simulate("leakage_clocked", clocked(seed, degrees, hot, mode, volts), folder, "clocked")
     periods = {int(index): float(value) for index, value in CLOCKED.findall(text)}
-    if sorted(periods) != [0, 1] or not all(map(math.isfinite, periods.values())):
-        raise spice.SimulationError("the clocked run printed no current for its two periods")
+    if sorted(periods) != list(range(MEASURED_PERIODS)) or not all(map(math.isfinite, periods.values())):
+        raise spice.SimulationError(f"the clocked run printed no current for its {MEASURED_PERIODS} periods")
     for index, value in periods.items():
         if abs(value - net) > CLOCKED_NA:
             raise spice.SimulationError(f"the clocked run gives {value:.4f} nA in period {index}, "
@@ -368,7 +412,7 @@ def main():
     fine = {}
     for degrees, hot in temperatures:
         for seed in SEEDS:
-            text = run(f"leakage_fine_seed{seed}_{degrees:g}c", fine_deck(seed, degrees, hot), folder, degrees)
+            text = run(f"leakage_fine_seed{seed}_{degrees:g}c", fine_deck(seed, degrees, hot), folder, degrees, "fine")
             for volts, values in fine_currents(text).items():
                 label = f"{degrees:g}c_{round(volts * 1000)}mv_seed{seed}"
                 fine[label] = values
@@ -378,6 +422,9 @@ def main():
     print(f"fine_worst_na = {abs(leak):.4f}")
     print(f"fine_step_fc = {step:.4f}")
     print(f"fine_step_fraction = {fraction:.4f}")
+    for kind, seconds in CPU.items():
+        print(f"cpu_{kind}_minutes = {seconds / 60:.3f}")
+    print(f"cpu_minutes = {sum(CPU.values()) / 60:.3f}")
     print(f"decks_retried = {len(spice.RETRIED)}")
     return 0
 

@@ -984,3 +984,35 @@ Ring deck reading a node voltage for its own vector
 * Fix. Each operating point is destroyed before the next, and the ring
   figures then matched the ``.ci/run`` of commit 133ce90 to the last digit.
 
+
+Ring table points read before VSHIFT settled
+--------------------------------------------
+
+* Failure. A cheaper ring deck, with VCTRL held at each point while the bands
+  step through, read ring_gain_ratio 1.433 at tt against 1.540 for the deck
+  that stepped VCTRL within each band (ring bench runs at tt on the change
+  that became commit 1e6ee6e), although the coverage moved by under 0.4 MHz.
+* Cause. The older deck read each point 0.5 ns after a VCTRL step. VSHIFT,
+  the ring's follower copy of VCTRL on its upper varactors, lags VCTRL, so the
+  correction along the local gain from VCTRL alone left points 2 to 7 MHz
+  off. With 4 ns of settling the older deck read 1.474, and its ratio fell
+  with every longer settling.
+* Fix. VCTRL now takes four slow steps of 2 ns, and every other step is a
+  band step of 0.4 ns with one ring period read after it. The deck took
+  147.5 CPU s at tt against 208.8 s for the older deck under the same load.
+  One-period windows leave about 0.5 MHz of time-step error a point, so the
+  ratio is known to about 0.03.
+
+gm deck passing a stage with its currents reversed
+--------------------------------------------------
+
+* Failure. The gm deck's measurement, run on ideal current sources in place
+  of the stage with push and pull swapped, printed ratio_spread_pct 0.45 and
+  no error (unit test of the deck's own measurement text on the change that
+  became the commit after 1e6ee6e).
+* Cause. The spread is a ratio of charges, so it is blind to a common sign,
+  and a failed measure kept its old value.
+* Fix. Each charge is cleared before its measure, a charge under 1 fC a
+  pulse (a quarter of the 3.75 fC design value) counts as a failure, and any
+  failure prints ``ratio_spread_pct = failed`` with no spread by code, which
+  the row reads as not measured.

@@ -130,3 +130,77 @@ def test_node_voltages_are_read_by_case_and_phase():
 def test_node_voltages_fail_on_a_missing_or_garbled_point(skip, value):
     with pytest.raises(spice.SimulationError):
         leakage.node_voltages(voltage_log(skip, value), "deck")
+
+
+# ROOM TEMPERATURE DECKS
+def fake_point(case, phase):
+    return {"cap": case / 10 + (0.01 if phase == "high" else 0.0), "xcomparator.setb": 0.7}
+
+
+def point_log(cases, phases):
+    lines = []
+    for case in cases:
+        for phase in phases:
+            lines += [f"{kind}_{case}_{phase} = 0.01" for kind in leakage.BLOCKS]
+            lines += [f"start_{case}_{phase}", *(f"{node} = {value}" for node, value in fake_point(case, phase).items()),
+                      f"end_{case}_{phase}"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def decks(monkeypatch):
+    """The decks that the bench runs, by name, each answered with made-up points of its own cases."""
+    found = {}
+
+    def fake_run(name, body, folder, temperature, kind="phases"):
+        found[name] = body
+        return "".join(point_log([int(case)], [phase]) for case, phase in re.findall(r"^echo start_(\d+)_(\w+)$", body, re.M))
+
+    monkeypatch.setattr(leakage, "cells", lambda seed, names=leakage.CELLS: "")
+    monkeypatch.setattr(leakage, "run", fake_run)
+    return found
+
+
+def test_first_seed_starts_cold_in_one_deck(tmp_path, decks):
+    text = leakage.room_phases(1, 25.0, False, tmp_path)
+    assert list(decks) == ["leakage_seed1_25c"]
+    assert ".nodeset v(cap)" not in decks["leakage_seed1_25c"]
+    assert len(leakage.node_voltages(text, "deck")) == len(leakage.CASES) * len(leakage.PHASES)
+
+
+def test_later_seeds_start_each_case_from_the_same_case_and_phase(tmp_path, decks):
+    points = {(case, phase): fake_point(case, phase) for case in range(len(leakage.CASES)) for phase in leakage.PHASES}
+    text = leakage.room_phases(3, 25.0, True, tmp_path, points)
+    assert len(leakage.node_voltages(text, "deck")) == len(points)
+    assert len(decks) == len(points)
+    for (case, phase), point in points.items():
+        body = decks[f"leakage_seed3_25c_case{case}_{phase}"]
+        mode, volts = leakage.CASES[case]
+        assert f"alterparam mode1 = {leakage.MODES[mode][1]}\nalterparam volts = {volts}\nalterparam wclk = {leakage.PHASES[phase]}" in body
+        assert re.search(r"^\.nodeset v\(cap\)=(\S+)", body, re.M)[1] == f"{point['cap']:.6g}"
+        assert "rx_gm_stage_seed3" in body and ".temp 25" in body
+
+
+# CLOCKED RUN
+def test_clocked_run_averages_whole_periods_after_settling(monkeypatch):
+    monkeypatch.setattr(leakage, "cells", lambda seed, names=leakage.CELLS: "")
+    deck = leakage.clocked(4, 105.0, True, "fll", 0.5)
+    stop = float(re.search(r"^tran 1p (\S+)$", deck, re.M)[1])
+    windows = [(int(index), float(first), float(last)) for index, first, last in
+               re.findall(r"meas tran period(\d) avg i\(vcap\) from=(\S+) to=(\S+)", deck)]
+    assert [index for index, _, _ in windows] == list(range(leakage.MEASURED_PERIODS))
+    for index, first, last in windows:
+        assert last - first == pytest.approx(leakage.WCLK_PERIOD)
+        assert first == pytest.approx((leakage.SETTLE_PERIODS + index) * leakage.WCLK_PERIOD)
+        assert last < stop
+    assert leakage.SETTLE_PERIODS >= 1
+
+
+# CPU TIME
+def test_every_deck_counts_its_cpu_time(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run_timed", lambda name, body, folder: ("log", 12.5))
+    monkeypatch.setattr(leakage, "CPU", {"phases": 0.0, "clocked": 0.0, "fine": 0.0})
+    leakage.simulate("a", "", tmp_path)
+    leakage.simulate("b", "", tmp_path, "fine")
+    leakage.simulate("c", "", tmp_path, "fine")
+    assert leakage.CPU == {"phases": 12.5, "clocked": 0.0, "fine": 25.0}
