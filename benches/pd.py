@@ -15,19 +15,31 @@ from caulix.waveform import MeasurementError
 ENDS = {"_020": 0.20, "_050": 0.50}    # OUT at the ends of VCTRL
 
 
-def lock(text, found, volts, folder, seconds):
+def lock(text, found, volts, folder, seconds, segments=None, suffix=""):
     """Lock point against CKI and against CKQ of one seed's detector and gm stage, OUT held at VOLTS,
-    and the detector's gain against CKI."""
-    name = f"detector_seed{found.seed}_{round(volts * 1e3)}mv"
-    deck = calibration.detector_deck(volts, found.code, found.gm, f"{name}.txt")
+    from the first SEGMENTS detector segments (all by default), the detector's gain against CKI and
+    the charge of each segment."""
+    name = f"detector_seed{found.seed}_{round(volts * 1e3)}mv{suffix}"
+    deck = calibration.detector_deck(volts, found.code, found.gm, f"{name}.txt", segments)
     deck, cells = calibration.drawn_detector(text, deck, found.seed)
     path, _ = blocks.simulate(name, "\n".join([found.cells, cells, deck]), seconds, folder)
     try:
-        curves = calibration.detector_curves(path)
+        curves = calibration.detector_curves(path, segments)
         locks = {clock: calibration.lock_point(*curves[clock]) for clock in calibration.CLOCK_NAMES}
-        return locks, calibration.detector_gain(*curves["cki"])
+        return locks, calibration.detector_gain(*curves["cki"]), curves["cki"][1]
     except MeasurementError as failure:
         raise MeasurementError(f"seed {found.seed} at code {found.code} and OUT {volts:g} V: {failure}") from None
+
+
+def end_lock(text, found, volts, segments, folder, seconds):
+    """Lock points at one end of VCTRL from the segments that held the crossing at VREF, and from all
+    of them where the crossing has left those."""
+    try:
+        return lock(text, found, volts, folder, seconds, segments)[0]
+    except MeasurementError:
+        if segments == len(blocks.detector_segments()):
+            raise
+    return lock(text, found, volts, folder, seconds, suffix="_all")[0]
 
 
 def measure(text, seed, band, vref, hertz, folder, seconds):
@@ -62,30 +74,32 @@ def main():
             for job in jobs.values():
                 job.cancel()
             raise
-    worst, gains = {}, {}
+    worst, gains, charges = {}, {}, {}
     failures = [missed for _, _, missed in results.values() if missed]
     for seed, (found, point, _) in results.items():
         print(f"code_seed{seed} = {found.code}")
         print(f"cal_fail_seed{seed} = {int(found.failed)}")
         if point:
-            locks, gains[seed] = point
+            locks, gains[seed], charges[seed] = point
             for clock, value in locks.items():
                 print(f"lock_{clock}_ui_seed{seed} = {value:.4f}")
             worst[seed] = calibration.worst_clock(locks)[1]
 
     # WORST SEED AT THE ENDS OF VCTRL
-    # Only the seed worst at VREF runs at 0.20 and 0.50 V, as the state before centring.
+    # Only the seed worst at VREF runs at 0.20 and 0.50 V, as the state before centring, and its
+    # runs stop after the segment that held the crossing at VREF.
     if len(worst) == len(calibration.SEEDS):
         label, value = mismatch.worst(worst)
         print(f"lock_offset_ui = {abs(value):.4f}")
         print(f"lock_offset_seed = {label}")
         print(f"gain_ua_per_ui = {min(gains.values()) * 1e6:.3f}")
         found = results[label][0]
+        segments = calibration.segments_to_crossing(charges[label])
         with concurrent.futures.ThreadPoolExecutor(blocks.WORKERS) as pool:
-            jobs = {suffix: pool.submit(lock, text, found, volts, folder, seconds) for suffix, volts in ENDS.items()}
+            jobs = {suffix: pool.submit(end_lock, text, found, volts, segments, folder, seconds) for suffix, volts in ENDS.items()}
             for suffix, job in jobs.items():
                 try:
-                    locks, _ = job.result()
+                    locks = job.result()
                 except MeasurementError as failure:
                     failures.append(str(failure))
                     continue

@@ -63,12 +63,6 @@ def charge(time, current, start, stop):
     return float(numpy.trapezoid(numpy.concatenate([[ends[0]], value[keep], [ends[1]]]), span))
 
 
-def charge_per_period(time, current, clock, start, stop):
-    """Mean charge of a current over the whole periods of a differential clock between start and stop."""
-    first, last, periods = blocks.whole_periods(time, clock, start, stop)
-    return charge(time, current, first, last) / periods
-
-
 # SEEDS AND DRAWN CELLS
 # ASAP7 has no mismatch models. Each seed draws delvtrand on every device of a drawn cell, with
 # sigma 20 mV / sqrt(nfin), from caulix.mismatch. The trim and pd benches share these seeds.
@@ -132,7 +126,11 @@ def grouped(deck, cells, name):
 
 # REFERENCE AND BAND
 BAND_ORDER = (0, 1, 3, 2, 6, 7, 5, 4)   # one band bit changes at each step
-BAND_WINDOW = 0.8e-9                   # one whole period or more above 2 GHz
+# The ring's start-up, within 1 MHz of its final frequency from 1.4 ns on at tt.
+BAND_START = 1.5e-9
+# One whole period or more above 2.5 GHz. At tt a 0.6 ns window reads every band within
+# 0.3 MHz of a 0.8 ns one.
+BAND_WINDOW = 0.6e-9
 TAIL = 10e-12                          # run past the last window, which .6g may round
 
 
@@ -151,7 +149,7 @@ def band_schedule():
     points, now = [], 0.0
     for index, band in enumerate(BAND_ORDER):
         if not index:
-            settle = blocks.CAL_START
+            settle = BAND_START
         elif BAND_ORDER[index - 1] ^ band == 1:
             settle = blocks.BAND_SETTLE
         else:
@@ -162,7 +160,11 @@ def band_schedule():
 
 
 def band_deck(vref, output):
-    """The ring with its load in the slice, VCTRL at VREF and the band stepped through every band."""
+    """The ring with its load in the slice, VCTRL at VREF and the band stepped through every band.
+
+    The deck keeps the block decks' 2 ps step. A 4 ps step slowed every band by 0.1% at tt,
+    which moved bands 3 and 4 to within 3 MHz of equal distance from 4 GHz.
+    """
     volts = blocks.corner_volts()
     schedule = band_schedule()
     lines = [blocks.supply(), "* VCTRL AT VREF AND VFINE AT ITS MIDPOINT THROUGH 1 KOHM, BAND BITS",
@@ -170,14 +172,20 @@ def band_deck(vref, output):
     for bit in range(3):
         lines.append(blocks.control(f"BAND{bit}", blocks.staircase([(change, volts * (band >> bit & 1)) for band, change, _, _ in schedule])))
     lines += ["* RING", blocks.RING, blocks.ring_load()]
-    lines.append(blocks.transient(schedule[-1][3] + TAIL, output, ["v(C0P)-v(C0N)", "v(VCTRL)"]))
+    lines.append(blocks.transient(schedule[-1][3] + TAIL, output, ["v(C0P)-v(C0N)"]))
     return "\n".join(lines)
+
+
+def frequency(time, clock, start, stop):
+    """Mean frequency over the whole periods of a differential clock between start and stop."""
+    first, last, periods = blocks.whole_periods(time, clock, start, stop)
+    return periods / (last - first)
 
 
 def band_frequencies(path):
     """Ring frequency of each band at VREF."""
-    time, (clock, vctrl) = blocks.columns(path, 2)
-    return {band: blocks.frequency_at(time, clock, vctrl, start, stop)[0] for band, _, start, stop in band_schedule()}
+    time, (clock,) = blocks.columns(path, 1)
+    return {band: frequency(time, clock, start, stop) for band, _, start, stop in band_schedule()}
 
 
 def nearest_band(hertz):
@@ -188,17 +196,28 @@ def nearest_band(hertz):
 
 
 # CAL CHARGE
-CAL_WINDOW = 1.6               # ring periods in each window, so that it holds one whole period
-# A 4 ps step moved the CAL charge of seed 2 at tt by at most 0.007 fC a period (a 70th of a trim
-# step) and the PD mismatch by 0.02% from a 2 ps step, at 60% and 68% of the CPU time.
-CHARGE_STEP = "4p"
+# The ring starts in CAL_START and each trim code settles in CAL_SETTLE. At tt the charge a
+# period of code 0 lies within 0.005 fC of its final value from 0.9 ns on, and after a trim
+# step every period that starts 0.1 ns or later lies within 0.003 fC of the next one.
+CAL_START = 0.9e-9
+CAL_SETTLE = 0.15e-9
+# The CAL pulses repeat every CAL_PERIODS ring periods, so a window of that length holds each
+# pulse once from whatever phase it starts. It starts when the code has settled, with no wait
+# for a ring crossing.
+CAL_PERIODS = 1
+CAL_GUARD = 10e-12             # room for the CAL deck's ring to run slower than the band deck's
+# A 4 ps step moved the CAL charge of seed 2 at tt by at most 0.007 fC a period from a 2 ps step,
+# at 60% of the CPU time. A 6 ps step moved that of seeds 1 and 2 by at most 0.017 fC more (a 33rd
+# of a trim step) at 71% of the Newton iterations of 4 ps, and 8 ps by 0.033 fC.
+CAL_STEP = "6p"
 
 
 def cal_schedule(period):
-    """Code, time of change and measuring window of each code, for a ring of this period."""
-    slot = blocks.CAL_SETTLE + CAL_WINDOW * period
-    return [(code, 0.0 if code == 0 else blocks.CAL_START + code * slot,
-             blocks.CAL_START + code * slot + blocks.CAL_SETTLE, blocks.CAL_START + (code + 1) * slot)
+    """Code, time of change, start of the measuring window and end of the slot of each code, for a
+    ring of this period."""
+    slot = CAL_SETTLE + CAL_PERIODS * period + CAL_GUARD
+    return [(code, 0.0 if code == 0 else CAL_START + code * slot - CAL_SETTLE,
+             CAL_START + code * slot, CAL_START + (code + 1) * slot - CAL_SETTLE)
             for code in range(CODES)]
 
 
@@ -219,23 +238,35 @@ def cal_deck(band, vref, period, gm, output):
               "Xgm LOW VDD LOW VDD LOW VDD LOW VDD LOW VDD LOW VDD LOW VDD LOW VDD C0P C0N C45P C45N C90P C90N",
               f"+ C135P C135N MODE0 MODE1 TRIM0 TRIM1 TRIM2 0 0 OUT VBN VDD 0 {gm}",
               "* OUT HELD AT VREF", f"VOUT OUT 0 {vref:.6g}"]
-    lines.append(blocks.transient(schedule[-1][3] + TAIL, output, ["i(VOUT)", "v(C0P)-v(C0N)"], CHARGE_STEP))
+    lines.append(blocks.transient(schedule[-1][3] + TAIL, output, ["i(VOUT)", "v(C0P)-v(C0N)"], CAL_STEP))
     return "\n".join(lines)
 
 
 def cal_charges(path, period):
-    """Net charge into OUT per ring period at each code."""
+    """Net charge into OUT per ring period at each code, from a window of CAL_PERIODS periods of the
+    ring as it runs in that code's slot."""
     time, (current, clock) = blocks.columns(path, 2)
-    return [charge_per_period(time, current, clock, start, stop) for _, _, start, stop in cal_schedule(period)]
+    charges = []
+    for code, _, start, stop in cal_schedule(period):
+        first, last, periods = blocks.whole_periods(time, clock, start - CAL_SETTLE, stop)
+        end = start + CAL_PERIODS * (last - first) / periods
+        if end > stop:
+            raise MeasurementError(f"the ring's period at code {code} leaves the window past the end of its slot")
+        charges.append(charge(time, current, start, end) / CAL_PERIODS)
+    return charges
 
 
 # COMPARATOR OFFSET
 OFFSET_RANGE = 0.04            # V each side of VREF, about 6 sigma of the 16-fin pair
 DECISIONS = 16                 # 5 mV apart
 RAMP_START = 0.5e-9
+# Sparse, as the block decks run the comparator. KLU there, and a 10 ps step at ff_cold, stopped
+# at a WCLK edge with a collapsed step on VREF. A 4 ps step read all ten seeds at tt as the 2 ps
+# step of the block decks did, at half the CPU time, and a run that fails at 4 ps runs again at 2 ps.
+COMPARATOR_STEPS = ("4p", "2p")
 
 
-def comparator_deck(vref, loop_filter, comparator, output):
+def comparator_deck(vref, loop_filter, comparator, output, step=COMPARATOR_STEPS[0]):
     """Filter and comparator clocked like WCLK while the capacitor climbs at a steady rate through VREF.
 
     VCTRL leads the capacitor by the ramp rate times the filter's RC from the start of the ramp,
@@ -261,10 +292,8 @@ def comparator_deck(vref, loop_filter, comparator, output):
              "CCMP CMP 0 2f",
              "* Start the latch low, away from its metastable midpoint.",
              ".ic v(xcomparator.out)=0 v(xcomparator.outb)={vdd}"]
-    # Sparse with a 2 ps step, as the block decks run the comparator. KLU there, and a 10 ps step
-    # at ff_cold, stopped at a WCLK edge with a collapsed step on VREF.
     options = blocks.TRANSIENT.replace("klu ", "")
-    lines.append(blocks.transient(stop + TAIL, output, ["v(CAP)-v(VREF)", "v(WCLK)", "v(CMP)"], options=options))
+    lines.append(blocks.transient(stop + TAIL, output, ["v(CAP)-v(VREF)", "v(WCLK)", "v(CMP)"], step, options))
     return "\n".join(lines)
 
 
@@ -288,6 +317,20 @@ def choose_band(vref, folder, seconds):
     return band, hertz[band]
 
 
+def comparator_run(seed, vref, loop_filter, cells, comparator, folder, seconds):
+    """The comparator deck's output at the first of COMPARATOR_STEPS that runs through. The CPU time
+    of a failed run counts under its own name."""
+    for index, step in enumerate(COMPARATOR_STEPS):
+        name = f"comparator_seed{seed}" + (f"_{step}" if index else "")
+        deck = comparator_deck(vref, loop_filter, comparator, f"{name}.txt", step)
+        try:
+            return blocks.simulate(name, "\n".join([cells, deck]), seconds, folder)[0]
+        except spice.SimulationError as failure:
+            seconds[name] = getattr(failure, "cpu", 0.0)
+            if index == len(COMPARATOR_STEPS) - 1:
+                raise
+
+
 def calibrate(text, seed, band, vref, hertz, folder, seconds):
     """CAL charge at each code and the comparator's offset of one seed, and the code that the search keeps."""
     gm, cells = drawn(text, "rx_gm_stage", seed)
@@ -296,9 +339,7 @@ def calibrate(text, seed, band, vref, hertz, folder, seconds):
     name = f"cal_seed{seed}"
     path, _ = blocks.simulate(name, "\n".join([cells, cal_deck(band, vref, 1 / hertz, gm, f"{name}.txt")]), seconds, folder)
     charges = cal_charges(path, 1 / hertz)
-    name = f"comparator_seed{seed}"
-    deck = comparator_deck(vref, loop_filter, comparator, f"{name}.txt")
-    path, _ = blocks.simulate(name, "\n".join([filter_cells, comparator_cells, deck]), seconds, folder)
+    path = comparator_run(seed, vref, loop_filter, "\n".join([filter_cells, comparator_cells]), comparator, folder, seconds)
     offset = blocks.comparator_offset(path, blocks.corner_volts())
     code, failed = search(readings(charges, FILTER_FARADS * blocks.corner_scale("cscale"), offset))
     return Calibration(seed, gm, cells, charges, offset, code, failed)
@@ -322,6 +363,10 @@ TRAIN_START = 0.25 * blocks.UNIT   # keeps every edge off the window bounds
 PD_PERIODS = 1
 PD_SLOTS = ("pull", "both")
 INPUT_OHMS = 1e3                   # the AND gates' drive, as in the gm bench
+# A 4 ps step moved the PD mismatch of seed 2 at tt by 0.02 points from a 2 ps step, at 68% of the
+# CPU time. An 8 ps step moved that of seed 1 by at most 0.023 points more, at 69% of the Newton
+# iterations of 4 ps.
+PD_STEP = "8p"
 
 
 def pd_schedule(levels):
@@ -371,7 +416,7 @@ def pd_deck(levels, code, gm, output):
               f"+ LOW VDD MODE0 MODE1 TRIM0 TRIM1 TRIM2 0 0 OUT VBN VDD 0 {gm}",
               "* OUT STEPPED THROUGH THE LEVELS",
               f"VOUT OUT 0 {blocks.staircase([(start, level) for level, _, start, _, _ in schedule])}"]
-    lines.append(blocks.transient(schedule[-1][4] + TAIL, output, ["i(VOUT)"], CHARGE_STEP,
+    lines.append(blocks.transient(schedule[-1][4] + TAIL, output, ["i(VOUT)"], PD_STEP,
                                   blocks.TRANSIENT_WITHOUT_RING))
     return "\n".join(lines)
 
@@ -399,17 +444,18 @@ CLOCK_NAMES = ("cki", "ckq")
 DETECTOR_STEP = "4p"
 
 
-def detector_deck(volts, code, gm, output):
+def detector_deck(volts, code, gm, output, segments=None):
     """Detector and gm stage GM in PD mode at one trim code, OUT held at VOLTS, the data moved a segment at a time.
 
     The deck is the block decks' detector deck with the code and OUT level given and the gm stage
-    renamed. The detector's own cells keep their names, for grouped to gather and draw.
+    renamed, and it stops after the first SEGMENTS segments (all by default). The detector's own
+    cells keep their names, for grouped to gather and draw.
     """
     lines = [blocks.supply(), "* RING STAND-IN", blocks.CLOCKS, "* DATA", blocks.data_source(),
              renamed(blocks.DETECTOR, {"rx_gm_stage": gm}), "* TRIM AT THE FOUND CODE"]
     lines += [f"VTRIM{bit} TRIM{bit} 0 {{vdd*{code >> bit & 1}}}" for bit in range(3)]
     lines += ["* OUT HELD", f"VOUT OUT 0 {volts:.6g}"]
-    stop = blocks.detector_segments()[-1][3]
+    stop = blocks.detector_segments()[:segments][-1][3]
     vectors = ["i(VOUT)", "v(DP)-v(DN)", "v(CKIP)-v(CKIN)", "v(CKQP)-v(CKQN)"]
     lines.append(blocks.transient(stop + 2 * blocks.UNIT, output, vectors, DETECTOR_STEP, blocks.TRANSIENT_WITHOUT_RING))
     return "\n".join(lines)
@@ -441,16 +487,32 @@ def worst_clock(locks):
     return name, locks[name]
 
 
-def detector_curves(path):
-    """Sampling phase against CKI and against CKQ, and net charge a transition, of each segment."""
+def detector_curves(path, segments=None):
+    """Sampling phase against CKI and against CKQ, and net charge a transition, of each of the first
+    SEGMENTS segments (all by default), in the order run."""
     time, (current, data, clock_i, clock_q) = blocks.columns(path, 4)
     curves = {name: ([], []) for name in CLOCK_NAMES}
-    for _, _, start, stop in blocks.detector_segments():
+    for _, _, start, stop in blocks.detector_segments()[:segments]:
         value = charge(time, current, start, stop) / blocks.TRANSITIONS
         for name, clock in zip(CLOCK_NAMES, (clock_i, clock_q)):
             curves[name][0].append(blocks.sampling_phase(time, data, (clock,), start, stop))
             curves[name][1].append(value)
     return curves
+
+
+def segments_to_crossing(charges):
+    """The segments that a run needs, in the order run, to hold the first sign change of these charges.
+
+    A run may stop after a segment but never skip one. Each segment starts from the state that the
+    one before leaves: at tt the 4-bit tails leave the charge of seed 1 up to 0.024 fC from its
+    settled value, and 8-bit tails moved its lock point 0.007 UI. Charges that keep their sign
+    need every segment.
+    """
+    charges = numpy.asarray(charges, dtype=float)
+    if charges.size < 2 or not numpy.all(numpy.isfinite(charges)):
+        raise MeasurementError("the segments to a crossing need two finite charges or more")
+    changes = numpy.nonzero(charges[:-1] * charges[1:] <= 0)[0]
+    return int(changes[0]) + 2 if changes.size else int(charges.size)
 
 
 def lock_point(phases, charges):

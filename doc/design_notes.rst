@@ -1009,10 +1009,27 @@ gm deck passing a stage with its currents reversed
 * Failure. The gm deck's measurement, run on ideal current sources in place
   of the stage with push and pull swapped, printed ratio_spread_pct 0.45 and
   no error (unit test of the deck's own measurement text on the change that
-  became the commit after 1e6ee6e).
+  became commit 447b472).
 * Cause. The spread is a ratio of charges, so it is blind to a common sign,
   and a failed measure kept its old value.
 * Fix. Each charge is cleared before its measure, a charge under 1 fC a
   pulse (a quarter of the 3.75 fC design value) counts as a failure, and any
   failure prints ``ratio_spread_pct = failed`` with no spread by code, which
   the row reads as not measured.
+
+Detector segments read before the pattern settles
+-------------------------------------------------
+
+* Failure. The detector deck of seed 1 at tt, run with 8 bits of pattern
+  replayed before each measured segment in place of 4, locked at 0.0838 and
+  0.0923 UI against CKI and CKQ instead of 0.0766 and 0.0851 UI (a direct
+  ngspice run of the pd bench's deck on the change that became the commit
+  of the cheaper pd and trim decks).
+* Cause. A segment's charge depends on the segment before it, because the
+  gm stage's mirrors and the XOR outputs carry the last data shift's state
+  for longer than 4 bits.
+* Not fixed. The tails also set the pd bench's CPU time, since the detector
+  decks take 10.4 to 11.5 of its 16 to 18 CPU minutes at tt and no segment
+  can be dropped or reordered without moving a lock point by more than
+  0.005 UI. The lock point's further work takes it with the detector's
+  centring, and lock_offset stays in ``signoff/pending``.

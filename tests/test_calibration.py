@@ -1,3 +1,4 @@
+import importlib.util
 import pathlib
 import re
 import subprocess
@@ -5,7 +6,7 @@ import subprocess
 import numpy
 import pytest
 
-from caulix import blocks, calibration, mismatch
+from caulix import blocks, calibration, mismatch, spice
 from caulix.calibration import CalibrationError
 from caulix.waveform import MeasurementError
 
@@ -147,22 +148,75 @@ def test_band_schedule_visits_every_band_once():
         assert change == pytest.approx(stop, abs=1e-18) and start > change
 
 
+def band_run(path, hertz, stop=None):
+    """A band run whose clock holds each band's frequency from its change on."""
+    schedule = calibration.band_schedule()
+    time = numpy.arange(0, stop or schedule[-1][3] + 20e-12, 0.5e-12)
+    frequency = numpy.zeros_like(time)
+    for band, change, _, _ in schedule:
+        frequency[time >= change] = hertz[band]
+    phase = numpy.concatenate([[0.0], numpy.cumsum(frequency[1:] * numpy.diff(time))])
+    numpy.savetxt(path, numpy.column_stack([time, 0.3 * numpy.sin(2 * numpy.pi * phase + 0.3)]))
+
+
+def test_band_frequencies_of_a_known_run(tmp_path):
+    hertz = {band: 3.7e9 + 0.08e9 * band + (0.01e9 if band % 2 else 0.0) for band in range(8)}
+    band_run(tmp_path / "band.txt", hertz)
+    found = calibration.band_frequencies(tmp_path / "band.txt")
+    assert sorted(found) == list(range(8))
+    for band in range(8):
+        assert found[band] == pytest.approx(hertz[band], rel=1e-4)
+    assert calibration.nearest_band(found) == 4
+
+
+def test_band_frequencies_of_a_short_run_fail(tmp_path):
+    hertz = {band: 4e9 for band in range(8)}
+    band_run(tmp_path / "band.txt", hertz, stop=calibration.band_schedule()[-1][2] - 0.1e-9)
+    with pytest.raises(MeasurementError):
+        calibration.band_frequencies(tmp_path / "band.txt")
+
+
 # CAL CHARGE
-def test_cal_charges_of_a_known_run(tmp_path, monkeypatch):
-    hertz = 4.1e9
-    period = 1 / hertz
+def cal_run(path, period, slower, phase):
+    """A CAL run from a ring SLOWER times the period given: 40 uA on for a quarter of each ring
+    period against a pull that leaves a net of (code - 3) x 0.2 fC a period."""
+    hertz = 1 / (period * slower)
     time = numpy.arange(0, calibration.cal_schedule(period)[-1][3] + 20e-12, 0.1e-12)
-    clock = 0.3 * numpy.sin(2 * numpy.pi * hertz * time + 0.4)
-    # a net of (code - 3) x 0.2 fC a period, as 10 uA on for a quarter period against a steady pull
+    clock = 0.3 * numpy.sin(2 * numpy.pi * hertz * time + phase)
     code = numpy.zeros_like(time)
     for step, change, _, _ in calibration.cal_schedule(period):
         code[time >= change] = step
-    steady = 10e-6 / 4 - (code - 3) * 0.2e-15 * hertz
-    current = numpy.where((time * hertz + 0.4 / (2 * numpy.pi)) % 1 < 0.25, 10e-6, 0.0) - steady
-    path = tmp_path / "cal.txt"
+    steady = 40e-6 / 4 - (code - 3) * 0.2e-15 * hertz
+    current = numpy.where((time * hertz + phase / (2 * numpy.pi)) % 1 < 0.25, 40e-6, 0.0) - steady
     numpy.savetxt(path, numpy.column_stack([time, current, time, clock]))
-    charges = calibration.cal_charges(path, period)
+
+
+@pytest.mark.parametrize("slower", [1.0, 1.03])
+@pytest.mark.parametrize("phase", [0.4, 2.0])
+def test_cal_charges_of_a_known_run(tmp_path, slower, phase):
+    # a window of the band deck's period would cut 3% of a period of pulses from the slower ring
+    period = 1 / 4.1e9
+    cal_run(tmp_path / "cal.txt", period, slower, phase)
+    charges = calibration.cal_charges(tmp_path / "cal.txt", period)
     assert charges == pytest.approx([(code - 3) * 0.2e-15 for code in range(8)], abs=0.005e-15)
+
+
+def test_cal_charges_of_a_ring_that_outruns_its_slots_fail(tmp_path):
+    period = 1 / 4.1e9
+    cal_run(tmp_path / "cal.txt", period, 1.1, 0.4)
+    with pytest.raises(MeasurementError):
+        calibration.cal_charges(tmp_path / "cal.txt", period)
+
+
+def test_cal_schedule_leaves_each_window_inside_its_slot():
+    period = 1 / 4.1e9
+    schedule = calibration.cal_schedule(period)
+    assert [code for code, _, _, _ in schedule] == list(range(8))
+    assert schedule[0][2] == pytest.approx(calibration.CAL_START, abs=1e-18)
+    for (_, _, _, stop), (_, change, start, end) in zip(schedule, schedule[1:]):
+        assert change == pytest.approx(stop, abs=1e-18)
+        assert start - change == pytest.approx(calibration.CAL_SETTLE, abs=1e-18)
+        assert end - start == pytest.approx(calibration.CAL_PERIODS * period + calibration.CAL_GUARD, abs=1e-18)
 
 
 def test_cal_charges_of_a_short_run_fail(tmp_path):
@@ -172,6 +226,53 @@ def test_cal_charges_of_a_short_run_fail(tmp_path):
     numpy.savetxt(path, numpy.column_stack([time, 0 * time, time, numpy.sin(2 * numpy.pi * time / period)]))
     with pytest.raises(MeasurementError):
         calibration.cal_charges(path, period)
+
+
+# COMPARATOR
+def comparator_runs(monkeypatch, failing):
+    """Decks that comparator_run hands to the simulator, which fails every run whose step is in failing."""
+    monkeypatch.setenv("SIGNOFF_RSCALE", "1.0")
+    monkeypatch.setenv("SIGNOFF_CSCALE", "1.0")
+    decks = []
+
+    def simulate(name, body, seconds, folder):
+        step = re.search(r"^tran \S+ \S+ 0 (\S+)$", body, re.M).group(1)
+        decks.append((name, step))
+        if step in failing:
+            failure = spice.SimulationError(f"{name}: timestep too small")
+            failure.cpu = 3.0
+            raise failure
+        seconds[name] = 5.0
+        return folder / f"{name}.txt", ""
+
+    monkeypatch.setattr(blocks, "simulate", simulate)
+    return decks
+
+
+def test_comparator_runs_at_4ps_first(monkeypatch, tmp_path):
+    decks = comparator_runs(monkeypatch, ())
+    seconds = {}
+    path = calibration.comparator_run(3, 0.35, "filter", "", "comparator", tmp_path, seconds)
+    assert decks == [("comparator_seed3", "4p")]
+    assert path == tmp_path / "comparator_seed3.txt" and seconds == {"comparator_seed3": 5.0}
+
+
+def test_comparator_runs_again_at_2ps_and_counts_both_runs(monkeypatch, tmp_path):
+    decks = comparator_runs(monkeypatch, ("4p",))
+    seconds = {}
+    path = calibration.comparator_run(3, 0.35, "filter", "", "comparator", tmp_path, seconds)
+    assert decks == [("comparator_seed3", "4p"), ("comparator_seed3_2p", "2p")]
+    assert path == tmp_path / "comparator_seed3_2p.txt"
+    assert seconds == {"comparator_seed3": 3.0, "comparator_seed3_2p": 5.0}
+    assert calibration.cpu_minutes(seconds) == ({"comparator": pytest.approx(8 / 60)}, pytest.approx(8 / 60))
+
+
+def test_comparator_that_fails_at_every_step_fails(monkeypatch, tmp_path):
+    decks = comparator_runs(monkeypatch, ("4p", "2p"))
+    seconds = {}
+    with pytest.raises(spice.SimulationError):
+        calibration.comparator_run(3, 0.35, "filter", "", "comparator", tmp_path, seconds)
+    assert [step for _, step in decks] == ["4p", "2p"] and sum(seconds.values()) == 6.0
 
 
 # PD CHARGE
@@ -298,6 +399,83 @@ def test_detector_curves_of_a_run_without_clocks_fail(tmp_path):
                                             time, 0 * time + 0.1]))
     with pytest.raises(MeasurementError):
         calibration.detector_curves(path)
+
+
+def test_detector_curves_of_the_first_two_segments(tmp_path):
+    path = tmp_path / "detector.txt"
+    detector_run(path, 0.04, 0.1, 2e-15)
+    curves = calibration.detector_curves(path, 2)
+    assert all(len(phases) == len(charges) == 2 for phases, charges in curves.values())
+    assert calibration.lock_point(*curves["cki"]) == pytest.approx(0.1, abs=0.002)
+    assert calibration.segments_to_crossing(curves["cki"][1]) == 2
+    # a crossing below the second segment's phase lies outside the first two
+    detector_run(path, 0.04, -0.1, 2e-15)
+    curves = calibration.detector_curves(path, 2)
+    with pytest.raises(MeasurementError):
+        calibration.lock_point(*curves["cki"])
+    assert calibration.segments_to_crossing(calibration.detector_curves(path)["cki"][1]) == 3
+
+
+def test_detector_deck_stops_after_the_segments_asked():
+    def stop(deck):
+        return float(re.search(r"^tran \S+ (\S+) 0 ", deck, re.M).group(1))
+    segments = blocks.detector_segments()
+    assert stop(calibration.detector_deck(0.35, 4, "gm", "out.txt", 2)) == pytest.approx(segments[1][3] + 2 * blocks.UNIT, rel=1e-5)
+    assert stop(calibration.detector_deck(0.35, 4, "gm", "out.txt")) == pytest.approx(segments[-1][3] + 2 * blocks.UNIT, rel=1e-5)
+
+
+@pytest.mark.parametrize("charges, count", [
+    ([0.6e-15, -0.2e-15, -1.0e-15], 2),
+    ([-0.6e-15, 0.2e-15, 1.0e-15], 2),      # the other sense
+    ([0.8e-15, 0.1e-15, -0.7e-15], 3),
+    ([0.5e-15, 0.0, -0.3e-15], 2),          # a charge of zero at the second segment
+    ([0.5e-15, 0.3e-15, 0.1e-15], 3),       # no crossing keeps every segment
+])
+def test_segments_to_crossing(charges, count):
+    assert calibration.segments_to_crossing(charges) == count
+
+
+@pytest.mark.parametrize("charges", [[0.5e-15], [numpy.nan, 0.2e-15, -0.1e-15]])
+def test_segments_to_crossing_of_garbled_charges_fails(charges):
+    with pytest.raises(MeasurementError):
+        calibration.segments_to_crossing(charges)
+
+
+# PD BENCH AT THE ENDS OF VCTRL
+def pd_bench(monkeypatch, failing):
+    """The pd bench with a lock that fails for the segment counts in failing, and its calls."""
+    spec = importlib.util.spec_from_file_location("pd_bench", ROOT / "benches" / "pd.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    calls = []
+
+    def lock(text, found, volts, folder, seconds, segments=None, suffix=""):
+        calls.append((segments, suffix))
+        if segments in failing:
+            raise MeasurementError("the net charge keeps its sign")
+        return {"cki": 0.08, "ckq": 0.09}, 18e-6, [0.5e-15, -0.2e-15]
+
+    monkeypatch.setattr(module, "lock", lock)
+    return module, calls
+
+
+def test_end_lock_keeps_the_segments_that_hold_the_crossing(monkeypatch):
+    module, calls = pd_bench(monkeypatch, ())
+    assert module.end_lock("", None, 0.2, 2, None, {}) == {"cki": 0.08, "ckq": 0.09}
+    assert calls == [(2, "")]
+
+
+def test_end_lock_runs_every_segment_where_the_crossing_has_left(monkeypatch):
+    module, calls = pd_bench(monkeypatch, (2,))
+    assert module.end_lock("", None, 0.2, 2, None, {}) == {"cki": 0.08, "ckq": 0.09}
+    assert calls == [(2, ""), (None, "_all")]
+
+
+def test_end_lock_that_fails_with_every_segment_fails(monkeypatch):
+    module, calls = pd_bench(monkeypatch, (len(blocks.detector_segments()),))
+    with pytest.raises(MeasurementError):
+        module.end_lock("", None, 0.2, len(blocks.detector_segments()), None, {})
+    assert calls == [(len(blocks.detector_segments()), "")]
 
 
 def test_cpu_minutes_by_kind():
