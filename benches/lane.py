@@ -9,7 +9,7 @@ import sys
 
 import numpy
 
-from caulix import blocks, cosim, lane, model, plots, spice, waveform
+from caulix import blocks, cosim, lane, model, plots, sampler, spice, waveform
 from caulix.prbs import ComparisonError, compare, prbs
 
 ACQUISITION = pathlib.Path(__file__).resolve().parent / "logic" / "test_acquire.py"
@@ -86,6 +86,31 @@ def model_rows(figures, found, folder, corner, bench):
     return link, eye
 
 
+def sampling_rows(figures, timing, folder):
+    """First errors of the sliding PRBS7 run on the latches, against the model's prediction of the same decisions.
+
+    A buffer output that does not carry the pattern in the sampler decks leaves no window to
+    compare, so margin_difference_ui stays unprinted and its row fails.
+    """
+    if timing.closed:
+        show("sampling_closed", 1, "d")
+        return
+    found = sampler.sliding_margin(figures, timing, folder)
+    show("sampling_early_error_ui", found.early)
+    show("sampling_late_error_ui", found.late)
+    show("sampling_window_ui", found.late - found.early)
+    show("model_early_error_ui", found.model_early)
+    show("model_late_error_ui", found.model_late)
+    show("model_window_ui", found.model_late - found.model_early)
+    show("margin_difference_ui", found.difference())
+    show("sampling_decisions", found.decisions, "d")
+    show("sampling_errors", found.errors, "d")
+    show("model_sampling_errors", found.model_errors, "d")
+    show("sampling_disagreements", found.disagreements, "d")
+    show("sampling_edge_error_ps", found.edge_error * 1e12, ".3f")
+    show("cpu_sliding_s", found.seconds, ".1f")
+
+
 def probe(folder, state, starts, name):
     """A short run of the whole slice in HOLD: the ring's frequency, the sampling phase and VFINE."""
     bits = prbs(7, int(PROBE / lane.UNIT) + 8)
@@ -154,7 +179,16 @@ def main(bench):
     volts = float(os.environ.get("SIGNOFF_VDD", "0.7"))
 
     # BLOCKS AT THE CORNER
-    figures, extra = blocks.measure(folder)
+    # The model bench stops after the front end when the sampler sees no pattern, since no eye,
+    # lock or jitter tolerance can follow. The lane goes on, and fails below.
+    figures, extra = blocks.measure(folder, stop_when_closed=bench == "model")
+    if figures is None:
+        for name in ("model_eye_width_ui", "stat_eye_width_ui", "jtol_20mhz_uipp"):
+            show(name, 0.0)
+        show("front_end_closed", 1, "d")
+        show("sampling_closed", 1, "d")
+        show("cpu_minutes", children_seconds() / 60, ".2f")
+        return 0
     (folder / "blocks.json").write_text(figures.to_json())
     for name, value in blocks.figures(figures, extra).items():
         print(f"block_{name} = {value:.6g}")
@@ -186,8 +220,11 @@ def main(bench):
     link, model_eye = model_rows(figures, found, folder, corner, bench)
     if bench == "lane":
         transistor_lane(folder, found, link, corner, volts, model_eye)
+    else:
+        sampling_rows(figures, extra["sampler"], folder)
     show("cpu_logic_s", logic_seconds, ".1f")
     show("cpu_children_s", children_seconds(), ".1f")
+    show("cpu_minutes", children_seconds() / 60, ".2f")
     show("decks_retried", len(spice.RETRIED), "d")
     return 0
 

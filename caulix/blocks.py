@@ -7,7 +7,7 @@ import time
 
 import numpy
 
-from caulix import lane, model, spice, waveform
+from caulix import lane, model, sampler, spice, waveform
 from caulix.model import Blocks, BlocksError, buffer_waveform
 from caulix.prbs import prbs
 from caulix.waveform import MeasurementError
@@ -27,9 +27,7 @@ TRANSIENT = ".options klu method=trap pivrel=0.1"
 TRANSIENT_WITHOUT_RING = ".options klu method=trap"
 MAXIMUM_STEP = "2p"
 
-# Latch aperture from the architecture's timing budget, since no bench measures it yet, and
-# no offset for nominal devices. The offset bench over the mismatch seeds gives the spread.
-LATCH_APERTURE = 0.1
+# No latch offset for nominal devices. The offset bench over the mismatch seeds gives the spread.
 LATCH_OFFSET = 0.0
 
 
@@ -44,14 +42,55 @@ def whole_periods(time, clock, start, stop):
     return found[0], found[2 * periods], periods
 
 
-def frequency_at(time, clock, vctrl, start, stop):
-    """Mean frequency over the whole periods of a differential clock between start and stop,
-    and the mean of VCTRL over those periods."""
-    first, last, periods = whole_periods(time, clock, start, stop)
-    span, volts = waveform.window(time, vctrl, first, last)
-    if span.size < 2:
-        raise MeasurementError(f"VCTRL has too few samples between {first:g} and {last:g} s")
-    return periods / (last - first), numpy.trapezoid(volts, span) / (span[-1] - span[0])
+def mean_between(time, value, start, stop):
+    """Mean of a piecewise-linear waveform between start and stop, which must lie inside the run."""
+    waveform.window(time, value, start, stop)
+    inside = (time > start) & (time < stop)
+    span = numpy.concatenate([[start], time[inside], [stop]])
+    return numpy.trapezoid(numpy.interp(span, time, value), span) / (stop - start)
+
+
+def period_samples(time, clocks, vectors, start, stop):
+    """Frequency of every whole period of each differential clock between start and stop, and the
+    mean of each vector over that period, in the order of the periods' middles.
+
+    Every zero crossing starts a period, so four ring phases give eight periods a period of time.
+    """
+    found = []
+    for clock in clocks:
+        edges = waveform.crossings(time, clock, 0.0, start, stop)
+        for first, last in zip(edges[:-2], edges[2:]):
+            means = [mean_between(time, vector, first, last) for vector in vectors]
+            found.append(((first + last) / 2, 1 / (last - first), *means))
+    if not found:
+        raise MeasurementError(f"no whole clock period between {start:g} and {stop:g} s")
+    found.sort()
+    columns = numpy.array(found)[:, 1:]
+    return columns[:, 0], [columns[:, 1 + index] for index in range(len(vectors))]
+
+
+def settling_point(hertz, volts, target):
+    """Frequency at the target VCTRL from period samples taken while VCTRL settles onto it.
+
+    VCTRL settles on one exponential through its source resistance, and the ring follows VSHIFT
+    a little later, so the samples lie on a line that is steeper than the local gain. That line
+    carries them to the target.
+    """
+    hertz = numpy.asarray(hertz, dtype=float)
+    volts = numpy.asarray(volts, dtype=float)
+    if hertz.size < SETTLING_SAMPLES or hertz.shape != volts.shape:
+        raise MeasurementError(f"{hertz.size} period samples while VCTRL settles, {SETTLING_SAMPLES} needed")
+    if not (numpy.all(numpy.isfinite(hertz)) and numpy.all(numpy.isfinite(volts))):
+        raise MeasurementError("a period sample is not a number")
+    spread = volts.max() - volts.min()
+    reach = abs(target - volts.mean())
+    if spread <= 0 or reach > SETTLING_REACH * spread:
+        raise MeasurementError(f"the samples span {spread * 1e3:.3g} mV of VCTRL, too little to reach "
+                               f"{reach * 1e3:.3g} mV to the target")
+    slope, intercept = numpy.polyfit(volts - target, hertz, 1)
+    if slope <= 0:
+        raise MeasurementError("the ring slows as VCTRL settles upwards")
+    return float(intercept)
 
 
 def table_point(hertz, volts, target, gain):
@@ -69,15 +108,27 @@ def local_gain(vctrl, hertz):
 
 
 def charge(time, current, start, stop):
-    """Charge of a current between start and stop, by the trapezoid rule."""
-    time, current = waveform.window(time, current, start, stop)
-    return numpy.trapezoid(current, time)
+    """Charge of a current between start and stop, by the trapezoid rule.
+
+    Integrate from the bounds themselves: a window cut at the samples would drop up to a time
+    step at each end, 50 aC of a CAL pulse that sits on a ring crossing.
+    """
+    return mean_between(time, current, start, stop) * (stop - start)
 
 
-def charge_per_period(time, current, clock, start, stop):
-    """Mean charge of a current over the whole periods of a differential clock between start and stop."""
-    first, last, periods = whole_periods(time, clock, start, stop)
-    return charge(time, current, first, last) / periods
+def charge_per_period(time, current, clocks, start, stop):
+    """Mean charge of a current over the whole periods of each differential clock between start and
+    stop, averaged over the clocks that have one."""
+    found = []
+    for clock in clocks:
+        try:
+            first, last, periods = whole_periods(time, clock, start, stop)
+        except MeasurementError:
+            continue
+        found.append(charge(time, current, first, last) / periods)
+    if not found:
+        raise MeasurementError(f"no clock has a whole period between {start:g} and {stop:g} s")
+    return float(numpy.mean(found))
 
 
 def sampling_phase(time, data, clocks, start, stop):
@@ -239,17 +290,30 @@ def corner_scale(name):
 
 
 # RING TABLE
+# VCTRL climbs through the even bands and falls through the odd ones. A settling line reads a
+# megahertz or two apart in the two directions, so each band keeps its direction.
+RING_DECKS = ((0, 1, 2, 3), (4, 5, 6, 7))
+RING_PHASES = ("C0", "C45", "C90", "C135")
 RING_START = 2.5e-9        # ring start-up and the kick-back settling of VBN
-RING_SETTLE = 0.7e-9       # after a VCTRL step, to within 1 mV, the rest taken out along the local gain
+RING_SETTLE = 0.3e-9       # after a VCTRL step, before the period samples of the settling line
 BAND_SETTLE = 0.6e-9       # after a step of BAND0 alone, at fixed VCTRL
 # A step of BAND1 or BAND2 waits longer, because the select inverters slew the gates of the
 # larger band varactors: at ss_hot band 1 to 2 read 30 MHz low after 0.4 ns and 0.2 MHz after 1.5 ns.
 SELECT_SETTLE = 1.5e-9
-RING_WINDOW = 0.6e-9       # one whole period or more above 2.5 GHz
-# The fine gain is read once, after the last band: FINE_BAND at the middle VCTRL with VFINE
-# raised by FINE_STEP, against the table point at VFINE's midpoint.
+# Three whole periods or more of the four phases start in the first 0.15 ns of the window at
+# 3.3 GHz, the slowest table point at ss_hot.
+RING_WINDOW = 0.45e-9
+SETTLING_SAMPLES = 3
+SETTLING_REACH = 8         # furthest reach to the target, in spans of the samples' VCTRL
+# The fine gain is read after the last band of its deck: FINE_BAND at the middle VCTRL with VFINE
+# at its midpoint, then VFINE raised by FINE_STEP at the same VCTRL.
 FINE_BAND = 4
 FINE_STEP = 0.025          # V
+# After the band step and the 150 mV step of VCTRL from the deck's last point. The ring lags a
+# settling VCTRL, so the reference waits as long as a select step although VCTRL is taken back
+# along the local gain.
+FINE_REFERENCE_SETTLE = SELECT_SETTLE
+FINE_SETTLE = 0.6e-9       # three time constants of VFINE behind 1 kohm
 
 
 def ring_schedule(bands):
@@ -273,38 +337,59 @@ def ring_schedule(bands):
     return points
 
 
-def fine_point(schedule):
-    """Band, VCTRL, time of change and measuring window of the fine gain's point after the schedule."""
-    band, _, _, _, now = schedule[-1]
-    settle = BAND_SETTLE if band ^ FINE_BAND == 1 else SELECT_SETTLE
-    return FINE_BAND, RING_VCTRL[2], now, now + settle, now + settle + RING_WINDOW
+def fine_points(schedule):
+    """Band, VCTRL, VFINE, time of change and measuring window of the fine gain's reference point
+    and of its point with VFINE raised, after the schedule of a deck."""
+    now = schedule[-1][4]
+    band, volts = FINE_BAND, RING_VCTRL[2]
+    start = now + FINE_REFERENCE_SETTLE
+    reference = (band, volts, model.FINE_MIDPOINT, now, start, start + RING_WINDOW)
+    now = start + RING_WINDOW
+    raised = (band, volts, model.FINE_MIDPOINT + FINE_STEP, now, now + FINE_SETTLE, now + FINE_SETTLE + RING_WINDOW)
+    return reference, raised
 
 
 def ring_deck(bands, output):
     """The ring with its load, VCTRL and band stepped through the table points of the bands, VFINE
-    at its midpoint, and the fine gain's point last where the bands hold FINE_BAND."""
+    at its midpoint, and the fine gain's two points last where the bands hold FINE_BAND."""
     schedule = ring_schedule(bands)
-    points = [(band, volts, change, model.FINE_MIDPOINT) for band, volts, change, _, _ in schedule]
+    points = [(band, volts, model.FINE_MIDPOINT, change) for band, volts, change, _, _ in schedule]
     stop = schedule[-1][4]
     if FINE_BAND in bands:
-        band, volts, change, _, stop = fine_point(schedule)
-        points.append((band, volts, change, model.FINE_MIDPOINT + FINE_STEP))
+        for band, volts, fine, change, _, stop in fine_points(schedule):
+            points.append((band, volts, fine, change))
     lines = [supply(), "* VCTRL AND VFINE THROUGH 1 KOHM, BAND BITS"]
-    lines.append(control("VCTRL", staircase([(change, volts) for _, volts, change, _ in points])))
-    lines.append(control("VFINE", staircase([(change, fine) for _, _, change, fine in points])))
+    lines.append(control("VCTRL", staircase([(change, volts) for _, volts, _, change in points])))
+    lines.append(control("VFINE", staircase([(change, fine) for _, _, fine, change in points])))
     for bit in range(3):
-        lines.append(control(f"BAND{bit}", staircase([(change, corner_volts() * (band >> bit & 1)) for band, _, change, _ in points])))
+        lines.append(control(f"BAND{bit}", staircase([(change, corner_volts() * (band >> bit & 1)) for band, _, _, change in points])))
     lines += ["* RING", RING, ring_load()]
-    lines.append(transient(stop + 2 * UNIT, output, ["v(C0P)-v(C0N)", "v(VCTRL)", "v(VFINE)"]))
+    vectors = [f"v({phase}P)-v({phase}N)" for phase in RING_PHASES] + ["v(VCTRL)", "v(VFINE)"]
+    lines.append(transient(stop + 2 * UNIT, output, vectors))
     return "\n".join(lines)
 
 
+def ring_run(path):
+    """The four ring phases, VCTRL and VFINE of a ring deck's run."""
+    time, vectors = columns(path, len(RING_PHASES) + 2)
+    return time, vectors[:len(RING_PHASES)], vectors[-2], vectors[-1]
+
+
 def ring_table(path, bands):
-    """Frequency at each table point of the bands, and the local gain there."""
-    time, (clock, vctrl, _) = columns(path, 3)
+    """Frequency at each table point of the bands, and the local gain there.
+
+    A point after a VCTRL step comes from its settling line. The first point and each point after
+    a band step find VCTRL held, and their small offset from the target goes along the local gain.
+    """
+    time, clocks, vctrl, _ = ring_run(path)
+    schedule = ring_schedule(bands)
     measured = {}
-    for band, volts, _, start, stop in ring_schedule(bands):
-        measured[band, volts] = frequency_at(time, clock, vctrl, start, stop)
+    for index, (band, volts, _, start, stop) in enumerate(schedule):
+        hertz, (reached,) = period_samples(time, clocks, [vctrl], start, stop)
+        if index and schedule[index - 1][0] == band:
+            measured[band, volts] = (settling_point(hertz, reached, volts), volts)
+        else:
+            measured[band, volts] = (float(numpy.mean(hertz)), float(numpy.mean(reached)))
     table, gains = {}, {}
     for band in bands:
         hertz = numpy.array([measured[band, volts][0] for volts in RING_VCTRL])
@@ -315,22 +400,24 @@ def ring_table(path, bands):
     return table, gains
 
 
-def fine_slope(hertz, vctrl, vfine, middle, gain):
-    """Ring frequency per volt of VFINE from the table's middle point (Hz at VFINE's midpoint) to
-    one read with VFINE raised, its VCTRL taken back to the middle along the local gain."""
-    rise = vfine - model.FINE_MIDPOINT
+def fine_slope(reference, raised, gain):
+    """Ring frequency per volt of VFINE between two readings of frequency, VCTRL and VFINE, the
+    second with VFINE raised, each taken to the middle VCTRL along the local gain."""
+    rise = raised[2] - reference[2]
     if rise < FINE_STEP / 2:
         raise MeasurementError(f"VFINE rose {rise * 1e3:.3g} mV for the fine gain, {FINE_STEP * 1e3:g} mV asked")
-    return (table_point(hertz, vctrl, RING_VCTRL[2], gain) - middle) / rise
+    middle = RING_VCTRL[2]
+    return (table_point(raised[0], raised[1], middle, gain) - table_point(reference[0], reference[1], middle, gain)) / rise
 
 
-def fine_gain(path, bands, table, gains):
-    """Fine gain (Hz/V) about VFINE's midpoint from the last point of the ring deck of these bands."""
-    time, (clock, vctrl, vfine) = columns(path, 3)
-    _, _, _, start, stop = fine_point(ring_schedule(bands))
-    hertz, reached = frequency_at(time, clock, vctrl, start, stop)
-    _, raised = frequency_at(time, clock, vfine, start, stop)
-    return fine_slope(hertz, reached, raised, table[FINE_BAND][2], gains[FINE_BAND][2])
+def fine_gain(path, bands, gains):
+    """Fine gain (Hz/V) about VFINE's midpoint from the last two points of the ring deck of these bands."""
+    time, clocks, vctrl, vfine = ring_run(path)
+    readings = []
+    for _, _, _, _, start, stop in fine_points(ring_schedule(bands)):
+        hertz, (reached, fine) = period_samples(time, clocks, [vctrl, vfine], start, stop)
+        readings.append((float(numpy.mean(hertz)), float(numpy.mean(reached)), float(numpy.mean(fine))))
+    return fine_slope(readings[0], readings[1], gains[FINE_BAND][2])
 
 
 # DETECTOR CHARGE AGAINST PHASE
@@ -450,9 +537,12 @@ def detector_curve(path):
 
 
 # CAL CHARGE
-CAL_START = 1.5e-9         # ring start-up
-CAL_SLOT = 0.6e-9          # one trim code
+# Ring start-up: from 1.2 ns on, the charge a period of code 0 moves by about 2 aC.
+CAL_START = 1.0e-9
 CAL_SETTLE = 0.2e-9        # after a trim step
+# Whole periods of the four phases start every eighth of a period, so the 0.32 ns that follow
+# the settling hold one down to 3.5 GHz, and the CAL band runs near 4 GHz.
+CAL_SLOT = 0.52e-9         # one trim code
 
 
 def cal_windows():
@@ -479,14 +569,15 @@ def cal_deck(band, vref, output):
               "Xgm LOW VDD LOW VDD LOW VDD LOW VDD LOW VDD LOW VDD LOW VDD LOW VDD C0P C0N C45P C45N C90P C90N",
               "+ C135P C135N MODE0 MODE1 TRIM0 TRIM1 TRIM2 0 0 OUT VBN VDD 0 rx_gm_stage",
               "* OUT HELD AT VREF", f"VOUT OUT 0 {vref:.6g}"]
-    lines.append(transient(cal_windows()[-1][1], output, ["i(VOUT)", "v(C0P)-v(C0N)"]))
+    vectors = ["i(VOUT)"] + [f"v({phase}P)-v({phase}N)" for phase in RING_PHASES]
+    lines.append(transient(cal_windows()[-1][1], output, vectors))
     return "\n".join(lines)
 
 
 def cal_charges(path):
     """Net charge into OUT per ring period at each trim code."""
-    time, (current, clock) = columns(path, 2)
-    return [charge_per_period(time, current, clock, start, stop) for start, stop in cal_windows()]
+    time, (current, *clocks) = columns(path, 1 + len(RING_PHASES))
+    return [charge_per_period(time, current, clocks, start, stop) for start, stop in cal_windows()]
 
 
 def cal_band(table, vref):
@@ -835,21 +926,43 @@ def simulate(name, body, seconds, folder):
     return folder / output, text
 
 
-def measure(folder=None):
+def measure(folder=None, stop_when_closed=False):
     """Every figure of Blocks from short decks at the corner, two decks at a time.
 
-    Give the figures, the CPU seconds of each deck, and the wall seconds of the whole.
+    Give the figures, the CPU seconds of each deck, and the wall seconds of the whole. The
+    front end and the sampler run first. Where their buffer output carries no pattern and
+    stop_when_closed is set, the figures are None and the other decks are not run.
     """
     folder = folder or spice.workdir()
     volts = corner_volts()
     seconds = {}
     began = time.monotonic()
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        # Submit each deck after those it waits for, so that a waiting deck never holds the
-        # only free worker.
+        # FRONT END AND SAMPLER
+        # The operating deck runs beside them, so that neither worker idles while the sampler's
+        # fine deck waits for its coarse deck.
+        latches = pool.submit(sampler.run_decks, lambda name, body: simulate(name, body, seconds, folder)[0],
+                              LATCH_OFFSET)
+        pulse = pool.submit(simulate, "pulse", pulse_deck("pulse.txt"), seconds, folder)
+        transfer = pool.submit(simulate, "transfer", transfer_deck("transfer.txt"), seconds, folder)
+        front = pool.submit(simulate, "pattern", pattern_deck("pattern.txt"), seconds, folder)
         operating = pool.submit(simulate, "operating", operating_deck(volts), seconds, folder)
-        low = pool.submit(simulate, "ring_low", ring_deck(range(0, 4), "ring_low.txt"), seconds, folder)
-        high = pool.submit(simulate, "ring_high", ring_deck(range(4, 8), "ring_high.txt"), seconds, folder)
+        pad, buffer = pulse_responses(pulse.result()[0])
+        inputs, outputs = transfer_curve(transfer.result()[0])
+        front_eye = pattern_eye(front.result()[0])
+        hertz = buffer_pole(pad, buffer, PULSE_STEP, inputs, outputs)
+        # The buffer's delay beyond the model's needs the pole, so the sampler's figures come last.
+        modelled = sampler.front_figures(pad, PULSE_STEP, inputs, outputs, hertz, LATCH_OFFSET)
+        sampling = sampler.sampler_figures(latches.result(), modelled)
+        if sampling.closed and stop_when_closed:
+            operating.result()
+            extra = {"front_end_eye": front_eye, "sampler": sampling, "seconds": seconds,
+                     "wall": time.monotonic() - began}
+            return None, extra
+
+        # LOOP AND RING
+        low = pool.submit(simulate, "ring_low", ring_deck(RING_DECKS[0], "ring_low.txt"), seconds, folder)
+        high = pool.submit(simulate, "ring_high", ring_deck(RING_DECKS[1], "ring_high.txt"), seconds, folder)
 
         def after_operating(name, build):
             figures = operating_figures(operating.result()[1])
@@ -857,7 +970,7 @@ def measure(folder=None):
 
         def cal():
             figures = operating_figures(operating.result()[1])
-            table = ring_table(low.result()[0], range(0, 4))[0] | ring_table(high.result()[0], range(4, 8))[0]
+            table = ring_table(low.result()[0], RING_DECKS[0])[0] | ring_table(high.result()[0], RING_DECKS[1])[0]
             band = cal_band(table, figures["vref"])
             return band, simulate("cal", cal_deck(band, figures["vref"], "cal.txt"), seconds, folder)
 
@@ -865,26 +978,19 @@ def measure(folder=None):
         calibration = pool.submit(cal)
         comparator = pool.submit(after_operating, "comparator", comparator_deck)
         centring = pool.submit(after_operating, "centring", centring_deck)
-        pulse = pool.submit(simulate, "pulse", pulse_deck("pulse.txt"), seconds, folder)
-        transfer = pool.submit(simulate, "transfer", transfer_deck("transfer.txt"), seconds, folder)
-        front = pool.submit(simulate, "pattern", pattern_deck("pattern.txt"), seconds, folder)
 
         figures = operating_figures(operating.result()[1])
-        table, gains = ring_table(low.result()[0], range(0, 4))
-        upper = ring_table(high.result()[0], range(4, 8))
+        table, gains = ring_table(low.result()[0], RING_DECKS[0])
+        upper = ring_table(high.result()[0], RING_DECKS[1])
         table |= upper[0]
         gains |= upper[1]
-        fine = fine_gain(high.result()[0], range(4, 8), table, gains)
+        fine = fine_gain(high.result()[0], RING_DECKS[1], gains)
         phases, charges = detector_curve(detector.result()[0])
         band, (path, _) = calibration.result()
         cal = cal_charges(path)
         offset = comparator_offset(comparator.result()[0], volts)
         step = fine_step(centring.result()[0])
-        pad, buffer = pulse_responses(pulse.result()[0])
-        inputs, outputs = transfer_curve(transfer.result()[0])
-        front_eye = pattern_eye(front.result()[0])
     wall = time.monotonic() - began
-    hertz = buffer_pole(pad, buffer, PULSE_STEP, inputs, outputs)
 
     blocks = Blocks(source=os.environ.get("SIGNOFF_CORNER", "unknown"), vdd=volts, vref=figures["vref"],
                     vref_ohms=figures["vref_ohms"],
@@ -896,10 +1002,12 @@ def measure(folder=None):
                     leakage_fll=figures["leakage_fll"], pump_up=figures["pump_up"], pump_down=figures["pump_down"],
                     cal_charge=cal, comparator_offset=offset, pulse_step=PULSE_STEP, pad_response=list(pad),
                     buffer_input=list(inputs), buffer_output=list(outputs), buffer_hertz=hertz,
-                    latch_aperture=LATCH_APERTURE, latch_offset=LATCH_OFFSET, fine_step=step)
+                    buffer_delay=sampling.buffer_delay,
+                    latch_setup=sampling.setup, latch_hold=sampling.hold,
+                    latch_phase=sampling.phases, latch_offset=LATCH_OFFSET, fine_step=step)
     blocks.check()
     extra = {"gains": gains, "cal_band": band, "pd_idle": figures["pd_idle"], "buffer_pulse": list(buffer),
-             "front_end_eye": front_eye, "seconds": seconds, "wall": wall}
+             "front_end_eye": front_eye, "sampler": sampling, "seconds": seconds, "wall": wall}
     return blocks, extra
 
 
@@ -949,7 +1057,15 @@ def figures(blocks, extra):
     found["front_end_eye_closed"] = float(extra["front_end_eye"] == 0)
     if extra["front_end_eye"] > 0:
         found["front_end_eye_error_pct"] = 100 * abs(found["front_end_model_eye_width_ui"] / extra["front_end_eye"] - 1)
-    found["latch_aperture_ui"] = blocks.latch_aperture
+    found["latch_setup_ui"] = blocks.latch_setup
+    found["latch_hold_ui"] = blocks.latch_hold
+    for latch, phase in enumerate(blocks.latch_phase):
+        found[f"latch{latch}_phase_ui"] = phase
+    found["latch_clock_delay_ps"] = extra["sampler"].delay * 1e12
+    found["buffer_delay_ps"] = blocks.buffer_delay * 1e12
+    found["sampler_decisions"] = extra["sampler"].decisions
+    # A buffer output that does not carry the pattern leaves setup and hold at half a UI each, flagged here.
+    found["sampler_closed"] = float(extra["sampler"].closed)
     found["latch_offset_mv"] = blocks.latch_offset * 1e3
     for name, value in extra["seconds"].items():
         found[f"cpu_{name}_s"] = value

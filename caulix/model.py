@@ -27,6 +27,7 @@ TRANSITION_DENSITY = 0.5
 RING_PERIODS_PER_WCLK = 8
 RING_PERIODS_PER_CLK1G = 4
 BITS_PER_RING_PERIOD = 4
+LATCHES = 4
 TARGET_RATE = 1e-12
 SAMPLES_PER_UNIT = 32
 BUFFER_GAIN = 2.8
@@ -34,6 +35,8 @@ BUFFER_LIMIT = 0.3             # V, the whole 2 mA tail through one 150 ohm load
 BUFFER_HERTZ = 31.6e9
 FINE_MIDPOINT = 0.35           # V, VFINE of the ring table
 FINE_RANGE = (0.10, 0.60)      # V, usable VFINE
+COUPLING_SECONDS = 10e-9       # the bench's 100 pF coupling capacitors into its 50 ohm source and the termination
+TAIL_SPANS = 5                 # coupling time constants of tail after the measured pulse response
 
 
 class BlocksError(ValueError):
@@ -77,7 +80,11 @@ class Blocks:
     buffer_input: list             # V, differential pad voltage of the buffer's DC transfer curve, rising
     buffer_output: list            # V, differential buffer output at those points
     buffer_hertz: float            # Hz, pole of the buffer behind its transfer curve
-    latch_aperture: float          # UI, sampling aperture of the latch
+    buffer_delay: float            # s, the buffer's data crossings later than its curve and pole give them
+    latch_setup: float             # UI, least time from a data crossing to the latch's clock edge after it
+    latch_hold: float              # UI, least time from the latch's clock edge to the data crossing after it
+    latch_phase: list              # UI, clock edge of latches 0 to 3 against the ideal quarter spacing,
+                                   # their mean taken out, positive late
     latch_offset: float            # V, input-referred offset of buffer plus latch
 
     @classmethod
@@ -119,6 +126,12 @@ class Blocks:
         step = 1e-12
         inputs = numpy.linspace(-0.25, 0.25, 51)
         outputs = BUFFER_LIMIT * numpy.tanh(BUFFER_GAIN * inputs / BUFFER_LIMIT)
+
+        # LATCHES
+        # The timing budget's aperture of 0.1 UI, half before and half after ideal quarter phases.
+        setup = hold = 0.05
+        quarters = [0.0] * LATCHES
+
         return cls(source="design", vdd=0.7, vref=vref, vref_ohms=25e3, filter_ohms=1e3, filter_farads=45e-12,
                    ring_vctrl=vctrl, ring_hertz=ring, fine_gain=fine_gain, fine_step=fine_step,
                    detector_phase=phases, detector_charge=[slope * phase for phase in phases], detector_trim=4,
@@ -126,8 +139,8 @@ class Blocks:
                    leakage_vctrl=[0.20, 0.35, 0.50], leakage_hold=[0.0, 0.0, 0.0], leakage_fll=[0.0, 0.0, 0.0],
                    pump_up=5e-6, pump_down=5e-6, cal_charge=cal, comparator_offset=0.0,
                    pulse_step=step, pad_response=list(design_pad(step, 40 * unit, unit)),
-                   buffer_input=list(inputs), buffer_output=list(outputs), buffer_hertz=BUFFER_HERTZ,
-                   latch_aperture=0.10, latch_offset=0.0)
+                   buffer_input=list(inputs), buffer_output=list(outputs), buffer_hertz=BUFFER_HERTZ, buffer_delay=0.0,
+                   latch_setup=setup, latch_hold=hold, latch_phase=quarters, latch_offset=0.0)
 
     def to_json(self):
         def plain(value):
@@ -169,8 +182,8 @@ class Blocks:
         try:
             scalars = [float(getattr(self, name)) for name in (
                 "vdd", "vref", "vref_ohms", "filter_ohms", "filter_farads", "fine_gain", "fine_step", "pull_amperes",
-                "pump_up", "pump_down", "comparator_offset", "pulse_step", "buffer_hertz", "latch_aperture",
-                "latch_offset")]
+                "pump_up", "pump_down", "comparator_offset", "pulse_step", "buffer_hertz", "buffer_delay", "latch_setup",
+                "latch_hold", "latch_offset")]
             points = table("ring_vctrl", rising=True)
             ring = numpy.asarray(self.ring_hertz, dtype=float)
             table("detector_phase", rising=True)
@@ -183,6 +196,7 @@ class Blocks:
             table("pad_response")
             table("buffer_input", rising=True)
             table("buffer_output", len(self.buffer_input))
+            table("latch_phase", LATCHES)
         except (TypeError, ValueError) as failure:
             raise BlocksError(f"block figures are garbled: {failure}") from failure
         if not all(math.isfinite(value) for value in scalars):
@@ -199,6 +213,8 @@ class Blocks:
             raise BlocksError("VFINE must speed the ring up as it rises, and a CUP pulse must raise VFINE")
         if not self.buffer_input[0] < 0 < self.buffer_input[-1]:
             raise BlocksError("the buffer's transfer curve must span both signs of the input")
+        if self.latch_setup + self.latch_hold < 0:
+            raise BlocksError("the latch's setup and hold must add to zero or more")
 
 
 # CHANNEL AND BUFFER
@@ -228,8 +244,24 @@ def buffer_waveform(pad, step, inputs, outputs, hertz):
     return lfilter([1 - decay], [1, -decay], curve, zi=[decay * curve[0]])[0]
 
 
+def coupled_pulse(blocks, step):
+    """The pad's pulse response at a step of a 32nd of a UI, continued past its measured span along
+    the coupling's tail.
+
+    The link is AC-coupled off the die, so every pulse leaves a tail that decays with the
+    coupling's time constant long after the measured response ends, and a run of one level
+    droops along it. The tail starts from the response's mean over its last UI.
+    """
+    source = numpy.arange(len(blocks.pad_response)) * blocks.pulse_step
+    pulse = numpy.interp(numpy.arange(0, source[-1], step), source, blocks.pad_response)
+    later = numpy.arange(1, int(TAIL_SPANS * COUPLING_SECONDS / step)) * step
+    tail = numpy.mean(pulse[-SAMPLES_PER_UNIT:]) * numpy.exp(-later / COUPLING_SECONDS)
+    return numpy.concatenate([pulse, tail])
+
+
 def pattern_waveform(blocks, bits, unit):
-    """Buffer output for a bit pattern, 32 samples a UI.
+    """Buffer output for a bit pattern, 32 samples a UI, on a time axis from the first bit's start at
+    the transmitter.
 
     The channel, pad capacitance and termination are linear, so the pad voltage is a
     superposition of the pad's pulse response. Each bit adds it times (bit - 1/2), because
@@ -239,13 +271,12 @@ def pattern_waveform(blocks, bits, unit):
     from scipy.signal import fftconvolve
 
     step = unit / SAMPLES_PER_UNIT
-    source = numpy.arange(len(blocks.pad_response)) * blocks.pulse_step
-    pulse = numpy.interp(numpy.arange(0, source[-1], step), source, blocks.pad_response)
+    pulse = coupled_pulse(blocks, step)
     symbols = numpy.zeros(len(bits) * SAMPLES_PER_UNIT)
     symbols[::SAMPLES_PER_UNIT] = numpy.asarray(bits, dtype=float) - 0.5
     pad = fftconvolve(symbols, pulse)[:symbols.size]
     value = buffer_waveform(pad, step, blocks.buffer_input, blocks.buffer_output, blocks.buffer_hertz)
-    return numpy.arange(symbols.size) * step, value
+    return numpy.arange(symbols.size) * step + blocks.buffer_delay, value
 
 
 @dataclasses.dataclass
@@ -283,19 +314,29 @@ def pattern(blocks, bits, unit):
     return Pattern(found, phase + 0.5, first, last, transition, displacement)
 
 
-def margins_at(pattern, boundaries, phases, aperture):
-    """Time (UI) from each sampling edge to the nearer crossing, less half the aperture.
+def margins_at(pattern, boundaries, phases, setup, hold):
+    """Each bit's sampling margin (UI): the time from the crossing before to its sampling edge less
+    the setup, or from the edge to the crossing after less the hold, whichever is less.
 
-    Boundary n's bit is sampled at n + centre + phase. The crossings are those
-    of the data without random jitter.
+    Boundary n's bit is sampled at n + centre + phase. The crossings are the two about its data
+    centre n + centre, those of the data without random jitter, so that a negative hold lets an
+    edge pass the crossing after and still keep its bit, as a latch that decides before its edge does.
     """
-    sample = numpy.asarray(boundaries) + pattern.centre + numpy.asarray(phases)
-    index = numpy.searchsorted(pattern.crossings, sample)
+    centres = numpy.asarray(boundaries) + pattern.centre
+    sample = centres + numpy.asarray(phases)
+    index = numpy.searchsorted(pattern.crossings, centres)
     if numpy.any(index < 1) or numpy.any(index >= pattern.crossings.size):
-        raise waveform.MeasurementError("a sampling edge lies outside the pattern's crossings")
+        raise waveform.MeasurementError("a data centre lies outside the pattern's crossings")
     before = sample - pattern.crossings[index - 1]
     after = pattern.crossings[index] - sample
-    return numpy.minimum(before, after) - aperture / 2
+    return numpy.minimum(before - setup, after - hold)
+
+
+def sampling_phases(blocks, boundaries, phases):
+    """Phase (UI) of each bit's sampling edge: the loop's phase plus the phase of the latch that
+    takes the bit, latch n modulo 4 for bit n."""
+    latches = numpy.asarray(boundaries) % LATCHES
+    return numpy.asarray(phases, dtype=float) + numpy.asarray(blocks.latch_phase, dtype=float)[latches]
 
 
 # LINK STATE
@@ -685,7 +726,8 @@ class Link:
             moved = amplitude * math.sin(omega * (self.time - start))
             self.phase = _wrap(self.phase - (moved - sinusoid))
             sinusoid = moved
-        margins = margins_at(found, boundaries, phases, self.blocks.latch_aperture)
+        margins = margins_at(found, boundaries, sampling_phases(self.blocks, boundaries, phases),
+                             self.blocks.latch_setup, self.blocks.latch_hold)
         return margins[settle:]
 
 
@@ -776,8 +818,12 @@ def bathtub(blocks, phases, conditions=None, bits=STAT_BITS):
     conditions = conditions if conditions is not None else Conditions()
     found = pattern(blocks, prbs(31, bits, STAT_SEED), 1 / conditions.data_rate)
     boundaries = numpy.arange(found.first, found.last)
-    return numpy.array([error_rate(margins_at(found, boundaries, numpy.full(boundaries.size, phase), blocks.latch_aperture),
-                                   conditions.random_jitter) for phase in phases])
+    rates = []
+    for phase in phases:
+        sampled = sampling_phases(blocks, boundaries, numpy.full(boundaries.size, phase))
+        rates.append(error_rate(margins_at(found, boundaries, sampled, blocks.latch_setup, blocks.latch_hold),
+                                conditions.random_jitter))
+    return numpy.array(rates)
 
 
 def stat_eye_width_ui(blocks, conditions=None, bits=STAT_BITS, step=1 / 256):

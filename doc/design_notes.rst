@@ -1033,3 +1033,30 @@ Detector segments read before the pattern settles
   can be dropped or reordered without moving a lock point by more than
   0.005 UI. The lock point's further work takes it with the detector's
   centring, and lock_offset stays in ``signoff/pending``.
+
+Model sampler wider than the transistors'
+-----------------------------------------
+
+* Failure. The model took a latch aperture of 0.1 UI from the plan's timing
+  budget and sampled the four latches at ideal quarter phases. A transistor
+  run of the lane at tt made its first error where the model still kept 0.10
+  to 0.14 UI of margin (review K11).
+* Attempt. A sampler deck with an 11-bit pattern stepped against the clock
+  buffer's edges gave setup 0.0785 UI and hold -0.0785 UI. In the sliding
+  PRBS7 run the transistors made their first errors at -0.383 and +0.492 UI
+  from the model's centre and the model at -0.435 and +0.492 UI, a
+  difference of 0.051 UI against 0.05 (model bench at tt on the change that
+  became the commit of the sampler decks).
+* Cause. The model's buffer crossings lay 0.014 UI early on rising and
+  0.023 UI late on falling edges, because its pad pulse response was cut
+  after 30 UI and left out the baseline wander of the 100 pF coupling
+  capacitors. The early error was a run of seven bits and then a
+  transition, longer than any run of the 11-bit pattern.
+* Fix. The pulse response continues along the coupling tail, the buffer's
+  delay beyond the model's is measured in the sampler decks, and a fine
+  sampler deck with runs of seven and six bits, as long as PRBS7's, follows
+  a coarse one. Setup and hold are taken on the safe side of the decisions.
+  Both first errors then fall on the same decisions, -0.400 and +0.475 UI,
+  with setup 0.094 UI and hold -0.078 UI (model bench at tt on the same
+  change). The sliding run moves 0.008 UI a decision, which bounds the
+  comparison's resolution.

@@ -4,7 +4,7 @@ import pathlib
 import numpy
 import pytest
 
-from caulix import blocks, model, spice
+from caulix import blocks, model, sampler, spice
 from caulix.model import Blocks
 from caulix.waveform import MeasurementError
 
@@ -15,29 +15,83 @@ def clock(time, hertz, phase=0.3):
     return 0.3 * numpy.sin(2 * numpy.pi * hertz * time + phase)
 
 
-def test_frequency_and_mean_vctrl_of_a_clock():
+def test_period_samples_of_four_phases():
     time = numpy.linspace(0, 2e-9, 20001)
-    vctrl = 0.35 + 0.01 * numpy.sin(2 * numpy.pi * 4.1e9 * time)
-    hertz, volts = blocks.frequency_at(time, clock(time, 4.1e9), vctrl, 0.5e-9, 1.5e-9)
+    vctrl = 0.35 + 0.01 * numpy.sin(2 * numpy.pi * 8.2e9 * time)
+    clocks = [clock(time, 4.1e9, phase) for phase in (0.3, 1.1, 1.9, 2.7)]
+    hertz, (volts,) = blocks.period_samples(time, clocks, [vctrl], 0.5e-9, 1.5e-9)
+    # eight crossings a period start a whole period each
+    assert hertz.size >= 4 * 2 * 2
     assert hertz == pytest.approx(4.1e9, rel=1e-5)
     # whole periods of the ripple average out
     assert volts == pytest.approx(0.35, abs=2e-4)
-    hertz, _ = blocks.frequency_at(time, clock(time, 2.6e9), vctrl, 0.5e-9, 1.5e-9)
+    hertz, _ = blocks.period_samples(time, [clock(time, 2.6e9)], [vctrl], 0.5e-9, 1.5e-9)
     assert hertz == pytest.approx(2.6e9, rel=1e-5)
 
 
-def test_frequency_needs_a_whole_period():
+def test_period_samples_follow_a_rising_vctrl():
+    time = numpy.linspace(0, 2e-9, 20001)
+    vctrl = 0.30 + 0.05 * time / 1e-9
+    hertz, (volts,) = blocks.period_samples(time, [clock(time, 4e9)], [vctrl], 0.5e-9, 1.5e-9)
+    # each sample's VCTRL is the mean over its own period, in the order of the periods
+    assert numpy.all(numpy.diff(volts) > 0)
+    # the first crossing after 0.5 ns, where 2 pi f t + 0.3 reaches 5 pi, starts the first period
+    first = (5 * numpy.pi - 0.3) / (2 * numpy.pi * 4e9)
+    assert volts[0] == pytest.approx(0.30 + 0.05 * (first + 125e-12) / 1e-9, abs=1e-5)
+
+
+def test_period_samples_need_a_whole_period():
     time = numpy.linspace(0, 2e-9, 2001)
     with pytest.raises(MeasurementError):
-        blocks.frequency_at(time, clock(time, 1e9), numpy.full_like(time, 0.35), 0.5e-9, 1.0e-9)
+        blocks.period_samples(time, [clock(time, 1e9)], [numpy.full_like(time, 0.35)], 0.5e-9, 1.0e-9)
 
 
-def test_frequency_of_a_garbled_clock_fails():
+def test_period_samples_of_a_garbled_clock_fail():
     time = numpy.linspace(0, 2e-9, 2001)
     value = clock(time, 4e9)
     value[700] = numpy.nan
     with pytest.raises(MeasurementError):
-        blocks.frequency_at(time, value, numpy.full_like(time, 0.35), 0.5e-9, 1.5e-9)
+        blocks.period_samples(time, [value], [numpy.full_like(time, 0.35)], 0.5e-9, 1.5e-9)
+
+
+def test_mean_between_takes_the_exact_bounds():
+    time = numpy.linspace(0, 1e-9, 11)
+    ramp = time / 1e-9
+    # bounds between samples: the mean of a ramp is its middle
+    assert blocks.mean_between(time, ramp, 0.13e-9, 0.58e-9) == pytest.approx(0.355, rel=1e-12)
+    with pytest.raises(MeasurementError):
+        blocks.mean_between(time, ramp, 0.5e-9, 1.5e-9)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_settling_point_reaches_the_target_along_its_line(rising):
+    # 2.1 GHz/V along the settling line, 4.0 GHz at the target; VCTRL 12 to 4 mV short of it
+    residual = numpy.array([12, 9, 7, 5.5, 4]) * 1e-3 * (-1 if rising else 1)
+    volts = 0.35 + residual
+    hertz = 4.0e9 + 2.1e9 * residual
+    assert blocks.settling_point(hertz, volts, 0.35) == pytest.approx(4.0e9, rel=1e-9)
+    # the samples in either order
+    assert blocks.settling_point(hertz[::-1], volts[::-1], 0.35) == pytest.approx(4.0e9, rel=1e-9)
+    # the mean moved along a shallower local gain would miss by megahertz
+    assert abs(blocks.table_point(hertz.mean(), volts.mean(), 0.35, 1.5e9) - 4.0e9) > 2e6
+
+
+@pytest.mark.parametrize("case", ["two samples", "flat", "far", "falling", "garbled"])
+def test_settling_point_of_unusable_samples_fails(case):
+    volts = 0.35 + numpy.array([12, 9, 7, 5.5, 4]) * 1e-3
+    hertz = 4.0e9 + 2.1e9 * (volts - 0.35)
+    if case == "two samples":
+        volts, hertz = volts[:2], hertz[:2]
+    elif case == "flat":
+        volts = numpy.full_like(volts, 0.36)
+    elif case == "far":
+        volts = 0.45 + (volts - 0.35) / 10
+    elif case == "falling":
+        hertz = 4.0e9 - 2.1e9 * (volts - 0.35)
+    else:
+        hertz[2] = numpy.nan
+    with pytest.raises(MeasurementError):
+        blocks.settling_point(hertz, volts, 0.35)
 
 
 def test_table_point_moves_along_the_gain():
@@ -65,13 +119,33 @@ def test_charge_of_a_constant_current():
     assert blocks.charge(time, numpy.full_like(time, -1e-6), 0.5e-9, 1.0e-9) == pytest.approx(-0.5e-15, rel=1e-9)
 
 
+def test_charge_counts_the_bounds_between_samples():
+    # 25 uA on 2 ps samples, bounds a third of a step inside: cutting at the samples would lose 67 aC
+    time = numpy.arange(0, 1e-9, 2e-12)
+    current = numpy.full_like(time, 25e-6)
+    start, stop = 0.2e-9 + 2e-12 / 3, 0.6e-9 - 2e-12 / 3
+    assert blocks.charge(time, current, start, stop) == pytest.approx(25e-6 * (stop - start), rel=1e-9)
+    # a current that falls through the window, in both orders of its slope
+    for sign in (1, -1):
+        ramp = sign * 1e-6 * time / 1e-9
+        assert blocks.charge(time, ramp, start, stop) == pytest.approx(sign * 1e-6 * (stop ** 2 - start ** 2) / 2e-9, rel=1e-9)
+
+
 def test_charge_per_period_of_a_pulse_train():
     time = numpy.linspace(0, 3e-9, 300001)
-    ring = clock(time, 4e9)
+    rings = [clock(time, 4e9, phase) for phase in (0.3, 1.9)]
     # 10 uA for a quarter of each period, and 2 uA against it all the time
     current = numpy.where((time * 4e9) % 1 < 0.25, 10e-6, 0.0) - 2e-6
     expected = 10e-6 * 62.5e-12 - 2e-6 * 250e-12
-    assert blocks.charge_per_period(time, current, ring, 0.3e-9, 2.7e-9) == pytest.approx(expected, rel=2e-3)
+    assert blocks.charge_per_period(time, current, rings, 0.3e-9, 2.7e-9) == pytest.approx(expected, rel=2e-3)
+    # a window of 1.2 periods: each clock that holds a whole one counts
+    assert blocks.charge_per_period(time, current, rings, 1.0e-9, 1.3e-9) == pytest.approx(expected, rel=2e-3)
+
+
+def test_charge_per_period_without_a_whole_period_fails():
+    time = numpy.linspace(0, 3e-9, 30001)
+    with pytest.raises(MeasurementError):
+        blocks.charge_per_period(time, numpy.ones_like(time), [numpy.full_like(time, 0.1)], 0.3e-9, 2.7e-9)
 
 
 def data_and_clocks(late):
@@ -274,50 +348,127 @@ def test_cal_band_is_the_nearest_to_4_ghz_in_either_order():
     assert blocks.cal_band(table(3.90e9, 4.05e9), 0.35) == 4
 
 
-def test_ring_schedule_steps_bands_at_fixed_vctrl():
-    schedule = blocks.ring_schedule(range(4))
+@pytest.mark.parametrize("bands", blocks.RING_DECKS)
+def test_ring_schedule_steps_bands_at_fixed_vctrl(bands):
+    schedule = blocks.ring_schedule(bands)
     assert len(schedule) == 4 * len(blocks.RING_VCTRL)
+    selects = 0
     for before, after in zip(schedule, schedule[1:]):
         assert after[2] == pytest.approx(before[4])
-        assert after[3] > after[2]
+        assert after[4] - after[3] == pytest.approx(blocks.RING_WINDOW)
         if after[0] != before[0]:
             assert after[1] == before[1]
             # a step of BAND1 or BAND2 waits for the select inverters
             wait = blocks.BAND_SETTLE if after[0] ^ before[0] == 1 else blocks.SELECT_SETTLE
             assert after[3] - after[2] == pytest.approx(wait)
-    assert [volts for band, volts, *_ in schedule if band == 1] == list(blocks.RING_VCTRL[::-1])
+            selects += wait == blocks.SELECT_SETTLE
+        else:
+            assert after[3] - after[2] == pytest.approx(blocks.RING_SETTLE)
+    # one band step of the three moves BAND1 or BAND2
+    assert selects == 1
+    assert [volts for band, volts, *_ in schedule if band == bands[1]] == list(blocks.RING_VCTRL[::-1])
+
+
+def test_ring_decks_cover_every_band_once():
+    assert sorted(sum(blocks.RING_DECKS, ())) == list(range(blocks.BANDS))
+    assert sum(blocks.FINE_BAND in bands for bands in blocks.RING_DECKS) == 1
 
 
 def test_fine_slope_takes_vctrl_back_along_the_gain():
-    # 1.6 GHz/V of VFINE and 1.5 GHz/V of VCTRL, read 2 mV above the middle VCTRL and 25 mV up in VFINE
+    # 1.6 GHz/V of VFINE and 1.5 GHz/V of VCTRL; the reference read 1 mV low, the raised point
+    # 2 mV high and 25 mV up in VFINE
     middle, gain, fine = 4.0e9, 1.5e9, 1.6e9
-    hertz = middle + gain * 0.002 + fine * 0.025
-    assert blocks.fine_slope(hertz, 0.352, 0.375, middle, gain) == pytest.approx(fine)
+    reference = (middle - gain * 0.001, 0.349, 0.35)
+    raised = (middle + gain * 0.002 + fine * 0.025, 0.352, 0.375)
+    assert blocks.fine_slope(reference, raised, gain) == pytest.approx(fine)
     # a ring that slows as VFINE rises reads negative, which Blocks.check rejects
-    assert blocks.fine_slope(middle - fine * 0.025, 0.35, 0.375, middle, gain) == pytest.approx(-fine)
+    assert blocks.fine_slope((middle, 0.35, 0.35), (middle - fine * 0.025, 0.35, 0.375), gain) == pytest.approx(-fine)
 
 
 def test_fine_slope_needs_vfine_raised():
     with pytest.raises(MeasurementError):
-        blocks.fine_slope(4.0e9, 0.35, 0.351, 4.0e9, 1.5e9)
+        blocks.fine_slope((4.0e9, 0.35, 0.35), (4.0e9, 0.35, 0.351), 1.5e9)
+    with pytest.raises(MeasurementError):
+        blocks.fine_slope((4.0e9, 0.35, 0.375), (4.0e9, 0.35, 0.35), 1.5e9)
 
 
-def test_fine_point_follows_the_last_band():
-    schedule = blocks.ring_schedule(range(4, 8))
-    band, volts, change, start, stop = blocks.fine_point(schedule)
-    assert (band, volts) == (blocks.FINE_BAND, blocks.RING_VCTRL[2])
-    assert change == pytest.approx(schedule[-1][4])
-    # band 7 to band 4 steps BAND0 and BAND1, so it waits for the select inverters
-    assert start - change == pytest.approx(blocks.SELECT_SETTLE)
-    assert stop - start == pytest.approx(blocks.RING_WINDOW)
+def test_fine_points_follow_the_last_band():
+    schedule = blocks.ring_schedule(blocks.RING_DECKS[1])
+    reference, raised = blocks.fine_points(schedule)
+    assert reference[:3] == (blocks.FINE_BAND, blocks.RING_VCTRL[2], model.FINE_MIDPOINT)
+    assert raised[:3] == (blocks.FINE_BAND, blocks.RING_VCTRL[2], model.FINE_MIDPOINT + blocks.FINE_STEP)
+    assert reference[3] == pytest.approx(schedule[-1][4])
+    # the last band to FINE_BAND may step BAND1 or BAND2
+    assert reference[4] - reference[3] >= blocks.SELECT_SETTLE
+    assert reference[5] - reference[4] == pytest.approx(blocks.RING_WINDOW)
+    assert raised[3] == pytest.approx(reference[5])
+    assert raised[4] - raised[3] == pytest.approx(blocks.FINE_SETTLE)
 
 
 def test_ring_deck_raises_vfine_at_the_fine_point_only(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
-    for bands, levels in ((range(4), ["0.35"]), (range(4, 8), ["0.35", "0.35", "0.375"])):
+    for bands, levels in ((blocks.RING_DECKS[0], ["0.35"]), (blocks.RING_DECKS[1], ["0.35", "0.35", "0.375"])):
         source = next(line for line in blocks.ring_deck(bands, "ring.txt").splitlines() if line.startswith("VVFINE"))
         points = source[source.index("PWL(") + 4:-1].split()
         assert points[1::2] == levels
+
+
+def band_hertz(band, vctrl):
+    """A ring 60 MHz faster a band, with 1.3 to 1.9 GHz/V over the VCTRL range."""
+    return 3.6e9 + 60e6 * band + 1.3e9 * (vctrl - 0.2) + 1.0e9 * (vctrl - 0.2) ** 2
+
+
+def write_ring_run(path, bands, fine_gain=1.6e9, vctrl_tau=0.28e-9, lag=40e-12):
+    """A ring deck's run: four phases whose frequency follows VCTRL late by lag, and VFINE at once,
+    while VCTRL and VFINE settle through 1 kohm onto their staircases."""
+    schedule = blocks.ring_schedule(bands)
+    steps = [(change, band, volts, model.FINE_MIDPOINT) for band, volts, change, _, _ in schedule]
+    stop = schedule[-1][4]
+    if blocks.FINE_BAND in bands:
+        for band, volts, fine, change, _, stop in blocks.fine_points(schedule):
+            steps.append((change, band, volts, fine))
+    step = 1e-12
+    time = numpy.arange(0, stop + 0.2e-9, step)
+    index = numpy.searchsorted([change for change, *_ in steps], time, side="right") - 1
+    band = numpy.array([steps[item][1] for item in index])
+    target = numpy.array([steps[item][2] for item in index])
+    fine_target = numpy.array([steps[item][3] for item in index])
+    vctrl, vfine, late = (numpy.empty_like(time) for _ in range(3))
+    vctrl[0] = late[0] = target[0]
+    vfine[0] = fine_target[0]
+    for item in range(1, time.size):
+        vctrl[item] = vctrl[item - 1] + (target[item] - vctrl[item - 1]) * step / vctrl_tau
+        vfine[item] = vfine[item - 1] + (fine_target[item] - vfine[item - 1]) * step / 0.2e-9
+        late[item] = late[item - 1] + (vctrl[item] - late[item - 1]) * step / lag
+    hertz = band_hertz(band, late) + fine_gain * (vfine - model.FINE_MIDPOINT)
+    cycles = numpy.cumsum(hertz) * step
+    phases = [0.3 * numpy.sin(2 * numpy.pi * cycles - shift * numpy.pi / 4) for shift in range(4)]
+    numpy.savetxt(path, numpy.column_stack([column for vector in phases + [vctrl, vfine] for column in (time, vector)]))
+
+
+@pytest.mark.parametrize("bands", blocks.RING_DECKS)
+def test_ring_table_of_a_lagging_ring(tmp_path, bands):
+    path = tmp_path / "ring.txt"
+    write_ring_run(path, bands)
+    table, gains = blocks.ring_table(path, bands)
+    assert sorted(table) == sorted(bands)
+    for band in bands:
+        expected = band_hertz(band, numpy.array(blocks.RING_VCTRL))
+        # 0.02%, five times finer than the table must be
+        assert table[band] == pytest.approx(expected, rel=2e-4)
+        slope = 1.3e9 + 2.0e9 * (numpy.array(blocks.RING_VCTRL) - 0.2)
+        assert gains[band] == pytest.approx(slope, rel=0.02)
+    if blocks.FINE_BAND in bands:
+        assert blocks.fine_gain(path, bands, gains) == pytest.approx(1.6e9, rel=0.01)
+
+
+def test_ring_table_of_a_run_without_vfine_fails(tmp_path):
+    path = tmp_path / "ring.txt"
+    write_ring_run(path, blocks.RING_DECKS[0])
+    data = numpy.loadtxt(path)
+    numpy.savetxt(path, data[:, :-2])
+    with pytest.raises(spice.SimulationError):
+        blocks.ring_table(path, blocks.RING_DECKS[0])
 
 
 PHASES = [(f"C{phase}P", f"C{phase}N") for phase in (0, 45, 90, 135)]
@@ -384,7 +535,9 @@ def test_figures_flatten_the_tables():
     design = Blocks.design()
     extra = {"gains": {band: [1.5e9] * 5 for band in range(8)}, "cal_band": 4, "pd_idle": 0.0,
              "buffer_pulse": [0.0, 0.1, 0.3, 0.2], "front_end_eye": 0.8,
-             "seconds": {"ring_low": 60.0, "operating": 20.0}, "wall": 50.0}
+             "seconds": {"ring_low": 60.0, "operating": 20.0}, "wall": 50.0,
+             "sampler": sampler.Sampler(setup=0.09, hold=-0.07, phases=[-0.004, 0.003, -0.004, 0.005], delay=7e-12,
+                                        period=250e-12, first_edge=281.25e-12, decisions=70, buffer_delay=0.3e-12)}
     found = blocks.figures(design, extra)
     assert found["buffer_gain"] == pytest.approx(2.8, rel=0.01)
     assert found["buffer_high_mv"] == pytest.approx(-found["buffer_low_mv"]) and 280 < found["buffer_high_mv"] < 300
@@ -403,6 +556,8 @@ def test_figures_flatten_the_tables():
     assert found["detector_lock_ui"] == pytest.approx(0.0, abs=1e-9)
     assert found["push_code4_ua"] == pytest.approx(40.0)
     assert found["cpu_s"] == pytest.approx(80.0)
+    assert found["latch_clock_delay_ps"] == pytest.approx(7.0)
+    assert found["sampler_decisions"] == 70 and found["sampler_closed"] == 0.0
 
 
 def operating_log(**changed):

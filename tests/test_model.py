@@ -249,11 +249,44 @@ def crossings(times):
 
 def test_margin_is_to_the_nearer_crossing():
     # the later crossing nearer, then the earlier one
-    assert model.margins_at(crossings([0.0, 0.8, 2.0]), [0], [0.0], 0.1) == pytest.approx([0.25])
-    assert model.margins_at(crossings([-1.0, 0.2, 1.0]), [0], [0.0], 0.1) == pytest.approx([0.25])
-    assert model.margins_at(crossings([0.0, 1.0, 2.0]), [0, 1], [0.2, -0.1], 0.0) == pytest.approx([0.3, 0.4])
+    assert model.margins_at(crossings([0.0, 0.8, 2.0]), [0], [0.0], 0.05, 0.05) == pytest.approx([0.25])
+    assert model.margins_at(crossings([-1.0, 0.2, 1.0]), [0], [0.0], 0.05, 0.05) == pytest.approx([0.25])
+    assert model.margins_at(crossings([0.0, 1.0, 2.0]), [0, 1], [0.2, -0.1], 0.0, 0.0) == pytest.approx([0.3, 0.4])
     with pytest.raises(MeasurementError):
-        model.margins_at(crossings([0.0, 1.0]), [1], [0.0], 0.1)
+        model.margins_at(crossings([0.0, 1.0]), [1], [0.0], 0.05, 0.05)
+
+
+@pytest.mark.parametrize("setup, hold, margin", [(0.1, 0.3, 0.1), (0.3, 0.1, 0.3)])
+def test_margin_takes_setup_before_and_hold_after(setup, hold, margin):
+    # sampled 0.6 UI after the crossing before and 0.4 UI ahead of the crossing after
+    assert model.margins_at(crossings([0.0, 1.0, 2.0]), [0], [0.1], setup, hold) == pytest.approx([margin])
+
+
+def test_negative_hold_keeps_a_bit_past_the_crossing_after():
+    # The edge lies 0.05 UI past the crossing after, and the latch decides 0.06 UI before its edge.
+    assert model.margins_at(crossings([0.0, 1.0, 2.0]), [0], [0.55], 0.07, -0.06) == pytest.approx([0.01])
+    assert model.margins_at(crossings([0.0, 1.0, 2.0]), [0], [0.55], 0.07, -0.04) == pytest.approx([-0.01])
+    # A negative setup lets the edge come before the crossing before.
+    assert model.margins_at(crossings([0.0, 1.0, 2.0]), [1], [-0.55], -0.06, 0.07) == pytest.approx([0.01])
+
+
+def test_bit_n_is_sampled_by_latch_n_modulo_four(design):
+    blocks = dataclasses.replace(design, latch_phase=[0.1, -0.1, 0.02, -0.02])
+    found = model.sampling_phases(blocks, [0, 1, 2, 3, 4, 9, 14, 19], [0.0, 0.0, 0.0, 0.0, 0.5, 0.5, 0.5, 0.5])
+    assert found == pytest.approx([0.1, -0.1, 0.02, -0.02, 0.6, 0.4, 0.52, 0.48])
+
+
+def test_late_latch_moves_the_bathtub_early(design):
+    blocks = clean_pulse(design)
+    late = dataclasses.replace(blocks, latch_phase=[0.1] * 4)
+    phases = [-0.34, 0.24, 0.34]
+    # Every edge 0.1 UI late moves the bathtub 0.1 UI early.
+    assert model.bathtub(late, phases, bits=2048) == pytest.approx(
+        model.bathtub(blocks, [phase + 0.1 for phase in phases], bits=2048), rel=1e-9)
+    # One late latch of four gives a quarter of the bits its rate, near the late edge.
+    one = dataclasses.replace(blocks, latch_phase=[0.1, 0.0, 0.0, 0.0])
+    edge = model.bathtub(one, [0.34], bits=2048)[0]
+    assert model.bathtub(blocks, [0.44], bits=2048)[0] / 8 < edge < model.bathtub(blocks, [0.44], bits=2048)[0] / 2
 
 
 def test_error_rate_against_a_known_gaussian_tail():
@@ -282,7 +315,7 @@ def test_eye_without_isi(design):
     # Half the bits cross at each edge, so the rate there is half the Gaussian tail.
     tail = -ndtri(1e-12 / transitions(2048))
     assert model.stat_eye_width_ui(blocks, bits=2048) == pytest.approx(1 - 0.10 - 2 * tail * 0.01, abs=1e-3)
-    wide = dataclasses.replace(blocks, latch_aperture=0.2)
+    wide = dataclasses.replace(blocks, latch_setup=0.1, latch_hold=0.1)
     assert model.stat_eye_width_ui(wide, bits=2048) == pytest.approx(1 - 0.20 - 2 * tail * 0.01, abs=1e-3)
     rough = Conditions(random_jitter=0.02)
     assert model.stat_eye_width_ui(blocks, rough, bits=2048) == pytest.approx(1 - 0.10 - 4 * tail * 0.01, abs=1e-3)
@@ -323,6 +356,26 @@ def test_buffer_compresses_before_its_pole():
     assert output[0] == pytest.approx(0.0, abs=1e-12)
     falling = model.buffer_waveform(-pad, step, [-1.0, -0.1, 0.1, 1.0], [-0.3, -0.3, 0.3, 0.3], hertz)
     assert falling == pytest.approx(-output, abs=1e-12)
+
+
+def test_coupled_pulse_continues_along_the_coupling(design):
+    # A response that ends on a flat tail of -1 mV falls by e every coupling time constant after it.
+    step = UNIT / model.SAMPLES_PER_UNIT
+    blocks = dataclasses.replace(design, pulse_step=step, pad_response=[0.1] * 32 + [-1e-3] * 64)
+    pulse = model.coupled_pulse(blocks, step)
+    # the measured response ends at sample 94, and the tail goes on from there
+    assert pulse[:95] == pytest.approx(blocks.pad_response[:95])
+    later = 94 + int(round(model.COUPLING_SECONDS / step))
+    assert pulse[later] == pytest.approx(-1e-3 / math.e, rel=1e-3)
+    assert pulse.size * step == pytest.approx(94 * step + model.TAIL_SPANS * model.COUPLING_SECONDS, abs=step)
+
+
+def test_buffer_delay_moves_the_waveform_later(design):
+    bits = prbs(7, 40)
+    time, value = model.pattern_waveform(design, bits, UNIT)
+    later_time, later_value = model.pattern_waveform(dataclasses.replace(design, buffer_delay=1.5e-12), bits, UNIT)
+    assert later_time - time == pytest.approx(numpy.full(time.size, 1.5e-12))
+    assert later_value == pytest.approx(value)
 
 
 def test_pattern_is_the_pad_superposition_through_the_buffer(design):
@@ -430,6 +483,14 @@ def test_blocks_round_trip_through_json(design):
     lambda data: data.update(buffer_output=data["buffer_output"][:-1]),
     lambda data: data.update(pad_response=[0.1]),
     lambda data: data.update(pad_response=[0.0, math.nan, 0.1]),
+    lambda data: data.pop("latch_setup"),
+    lambda data: data.pop("buffer_delay"),
+    lambda data: data.update(buffer_delay=math.nan),
+    lambda data: data.update(latch_hold=math.nan),
+    lambda data: data.update(latch_setup=-0.1, latch_hold=0.05),
+    lambda data: data.update(latch_phase=[0.0, 0.0, 0.0]),
+    lambda data: data.update(latch_phase=[0.0, 0.0, math.inf, 0.0]),
+    lambda data: data.update(latch_aperture=0.1),
 ])
 def test_garbled_blocks_fail(design, change):
     data = json.loads(design.to_json())
