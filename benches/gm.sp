@@ -13,8 +13,6 @@ gm stage bench: charge per transition, trim, ratio about VREF, CAL balance and i
 .param slot=500p first=500p
 .param errlow={vdd-0.3} errhigh={vdd-0.3+0.3*eon} reflow={vdd-0.3} refhigh={vdd-0.3+0.3*fon}
 .param errnlow={vdd-0.3*eon} refnlow={vdd-0.3*fon}
-* Trapezoid of one period, 0 before T = 0, rising over one edge and falling after WIDTH.
-.func trapezoid(t, width) {(t >= 0) * max(0, min(1, min((t - period*floor(t/period))/edge, (width + edge - (t - period*floor(t/period)))/edge)))}
 
 * SUPPLY AND BIAS
 VDD VDD 0 {vdd}
@@ -24,18 +22,14 @@ Xb IREF VBN VREF VDDB 0 rx_bias
 VOUT OUT 0 {vout}
 
 * ERR PULSES
-* Behavioural sources give the trapezoids of PWL sources without a breakpoint at every corner.
-* The breakpoints of 24 PWL trains added a third more time points and a quarter more CPU time
-* to each transient at its 2 ps step. The static terms hold one pair on for the operating
-* points, and are zero in every transient.
-BE0P SE0P 0 V = errlow + (errhigh - errlow) * trapezoid(time - start, 1.5*ui)
-BE0N SE0N 0 V = vdd + (errnlow - vdd) * trapezoid(time - start, 1.5*ui)
-BE1P SE1P 0 V = errlow + (errhigh - errlow) * trapezoid(time - start - ui, 1.5*ui)
-BE1N SE1N 0 V = vdd + (errnlow - vdd) * trapezoid(time - start - ui, 1.5*ui)
-BE2P SE2P 0 V = errlow + (errhigh - errlow) * trapezoid(time - start - 2*ui, 1.5*ui)
-BE2N SE2N 0 V = vdd + (errnlow - vdd) * trapezoid(time - start - 2*ui, 1.5*ui)
-BE3P SE3P 0 V = errlow + 0.3*e3static + (errhigh - errlow) * trapezoid(time - start - 3*ui, 1.5*ui)
-BE3N SE3N 0 V = vdd - 0.3*e3static + (errnlow - vdd) * trapezoid(time - start - 3*ui, 1.5*ui)
+VE0P SE0P 0 PWL(0 {errlow} {edge} {errhigh} {1.5*ui} {errhigh} {1.5*ui+edge} {errlow} {period} {errlow}) r=0 td={start}
+VE0N SE0N 0 PWL(0 {vdd} {edge} {errnlow} {1.5*ui} {errnlow} {1.5*ui+edge} {vdd} {period} {vdd}) r=0 td={start}
+VE1P SE1P 0 PWL(0 {errlow} {edge} {errhigh} {1.5*ui} {errhigh} {1.5*ui+edge} {errlow} {period} {errlow}) r=0 td={start+ui}
+VE1N SE1N 0 PWL(0 {vdd} {edge} {errnlow} {1.5*ui} {errnlow} {1.5*ui+edge} {vdd} {period} {vdd}) r=0 td={start+ui}
+VE2P SE2P 0 PWL(0 {errlow} {edge} {errhigh} {1.5*ui} {errhigh} {1.5*ui+edge} {errlow} {period} {errlow}) r=0 td={start+2*ui}
+VE2N SE2N 0 PWL(0 {vdd} {edge} {errnlow} {1.5*ui} {errnlow} {1.5*ui+edge} {vdd} {period} {vdd}) r=0 td={start+2*ui}
+VE3P SE3P 0 dc {errlow+0.3*e3static} PWL(0 {errlow} {edge} {errhigh} {1.5*ui} {errhigh} {1.5*ui+edge} {errlow} {period} {errlow}) r=0 td={start+3*ui}
+VE3N SE3N 0 dc {vdd-0.3*e3static} PWL(0 {vdd} {edge} {errnlow} {1.5*ui} {errnlow} {1.5*ui+edge} {vdd} {period} {vdd}) r=0 td={start+3*ui}
 RE0P SE0P E0P 1k
 RE0N SE0N E0N 1k
 RE1P SE1P E1P 1k
@@ -46,14 +40,14 @@ RE3P SE3P E3P 1k
 RE3N SE3N E3N 1k
 
 * REF PULSES
-BF0P SF0P 0 V = reflow + (refhigh - reflow) * trapezoid(time - start - 0.5*ui, ui)
-BF0N SF0N 0 V = vdd + (refnlow - vdd) * trapezoid(time - start - 0.5*ui, ui)
-BF1P SF1P 0 V = reflow + (refhigh - reflow) * trapezoid(time - start - 1.5*ui, ui)
-BF1N SF1N 0 V = vdd + (refnlow - vdd) * trapezoid(time - start - 1.5*ui, ui)
-BF2P SF2P 0 V = reflow + (refhigh - reflow) * trapezoid(time - start - 2.5*ui, ui)
-BF2N SF2N 0 V = vdd + (refnlow - vdd) * trapezoid(time - start - 2.5*ui, ui)
-BF3P SF3P 0 V = reflow + 0.3*f3static + (refhigh - reflow) * trapezoid(time - start - 3.5*ui, ui)
-BF3N SF3N 0 V = vdd - 0.3*f3static + (refnlow - vdd) * trapezoid(time - start - 3.5*ui, ui)
+VF0P SF0P 0 PWL(0 {reflow} {edge} {refhigh} {ui} {refhigh} {ui+edge} {reflow} {period} {reflow}) r=0 td={start+0.5*ui}
+VF0N SF0N 0 PWL(0 {vdd} {edge} {refnlow} {ui} {refnlow} {ui+edge} {vdd} {period} {vdd}) r=0 td={start+0.5*ui}
+VF1P SF1P 0 PWL(0 {reflow} {edge} {refhigh} {ui} {refhigh} {ui+edge} {reflow} {period} {reflow}) r=0 td={start+1.5*ui}
+VF1N SF1N 0 PWL(0 {vdd} {edge} {refnlow} {ui} {refnlow} {ui+edge} {vdd} {period} {vdd}) r=0 td={start+1.5*ui}
+VF2P SF2P 0 PWL(0 {reflow} {edge} {refhigh} {ui} {refhigh} {ui+edge} {reflow} {period} {reflow}) r=0 td={start+2.5*ui}
+VF2N SF2N 0 PWL(0 {vdd} {edge} {refnlow} {ui} {refnlow} {ui+edge} {vdd} {period} {vdd}) r=0 td={start+2.5*ui}
+VF3P SF3P 0 dc {reflow+0.3*f3static} PWL(0 {reflow} {edge} {refhigh} {ui} {refhigh} {ui+edge} {reflow} {period} {reflow}) r=0 td={start+3.5*ui}
+VF3N SF3N 0 dc {vdd-0.3*f3static} PWL(0 {vdd} {edge} {refnlow} {ui} {refnlow} {ui+edge} {vdd} {period} {vdd}) r=0 td={start+3.5*ui}
 RF0P SF0P F0P 1k
 RF0N SF0N F0N 1k
 RF1P SF1P F1P 1k
@@ -65,14 +59,14 @@ RF3N SF3N F3N 1k
 
 * RING PHASES
 * The ring's 45 degree phases at 4 GHz, CML levels, half a UI apart.
-BC0P SC0P 0 V = vdd - 0.3 + 0.3 * trapezoid(time - start, 2*ui)
-BC0N SC0N 0 V = vdd - 0.3 * trapezoid(time - start, 2*ui)
-BC45P SC45P 0 V = vdd - 0.3 + 0.3 * trapezoid(time - start - 0.5*ui, 2*ui)
-BC45N SC45N 0 V = vdd - 0.3 * trapezoid(time - start - 0.5*ui, 2*ui)
-BC90P SC90P 0 V = vdd - 0.3 + 0.3*c90static + 0.3 * trapezoid(time - start - ui, 2*ui)
-BC90N SC90N 0 V = vdd - 0.3*c90static - 0.3 * trapezoid(time - start - ui, 2*ui)
-BC135P SC135P 0 V = vdd - 0.3 + 0.3 * trapezoid(time - start - 1.5*ui, 2*ui)
-BC135N SC135N 0 V = vdd - 0.3 * trapezoid(time - start - 1.5*ui, 2*ui)
+VC0P SC0P 0 PWL(0 {vdd-0.3} {edge} {vdd} {2*ui} {vdd} {2*ui+edge} {vdd-0.3} {period} {vdd-0.3}) r=0 td={start}
+VC0N SC0N 0 PWL(0 {vdd} {edge} {vdd-0.3} {2*ui} {vdd-0.3} {2*ui+edge} {vdd} {period} {vdd}) r=0 td={start}
+VC45P SC45P 0 PWL(0 {vdd-0.3} {edge} {vdd} {2*ui} {vdd} {2*ui+edge} {vdd-0.3} {period} {vdd-0.3}) r=0 td={start+0.5*ui}
+VC45N SC45N 0 PWL(0 {vdd} {edge} {vdd-0.3} {2*ui} {vdd-0.3} {2*ui+edge} {vdd} {period} {vdd}) r=0 td={start+0.5*ui}
+VC90P SC90P 0 dc {vdd-0.3+0.3*c90static} PWL(0 {vdd-0.3} {edge} {vdd} {2*ui} {vdd} {2*ui+edge} {vdd-0.3} {period} {vdd-0.3}) r=0 td={start+ui}
+VC90N SC90N 0 dc {vdd-0.3*c90static} PWL(0 {vdd} {edge} {vdd-0.3} {2*ui} {vdd-0.3} {2*ui+edge} {vdd} {period} {vdd}) r=0 td={start+ui}
+VC135P SC135P 0 PWL(0 {vdd-0.3} {edge} {vdd} {2*ui} {vdd} {2*ui+edge} {vdd-0.3} {period} {vdd-0.3}) r=0 td={start+1.5*ui}
+VC135N SC135N 0 PWL(0 {vdd} {edge} {vdd-0.3} {2*ui} {vdd-0.3} {2*ui+edge} {vdd} {period} {vdd}) r=0 td={start+1.5*ui}
 RC0P SC0P C0P 1k
 RC0N SC0N C0N 1k
 RC45P SC45P C45P 1k

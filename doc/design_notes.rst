@@ -1060,3 +1060,19 @@ Model sampler wider than the transistors'
   with setup 0.094 UI and hold -0.078 UI (model bench at tt on the same
   change). The sliding run moves 0.008 UI a decision, which bounds the
   comparison's resolution.
+
+gm deck's operating points with behavioural pulse sources
+---------------------------------------------------------
+
+* Failure. With the gm deck's 24 PWL pulse trains written as behavioural
+  sources of the same trapezoids, to spare the transient a breakpoint at
+  every corner, the FLL operating point at ff_cold failed ("Transient op
+  failed, timestep too small") and gm_ratio_spread had no value there
+  (``.ci/run`` of commit 6dffa42). At tt the same deck had run 267 CPU s
+  against 301 s with the same figures.
+* Cause. Not isolated. The operating points are the same circuit with the
+  sources at their values at time zero, so the sources' form alone changed
+  the solver's path at ff_cold.
+* Fix. The PWL sources are back. The same deck then found every operating
+  point at ff_cold and read ratio_spread_pct 0.5697% against 0.5698% (gm
+  bench at ff_cold on the change that became the commit after 6dffa42).
