@@ -1023,8 +1023,8 @@ Detector segments read before the pattern settles
 * Failure. The detector deck of seed 1 at tt, run with 8 bits of pattern
   replayed before each measured segment in place of 4, locked at 0.0838 and
   0.0923 UI against CKI and CKQ instead of 0.0766 and 0.0851 UI (a direct
-  ngspice run of the pd bench's deck on the change that became the commit
-  of the cheaper pd and trim decks).
+  ngspice run of the pd bench's deck on the change that became commit
+  191ee55).
 * Cause. A segment's charge depends on the segment before it, because the
   gm stage's mirrors and the XOR outputs carry the last data shift's state
   for longer than 4 bits.
@@ -1046,7 +1046,7 @@ Model sampler wider than the transistors'
   PRBS7 run the transistors made their first errors at -0.383 and +0.492 UI
   from the model's centre and the model at -0.435 and +0.492 UI, a
   difference of 0.051 UI against 0.05 (model bench at tt on the change that
-  became the commit of the sampler decks).
+  became commit 6dffa42).
 * Cause. The model's buffer crossings lay 0.014 UI early on rising and
   0.023 UI late on falling edges, because its pad pulse response was cut
   after 30 UI and left out the baseline wander of the 100 pF coupling
@@ -1075,4 +1075,4 @@ gm deck's operating points with behavioural pulse sources
   the solver's path at ff_cold.
 * Fix. The PWL sources are back. The same deck then found every operating
   point at ff_cold and read ratio_spread_pct 0.5697% against 0.5698% (gm
-  bench at ff_cold on the change that became the commit after 6dffa42).
+  bench at ff_cold on the change that became commit 43d45f4).

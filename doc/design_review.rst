@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed against the specification before any circuit was
-drawn, by readers who had no part in it and worked by reading and arithmetic.
+drawn, independently of its writing, by reading and arithmetic.
 A second reading of the plan and the specification added the cases S1 to S5.
 Each finding below was reproduced by recomputing its numbers, and the plan
 carries the fix. No limit of the specification was eased.
@@ -195,10 +195,10 @@ Cases of the second reading
 Findings of the review of the first lane
 ----------------------------------------
 
-The first lane on transistors was reviewed by readers who simulated short
-decks at the three corners and reported what they measured (findings L1 to
-L9). A reading of the changes that followed added the cases C1 to C5, which
-shaped the fixes of L4, L6 and L7 in the plan.
+The first lane on transistors was reviewed with short decks simulated at the
+three corners, and the findings L1 to L9 give what they measured. A reading of
+the changes that followed added the cases C1 to C5, which shaped the fixes of
+L4, L6 and L7 in the plan.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +373,8 @@ the project's configuration and adds the four corners. It stays outside
 Results
 ~~~~~~~
 
-Run folders are under ``build/work/crossed/``. A row of the project or the
+Each figure comes from the run of the Makefile target ``crossed`` on the
+commit that the text above names. A row of the project or the
 specification is named with its limit. Elsewhere the figures are those that
 the bench prints to show the block working.
 
@@ -387,343 +388,343 @@ the bench prints to show the block working.
      - Figure
      - Locked corner
      - Verdict
-     - Run folder
+     - Run
    * - rx_input_buffer
      - buffer
      - ss_cold
      - 9.99 dB, 455 mVppd
      - 7.65 dB, 363 mVppd
      - works
-     - runs/buffer_ss_cold
+     - cells of commit 7bca437
    * - rx_input_buffer
      - buffer
      - ss_fast_passives
      - 5.21 dB, 240 mVppd
      - 7.65 dB, 363 mVppd
      - works, worse
-     - runs/buffer_ss_fast_passives
+     - cells of commit 7bca437
    * - rx_input_buffer
      - buffer
      - ff_hot
      - 7.08 dB, 293 mVppd
      - 9.97 dB, 392 mVppd
      - works, worse
-     - runs/buffer_ff_hot
+     - cells of commit 7bca437
    * - rx_input_buffer
      - buffer
      - ff_slow_passives
      - 12.36 dB, 579 mVppd, 40.1 GHz
      - 9.97 dB, 392 mVppd, 53.0 GHz
      - works
-     - runs/buffer_ff_slow_passives
+     - cells of commit 7bca437
    * - rx_latch
      - latch
      - ss_cold
      - swing 0.398 V, track gain 1.28, 0 wrong of 127
      - 0.331 V, 1.24, 0 of 127
      - works
-     - runs/latch_ss_cold
+     - cells of commit 7bca437
    * - rx_latch
      - latch
      - ss_fast_passives
      - swing 0.240 V, track gain 0.93, 0 wrong of 127
      - 0.331 V, 1.24, 0 of 127
      - works, swing under 0.3 V
-     - runs/latch_ss_fast_passives
+     - cells of commit 7bca437
    * - rx_latch
      - latch
      - ff_hot
      - swing 0.351 V, track gain 1.10, 0 wrong of 127
      - 0.451 V, 1.33, 0 of 127
      - works, worse
-     - runs/latch_ff_hot
+     - cells of commit 7bca437
    * - rx_latch
      - latch
      - ff_slow_passives
      - swing 0.481 V, track gain 1.72, 0 wrong of 127
      - 0.451 V, 1.33, 0 of 127
      - works
-     - runs/latch_ff_slow_passives
+     - cells of commit 7bca437
    * - rx_retimer
      - retimer
      - ss_cold
      - 0 wrong of 128, 322 mV worst
      - 0 of 128, 252 mV
      - works
-     - runs/retimer_ss_cold
+     - cells of commit 7bca437
    * - rx_retimer
      - retimer
      - ss_fast_passives
      - 36 wrong of 128, all in paths 2 and 3
      - 0 of 128
      - fails
-     - runs/retimer_ss_fast_passives
+     - cells of commit 7bca437
    * - rx_retimer
      - retimer
      - ff_hot
      - 0 wrong of 128, 277 mV worst
      - 0 of 128, 372 mV
      - works, worse
-     - runs/retimer_ff_hot
+     - cells of commit 7bca437
    * - rx_retimer
      - retimer
      - ff_slow_passives
      - 0 wrong of 128, 439 mV worst
      - 0 of 128, 372 mV
      - works
-     - runs/retimer_ff_slow_passives
+     - cells of commit 7bca437
    * - rx_divider
      - divider
      - ss_cold
      - divides 7.2 and 2.2 GHz, duty 48.4%
      - duty 48.1%
      - works
-     - runs/divider_ss_cold
+     - cells of commit 7bca437
    * - rx_divider
      - divider
      - ss_fast_passives
      - divides 7.2 and 2.2 GHz, duty 48.2%
      - duty 48.1%
      - works
-     - runs/divider_ss_fast_passives
+     - cells of commit 7bca437
    * - rx_divider
      - divider
      - ff_hot
      - divides 7.2 and 2.2 GHz, duty 48.9%
      - duty 49.3%
      - works
-     - runs/divider_ff_hot
+     - cells of commit 7bca437
    * - rx_divider
      - divider
      - ff_slow_passives
      - divides 7.2 and 2.2 GHz, duty 49.2%
      - duty 49.3%
      - works
-     - runs/divider_ff_slow_passives
+     - cells of commit 7bca437
    * - rx_demux
      - demux
      - ss_cold
      - 0 errors of 160, window 234 ps
      - 0 of 160, 219 ps
      - works
-     - runs/demux_ss_cold
+     - cells of commit 7bca437
    * - rx_demux
      - demux
      - ss_fast_passives
      - 0 errors of 160, window 219 ps
      - 0 of 160, 219 ps
      - works
-     - runs/demux_ss_fast_passives
+     - cells of commit 7bca437
    * - rx_demux
      - demux
      - ff_hot
      - 0 errors of 160, window 219 ps
      - 0 of 160, 234 ps
      - works, worse
-     - runs/demux_ff_hot
+     - cells of commit 7bca437
    * - rx_demux
      - demux
      - ff_slow_passives
      - 0 errors of 160, window 234 ps
      - 0 of 160, 234 ps
      - works
-     - runs/demux_ff_slow_passives
+     - cells of commit 7bca437
    * - rx_xor, rx_and
      - xor_and
      - ss_cold
      - XOR pulse 0.092 V, AND 0.092 V
      - 0.222 V, 0.283 V
      - fails
-     - runs_7bca437/xor_and_ss_cold
+     - commit 7bca437
    * - rx_xor, rx_and
      - xor_and
      - ss_fast_passives
      - XOR pulse 0.237 V, AND 0.283 V
      - 0.222 V, 0.283 V
      - as ss_hot
-     - runs_7bca437/xor_and_ss_fast_passives
+     - commit 7bca437
    * - rx_xor, rx_and
      - xor_and
      - ff_hot
      - XOR pulse 0.334 V, AND 0.358 V
      - 0.305 V, 0.318 V
      - works
-     - runs_7bca437/xor_and_ff_hot
+     - commit 7bca437
    * - rx_xor, rx_and
      - xor_and
      - ff_slow_passives
      - XOR pulse 0.298 V, AND 0.318 V
      - 0.305 V, 0.318 V
      - works
-     - runs_7bca437/xor_and_ff_slow_passives
+     - commit 7bca437
    * - rx_clock_buffer
      - clock_buffer
      - ss_cold
      - swing 0.345 V, W3 window 0.855 UI
      - 0.322 V, 0.977 UI
      - works, W3 worse
-     - runs/clock_buffer_ss_cold
+     - cells of commit 7bca437
    * - rx_clock_buffer
      - clock_buffer
      - ss_fast_passives
      - swing 0.251 V, W3 window 0.980 UI
      - 0.322 V, 0.977 UI
      - works, swing worse
-     - runs/clock_buffer_ss_fast_passives
+     - cells of commit 7bca437
    * - rx_clock_buffer
      - clock_buffer
      - ff_hot
      - swing 0.272 V, W3 window 0.990 UI
      - 0.284 V, 0.989 UI
      - works
-     - runs/clock_buffer_ff_hot
+     - cells of commit 7bca437
    * - rx_clock_buffer
      - clock_buffer
      - ff_slow_passives
      - swing 0.377 V, W3 window 0.981 UI
      - 0.284 V, 0.989 UI
      - works
-     - runs/clock_buffer_ff_slow_passives
+     - cells of commit 7bca437
    * - rx_gm_stage
      - gm
      - ss_cold
      - gm_ratio_spread (1%) 0.185%, CAL imbalance 0.50 step
      - 0.689%, 0.44 step
      - row met
-     - runs_133ce90/gm_ss_cold
+     - commit 133ce90
    * - rx_gm_stage
      - gm
      - ss_fast_passives
      - gm_ratio_spread 0.875%, CAL imbalance -0.23 step
      - 0.689%, 0.44 step
      - row met, worse, CAL imbalance reversed
-     - runs_133ce90/gm_ss_fast_passives
+     - commit 133ce90
    * - rx_gm_stage
      - gm
      - ff_hot
      - gm_ratio_spread 0.113%, CAL imbalance 0.31 step
      - 0.570%, 0.48 step
      - row met, CAL imbalance smaller
-     - runs_133ce90/gm_ff_hot
+     - commit 133ce90
    * - rx_gm_stage
      - gm
      - ff_slow_passives
      - gm_ratio_spread 0.430%, CAL imbalance 0.49 step
      - 0.570%, 0.48 step
      - row met
-     - runs_133ce90/gm_ff_slow_passives
+     - commit 133ce90
    * - rx_centring
      - centring
      - ss_cold
      - centring_step (0.3 mV) 0.117 mV printed, reset leaves 2.04 mV at 6 us
      - 0.154 mV, reset within 1 mV in 5.04 us
      - bench does not finish
-     - runs/centring_ss_cold
+     - cells of commit 7bca437
    * - rx_centring
      - centring
      - ss_fast_passives
      - centring_step 0.238 mV
      - 0.154 mV
      - row met, worse
-     - runs/centring_ss_fast_passives
+     - cells of commit 7bca437
    * - rx_centring
      - centring
      - ff_hot
      - centring_step 0.210 mV
      - 0.160 mV
      - row met, worse
-     - runs/centring_ff_hot
+     - cells of commit 7bca437
    * - rx_centring
      - centring
      - ff_slow_passives
      - centring_step 0.100 mV
      - 0.160 mV
      - row met
-     - runs/centring_ff_slow_passives
+     - cells of commit 7bca437
    * - rx_input_buffer, rx_latch
      - offset
      - ss_cold
      - input_offset (20 mV) 8.71 mV
      - 11.49 mV
      - row met
-     - runs/offset_ss_cold
+     - cells of commit 7bca437
    * - rx_input_buffer, rx_latch
      - offset
      - ss_fast_passives
      - input_offset 17.77 mV
      - 11.49 mV
      - row met, worse
-     - runs/offset_ss_fast_passives
+     - cells of commit 7bca437
    * - rx_input_buffer, rx_latch
      - offset
      - ff_hot
      - input_offset 12.09 mV
      - 8.44 mV
      - row met, worse
-     - runs/offset_ff_hot
+     - cells of commit 7bca437
    * - rx_input_buffer, rx_latch
      - offset
      - ff_slow_passives
      - input_offset 6.95 mV
      - 8.44 mV
      - row met
-     - runs/offset_ff_slow_passives
+     - cells of commit 7bca437
    * - rx_gm_stage, rx_loop_filter, rx_comparator, rx_centring
      - leakage
      - ss_cold
      - the operating point of seed 1 at -40 C fails
      - gm_leakage 0.191 nA, fine_leakage 0.044 step
      - bench does not finish
-     - runs_133ce90/leakage_ss_cold
+     - commit 133ce90
    * - rx_gm_stage, rx_loop_filter, rx_comparator, rx_centring
      - leakage
      - ss_fast_passives
      - gm_leakage (0.25 nA) 0.191 nA, fine_leakage (0.1 step) 0.034 step
      - 0.191 nA, 0.044 step
      - rows met
-     - runs_133ce90/leakage_ss_fast_passives
+     - commit 133ce90
    * - rx_gm_stage, rx_loop_filter, rx_comparator, rx_centring
      - leakage
      - ff_hot
      - gm_leakage 0.321 nA, fine_leakage 0.063 step
      - 0.095 nA, 0.010 step
      - gm_leakage missed
-     - runs_133ce90/leakage_ff_hot
+     - commit 133ce90
    * - rx_gm_stage, rx_loop_filter, rx_comparator, rx_centring
      - leakage
      - ff_slow_passives
      - gm_leakage 0.096 nA, fine_leakage 0.014 step
      - 0.095 nA, 0.010 step
      - rows met
-     - runs_133ce90/leakage_ff_slow_passives
+     - commit 133ce90
    * - rx_ring
      - ring
      - ss_cold
      - coverage 3.72 to 4.62 GHz, ring_gain_ratio (2) 1.84, fine_range_use (83%) 33%
      - 3.69 to 4.54 GHz, 1.46, 33%
      - rows met, gain ratio worse
-     - runs_head/ring_ss_cold
+     - commit 7e365f6
    * - rx_ring
      - ring
      - ss_fast_passives
      - coverage 4.41 to 5.43 GHz, fine_range_use 148%
      - 3.69 to 4.54 GHz, 33%
      - fails, ring_low and fine_range_use missed
-     - runs_head/ring_ss_fast_passives
+     - commit 7e365f6
    * - rx_ring
      - ring
      - ff_hot
      - coverage 3.56 to 4.67 GHz, ring_gain_ratio 1.54, fine_range_use 15%
      - 3.31 to 4.30 GHz, 1.55, 13%
      - rows met
-     - runs_head/ring_ff_hot
+     - commit 7e365f6
    * - rx_ring
      - ring
      - ff_slow_passives
      - coverage 2.75 to 3.63 GHz, 3.77 GHz at most, two temperature cases without a frequency
      - 3.31 to 4.30 GHz
      - fails, 4 GHz out of reach
-     - runs_head/ring_ff_slow_passives
+     - commit 7e365f6
 
 Failures
 ~~~~~~~~
@@ -737,8 +738,8 @@ Failures
   5.43 GHz, ff 3.31 to 4.30 GHz against 2.75 to 3.63 GHz), more than the
   bands and VCTRL cover.
 * rx_retimer makes 36 errors in 128 bits at ss_fast_passives, all in paths
-  2 and 3. A rerun of the same deck that writes every stage
-  (diag/retimer_ss_fast_passives and diag/retimer_ss_hot) shows the
+  2 and 3. The same deck with every stage written (retimer bench at
+  ss_fast_passives and ss_hot on commit 7bca437) shows the
   sampling latches moving 1.1 to 1.7 ps after the edge that closes the
   first retimer latch, against 11.5 to 11.9 ps at ss_hot. The fast passives
   shorten the latch outputs' RC while the slow transistors close the retimer
@@ -759,8 +760,8 @@ Failures
   seed 4), of which 0.279 nA is the gm stage's (0.329 nA in commit
   97dc146). The row is held at the locked corners and at tt at 105 C, none
   of which pairs fast transistors with 105 C. An extra run of commit 97dc146
-  at ff, 105 C and 0.735 V (ff_cold with ``--at temp=105``,
-  runs_head/leakage_ff_cold_105c) gave 0.132 nA, so the low supply makes
+  at ff, 105 C and 0.735 V (leakage bench at ff_cold with
+  ``--at temp=105``) gave 0.132 nA, so the low supply makes
   the difference.
 * The gm stage's CAL imbalance reverses to -0.26 step at ss_fast_passives
   and falls to 0.31 step at ff_hot, against 0.44 to 0.48 step at the
@@ -804,109 +805,299 @@ The pd bench would show what the narrow W3 window and the collapsed XOR
 pulses at ss_cold do to the lock point, and the stream bench what the
 retimer's errors at ss_fast_passives do to the data path.
 
+Findings of the review of the corners
+-------------------------------------
+
+The slice of commit 365fe3d was reviewed with simulations at the locked
+corners and at the crossings of process, supply, temperature and passives,
+in three parts: the lock point and the gm stage, the data path, clocks and
+ring, and the project's rules (K1 to K11). A reading of the planned changes
+by arithmetic added J1 to J5. Where a fix belongs to a later part of the
+work, the row says which, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Benches copied each other's decks through a store keyed by a digest of
+       the deck. The trim bench copied 11, 18 and 22 decks from the pd bench
+       at tt, ss_hot and ff_cold, and the jtol fault's run copied decks of the
+       unpatched run.
+     - serious
+     - The store is removed. Each bench runs every deck that its figures need
+       in its own folder, and a planted fault's run repeats its row's benches
+       on the patched copy. The CPU time is bought back by cheaper decks (J3).
+     - Every command bench prints its CPU minutes, and the table of CPU time
+       below gives them from the ``.ci/run`` of commit 6dffa42.
+   * - K2
+     - CAL pulses every ring period, so the mirrors never idle, and reads the
+       stage 3.95 and 5.39 points away from data at tt and ff_cold, a lock
+       shift of +0.056 and +0.077 UI.
+     - serious
+     - CAL on all four paths at half rate, paths 0 and 2 in even ring periods
+       and 1 and 3 in odd ones, with a CAL window of 4096 WCLK. Not built yet.
+       It is the next part of the work, the lock point.
+     - lock_offset, which stands in ``signoff/pending``.
+   * - K3
+     - The trim bench reads the mismatch at CAL's density, so charge_mismatch
+       cannot see K2.
+     - serious
+     - The trim bench reads each seed's PD mismatch at its code with ERR and
+       REF pulses in a data pattern. Not built yet (the lock point).
+     - charge_mismatch, still read at CAL's density.
+   * - K4
+     - The CAL imbalance is a mirror current times a resistor, and reverses to
+       -0.87% at ss with fast passives.
+     - serious at a crossing
+     - CAL gate loads that follow the transistors, or a tail current from a
+       resistor reference, with ERR and REF CAL pairs at equal current
+       density. Not built yet (the lock point).
+     - crossed_cal_imbalance in ``signoff/pending``.
+   * - K5
+     - The nominal detector with ideal 2 : 3 weighting locks at -0.021, -0.041
+       and -0.010 UI, half of the lock point's budget.
+     - moderate
+     - Re-centre the data path's delay against the windows, and print the
+       nominal detector's lock point in the pd bench. Not built yet (the lock
+       point).
+     - lock_offset.
+   * - K6
+     - The retimer makes 36 errors in 128 bits at ss, 105 C with fast
+       passives, with 1.1 to 1.7 ps of hold margin.
+     - serious
+     - A quarter period at every handover, 4, 3, 2 and 1 latches on paths 0 to
+       3. Not built yet. It is the part of the work on the data path at the
+       crossings.
+     - crossed_retimer in ``signoff/pending``.
+   * - K7
+     - The ring cannot reach 4 GHz at ss with fast passives or at ff with slow
+       passives, because its loads follow rscale and its varactors the
+       process.
+     - serious
+     - Take rscale out of the ring's frequency, or larger band steps with the
+       loop resized. Not built yet. It is the part of the work on the ring at
+       the crossings.
+     - crossed_ring in ``signoff/pending``.
+   * - K8
+     - rx_xor and rx_and swing 0.092 V at ss, 0.665 V and -40 C, because their
+       lower pairs take their current from a follower's level.
+     - serious
+     - Every gate's current from a reference, through a mirror relation to VBN
+       or a replica loop. Not built yet (the data path at the crossings).
+     - crossed_xor_and in ``signoff/pending``.
+   * - K9
+     - benches/centring.sp took the signed maximum of the steps, so a pump
+       wired backwards read 0 mV and passed centring_step, and no test ran a
+       measurement written in a deck.
+     - moderate
+     - step_max_mv is the largest magnitude of the steps, and step_sign stands
+       beside it as the own row centring_sign. The ring, centring and gm decks
+       withhold their figures, or print a failure, when a read fails, and each
+       deck's own measurement text runs in unit tests on ideal sources with
+       known answers and with cases that must fail.
+     - tests/test_decks.py and tests/test_gm_deck.py, and the rows
+       centring_step and centring_sign. A pump wired backwards reads 0.154 mV
+       with step_sign -1 (centring bench at tt on a patched copy of commit
+       1e6ee6e).
+   * - K10
+     - The open items and the design notes cited runs by folders of a role,
+       many figures named no run, this table said who reviewed rather than
+       what was done, and the jtol fault's patch described a fault other than
+       the one measured.
+     - minor
+     - Runs are named by their commit and bench, the review is described by
+       what was done, and the patch says that the buffer output never crosses,
+       so the front end is closed.
+     - This document, the design notes and the patch.
+   * - K11
+     - A transistor run of the lane at tt made its first error at a stress
+       where the model still kept 0.10 to 0.14 UI of margin. The model's latch
+       aperture of 0.1 UI came from the plan, and its four latches sampled at
+       ideal quarter phases.
+     - serious
+     - Two sampler decks at the corner slide runs of up to seven bits and
+       isolated bits against the clock buffer's edges, through the channel,
+       termination and input buffer into the four latches with their retimer
+       and XOR loads. They give setup, hold, each latch's phase and the
+       buffer's delay beyond the model's, and the model samples bit n on latch
+       n modulo 4 with them. The model's pad response now carries the coupling
+       capacitors' tail.
+     - Own row sampling_margin (at most 0.05 UI): the first errors of a PRBS7
+       run whose phase slides across the bit, on the transistors and in the
+       model. Both fall at -0.400 and +0.475 UI at tt, ss_hot and ff_cold,
+       0.000 UI apart at a resolution of 0.008 UI a decision (``.ci/run`` of
+       commit 6dffa42). Setup reads 0.094, 0.110 and 0.086 UI and hold -0.078,
+       -0.094 and -0.066 UI.
+   * - J1
+     - A ring swing that follows VDD makes ss at 0.735 V and 105 C the slowest
+       ring and ff at 0.665 V and -40 C the fastest, points that no corner
+       holds.
+     - serious
+     - Both points join the ring, converter, divider and demux benches in
+       ``make crossed``. Not built yet (the ring at the crossings).
+     - The crossed record of that part.
+   * - J2
+     - The ring replica's amplifier senses 0.365 V at 0.665 V, where neither
+       an NMOS nor a PMOS pair works.
+     - serious
+     - Compare through matched resistor dividers at the swing's midpoint. Not
+       built yet (the data path and the ring at the crossings).
+     - The crossed record of those parts.
+   * - J3
+     - Without shared decks a whole run with its fault runs needs at least 320
+       CPU minutes, 40 minutes on 8 cores.
+     - serious
+     - A CPU budget for every bench, about 210 CPU minutes in all: the ring
+       table with VCTRL fitted against time after each step, the CAL decks
+       over one measured period a code, coarser comparator and PD steps in the
+       trim bench, the ring bench with VCTRL held across the bands, the
+       leakage bench's later seeds started from the first, and the model bench
+       stopping after a front end that carries no pattern, so that the jtol
+       fault's runs take about a CPU minute a corner. Merging the detector and
+       CAL decks into one transient costs more than the two apart, because
+       every block then runs for the whole transient, so they stay apart.
+     - The table of CPU time below, and ci_time in ``signoff/pending`` while a
+       fresh-clone run takes more than 30 minutes.
+   * - J4
+     - A common reset of four CAL enable dividers gives all four paths in one
+       period, a misread of 1.06 points.
+     - moderate
+     - One divider makes every enable, inverted for paths 1 and 3 and retimed
+       to each closing phase. Not built yet (the lock point).
+     - lock_offset.
+   * - J5
+     - R3's last latch is open while L3 still regenerates, so R3 shows a wrong
+       level for about 0.5 UI in one group of four.
+     - moderate
+     - Drive the stream and demux benches from the sampling latches and place
+       the CLK2G edge inside R3's window. Not built yet (the data path at the
+       crossings).
+     - The demux window row of that part.
+
 CPU time of the benches
 -----------------------
 
-CPU minutes a corner in the ``.ci/run`` of commit 133ce90 in a fresh clone
-with an empty HOME, on 8 cores with nothing else running. The lane and model
-figures are the CPU time of the bench's child processes, and the pd, trim,
-offset and stream figures that of their ngspice processes, as each bench
-prints them. The whole ``.ci/run`` took 29.3 minutes (1756 s), of which
-26.9 in the specification check and 1.0 in the planted faults, against the
-30 minutes that CI aims at. Before that commit the same ``.ci/run`` took
-30.4 to 37.4 minutes (commits 1026371 to b206644). The gm bench now takes
-its 2 ps step (design notes), 298 to 315 s a corner in place of 618 to
-639 s, and the leakage bench at tt takes its 105 C starting points from its
-own 25 C decks, 315 s in place of 573 s. The lane's child processes took
-12% less CPU time for the same decks than in the run of commit b206644, so
-part of the gain is the machine's. The ``.ci/run`` of commit 37238ab, which
-adds three operating points to the ring bench, took 35.8 minutes (spec
-1990 s), with 17 to 20% more CPU time in the same lane decks than in the run
-of commit 133ce90. Those of commits 2ec14c0 and d47c656, which change only
-text and the form of the ring bench's loop, took 31.0 and 30.4 minutes
-(spec 1713 and 1656 s). Those of commits cd6dbd4 and d3b6727, which
-change only text, took 34.1 and 28.0 minutes (spec 1896 and 1542 s, faults
-76 and 41 s) with the same figures. The
-30-minute aim therefore holds only on the faster days, and ci_time stays in
-``signoff/pending``.
-
-A deck that two benches of one run need at the same corner runs once. Its
-key is a digest of the deck, the corner's header with the files that it
-includes, and every cell that the deck reaches. The first bench to reach it
-runs it and the others copy its log and outputs. The model bench copies the
-lane's ten block decks, the trim and pd benches split the band, CAL and
-comparator decks of the ten seeds between them, and a planted fault's run
-copies every deck of the whole run that does not reach the patched cell. A
-copied deck counts no CPU time in the bench that copied it.
+Every bench runs every deck that its figures need, in its own folder, and
+nothing is copied between benches or from the whole run into a fault's run
+(K1). The table gives CPU minutes a corner in the ``.ci/run`` of commit
+6dffa42 in a fresh clone with an empty HOME, on 8 cores with nothing else
+running, beside the architecture's budget. Each command bench prints its
+own ``cpu_minutes``: the lane and model benches count every child process,
+and the others their ngspice processes. The gm, ring and centring benches are
+plain decks that print no CPU time, so their wall time in the run, from the
+deck's first file to its log's last write, stands in. Each runs one ngspice
+process, so its wall time bounds its CPU time from above while the 8 cores
+are shared.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
+     - Budget
      - tt
      - ss_hot
      - ff_cold
-   * - lane (block decks, acquisition on the model, two probes, 15 ns deck)
-     - 20.0
-     - 17.0
-     - 22.7
-   * - of which the block decks
-     - 7.0
-     - 6.9
-     - 10.7
-   * - model (acquisition and the jitter tolerance sweep, block decks copied), child processes only
-     - 0.2
-     - 0.2
-     - 0.2
-   * - pd (10 seeds, search, detector at VREF, worst seed at 0.20 and 0.50 V)
-     - 14.5
-     - 16.6
-     - 19.6
-   * - trim (10 seeds, search, PD charge at three OUT levels)
-     - 6.8
-     - 4.6
-     - 3.6
+   * - lane (block and sampler decks, acquisition on the model, two probes,
+       15 ns deck)
+     - 15
+     - 18.6
+     - 17.7
+     - 24.2
+   * - model (block and sampler decks, acquisition, jitter tolerance, sliding
+       PRBS7 run)
+     - 4
+     - 7.5
+     - 7.4
+     - 12.3
+   * - pd (10 seeds, band, CAL, comparator and detector decks, worst seed at
+       0.20 and 0.50 V)
+     - 8
+     - 15.8
+     - 15.5
+     - 16.7
+   * - trim (10 seeds, band, CAL, comparator and PD decks)
+     - 6
+     - 7.7
+     - 7.5
+     - 8.3
    * - offset (30 seeds)
+     - 3
+     - 3.5
      - 3.3
      - 3.2
-     - 2.4
-   * - stream (ring probe and data path)
+   * - stream (ring probes and data path)
+     - 4
+     - 4.8
      - 4.4
-     - 4.2
-     - 4.6
-   * - logic (cases and the reset test, once)
-     - 7.6
+     - 5.7
+   * - leakage (five seeds)
      -
+     - 2.1
+     - 2.5
+     - 6.3
+   * - gm, wall time
      -
-   * - gm (one ngspice deck), wall time in the run
-     - 5.3
-     - 5.0
-     - 5.1
-   * - leakage (five seeds, one ngspice run at a time), wall time in the run
-     - 5.3
      - 5.5
-     - 4.7
-   * - ring (one ngspice deck), wall time in the run
-     - 4.0
-     - 3.3
-     - 4.1
-   * - centring (one ngspice deck), wall time in the run
+     - 3.9
+     - 7.1 (failed)
+   * - ring, wall time
+     -
+     - 3.0
+     - 2.7
+     - 3.2
+   * - centring, wall time
+     -
      - 0.4
+     - 0.5
      - 0.4
-     - 0.4
+   * - logic (cases and the reset test, once)
+     - 8
+     - 8.7
+     -
+     -
    * - channel (once)
-     - 0.1
+     -
+     - 0.04
      -
      -
 
-The gm, leakage, ring, centring and channel benches print no CPU time. Each
-runs one ngspice process at a time, so its wall time in the run, from its
-first file to its last, bounds its CPU time from above while the 8 cores are
-shared.
+The gm, leakage, ring and centring benches share a budget of 10 minutes a
+corner, and take 11.0, 9.6 and 17.0 at tt, ss_hot and ff_cold. The whole
+``.ci/run`` took 39.1 minutes (2343 s), of which 32.2 in the specification
+check and 5.2 in the planted faults, whose runs no longer copy decks. Its gm
+bench at ff_cold failed an operating point with behavioural pulse sources,
+which commit 43d45f4 took back (design notes).
 
-The lane meets its 20 CPU minutes at ss_hot and is at 20.0 at tt. At ff_cold
-the block decks' operating deck fails its operating point at pivrel 0.1 and
-runs again at 0.2 (design notes), which cost 4.2 of the 21.2 minutes in the
-run of commit 1026371. The second probe, which the ring table's offset
-forces (R7), costs about two of them, and the lane cost stays in
-``signoff/pending``.
+Where the minutes went over the budget:
+
+* The block decks of the lane and model benches take 379 to 394 CPU s at tt
+  and ss_hot, against about 180 in the plan. The ring table's decks came down
+  from 223 to 165 s at tt and the CAL deck from 65 to 59 s, with every table
+  point within 0.05% and the detector's lock point within 0.001 UI. A ring
+  table point needs about 0.75 ns of a 2 ps step, since VCTRL settles through
+  its 1 kohm in about 0.28 ns and the ring follows VSHIFT about 85 ps later,
+  and a 3 ps step moved the ring by 330 ppm. The detector deck (687 devices over 2797 time points, about 80 s)
+  was left as it is, because its segments carry each other's history (design
+  notes), and one transient for the detector and CAL charges would simulate
+  778 devices over about 10 ns, more than the two apart.
+* At ff_cold the block decks' operating deck fails its operating point at
+  pivrel 0.1 and runs again at 0.2, which took 306 of the 671 CPU s of the
+  model bench's block decks there, and the same in the lane. The leakage
+  bench ran one deck again there too.
+* The pd bench's detector decks take 10.4 to 11.5 of its minutes, one deck a
+  seed and two more for the worst seed's ends. The CAL and comparator decks
+  came down from 7.3 and 2.1 to 3.6 and 1.1 minutes at tt, with every code and
+  lock point the same to the last printed digit.
+* The sliding PRBS7 run of the sampling-margin comparison takes about one
+  minute of the model bench's, and the two sampler decks about half a minute
+  of each of the lane and model benches.
+
+The sum of the budgets is about 210 CPU minutes with the faults. The run
+above used about 235, and ci_time stays in ``signoff/pending`` while a
+fresh-clone run takes more than 30 minutes.

@@ -32,8 +32,12 @@ Every figure below comes from a simulation of the schematic (transistors,
 with estimated wire loads and no layout), from the link model with block
 figures simulated at the same corner, from the channel model, or from the
 logic in Icarus. The run "sign-off" is `signoff run signoff/caulix.toml`
-inside `.ci/run` in a fresh clone of commit 1026371, and "sim" is
+inside `.ci/run` in a fresh clone of commit 6dffa42, and "sim" is
 `signoff sim signoff/caulix.toml BENCH --corner C` on the commit named.
+Every bench of that run ran all of its own decks, with nothing shared
+between benches. Its gm bench failed an operating point at ff_cold, which
+commit 43d45f4 mends, so the gm figures at ff_cold come from a sim run on
+that commit.
 Rows of the specification that are not met or not built stand in
 `signoff/pending` with their reasons.
 
@@ -50,15 +54,15 @@ its loop closed.
 | PRBS7 bits compared | at least 127 | 144 | 144 | 144 | sign-off (lane) | schematic |
 | Energy of the lane | at most 2.5 pJ/bit | 1.35 pJ/bit (31.0 mA) | 1.08 pJ/bit (26.0 mA) | 1.73 pJ/bit (37.7 mA) | sign-off (lane) | schematic |
 | Band and trim found by the logic on the model | | 3, 3 | 3, 2 | 6, 4 | sign-off (lane) | model and RTL |
-| Acquisition time on the model, RESET to LOCKED | | 432 us | 454 us | 363 us | sign-off (lane) | model and RTL |
-| Hand-over error of the model's VCTRL | 1 mV in the plan | 6.6 mV | 2.4 mV | 5.9 mV | sign-off (lane) | schematic |
-| The same after one step and a second probe | | 0.07 mV | 0.09 mV | -0.39 mV | sign-off (lane) | schematic |
-| VFINE against the model's value at the hand-over | | -0.24 mV | -0.23 mV | -0.33 mV | sign-off (lane) | schematic |
+| Acquisition time on the model, RESET to LOCKED | | 433 us | 423 us | 364 us | sign-off (lane) | model and RTL |
+| Hand-over error of the model's VCTRL | 1 mV in the plan | 6.8 mV | 9.5 mV | 5.5 mV | sign-off (lane) | schematic |
+| The same after one step and a second probe | | 0.08 mV | 0.34 mV | -0.39 mV | sign-off (lane) | schematic |
+| VFINE against the model's value at the hand-over | | -0.25 mV | -0.22 mV | -0.33 mV | sign-off (lane) | schematic |
 | Mean phase error over the compared bits | | +0.039 UI | +0.005 UI | +0.043 UI | sign-off (lane) | schematic |
 | Latency, pad to DOUT sample | | 30.5 UI | 31.0 UI | 30.2 UI | sign-off (lane) | schematic |
 | Eye width at the buffer output | | 0.771 UI | 0.764 UI | 0.776 UI | sign-off (lane) | schematic |
-| The same in the model | | 0.767 UI | 0.757 UI | 0.779 UI | sign-off (lane) | model |
-| Model against transistor eye width | at most 20% | 0.5% | 0.9% | 0.3% | sign-off (lane) | model and schematic |
+| The same in the model | | 0.741 UI | 0.733 UI | 0.752 UI | sign-off (lane) | model |
+| Model against transistor eye width | at most 20% | 3.9% | 4.1% | 3.1% | sign-off (lane) | model and schematic |
 
 ### Link model
 
@@ -68,10 +72,24 @@ silent in transient, and a short run proves no low error rate.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run | Source |
 |---|---|---|---|---|---|---|
-| Jitter tolerance at 20 MHz, estimated 1e-12 | at least 0.35 UIpp | 0.64 UIpp | 0.66 UIpp | 0.61 UIpp | sign-off (model) | model |
-| Statistical eye width, estimated 1e-12 (stretch) | at least 0.45 UI | 0.497 UI | 0.491 UI | 0.504 UI | sign-off (model) | model |
+| Jitter tolerance at 20 MHz, estimated 1e-12 | at least 0.35 UIpp | 0.57 UIpp | 0.48 UIpp | 0.61 UIpp | sign-off (model) | model |
+| Statistical eye width, estimated 1e-12 (stretch) | at least 0.45 UI | 0.482 UI | 0.481 UI | 0.481 UI | sign-off (model) | model |
+| Latch setup and hold against the buffer's crossings | | 0.094, -0.078 UI | 0.110, -0.094 UI | 0.086, -0.066 UI | sign-off (model) | schematic |
+| Latch phases against ideal quarters, most from the mean | | 0.005 UI | 0.005 UI | 0.005 UI | sign-off (model) | schematic |
+| First errors of the sliding PRBS7 run, transistors and model | | -0.400, +0.475 UI both | -0.400, +0.475 UI both | -0.400, +0.475 UI both | sign-off (model) | schematic and model |
+| Model against transistors on those first errors (own row) | at most 0.05 UI | 0.000 UI | 0.000 UI | 0.000 UI | sign-off (model) | schematic and model |
 | Proportional bandwidth and damping | 19 MHz, 1.2 in the plan | 18.4 MHz, 1.14 | 19.2 MHz, 1.31 | 18.1 MHz, 0.99 | sign-off (model) | model |
 | Detector gain at 0.5 transition density | about 20 uA/UI | 19.4 uA/UI | 18.9 uA/UI | 19.9 uA/UI | sign-off (model) | model from schematic |
+
+The model's sampler comes from two sampler decks at the corner, which give
+the latch's setup and hold, each latch's phase and the buffer's delay beyond
+the model's, and the model samples bit n on latch n modulo 4. A PRBS7 run on
+the transistors, whose sampling phase slides across the bit, makes its first
+errors on the decisions that the model predicts at every corner. A decision
+moves the phase by 0.008 UI, which bounds that comparison. With the coupling
+capacitors' tail in the model's pad response, the model's eye at the buffer
+output reads 3 to 4% narrower than the lane's, against under 1% before, while
+the front-end deck of the same bits agrees within 0.4%.
 
 ### Logic
 
@@ -87,22 +105,23 @@ silent in transient, and a short run proves no low error rate.
 | Figure | Limit | tt | ss_hot | ff_cold | Run | Source |
 |---|---|---|---|---|---|---|
 | Input offset of buffer and latch, mean magnitude plus 3 sigma, 30 seeds | at most 20 mV | 9.44 mV | 11.49 mV | 8.44 mV | sign-off (offset) | schematic |
-| UP/DN charge mismatch after the search, worst of 10 seeds | at most 5% | 3.02% | 3.78% | 3.26% | sign-off (trim) | schematic |
-| The same at OUT = 0.20 and 0.50 V, before centring | | 4.54%, 3.45% | 8.03%, 6.72% | 3.14%, 4.28% | sign-off (trim) | schematic |
+| UP/DN charge mismatch after the search, worst of 10 seeds | at most 5% | 3.02% | 3.77% | 3.23% | sign-off (trim) | schematic |
+| The same at OUT = 0.20 and 0.50 V, before centring | | 4.54%, 3.44% | 8.02%, 6.71% | 3.14%, 4.24% | sign-off (trim) | schematic |
 | Static phase offset of the lock point, worst of 10 seeds at their codes | at most 0.1 UI | 0.085 UI | 0.101 UI (unmet) | 0.144 UI (unmet) | sign-off (pd) | schematic |
 | The same for the worst seed at OUT = 0.20 and 0.50 V, before centring | | 0.084, 0.084 UI | 0.080, 0.155 UI | 0.156, 0.132 UI | sign-off (pd) | schematic |
 | Detector gain at 0.5 transition density, least of 10 seeds | about 20 uA/UI | 18.6 uA/UI | 17.5 uA/UI | 19.0 uA/UI | sign-off (pd) | schematic |
 | Data path on the real ring's clocks, PRBS7 errors (own row) | 0 | 0 of 144 | 0 of 144 | 0 of 144 | sign-off (stream) | schematic |
 | Net leakage onto the loop capacitor, FLL and HOLD, 5 seeds (own row) | at most 0.25 nA | 0.136 nA (with 105 C) | 0.191 nA | 0.095 nA | sign-off (leakage) | schematic |
 | Fine capacitor's leakage at 105 C against one centring step (own row) | at most 0.1 | 0.020 | 0.044 | 0.010 | sign-off (leakage) | schematic |
-| Largest centring step on VFINE (own row) | at most 0.3 mV | 0.154 mV | 0.154 mV | 0.160 mV | sign-off (centring) | schematic |
+| Largest centring step on VFINE, magnitude (own row) | at most 0.3 mV | 0.154 mV | 0.154 mV | 0.160 mV | sign-off (centring) | schematic |
+| Every centring step the way its pulse commands (own row) | +1 | +1 | +1 | +1 | sign-off (centring) | schematic |
 | Ring coverage, low end | at most 3.8 GHz | 3.56 GHz | 3.69 GHz | 3.31 GHz | sign-off (ring) | schematic |
 | Ring coverage, high end | at least 4.2 GHz | 4.52 GHz | 4.54 GHz | 4.30 GHz | sign-off (ring) | schematic |
-| Least band overlap, in percent of a step | at least 30% | 533% | 567% | 490% | sign-off (ring) | schematic |
+| Least band overlap, in percent of a step | at least 30% | 569% | 558% | 527% | sign-off (ring) | schematic |
 | Largest band step | at most 300 MHz | 81 MHz | 70 MHz | 87 MHz | sign-off (ring) | schematic |
-| Local gain within a band, least and most, and their ratio (own row, ratio at most 2) | | 1.19 to 2.15 GHz/V, 1.54 | 1.14 to 1.80 GHz/V, 1.46 | 0.97 to 1.89 GHz/V, 1.55 | sign-off (ring) | schematic |
-| VFINE used to hold 4 GHz from -40 to 105 C, of its half range (own row) | at most 83% | 17% | 33% | 13% | sign-off (ring) | schematic |
-| gm stage ratio spread over OUT = 0.30 to 0.40 V, worst code (own row) | at most 1% | 0.26% | 0.69% | 0.57% | sign-off (gm) | schematic |
+| Local gain within a band, least and most, and their ratio (own row, ratio at most 2) | | 1.22 to 2.23 GHz/V, 1.43 | 1.13 to 1.75 GHz/V, 1.28 | 1.05 to 1.97 GHz/V, 1.48 | sign-off (ring) | schematic |
+| VFINE used to hold 4 GHz from -40 to 105 C, of its half range (own row) | at most 83% | 17% | 35% | 13% | sign-off (ring) | schematic |
+| gm stage ratio spread over OUT = 0.30 to 0.40 V, worst code (own row) | at most 1% | 0.26% | 0.69% | 0.57% | sign-off (gm), ff_cold sim (gm), commit 43d45f4 | schematic |
 | Channel loss at 8 GHz | at least 4 dB | 6.49 dB | | | sign-off (channel) | channel model |
 | Nyquist swing at the pad | at most 152 mVppd | 146.7 mVppd | | | sign-off (channel) | channel model |
 | Ladder pulse response against the inverse FFT of S21 | | 0.04% | | | sign-off (channel) | channel model |
