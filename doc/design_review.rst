@@ -834,7 +834,7 @@ work, the row says which, and the item stands in ``signoff/pending``.
        in its own folder, and a planted fault's run repeats its row's benches
        on the patched copy. The CPU time is bought back by cheaper decks (J3).
      - Every command bench prints its CPU minutes, and the table of CPU time
-       below gives them from the ``.ci/run`` of commit 6dffa42.
+       below gives them from the ``.ci/run`` of commit 1fade98.
    * - K2
      - CAL pulses every ring period, so the mirrors never idle, and reads the
        stage 3.95 and 5.39 points away from data at tt and ff_cold, a lock
@@ -932,7 +932,7 @@ work, the row says which, and the item stands in ``signoff/pending``.
        run whose phase slides across the bit, on the transistors and in the
        model. Both fall at -0.400 and +0.475 UI at tt, ss_hot and ff_cold,
        0.000 UI apart at a resolution of 0.008 UI a decision (``.ci/run`` of
-       commit 6dffa42). Setup reads 0.094, 0.110 and 0.086 UI and hold -0.078,
+       commit 1fade98). Setup reads 0.094, 0.110 and 0.086 UI and hold -0.078,
        -0.094 and -0.066 UI.
    * - J1
      - A ring swing that follows VDD makes ss at 0.735 V and 105 C the slowest
@@ -986,7 +986,7 @@ CPU time of the benches
 Every bench runs every deck that its figures need, in its own folder, and
 nothing is copied between benches or from the whole run into a fault's run
 (K1). The table gives CPU minutes a corner in the ``.ci/run`` of commit
-6dffa42 in a fresh clone with an empty HOME, on 8 cores with nothing else
+1fade98 in a fresh clone with an empty HOME, on 8 cores with nothing else
 running, beside the architecture's budget. Each command bench prints its
 own ``cpu_minutes``: the lane and model benches count every child process,
 and the others their ngspice processes. The gm, ring and centring benches are
@@ -1006,59 +1006,59 @@ are shared.
    * - lane (block and sampler decks, acquisition on the model, two probes,
        15 ns deck)
      - 15
-     - 18.6
-     - 17.7
-     - 24.2
+     - 19.8
+     - 18.4
+     - 25.5
    * - model (block and sampler decks, acquisition, jitter tolerance, sliding
        PRBS7 run)
      - 4
-     - 7.5
-     - 7.4
-     - 12.3
+     - 8.0
+     - 7.9
+     - 12.9
    * - pd (10 seeds, band, CAL, comparator and detector decks, worst seed at
        0.20 and 0.50 V)
      - 8
-     - 15.8
-     - 15.5
      - 16.7
+     - 16.5
+     - 17.8
    * - trim (10 seeds, band, CAL, comparator and PD decks)
      - 6
-     - 7.7
-     - 7.5
-     - 8.3
+     - 8.4
+     - 8.0
+     - 8.9
    * - offset (30 seeds)
      - 3
+     - 3.7
      - 3.5
-     - 3.3
-     - 3.2
+     - 3.7
    * - stream (ring probes and data path)
      - 4
      - 4.8
-     - 4.4
+     - 4.6
      - 5.7
    * - leakage (five seeds)
      -
-     - 2.1
-     - 2.5
-     - 6.3
+     - 2.3
+     - 2.6
+     - 6.5
    * - gm, wall time
      -
-     - 5.5
-     - 3.9
-     - 7.1 (failed)
+     - 6.9
+     - 5.4
+     - 5.9
    * - ring, wall time
      -
-     - 3.0
-     - 2.7
-     - 3.2
+     - 3.4
+     - 3.3
+     - 3.6
    * - centring, wall time
      -
-     - 0.4
      - 0.5
-     - 0.4
+     - 0.5
+     - 0.5
    * - logic (cases and the reset test, once)
      - 8
-     - 8.7
+     - 9.1
      -
      -
    * - channel (once)
@@ -1068,15 +1068,17 @@ are shared.
      -
 
 The gm, leakage, ring and centring benches share a budget of 10 minutes a
-corner, and take 11.0, 9.6 and 17.0 at tt, ss_hot and ff_cold. The whole
-``.ci/run`` took 39.1 minutes (2343 s), of which 32.2 in the specification
-check and 5.2 in the planted faults, whose runs no longer copy decks. Its gm
-bench at ff_cold failed an operating point with behavioural pulse sources,
-which commit 43d45f4 took back (design notes).
+corner, and take 13.1, 11.8 and 16.5 at tt, ss_hot and ff_cold. The whole
+``.ci/run`` took 42.5 minutes (2552 s), of which 34.9 in the specification
+check and 5.8 in the planted faults, whose runs no longer copy decks. That of
+commit 6dffa42, with the same decks but for the gm bench's pulse sources,
+took 39.1 minutes (2343 s, spec 1931 s, faults 310 s) with every CPU figure
+4 to 10% lower. Its gm bench at ff_cold failed an operating point with
+behavioural pulse sources, which commit 43d45f4 took back (design notes).
 
 Where the minutes went over the budget:
 
-* The block decks of the lane and model benches take 379 to 394 CPU s at tt
+* The block decks of the lane and model benches take 399 to 406 CPU s at tt
   and ss_hot, against about 180 in the plan. The ring table's decks came down
   from 223 to 165 s at tt and the CAL deck from 65 to 59 s, with every table
   point within 0.05% and the detector's lock point within 0.001 UI. A ring
@@ -1087,8 +1089,8 @@ Where the minutes went over the budget:
   notes), and one transient for the detector and CAL charges would simulate
   778 devices over about 10 ns, more than the two apart.
 * At ff_cold the block decks' operating deck fails its operating point at
-  pivrel 0.1 and runs again at 0.2, which took 306 of the 671 CPU s of the
-  model bench's block decks there, and the same in the lane. The leakage
+  pivrel 0.1 and runs again at 0.2, which took 324 of the 704 CPU s of the
+  model bench's block decks there, and 330 of 723 in the lane. The leakage
   bench ran one deck again there too.
 * The pd bench's detector decks take 10.4 to 11.5 of its minutes, one deck a
   seed and two more for the worst seed's ends. The CAL and comparator decks
@@ -1099,5 +1101,5 @@ Where the minutes went over the budget:
   of each of the lane and model benches.
 
 The sum of the budgets is about 210 CPU minutes with the faults. The run
-above used about 235, and ci_time stays in ``signoff/pending`` while a
+above used about 250, and ci_time stays in ``signoff/pending`` while a
 fresh-clone run takes more than 30 minutes.

@@ -32,12 +32,10 @@ Every figure below comes from a simulation of the schematic (transistors,
 with estimated wire loads and no layout), from the link model with block
 figures simulated at the same corner, from the channel model, or from the
 logic in Icarus. The run "sign-off" is `signoff run signoff/caulix.toml`
-inside `.ci/run` in a fresh clone of commit 6dffa42, and "sim" is
+inside `.ci/run` in a fresh clone of commit 1fade98, and "sim" is
 `signoff sim signoff/caulix.toml BENCH --corner C` on the commit named.
 Every bench of that run ran all of its own decks, with nothing shared
-between benches. Its gm bench failed an operating point at ff_cold, which
-commit 43d45f4 mends, so the gm figures at ff_cold come from a sim run on
-that commit.
+between benches.
 Rows of the specification that are not met or not built stand in
 `signoff/pending` with their reasons.
 
@@ -121,7 +119,7 @@ the front-end deck of the same bits agrees within 0.4%.
 | Largest band step | at most 300 MHz | 81 MHz | 70 MHz | 87 MHz | sign-off (ring) | schematic |
 | Local gain within a band, least and most, and their ratio (own row, ratio at most 2) | | 1.22 to 2.23 GHz/V, 1.43 | 1.13 to 1.75 GHz/V, 1.28 | 1.05 to 1.97 GHz/V, 1.48 | sign-off (ring) | schematic |
 | VFINE used to hold 4 GHz from -40 to 105 C, of its half range (own row) | at most 83% | 17% | 35% | 13% | sign-off (ring) | schematic |
-| gm stage ratio spread over OUT = 0.30 to 0.40 V, worst code (own row) | at most 1% | 0.26% | 0.69% | 0.57% | sign-off (gm), ff_cold sim (gm), commit 43d45f4 | schematic |
+| gm stage ratio spread over OUT = 0.30 to 0.40 V, worst code (own row) | at most 1% | 0.26% | 0.69% | 0.57% | sign-off (gm) | schematic |
 | Channel loss at 8 GHz | at least 4 dB | 6.49 dB | | | sign-off (channel) | channel model |
 | Nyquist swing at the pad | at most 152 mVppd | 146.7 mVppd | | | sign-off (channel) | channel model |
 | Ladder pulse response against the inverse FFT of S21 | | 0.04% | | | sign-off (channel) | channel model |
