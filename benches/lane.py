@@ -87,14 +87,7 @@ def model_rows(figures, found, folder, corner, bench):
 
 
 def sampling_rows(figures, timing, folder):
-    """First errors of the sliding PRBS7 run on the latches, against the model's prediction of the same decisions.
-
-    A buffer output that does not carry the pattern in the sampler decks leaves no window to
-    compare, so margin_difference_ui stays unprinted and its row fails.
-    """
-    if timing.closed:
-        show("sampling_closed", 1, "d")
-        return
+    """First errors of the sliding PRBS7 run on the latches, against the model's prediction of the same decisions."""
     found = sampler.sliding_margin(figures, timing, folder)
     show("sampling_early_error_ui", found.early)
     show("sampling_late_error_ui", found.late)
