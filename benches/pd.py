@@ -1,7 +1,10 @@
-"""Pd bench: static phase offset of the detector's lock point at the code that the search keeps, over fixed mismatch seeds."""
+"""Pd bench: static phase offset of the detector's lock point at the code that the search keeps, over fixed mismatch seeds,
+and the nominal detector's own lock point with ideal 2 : 3 weighting."""
 
 import concurrent.futures
 import sys
+
+import numpy
 
 from caulix import blocks, calibration, mismatch, spice
 from caulix.calibration import CalibrationError
@@ -42,6 +45,24 @@ def end_lock(text, found, volts, segments, folder, seconds):
     return lock(text, found, volts, folder, seconds, suffix="_all")[0]
 
 
+def nominal(vref, folder, seconds):
+    """Lock point against CKI and against CKQ of the nominal detector with ideal 2 : 3 weighting,
+    OUT held at VREF, and the mean REF pulse width (UI) at the lock point of the worse clock."""
+    name = "detector_nominal"
+    deck = blocks.detector_deck(vref, f"{name}.txt", blocks.WINDOW_OUTPUTS, calibration.DETECTOR_STEP,
+                                blocks.NOMINAL_OPTIONS)
+    path, _ = blocks.simulate(name, deck, seconds, folder)
+    try:
+        phases, charges, widths = blocks.ideal_curves(path)
+        locks = {clock: calibration.lock_point(found, charges) for clock, found in zip(calibration.CLOCK_NAMES, phases)}
+    except MeasurementError as failure:
+        raise MeasurementError(f"nominal detector: {failure}") from None
+    clock, value = calibration.worst_clock(locks)
+    found = numpy.asarray(phases[calibration.CLOCK_NAMES.index(clock)])
+    order = numpy.argsort(found)
+    return locks, float(numpy.interp(value, found[order], numpy.asarray(widths)[order]))
+
+
 def measure(text, seed, band, vref, hertz, folder, seconds):
     """The code that the search keeps for one seed, and its lock points at VREF, or the failure
     of a lock point outside the phases swept."""
@@ -65,13 +86,14 @@ def main():
     print(f"cal_band = {band}")
     print(f"cal_band_ghz = {hertz / 1e9:.6g}")
 
-    # SEEDS AT VREF
+    # NOMINAL DETECTOR AND SEEDS AT VREF
     with concurrent.futures.ThreadPoolExecutor(blocks.WORKERS) as pool:
+        centring = pool.submit(nominal, vref, folder, seconds)
         jobs = {seed: pool.submit(measure, text, seed, band, vref, hertz, folder, seconds) for seed in calibration.SEEDS}
         try:
             results = {seed: job.result() for seed, job in jobs.items()}
         except Exception:
-            for job in jobs.values():
+            for job in [centring, *jobs.values()]:
                 job.cancel()
             raise
     worst, gains, charges = {}, {}, {}
@@ -84,6 +106,14 @@ def main():
             for clock, value in locks.items():
                 print(f"lock_{clock}_ui_seed{seed} = {value:.4f}")
             worst[seed] = calibration.worst_clock(locks)[1]
+    try:
+        centred, width = centring.result()
+        print(f"detector_centring_ui = {abs(calibration.worst_clock(centred)[1]):.4f}")
+        for clock, value in centred.items():
+            print(f"detector_centring_{clock}_ui = {value:.4f}")
+        print(f"detector_ref_width_ui = {width:.4f}")
+    except MeasurementError as failure:
+        failures.append(str(failure))
 
     # WORST SEED AT THE ENDS OF VCTRL
     # Only the seed worst at VREF runs at 0.20 and 0.50 V, as the state before centring, and its

@@ -25,6 +25,11 @@ TRANSIENT = ".options klu method=trap pivrel=0.1"
 # Decks without the ring keep the default pivrel. With pivrel=0.1, which only the ring's
 # varactors need, the PD deck of one seed at ff_cold found no operating point.
 TRANSIENT_WITHOUT_RING = ".options klu method=trap"
+# The gm stage's CAL enable flops and converters leave nodes between two off devices, which at
+# ff_cold left the drawn stage's operating point singular at every pivot threshold. A shunt of
+# 1e11 ohm on every node, 7 pA at 0.7 V, lets it converge and moves a CAL or PD charge by under
+# 1e-20 C a period. Decks that read leakage keep their own options.
+GM_SHUNT = " rshunt=1e11"
 MAXIMUM_STEP = "2p"
 
 # No latch offset for nominal devices. The offset bench over the mismatch seeds gives the spread.
@@ -32,13 +37,13 @@ LATCH_OFFSET = 0.0
 
 
 # MEASUREMENTS
-def whole_periods(time, clock, start, stop):
+def whole_periods(time, clock, start, stop, multiple=1):
     """First and last crossing of a differential clock that bound the most whole periods
-    between start and stop, and the count of those periods."""
+    between start and stop, in a multiple of MULTIPLE periods, and the count of those periods."""
     found = waveform.crossings(time, clock, 0.0, start, stop)
-    periods = (found.size - 1) // 2
+    periods = (found.size - 1) // 2 // multiple * multiple
     if periods < 1:
-        raise MeasurementError(f"no whole clock period between {start:g} and {stop:g} s")
+        raise MeasurementError(f"no {multiple} whole clock periods between {start:g} and {stop:g} s")
     return found[0], found[2 * periods], periods
 
 
@@ -116,13 +121,13 @@ def charge(time, current, start, stop):
     return mean_between(time, current, start, stop) * (stop - start)
 
 
-def charge_per_period(time, current, clocks, start, stop):
+def charge_per_period(time, current, clocks, start, stop, multiple=1):
     """Mean charge of a current over the whole periods of each differential clock between start and
-    stop, averaged over the clocks that have one."""
+    stop, in a multiple of MULTIPLE periods, averaged over the clocks that have them."""
     found = []
     for clock in clocks:
         try:
-            first, last, periods = whole_periods(time, clock, start, stop)
+            first, last, periods = whole_periods(time, clock, start, stop, multiple)
         except MeasurementError:
             continue
         found.append(charge(time, current, first, last) / periods)
@@ -237,7 +242,7 @@ def control(name, source):
     return f"V{name} {name}_source 0 {source}\nR{name} {name}_source {name} {SOURCE_OHMS:g}"
 
 
-# The gm stage's CAL phase slicers, as rx_gm_stage places them, with VBNCAL at VSS as outside CAL.
+# The gm stage's CAL phase slicers, as rx_gm_stage places them, with their tails off as outside CAL.
 # The gates and dummy pairs behind them do not touch the ring.
 CAL_INPUTS = "\n".join(["* CAL INPUTS OF THE GM STAGE"] + [
     f"Xslicer{phase} C{phase}P C{phase}N D{phase}P D{phase}N 0 VDD 0 rx_gm_phase_slicer" for phase in (0, 45, 90, 135)])
@@ -512,13 +517,19 @@ def data_source():
     return "\n".join(lines)
 
 
-def detector_deck(vref, output):
-    """Latches, XOR and AND gates, clock buffer and gm stage in PD mode, the data moved a segment at a time."""
+DETECTOR_VECTORS = ["i(VOUT)", "v(DP)-v(DN)", "v(CKIP)-v(CKIN)", "v(CKQP)-v(CKQN)"]
+
+
+def detector_deck(vref, output, outputs=(), step=MAXIMUM_STEP, options=TRANSIENT):
+    """Latches, XOR and AND gates, clock buffer and gm stage in PD mode, the data moved a segment at a time.
+
+    The run writes DETECTOR_VECTORS and then the vectors in outputs.
+    """
     lines = [supply(), "* RING STAND-IN", CLOCKS, "* DATA", data_source(), DETECTOR]
     lines += [f"VTRIM{bit} TRIM{bit} 0 {{vdd*{DETECTOR_TRIM >> bit & 1}}}" for bit in range(3)]
     lines += ["* OUT HELD AT VREF", f"VOUT OUT 0 {vref:.6g}"]
     stop = detector_segments()[-1][3]
-    lines.append(transient(stop + 2 * UNIT, output, ["i(VOUT)", "v(DP)-v(DN)", "v(CKIP)-v(CKIN)", "v(CKQP)-v(CKQN)"]))
+    lines.append(transient(stop + 2 * UNIT, output, DETECTOR_VECTORS + list(outputs), step, options))
     return "\n".join(lines)
 
 
@@ -536,13 +547,76 @@ def detector_curve(path):
     return phases, [value for _, value in found]
 
 
+# IDEAL WEIGHTING
+# An ideal stage pushes 40 uA while an ERR output is high and pulls 60 uA while a REF output is,
+# so that its lock point is the detector's own, apart from the gm stage's ratio and trim.
+IDEAL_PUSH = 40e-6
+IDEAL_PULL = 60e-6
+PATHS = 4
+WINDOW_OUTPUTS = [f"v({gate}{index}P)-v({gate}{index}N)" for gate in "EF" for index in range(PATHS)]
+# Shunt every node with 100 Gohm and allow 1000 Newton iterations. At ff_cold the nominal deck
+# found no operating point with either alone, and the shunts add about 7 pA a node.
+NOMINAL_OPTIONS = TRANSIENT_WITHOUT_RING + " rshunt=1e11 itl1=1000"
+
+
+def time_above(time, value, start, stop):
+    """Time between start and stop that a waveform, linear between its samples, spends above zero."""
+    inside, samples = waveform.window(time, value, start, stop)
+    keep = (inside > start) & (inside < stop)
+    span = numpy.concatenate([[start], inside[keep], [stop]])
+    level = numpy.concatenate([[numpy.interp(start, time, value)], samples[keep], [numpy.interp(stop, time, value)]])
+    first, second = level[:-1], level[1:]
+    # share of each step above zero, up to the crossing where the step crosses
+    share = (first > 0).astype(float)
+    crossing = (first > 0) != (second > 0)
+    share[crossing] = numpy.maximum(first, second)[crossing] / numpy.abs(second - first)[crossing]
+    return float(numpy.sum(share * numpy.diff(span)))
+
+
+def ideal_charge(time, errors, references, start, stop):
+    """Net charge into OUT between start and stop of an ideal stage on the differential AND outputs.
+
+    The stage pushes IDEAL_PUSH for the summed time that the ERR outputs spend above zero and pulls
+    IDEAL_PULL for that of the REF outputs. Each output must cross zero twice or more in the window,
+    so that a stuck gate or a missing vector fails rather than reading as no pulse.
+    """
+    if len(errors) != PATHS or len(references) != PATHS:
+        raise MeasurementError(f"{len(errors)} ERR and {len(references)} REF outputs, {PATHS} of each expected")
+    summed = {}
+    for gate, outputs in (("ERR", errors), ("REF", references)):
+        summed[gate] = 0.0
+        for index, value in enumerate(outputs):
+            found = waveform.crossings(time, value, 0.0, start, stop).size
+            if found < 2:
+                raise MeasurementError(f"{gate}{index} crosses zero {found} times between {start:g} and {stop:g} s")
+            summed[gate] += time_above(time, value, start, stop)
+    return IDEAL_PUSH * summed["ERR"] - IDEAL_PULL * summed["REF"]
+
+
+def ideal_curves(path):
+    """Sampling phase against CKI and against CKQ, net charge a transition of the ideal stage, and
+    the mean REF pulse width (UI) of each segment, in the order run."""
+    time, (_, data, clock_i, clock_q, *outputs) = columns(path, len(DETECTOR_VECTORS) + len(WINDOW_OUTPUTS))
+    errors, references = outputs[:PATHS], outputs[PATHS:]
+    phases, charges, widths = ([], []), [], []
+    for _, _, start, stop in detector_segments():
+        for found, clock in zip(phases, (clock_i, clock_q)):
+            found.append(sampling_phase(time, data, (clock,), start, stop))
+        charges.append(ideal_charge(time, errors, references, start, stop) / TRANSITIONS)
+        widths.append(sum(time_above(time, value, start, stop) for value in references) / TRANSITIONS / UNIT)
+    return phases, charges, widths
+
+
 # CAL CHARGE
 # Ring start-up: from 1.2 ns on, the charge a period of code 0 moves by about 2 aC.
 CAL_START = 1.0e-9
 CAL_SETTLE = 0.2e-9        # after a trim step
-# Whole periods of the four phases start every eighth of a period, so the 0.32 ns that follow
-# the settling hold one down to 3.5 GHz, and the CAL band runs near 4 GHz.
-CAL_SLOT = 0.52e-9         # one trim code
+# Each path pulses every other period, so a reading takes two whole periods. Whole periods of the
+# four phases start every eighth of a period, so the 0.62 ns that follow the settling hold two
+# down to 3.5 GHz, and the CAL band runs near 4 GHz.
+CAL_PERIODS = 2
+CAL_SLOT = 0.82e-9         # one trim code
+CAL_ENTRY = 20e-12         # MODE1 rises, so the operating point holds the enables in reset
 
 
 def cal_windows():
@@ -557,7 +631,7 @@ def cal_deck(band, vref, output):
     lines.append(control("VCTRL", f"{vref:.6g}"))
     lines.append(control("VFINE", f"{model.FINE_MIDPOINT:g}"))
     lines += [control(f"BAND{bit}", f"{volts * (band >> bit & 1):g}") for bit in range(3)]
-    lines += [control("MODE0", "0"), control("MODE1", f"{volts:g}")]
+    lines += [control("MODE0", "0"), control("MODE1", staircase([(0.0, 0.0), (CAL_ENTRY, volts)]))]
     lines.append("* TRIM THROUGH THE CODES")
     for bit in range(3):
         levels = [(0.0, 0.0)] + [(CAL_START + code * CAL_SLOT, volts * (code >> bit & 1)) for code in range(1, TRIMS)]
@@ -570,14 +644,14 @@ def cal_deck(band, vref, output):
               "+ C135P C135N MODE0 MODE1 TRIM0 TRIM1 TRIM2 0 0 OUT VBN VDD 0 rx_gm_stage",
               "* OUT HELD AT VREF", f"VOUT OUT 0 {vref:.6g}"]
     vectors = ["i(VOUT)"] + [f"v({phase}P)-v({phase}N)" for phase in RING_PHASES]
-    lines.append(transient(cal_windows()[-1][1], output, vectors))
+    lines.append(transient(cal_windows()[-1][1], output, vectors, options=TRANSIENT + GM_SHUNT))
     return "\n".join(lines)
 
 
 def cal_charges(path):
     """Net charge into OUT per ring period at each trim code."""
     time, (current, *clocks) = columns(path, 1 + len(RING_PHASES))
-    return [charge_per_period(time, current, clocks, start, stop) for start, stop in cal_windows()]
+    return [charge_per_period(time, current, clocks, start, stop, CAL_PERIODS) for start, stop in cal_windows()]
 
 
 def cal_band(table, vref):

@@ -10,7 +10,7 @@ from caulix.waveform import MeasurementError
 # SEARCH RULE
 CODES = 8
 START_CODE = 4
-PULSE_WCLK = 2048              # PULSE_CYCLES of rx_updn_cal
+PULSE_WCLK = 4096              # PULSE_CYCLES of rx_updn_cal
 RING_PERIODS_PER_WCLK = 8
 FILTER_OHMS = 1e3              # rx_loop_filter's resistor, before rscale
 FILTER_FARADS = 45e-12         # and its capacitor, before cscale
@@ -201,11 +201,11 @@ def nearest_band(hertz):
 # step every period that starts 0.1 ns or later lies within 0.003 fC of the next one.
 CAL_START = 0.9e-9
 CAL_SETTLE = 0.15e-9
-# The CAL pulses repeat every CAL_PERIODS ring periods, so a window of that length holds each
-# pulse once from whatever phase it starts. It starts when the code has settled, with no wait
-# for a ring crossing.
-CAL_PERIODS = 1
-CAL_GUARD = 10e-12             # room for the CAL deck's ring to run slower than the band deck's
+# The CAL pulses repeat every CAL_PERIODS ring periods, each path pulsing every other period, so a
+# window of that length holds each pulse once from whatever phase it starts. It starts when the
+# code has settled, with no wait for a ring crossing.
+CAL_PERIODS = 2
+CAL_GUARD = 20e-12             # room for the CAL deck's ring to run 4% slower than the band deck's
 # A 4 ps step moved the CAL charge of seed 2 at tt by at most 0.007 fC a period from a 2 ps step,
 # at 60% of the CPU time. A 6 ps step moved that of seeds 1 and 2 by at most 0.017 fC more (a 33rd
 # of a trim step) at 71% of the Newton iterations of 4 ps, and 8 ps by 0.033 fC.
@@ -228,7 +228,8 @@ def cal_deck(band, vref, period, gm, output):
     lines = [blocks.supply(), "* VCTRL AT VREF AND VFINE AT ITS MIDPOINT THROUGH 1 KOHM, BAND BITS, MODE CAL",
              blocks.control("VCTRL", f"{vref:.6g}"), blocks.control("VFINE", f"{model.FINE_MIDPOINT:g}")]
     lines += [blocks.control(f"BAND{bit}", f"{volts * (band >> bit & 1):g}") for bit in range(3)]
-    lines += [blocks.control("MODE0", "0"), blocks.control("MODE1", f"{volts:g}"), "* TRIM THROUGH THE CODES"]
+    lines += [blocks.control("MODE0", "0"), blocks.control("MODE1", blocks.staircase([(0.0, 0.0), (blocks.CAL_ENTRY, volts)])),
+              "* TRIM THROUGH THE CODES"]
     for bit in range(3):
         lines.append(blocks.control(f"TRIM{bit}", blocks.staircase([(change, volts * (code >> bit & 1)) for code, change, _, _ in schedule])))
     lines += ["* RING", blocks.RING, blocks.ring_load(cal_inputs=False),
@@ -238,7 +239,8 @@ def cal_deck(band, vref, period, gm, output):
               "Xgm LOW VDD LOW VDD LOW VDD LOW VDD LOW VDD LOW VDD LOW VDD LOW VDD C0P C0N C45P C45N C90P C90N",
               f"+ C135P C135N MODE0 MODE1 TRIM0 TRIM1 TRIM2 0 0 OUT VBN VDD 0 {gm}",
               "* OUT HELD AT VREF", f"VOUT OUT 0 {vref:.6g}"]
-    lines.append(blocks.transient(schedule[-1][3] + TAIL, output, ["i(VOUT)", "v(C0P)-v(C0N)"], CAL_STEP))
+    lines.append(blocks.transient(schedule[-1][3] + TAIL, output, ["i(VOUT)", "v(C0P)-v(C0N)"], CAL_STEP,
+                                  blocks.TRANSIENT + blocks.GM_SHUNT))
     return "\n".join(lines)
 
 
@@ -355,18 +357,38 @@ def cpu_minutes(seconds):
 
 
 # PD CHARGE AT THE FOUND CODE
-# ERR and REF trains as at lock, one pulse a path every 4 UI, ERRk 1.5 UI wide and REFk 1 UI wide
-# ending together, paths one UI apart. Each OUT level runs REF alone and then both trains, one
-# period to settle and PD_PERIODS to measure.
-TRAIN = 4 * blocks.UNIT
+# ERR and REF pulses of a data pattern, timed as at lock. The transition from bit k to bit k+1
+# gives one ERR pulse of 1.5 UI and one REF pulse of 1 UI, ending together, on path k mod 4, so the
+# paths lie one UI apart. The pd bench's pattern changes half its bits with the run lengths of
+# random data, which lets the mirrors idle between bursts as data does. Each OUT level runs REF
+# alone and then both trains, PD_SETTLE repeats of the pattern to settle and PD_REPEATS to measure.
+PD_PATTERN = blocks.PATTERN
+PATHS = 4
+REPEAT = len(PD_PATTERN) * blocks.UNIT
 TRAIN_START = 0.25 * blocks.UNIT   # keeps every edge off the window bounds
-PD_PERIODS = 1
+# One repeat settles each slot. After it the mismatch of seed 1 at code 4 at tt still moves by
+# 0.085 points in the next repeat and by 0.22 points over the four after, a relaxation of about
+# 3.3 ns. Each further settling repeat would add half the deck's CPU time.
+PD_SETTLE = 1
+PD_REPEATS = 1
 PD_SLOTS = ("pull", "both")
+# REF pulses of CAL in a ring period, each path pulsing once in CAL_PERIODS periods
+CAL_REF_PULSES = PATHS // CAL_PERIODS
 INPUT_OHMS = 1e3                   # the AND gates' drive, as in the gm bench
-# A 4 ps step moved the PD mismatch of seed 2 at tt by 0.02 points from a 2 ps step, at 68% of the
-# CPU time. An 8 ps step moved that of seed 1 by at most 0.023 points more, at 69% of the Newton
-# iterations of 4 ps.
+# With the data pattern an 8 ps step read seed 1 at code 4 at tt within 0.02 points of a 4 ps step,
+# at 71% of the CPU time. A 12 or 16 ps step moved the figure at 0.50 V by 0.14 or 0.11 points
+# for a tenth less.
 PD_STEP = "8p"
+
+
+def transitions(pattern):
+    """Bit boundaries of one repeat at which the pattern changes, the last boundary joining the next repeat."""
+    if not pattern or len(pattern) % PATHS or any(bit not in (0, 1) for bit in pattern):
+        raise MeasurementError(f"a pattern needs bits of 0 or 1 in a multiple of {PATHS}, one bit a path")
+    changes = [index for index, bit in enumerate(pattern) if bit != pattern[(index + 1) % len(pattern)]]
+    if not changes:
+        raise MeasurementError("the pattern never changes, so it gives no pulse")
+    return changes
 
 
 def pd_schedule(levels):
@@ -374,41 +396,45 @@ def pd_schedule(levels):
     points, now = [], 0.0
     for volts in levels:
         for slot in PD_SLOTS:
-            points.append((volts, slot, now, now + TRAIN, now + (1 + PD_PERIODS) * TRAIN))
-            now += (1 + PD_PERIODS) * TRAIN
+            points.append((volts, slot, now, now + PD_SETTLE * REPEAT, now + (PD_SETTLE + PD_REPEATS) * REPEAT))
+            now += (PD_SETTLE + PD_REPEATS) * REPEAT
     return points
 
 
-def pulse_train(schedule, delay, width, slots):
-    """PWL times and levels (0 low, 1 high) of one path's pulses in the slots named."""
+def pulse_train(schedule, path, delay, width, slots):
+    """PWL times and levels (0 low, 1 high) of one path's pulses in the slots named, each DELAY after
+    the start of a bit boundary of that path at which PD_PATTERN changes."""
+    boundaries = [index for index in transitions(PD_PATTERN) if index % PATHS == path]
     points = [(0.0, 0)]
     for _, slot, start, _, stop in schedule:
         if slot not in slots:
             continue
-        for period in range(round((stop - start) / TRAIN)):
-            rise = start + period * TRAIN + TRAIN_START + delay
-            points += [(rise, 0), (rise + blocks.EDGE, 1), (rise + width, 1), (rise + width + blocks.EDGE, 0)]
+        for repeat in range(round((stop - start) / REPEAT)):
+            for index in boundaries:
+                rise = start + repeat * REPEAT + index * blocks.UNIT + TRAIN_START + delay
+                points += [(rise, 0), (rise + blocks.EDGE, 1), (rise + width, 1), (rise + width + blocks.EDGE, 0)]
     return points
 
 
 def pd_deck(levels, code, gm, output):
-    """Gm stage GM in PD mode at one trim code, OUT stepped through the levels, fed ERR and REF trains."""
+    """Gm stage GM in PD mode at one trim code, OUT stepped through the levels, fed ERR and REF pulses
+    of PD_PATTERN."""
     volts = blocks.corner_volts()
     schedule = pd_schedule(levels)
     low = volts - 0.3
     lines = [blocks.supply(), "* MODE PD, TRIM AT THE FOUND CODE"]
     lines += [blocks.control(name, "0") for name in ("MODE0", "MODE1")]
     lines += [blocks.control(f"TRIM{bit}", f"{volts * (code >> bit & 1):g}") for bit in range(3)]
-    lines.append("* ERR AND REF TRAINS THROUGH 1 KOHM")
+    lines.append("* ERR AND REF PULSES OF THE PATTERN THROUGH 1 KOHM")
     # The edges begin half an edge early, so that each pulse is its nominal width at half swing.
-    for path, width, slots in (("E", 1.5, ("both",)), ("F", 1.0, PD_SLOTS)):
-        for index in range(4):
-            delay = (index + (1.5 - width)) * blocks.UNIT - blocks.EDGE / 2
-            train = pulse_train(schedule, delay, width * blocks.UNIT, slots)
+    for name, width, slots in (("E", 1.5, ("both",)), ("F", 1.0, PD_SLOTS)):
+        for index in range(PATHS):
+            delay = (1.5 - width) * blocks.UNIT - blocks.EDGE / 2
+            train = pulse_train(schedule, index, delay, width * blocks.UNIT, slots)
             for side, high, rest in (("P", volts, low), ("N", low, volts)):
                 shape = " ".join(f"{moment:.7g} {rest + (high - rest) * level:.6g}" for moment, level in train)
-                lines += [f"V{path}{index}{side} {path}{index}{side}_SOURCE 0 PWL({shape})",
-                          f"R{path}{index}{side} {path}{index}{side}_SOURCE {path}{index}{side} {INPUT_OHMS:g}"]
+                lines += [f"V{name}{index}{side} {name}{index}{side}_SOURCE 0 PWL({shape})",
+                          f"R{name}{index}{side} {name}{index}{side}_SOURCE {name}{index}{side} {INPUT_OHMS:g}"]
     lines += ["* GM STAGE",
               "* The ring phases serve only CAL, so they rest at a CML level.",
               "VLOW LOW 0 {vdd-0.3}",
@@ -417,23 +443,37 @@ def pd_deck(levels, code, gm, output):
               "* OUT STEPPED THROUGH THE LEVELS",
               f"VOUT OUT 0 {blocks.staircase([(start, level) for level, _, start, _, _ in schedule])}"]
     lines.append(blocks.transient(schedule[-1][4] + TAIL, output, ["i(VOUT)"], PD_STEP,
-                                  blocks.TRANSIENT_WITHOUT_RING))
+                                  blocks.TRANSIENT_WITHOUT_RING + blocks.GM_SHUNT))
     return "\n".join(lines)
 
 
 def pd_mismatch(path, levels):
-    """Net charge of both trains against REF alone at each OUT level, as a fraction of REF's charge."""
+    """Net charge of both trains against REF alone at each OUT level, as a fraction of REF's charge,
+    and REF's charge out of OUT per pulse at each level."""
     time, (current,) = blocks.columns(path, 1)
     charges = {}
     for volts, slot, _, start, stop in pd_schedule(levels):
         charges[volts, slot] = charge(time, current, start, stop)
-    found = []
+    fractions, pulls = [], []
     for volts in levels:
         pull = -charges[volts, "pull"]
         if not pull > 0:
             raise MeasurementError(f"REF alone moves {pull:.3g} C out of OUT at {volts:g} V, no pull")
-        found.append(charges[volts, "both"] / pull)
-    return found
+        fractions.append(charges[volts, "both"] / pull)
+        pulls.append(pull / (PD_REPEATS * len(transitions(PD_PATTERN))))
+    return fractions, pulls
+
+
+def cal_mismatch(net, pull):
+    """CAL's own reading: its net charge into OUT per ring period as a fraction of the pull that
+    CAL_REF_PULSES REF pulses of PULL each move in that period.
+
+    The reading carries the half-step imbalance that the stage adds in CAL on top of the push and
+    pull mismatch, so it sits apart from the PD figures by that imbalance.
+    """
+    if not (numpy.isfinite(net) and numpy.isfinite(pull) and pull > 0):
+        raise CalibrationError(f"CAL's reading needs a finite net charge and a positive pull, not {net:.3g} and {pull:.3g} C")
+    return net / (CAL_REF_PULSES * pull)
 
 
 # LOCK POINT AT THE FOUND CODE
@@ -457,7 +497,8 @@ def detector_deck(volts, code, gm, output, segments=None):
     lines += ["* OUT HELD", f"VOUT OUT 0 {volts:.6g}"]
     stop = blocks.detector_segments()[:segments][-1][3]
     vectors = ["i(VOUT)", "v(DP)-v(DN)", "v(CKIP)-v(CKIN)", "v(CKQP)-v(CKQN)"]
-    lines.append(blocks.transient(stop + 2 * blocks.UNIT, output, vectors, DETECTOR_STEP, blocks.TRANSIENT_WITHOUT_RING))
+    lines.append(blocks.transient(stop + 2 * blocks.UNIT, output, vectors, DETECTOR_STEP,
+                                  blocks.TRANSIENT_WITHOUT_RING + blocks.GM_SHUNT))
     return "\n".join(lines)
 
 

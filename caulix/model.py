@@ -27,6 +27,7 @@ TRANSITION_DENSITY = 0.5
 RING_PERIODS_PER_WCLK = 8
 RING_PERIODS_PER_CLK1G = 4
 BITS_PER_RING_PERIOD = 4
+CAL_PULSES = 2                 # of each kind a ring period in CAL, each of four paths every other period
 LATCHES = 4
 TARGET_RATE = 1e-12
 SAMPLES_PER_UNIT = 32
@@ -115,10 +116,10 @@ class Blocks:
         pull = 60e-6
 
         # CAL
-        # One ERR pulse of 1.5 UI and one REF pulse of 1 UI a ring period at 4 GHz, plus the
-        # half-step imbalance of 2% of the push current.
+        # CAL_PULSES ERR pulses of 1.5 UI and as many REF pulses of 1 UI a ring period at 4 GHz,
+        # plus the half-step imbalance of 2% of the push current.
         ring_unit = 1 / 4e9 / BITS_PER_RING_PERIOD
-        cal = [(1.02 * current * ERR_WIDTH - pull) * ring_unit for current in push]
+        cal = [CAL_PULSES * (1.02 * current * ERR_WIDTH - pull) * ring_unit for current in push]
 
         # FRONT END
         # The pads see the channel into the termination. The buffer limits at its tail current with a
@@ -559,7 +560,7 @@ class Link:
     def _cal_charge(self):
         """Net charge (C) a ring period in CAL at the present trim."""
         ring_unit = 1 / self.ring_frequency() / BITS_PER_RING_PERIOD
-        extra = self.conditions.push_mismatch * self.blocks.push_amperes[self.trim] * ERR_WIDTH * ring_unit
+        extra = CAL_PULSES * self.conditions.push_mismatch * self.blocks.push_amperes[self.trim] * ERR_WIDTH * ring_unit
         return self.blocks.cal_charge[self.trim] + extra
 
     def _leakage(self, mode):

@@ -32,7 +32,15 @@ Xwindow1 P2P P2N P1P P1N W2QP W2QN VBN VDD VSS rx_and
 Xreference0 W2IP W2IN W2QP W2QN W30P W30N VBN VDD VSS rx_and
 Xreference1 W2IN W2IP W2QP W2QN W31P W31N VBN VDD VSS rx_and
 Xreference2 W2QN W2QP W2IN W2IP W32P W32N VBN VDD VSS rx_and
-Xreference3 W2QN W2QP W2IP W2IN W33P W33N VBN VDD VSS rx_and
+Xreference3 W33AP W33AN W2IP W2IN W33P W33N VBN VDD VSS rx_and
+
+* W33 CLOSING DELAY
+* The W3 and REF gates each shorten a pulse, so REF came out 0.92 to 0.96 UI wide and the nominal
+* detector locked 0.03 to 0.05 UI early. Delay the A input of W33, which carries only its closing
+* edge. That edge comes from a W2 rising edge, so W33 still falls 10 ps before Xk can fall. PMOS
+* pass devices follow the transistors, as the offset does, where a resistor would follow rscale.
+N7 W2QN VSS W33AP VDD pmos_lvt nfin=4 asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter} $ about 5 ps at tt into the 48 gate fins of the A pair, centres the nominal lock point within 0.01 UI
+N8 W2QP VSS W33AN VDD pmos_lvt nfin=4 asej={4*junction_area} adej={4*junction_area} psej={4*junction_perimeter} pdej={4*junction_perimeter} $ matches N7
 
 * WIRE LOADS
 Cw1 CKIP VSS {cwire*cscale}
@@ -59,4 +67,6 @@ Cw21 W32P VSS {cwire*cscale}
 Cw22 W32N VSS {cwire*cscale}
 Cw23 W33P VSS {cwire*cscale}
 Cw24 W33N VSS {cwire*cscale}
+Cw25 W33AP VSS {cwire*cscale}
+Cw26 W33AN VSS {cwire*cscale}
 .ends

@@ -1,7 +1,7 @@
 // Trim search of the gm stage's push current from the comparator on the loop capacitor.
 module rx_updn_cal #(
     parameter int SETTLE_CYCLES = 4096,  // capacitor held at VREF before each step
-    parameter int PULSE_CYCLES  = 2048,  // equal-charge pulses of one step
+    parameter int PULSE_CYCLES  = 4096,  // equal-charge pulses of one step, each path every other ring period
     parameter int READ_CYCLES   = 4      // HOLD before cmp is read
 ) (
     input  logic       wclk,
@@ -24,7 +24,7 @@ module rx_updn_cal #(
   localparam logic [2:0] RESTORE = 3'd4;
   localparam logic [2:0] FINISHED = 3'd5;
 
-  localparam int TIMER_WIDTH = $clog2(SETTLE_CYCLES);
+  localparam int TIMER_WIDTH = $clog2(SETTLE_CYCLES > PULSE_CYCLES ? SETTLE_CYCLES : PULSE_CYCLES);
   localparam logic [TIMER_WIDTH-1:0] SETTLE_LAST = TIMER_WIDTH'(SETTLE_CYCLES - 1);
   localparam logic [TIMER_WIDTH-1:0] PULSE_LAST = TIMER_WIDTH'(PULSE_CYCLES - 1);
   localparam logic [TIMER_WIDTH-1:0] READ_LAST = TIMER_WIDTH'(READ_CYCLES - 1);

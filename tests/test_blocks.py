@@ -142,6 +142,23 @@ def test_charge_per_period_of_a_pulse_train():
     assert blocks.charge_per_period(time, current, rings, 1.0e-9, 1.3e-9) == pytest.approx(expected, rel=2e-3)
 
 
+def test_charge_per_period_in_pairs_of_periods():
+    time = numpy.linspace(0, 3e-9, 300001)
+    rings = [clock(time, 4e9, phase) for phase in (0.3, 1.9)]
+    # 16 and 4 uA in alternate periods, for a quarter of each: an odd count of periods misreads
+    cycles = time * 4e9
+    current = numpy.where(cycles % 1 < 0.25, numpy.where(numpy.floor(cycles) % 2 == 0, 16e-6, 4e-6), 0.0)
+    expected = 10e-6 * 62.5e-12
+    # windows that hold two and three whole periods of both clocks
+    for stop in (1.65e-9, 1.9e-9):
+        assert blocks.charge_per_period(time, current, rings, 1.0e-9, stop, 2) == pytest.approx(expected, rel=3e-3)
+    # three periods one at a time weigh one kind twice
+    assert abs(blocks.charge_per_period(time, current, rings, 1.0e-9, 1.9e-9) / expected - 1) > 0.1
+    # one whole period fails
+    with pytest.raises(MeasurementError):
+        blocks.charge_per_period(time, current, rings, 1.0e-9, 1.4e-9, 2)
+
+
 def test_charge_per_period_without_a_whole_period_fails():
     time = numpy.linspace(0, 3e-9, 30001)
     with pytest.raises(MeasurementError):
@@ -515,6 +532,120 @@ def test_detector_windows_hold_one_pattern():
     pattern = numpy.array(blocks.PATTERN)
     changes = pattern != numpy.roll(pattern, -1)
     assert changes.sum() == blocks.TRANSITIONS
+
+
+def trapezoid(time, rise, width, edge=10e-12):
+    """A differential pulse of 0.3 V swing, its zero crossings width apart from rise."""
+    points = [(0.0, -0.15), (rise - edge / 2, -0.15), (rise + edge / 2, 0.15),
+              (rise + width - edge / 2, 0.15), (rise + width + edge / 2, -0.15), (1.0, -0.15)]
+    return numpy.interp(time, *zip(*points))
+
+
+def test_time_above_counts_from_crossing_to_crossing():
+    # coarse samples, crossings and bounds between them
+    time = numpy.arange(0, 1e-9, 3.7e-12)
+    pulse = trapezoid(time, 0.2e-9, 1.5 * UNIT)
+    assert blocks.time_above(time, pulse, 0.1e-9, 0.5e-9) == pytest.approx(1.5 * UNIT, abs=1e-15)
+    # a window that cuts the pulse keeps its part
+    assert blocks.time_above(time, pulse, 0.25e-9, 0.5e-9) == pytest.approx(0.2e-9 + 1.5 * UNIT - 0.25e-9, abs=1e-15)
+    assert blocks.time_above(time, -pulse, 0.1e-9, 0.5e-9) == pytest.approx(0.4e-9 - 1.5 * UNIT, abs=1e-15)
+
+
+def window_outputs(time, start, error_width, reference_width):
+    """Four ERR and four REF outputs, each pulsing twice from start on, 8 UI apart, paths 1 UI apart."""
+    def train(width, index):
+        return numpy.maximum(trapezoid(time, start + (1 + index) * UNIT, width),
+                             trapezoid(time, start + (9 + index) * UNIT, width))
+    return ([train(error_width, index) for index in range(4)],
+            [train(reference_width, index) for index in range(4)])
+
+
+def test_ideal_charge_weighs_err_against_ref():
+    time = numpy.arange(0, 1.5e-9, 0.5e-12)
+    stop = 16 * UNIT
+    errors, references = window_outputs(time, 0.0, 1.6 * UNIT, 0.9 * UNIT)
+    # eight pulses of each: 40 uA x 1.6 UI against 60 uA x 0.9 UI, 5 fC in all
+    assert blocks.ideal_charge(time, errors, references, 0.0, stop) * 1e15 == pytest.approx(5.0, rel=1e-3)
+    errors, references = window_outputs(time, 0.0, 1.5 * UNIT, 1.0 * UNIT)
+    assert blocks.ideal_charge(time, errors, references, 0.0, stop) * 1e15 == pytest.approx(0.0, abs=0.03)
+    errors, references = window_outputs(time, 0.0, 1.3 * UNIT, 1.0 * UNIT)
+    assert blocks.ideal_charge(time, errors, references, 0.0, stop) * 1e15 == pytest.approx(-4.0, rel=1e-3)
+
+
+def test_ideal_charge_of_missing_or_stuck_outputs_fails():
+    time = numpy.arange(0, 1.5e-9, 0.5e-12)
+    errors, references = window_outputs(time, 0.0, 1.5 * UNIT, 1.0 * UNIT)
+    with pytest.raises(MeasurementError):
+        blocks.ideal_charge(time, errors[:3], references, 0.0, 16 * UNIT)
+    with pytest.raises(MeasurementError):
+        blocks.ideal_charge(time, errors, [*references[:3], numpy.full_like(time, -0.15)], 0.0, 16 * UNIT)
+    with pytest.raises(MeasurementError):
+        blocks.ideal_charge(time, [numpy.full_like(time, 0.15), *errors[1:]], references, 0.0, 16 * UNIT)
+    garbled = errors[2].copy()
+    garbled[100] = numpy.nan
+    with pytest.raises(MeasurementError):
+        blocks.ideal_charge(time, [*errors[:2], garbled, errors[3]], references, 0.0, 16 * UNIT)
+    # a window past the run
+    with pytest.raises(MeasurementError):
+        blocks.ideal_charge(time, errors, references, 1.0e-9, 2.0e-9)
+
+
+def ideal_run(path, lock, early_q):
+    """A nominal detector run: data as the segments, CKI 0.3 UI late in the first segment and CKQ
+    early_q UI earlier, ERR pulses 1.5 UI wide plus the CKI phase less lock, REF pulses 1 UI."""
+    edge = 15e-12
+    stop = blocks.detector_segments()[-1][3] + 2 * UNIT
+    time = numpy.arange(0, stop, 0.5e-12)
+    points, level, index = [(0.0, -1.0)], -1.0, 0
+    for shift, bits, _, _ in blocks.detector_segments():
+        for bit in bits:
+            new = 1.0 if bit else -1.0
+            if new != level:
+                moment = blocks.DATA_START + shift + index * UNIT
+                points += [(moment - edge / 2, level), (moment + edge / 2, new)]
+                level = new
+            index += 1
+    data = numpy.interp(time, *zip(*points))
+    first = blocks.DATA_START + blocks.SHIFTS[0] + 0.8 * UNIT
+    clock_i = numpy.cos(numpy.pi * (time - first) / (2 * UNIT))
+    clock_q = numpy.cos(numpy.pi * (time - first - (1 - early_q) * UNIT) / (2 * UNIT))
+    outputs = [numpy.full_like(time, -0.15) for _ in range(8)]
+    phases = []
+    for shift, _, start, _ in blocks.detector_segments():
+        phases.append(0.3 + (blocks.SHIFTS[0] - shift) / UNIT)
+        errors, references = window_outputs(time, start, (1.5 + phases[-1] - lock) * UNIT, UNIT)
+        outputs = [numpy.maximum(old, new) for old, new in zip(outputs, errors + references)]
+    vectors = [numpy.zeros_like(time), data, clock_i, clock_q, *outputs]
+    numpy.savetxt(path, numpy.column_stack([column for vector in vectors for column in (time, vector)]))
+    return phases
+
+
+def test_ideal_curves_of_a_nominal_run(tmp_path):
+    path = tmp_path / "detector_nominal.txt"
+    late = ideal_run(path, -0.03, 0.01)
+    (cki, ckq), charges, widths = blocks.ideal_curves(path)
+    assert cki == pytest.approx(late, abs=2e-3)
+    assert ckq == pytest.approx([phase - 0.01 for phase in late], abs=2e-3)
+    # a transition's charge is 40 uA x (phase - lock) UI, positive when the clock is late
+    assert numpy.array(charges) * 1e15 == pytest.approx([2.5 * (phase + 0.03) for phase in late], abs=0.003)
+    assert widths == pytest.approx([1.0] * len(late), abs=1e-3)
+
+
+def test_ideal_curves_of_a_run_without_window_outputs_fail(tmp_path):
+    path = tmp_path / "detector.txt"
+    time = numpy.arange(0, 5e-9, 1e-12)
+    numpy.savetxt(path, numpy.column_stack([time, 0 * time, time, numpy.sin(time / UNIT), time, 0 * time + 0.1,
+                                            time, 0 * time + 0.1]))
+    with pytest.raises(spice.SimulationError):
+        blocks.ideal_curves(path)
+
+
+def test_detector_deck_writes_the_window_outputs():
+    deck = blocks.detector_deck(0.35, "detector.txt", blocks.WINDOW_OUTPUTS, "4p", blocks.TRANSIENT_WITHOUT_RING)
+    written = deck.splitlines()[-2].split()
+    assert written[:2] == ["wrdata", "detector.txt"]
+    assert written[2:] == blocks.DETECTOR_VECTORS + [f"v({gate}{index}P)-v({gate}{index}N)" for gate in "EF" for index in range(4)]
+    assert "tran 0.5p" in deck and " 0 4p" in deck
 
 
 def test_staircase_holds_each_level():

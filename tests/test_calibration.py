@@ -178,8 +178,8 @@ def test_band_frequencies_of_a_short_run_fail(tmp_path):
 
 # CAL CHARGE
 def cal_run(path, period, slower, phase):
-    """A CAL run from a ring SLOWER times the period given: 40 uA on for a quarter of each ring
-    period against a pull that leaves a net of (code - 3) x 0.2 fC a period."""
+    """A CAL run from a ring SLOWER times the period given: 48 and 32 uA in alternate ring periods,
+    on for a quarter of each, against a pull that leaves a net of (code - 3) x 0.2 fC a period."""
     hertz = 1 / (period * slower)
     time = numpy.arange(0, calibration.cal_schedule(period)[-1][3] + 20e-12, 0.1e-12)
     clock = 0.3 * numpy.sin(2 * numpy.pi * hertz * time + phase)
@@ -187,7 +187,9 @@ def cal_run(path, period, slower, phase):
     for step, change, _, _ in calibration.cal_schedule(period):
         code[time >= change] = step
     steady = 40e-6 / 4 - (code - 3) * 0.2e-15 * hertz
-    current = numpy.where((time * hertz + phase / (2 * numpy.pi)) % 1 < 0.25, 40e-6, 0.0) - steady
+    cycles = time * hertz + phase / (2 * numpy.pi)
+    push = numpy.where(numpy.floor(cycles) % 2 == 0, 48e-6, 32e-6)
+    current = numpy.where(cycles % 1 < 0.25, push, 0.0) - steady
     numpy.savetxt(path, numpy.column_stack([time, current, time, clock]))
 
 
@@ -276,18 +278,73 @@ def test_comparator_that_fails_at_every_step_fails(monkeypatch, tmp_path):
 
 
 # PD CHARGE
-def test_pulse_trains_have_their_widths_and_slots():
+def test_transitions_of_the_pd_pattern():
+    # bits 0 0 0 1 1 1 0 0 1 0 1 1 0 1 1 0 change after bits 2, 5, 7, 8, 9, 11, 12 and 14
+    assert calibration.transitions(blocks.PATTERN) == [2, 5, 7, 8, 9, 11, 12, 14]
+    # a change where the repeats join counts on the last boundary
+    assert calibration.transitions((0, 1, 1, 1)) == [0, 3]
+
+
+@pytest.mark.parametrize("pattern", [(), (0, 0, 0, 0), (0, 1, 2, 1), (0, 1, 1, 0, 1, 0), (0, 1, None, 1)])
+def test_transitions_of_a_garbled_pattern_fail(pattern):
+    with pytest.raises(MeasurementError):
+        calibration.transitions(pattern)
+
+
+def test_pd_schedule_settles_a_repeat_and_measures_the_next():
+    nanosecond = 1e-9
+    expected = [(0.35, "pull", 0, 1, 2), (0.35, "both", 2, 3, 4), (0.2, "pull", 4, 5, 6), (0.2, "both", 6, 7, 8)]
+    assert calibration.REPEAT == pytest.approx(16 * 62.5e-12, abs=1e-21)
+    for found, (volts, slot, start, settled, stop) in zip(calibration.pd_schedule((0.35, 0.2)), expected, strict=True):
+        assert found[:2] == (volts, slot)
+        assert found[2:] == pytest.approx([start * nanosecond, settled * nanosecond, stop * nanosecond], abs=1e-21)
+
+
+def test_pulse_train_of_path_0_in_the_slots_with_both_trains():
     schedule = calibration.pd_schedule((0.35, 0.2))
-    assert [(volts, slot) for volts, slot, _, _, _ in schedule] == [(0.35, "pull"), (0.35, "both"), (0.2, "pull"), (0.2, "both")]
-    train = calibration.pulse_train(schedule, 62.5e-12, 93.75e-12, ("both",))
+    train = calibration.pulse_train(schedule, 0, 5e-12, 93.75e-12, ("both",))
+    assert train[0] == (0.0, 0)
+    assert [level for _, level in train[1:]] == [0, 1, 1, 0] * 8
     times = numpy.array([moment for moment, _ in train[1:]]).reshape(-1, 4)
-    # pulses only in the two slots with both trains, one a train period
-    periods = (1 + calibration.PD_PERIODS) * 2
-    assert times.shape == (periods, 4)
-    assert times[:, 2] - times[:, 0] == pytest.approx(numpy.full(periods, 93.75e-12), abs=1e-18)
-    starts = times[:, 0] - calibration.TRAIN_START - 62.5e-12
-    assert starts[0] == pytest.approx(schedule[1][2], abs=1e-18)
-    assert numpy.diff(starts)[0] == pytest.approx(calibration.TRAIN, abs=1e-18)
+    # path 0 changes after bits 8 and 12 of each repeat, two repeats in each of the slots at 2 and 6 ns
+    rises = [slot + repeat + bit * 62.5e-3 + 15.625e-3 + 5e-3 for slot in (2, 6) for repeat in (0, 1) for bit in (8, 12)]
+    assert times[:, 0] == pytest.approx(numpy.array(rises) * 1e-9, abs=1e-18)
+    assert times[:, 1] - times[:, 0] == pytest.approx(numpy.full(8, blocks.EDGE), abs=1e-18)
+    assert times[:, 2] - times[:, 0] == pytest.approx(numpy.full(8, 93.75e-12), abs=1e-18)
+    assert times[:, 3] - times[:, 2] == pytest.approx(numpy.full(8, blocks.EDGE), abs=1e-18)
+
+
+def deck_pulses(deck, source):
+    """Times at half swing of the rising and falling edges of one PWL source of a deck."""
+    line = next(line for line in deck.splitlines() if line.startswith(f"{source} "))
+    values = numpy.array(line[line.index("PWL(") + 4:line.rindex(")")].split(), dtype=float).reshape(-1, 2)
+    middle = (values[:, 1].max() + values[:, 1].min()) / 2
+    above = values[:, 1] > middle
+    moments = []
+    for index in numpy.flatnonzero(above[1:] != above[:-1]):
+        (first, low), (second, high) = values[index], values[index + 1]
+        moments.append(first + (middle - low) / (high - low) * (second - first))
+    return numpy.array(moments).reshape(-1, 2)
+
+
+def test_pd_deck_gives_one_err_and_one_ref_pulse_a_transition(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    deck = calibration.pd_deck((0.35,), 4, "rx_gm_stage_seed1", "pd.txt")
+    unit = blocks.UNIT
+    count = 0
+    for path in range(calibration.PATHS):
+        bits = [bit for bit in calibration.transitions(blocks.PATTERN) if bit % 4 == path]
+        ends = [start + bit * unit + 1.75 * unit for start in (0.0, 1e-9, 2e-9, 3e-9) for bit in bits]
+        for side in "PN":
+            reference = deck_pulses(deck, f"VF{path}{side}")
+            error = deck_pulses(deck, f"VE{path}{side}")
+            # REF in both slots, 1 UI wide, ERR in the second slot only, 1.5 UI wide, ending together
+            assert reference[:, 1] == pytest.approx(ends, abs=1e-15)
+            assert reference[:, 1] - reference[:, 0] == pytest.approx(numpy.full(len(ends), unit), abs=1e-15)
+            assert error[:, 1] == pytest.approx(ends[len(ends) // 2:], abs=1e-15)
+            assert error[:, 1] - error[:, 0] == pytest.approx(numpy.full(len(ends) // 2, 1.5 * unit), abs=1e-15)
+        count += len(bits)
+    assert count == 8
 
 
 def pd_run(path, levels, pull, net):
@@ -305,7 +362,10 @@ def test_pd_mismatch_of_a_known_run(tmp_path):
     levels = (0.35, 0.2, 0.5)
     path = tmp_path / "pd.txt"
     pd_run(path, levels, [60e-6, 58e-6, 61e-6], [1.2e-6, -2.9e-6, 0.0])
-    assert calibration.pd_mismatch(path, levels) == pytest.approx([0.02, -0.05, 0.0], abs=1e-4)
+    fractions, pulls = calibration.pd_mismatch(path, levels)
+    assert fractions == pytest.approx([0.02, -0.05, 0.0], abs=1e-4)
+    # 60 uA for the 1 ns of a repeat is 60 fC over its 8 REF pulses
+    assert pulls == pytest.approx([7.5e-15, 7.25e-15, 7.625e-15], rel=1e-3, abs=0)
 
 
 def test_pd_mismatch_without_a_pull_fails(tmp_path):
@@ -319,6 +379,70 @@ def test_pd_mismatch_without_a_pull_fails(tmp_path):
 def test_pd_mismatch_of_a_missing_run_fails(tmp_path):
     with pytest.raises(OSError):
         calibration.pd_mismatch(tmp_path / "pd.txt", (0.35,))
+
+
+def test_pd_mismatch_of_a_run_cut_short_fails(tmp_path):
+    path = tmp_path / "pd.txt"
+    pd_run(path, (0.35, 0.2), [60e-6, 58e-6], [1.2e-6, -2.9e-6])
+    with pytest.raises(MeasurementError):
+        calibration.pd_mismatch(path, (0.35, 0.2, 0.5))
+
+
+# CAL READING
+def test_cal_mismatch_against_two_ref_pulses_a_period():
+    # CAL moves 0.3 fC a ring period net against two REF pulses of 5 fC
+    assert calibration.CAL_REF_PULSES == 2
+    assert calibration.cal_mismatch(0.3e-15, 5e-15) == pytest.approx(0.03, rel=1e-9, abs=0)
+    assert calibration.cal_mismatch(-0.3e-15, 5e-15) == pytest.approx(-0.03, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("net, pull", [(0.3e-15, 0.0), (0.3e-15, -5e-15), (numpy.nan, 5e-15), (0.3e-15, numpy.inf)])
+def test_cal_mismatch_of_garbled_charges_fails(net, pull):
+    with pytest.raises(CalibrationError):
+        calibration.cal_mismatch(net, pull)
+
+
+# TRIM BENCH
+def trim_bench(monkeypatch, capsys, tmp_path, pulls):
+    """What the trim bench prints for two seeds with fixed CAL charges and PD figures."""
+    spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    seeds = {1: ([0.01, 0.02, 0.03], 0.2e-15), 2: ([-0.04, 0.01, -0.02], -0.5e-15)}
+
+    def measure(text, seed, band, vref, hertz, folder, seconds):
+        fractions, net = seeds[seed]
+        charges = [0.0] * calibration.CODES
+        charges[seed + 2] = net
+        found = calibration.Calibration(seed, "gm", "", charges, 1e-3, seed + 2, False)
+        return found, (fractions, pulls)
+
+    monkeypatch.setattr(module, "measure", measure)
+    monkeypatch.setattr(calibration, "SEEDS", (1, 2))
+    monkeypatch.setattr(calibration, "netlist", lambda: "")
+    monkeypatch.setattr(calibration, "reference", lambda log: 0.35)
+    monkeypatch.setattr(calibration, "choose_band", lambda vref, folder, seconds: (3, 4e9))
+    monkeypatch.setattr(blocks, "simulate", lambda name, body, seconds, folder: (None, ""))
+    monkeypatch.setattr(calibration, "reference_deck", lambda: "")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert module.main() == 0
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_trim_bench_prints_cal_reading_against_the_pull_at_vref(monkeypatch, capsys, tmp_path):
+    # the pull at VREF comes first, 5 fC a pulse, so seed 2 reads -0.5 fC against 10 fC a period
+    figures = trim_bench(monkeypatch, capsys, tmp_path, [5e-15, 4e-15, 6e-15])
+    assert figures["cal_mismatch_pct_seed1"] == "2.0000"
+    assert figures["cal_mismatch_pct_seed2"] == "-5.0000"
+    assert figures["cal_mismatch_pct"] == "5.0000"
+    assert figures["mismatch_pct"] == "4.0000"
+    assert figures["mismatch_020_pct"] == "2.0000"
+    assert figures["mismatch_050_pct"] == "3.0000"
+
+
+def test_trim_bench_without_a_pull_at_vref_fails(monkeypatch, capsys, tmp_path):
+    with pytest.raises(CalibrationError):
+        trim_bench(monkeypatch, capsys, tmp_path, [0.0, 4e-15, 6e-15])
 
 
 # LOCK POINT

@@ -155,3 +155,72 @@ def test_fails_with_no_push_at_one_code(tmp_path):
 
 def test_fails_with_currents_of_the_wrong_sign(tmp_path):
     assert_failed(*run(tmp_path, netlist(table(RISING), pull_scale=-1, push_scale=-1)))
+
+
+# CAL IMBALANCE
+# The imbalance section cut verbatim from the bench deck, behind a stand-in whose path 3 pushes
+# PUSH times one plus the code's 4% step in PD and that times one plus EXCESS in CAL, against a
+# pull of 60 uA and an idle current. The section reads code 4.
+def imbalance_measurement(mismatch):
+    text = DECK.read_text()
+    first, last = "* CAL IMBALANCE\n", "* HOLD MODE\n"
+    assert text.count(first) == 1 and text.count(last) == 1
+    values = " ".join(f"{value:g}" for value in mismatch)
+    # A transient first, as in the bench, so that the section starts from a transient's plot.
+    return (f".control\nset pdmismatch = ( {values} )\ntran 2p 20p\n" + text[text.index(first):text.index(last)]
+            + ".endc\n")
+
+
+def imbalance_netlist(excess, push=40e-6, pull=60e-6, idle=-0.2e-6):
+    code = "(trim0 + 2*trim1 + 4*trim2)"
+    push_pd = f"{push:g}*(1 + 0.04*({code} - 4))"
+    cal = "(v(MODE1) > 0.35)"
+    current = (f"{idle:g} + (1 - {cal})*(e3static*{push_pd} - f3static*{pull:g})"
+               f" + {cal}*((1 - c90static)*{push_pd}*(1 + {excess:g}) - {pull:g})")
+    return "\n".join([
+        "gm imbalance stand-in",
+        ".param vdd=0.7 vout=0.35 eon=1 fon=1 mode0=0 mode1=0 e3static=0 f3static=0 c90static=0",
+        ".param trim0=0 trim1=0 trim2=0 hold1=1 ringon=1 sweep=1",
+        "VM1 MODE1 0 PWL(0 {vdd*mode1*hold1} 20p {vdd*mode1*hold1} 35p {vdd*mode1})",
+        "VOUT OUT 0 {vout}",
+        f"BSTAGE 0 OUT I={{{current}}}",
+        "",
+    ])
+
+
+def run_imbalance(folder, netlist, mismatch):
+    deck = folder / "gm_imbalance.sp"
+    deck.write_text(netlist + imbalance_measurement(mismatch) + ".end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60,
+                            env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match[1]] = match[2]
+    return figures, result.stdout + result.stderr
+
+
+MISMATCH = [-14 + 4.2 * code for code in CODES]
+
+
+@pytest.mark.parametrize("excess", [0.02, -0.01])
+def test_imbalance_known_answer(tmp_path, excess):
+    figures, log = run_imbalance(tmp_path, imbalance_netlist(excess), MISMATCH)
+    assert not ERROR.search(log), log
+    assert float(figures["cal_imbalance_pct"]) == pytest.approx(excess * (100 + MISMATCH[4]), rel=2e-3)
+    # the step is half the mismatch from code 3 to code 5
+    step = (MISMATCH[5] - MISMATCH[3]) / 2
+    assert float(figures["cal_imbalance_steps"]) == pytest.approx(excess * (100 + MISMATCH[4]) / step, rel=2e-3)
+
+
+def test_imbalance_fails_without_a_pull(tmp_path):
+    figures, log = run_imbalance(tmp_path, imbalance_netlist(0.02, pull=0.0), MISMATCH)
+    assert ERROR.search(log)
+    assert figures.get("cal_imbalance_steps") == "failed"
+
+
+def test_imbalance_fails_without_a_push(tmp_path):
+    figures, log = run_imbalance(tmp_path, imbalance_netlist(0.02, push=0.0), MISMATCH)
+    assert ERROR.search(log)
+    assert figures.get("cal_imbalance_steps") == "failed"

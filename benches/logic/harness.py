@@ -158,6 +158,7 @@ class Harness:
         self.status = {}
         self.last = None
         self.handovers = []           # (time, true error in ppm) where PD follows another mode
+        self.handover_volts = []      # capacitor at each of those hand-overs
         self.released = None
         self.follower = None
 
@@ -197,6 +198,7 @@ class Harness:
             chunk = decode_chunk(int(dut.chunk.value))
             if chunk.mode == "pd" and self.last is not None and self.last.mode != "pd":
                 self.handovers.append((self.link.time, self.link.true_error_ppm()))
+                self.handover_volts.append(self.link.capacitor)
             self.link.run(chunk.cycles, chunk.mode, chunk.band, chunk.trim, chunk.fup, chunk.fdn, chunk.lfrst,
                           chunk.cup, chunk.cdn, chunk.crst)
             self.chunks += 1

@@ -310,7 +310,10 @@ async def centring_return(dut, name, residual):
     harness = await begin(dut, placed(blocks, 4, residual))
     tracking = await harness.wait_for(lambda status: status["state"] == STATES.index("TRACK"), ACQUISITION_LIMIT)
     assert tracking is not None, "never reached TRACK"
-    handover_time, handover_capacitor = harness.handovers[-1][0], harness.link.capacitor
+    # The status can show TRACK before the model has run the first PD chunk.
+    handed = await harness.wait_for(lambda status: bool(harness.handovers), 16e-6)
+    assert handed is not None, "no PD chunk after TRACK"
+    handover_time, handover_capacitor = harness.handovers[-1][0], harness.handover_volts[-1]
     status = await harness.wait_for(lambda status: status["locked"] or flags_set(status), ACQUISITION_LIMIT)
     figures = await outcome(harness, harness.released)
     figures.update(handover_capacitor_v=handover_capacitor, return_s=harness.link.time - handover_time)
