@@ -1076,3 +1076,136 @@ gm deck's operating points with behavioural pulse sources
 * Fix. The PWL sources are back. The same deck then found every operating
   point at ff_cold and read ratio_spread_pct 0.5697% against 0.5698% (gm
   bench at ff_cold on the change that became commit 43d45f4).
+
+CAL enable sampled a quarter period after the divider
+-----------------------------------------------------
+
+* Failure. In the first arrangement of the half-rate CAL enables, every path's
+  flop sampled the divider, which toggles on the 45 degree edge. Path 0's flop
+  samples on 135 degrees, and at tt in band 3 the divider's output settled
+  36 ps after its clock edge, which left about 27 ps before path 0's edge at
+  3.97 GHz and less as the converter and flop slow at ss_hot (CAL deck of the
+  trim bench at tt with the enables written out, run by hand on the change
+  that became commit 5c502cd).
+* Fix. Path 0 now retimes path 2's enable, which changed half a period
+  earlier, and takes its inverse. Paths 1 to 3 sample the divider 90 to 270
+  degrees after it changes. The same deck then showed ERR0 pulsing every
+  other period, each enable changing 48 ps after its gates close, and the
+  stagger held from the flops' reset.
+
+gm deck's CAL runs from an operating point in CAL
+-------------------------------------------------
+
+* Failure. With the enable flops in the stage, the gm bench's CAL transient
+  failed its operating point at tt ("Transient op failed, timestep too
+  small"). Its static CAL imbalance, read from operating points in CAL, gave
+  0.73% where the stage before had 1.90%, and with node sets on the flops the
+  operating point either failed or left path 3 disabled (gm bench runs at tt
+  and hand-run operating points on the change that became commit 5c502cd).
+* Cause. The flops have no clock edge in an operating point, so each latch
+  that the standing clock leaves closed has two stable states and a
+  metastable one, and Newton found any of them. A dc value on MODE1 also set
+  the transient's operating point in CAL, since ngspice takes the dc value
+  there and not the waveform's value at time zero.
+* Fix. The flops reset outside CAL, MODE1 has no dc value and rises 20 ps
+  into every CAL transient, and the static imbalance is read from 700 ps
+  transients with every input held, which start from the reset and see no
+  clock edge. The swing reference's gate into the CAL tails grew from one to
+  four fins, because through one fin the tails' 300 gate fins reached their
+  bias only after 0.6 ns.
+
+CAL gate swing set by the transistors' current
+----------------------------------------------
+
+* Failure. The CAL gates' swing is a tail current from VBN times a resistor
+  of rscale. At ss, 105 C and 0.665 V with fast passives it fell to 0.17 V,
+  the CAL steering pairs lost 3% of their current to DUMP, and the 12-fin ERR
+  pair more than the 18-fin REF pair, which reversed the CAL imbalance
+  (review K4, and a static deck of one gate driving both pairs, run by hand
+  on the change that became commit 5c502cd).
+* Attempt. PMOS loads of four fins in triode in place of the buffer's
+  resistors swung 0.25 to 0.42 V over the three corners and three crossings
+  in the same deck, with the ERR CAL pair at 13 fins, the REF pair's
+  density. The pd bench at tt then locked from +0.003 to -0.169 UI
+  (lock_offset 0.1689 UI), and each seed's code moved by up to four steps
+  from the stage before. We did not keep them.
+* Fix. A swing reference sets every CAL gate's and slicer's tail: an
+  amplifier drives the tails' gate so that a quarter-size replica of a
+  gate's conducting side drops 0.3 / 0.7 of VDD across a resistor of the
+  load's kind. It compares midpoints to VDD at about 0.55 V through 1 Mohm
+  dividers, which draw 0.4% of the replica's current. The loads stay
+  resistors, which carry no threshold draws. The static deck gives 0.23 to
+  0.32 V and steering within 0.5% at all six points, with the ERR and REF
+  pairs losing alike.
+
+PD and CAL read through different steering pairs
+------------------------------------------------
+
+* Failure. With CAL at half rate and charge_mismatch read on a data pattern,
+  the trim bench left 7.14% at tt, on seed 2, against 5%, while CAL read that
+  seed at 3.08% with its imbalance (trim bench at tt on the change that
+  became commit 5c502cd).
+* Cause. We reran the CAL and data-pattern decks of seeds 2, 5 and 8 with the
+  draws kept on one group of devices at a time (decks of that trim run).
+  The push and pull mirrors now move both readings alike, within 0.5 point,
+  so half rate has removed the density error of the mirrors. The rest lies
+  in devices that one mode alone uses. Each ERR path had a PD pair and a CAL
+  pair, and their draws moved the two readings apart by 1.05 and 1.21 points
+  on seed 2 and 0.79 and 1.49 on seed 5. The REF paths' pairs added up to
+  0.68 more, and the CAL gates themselves +2.12, +1.23 and -1.00 points on
+  seeds 2, 5 and 8.
+* Fix. Each path now has one steering pair, 13 fins for ERR and 18 for REF,
+  which PD and CAL reach through their own transmission gates, and a
+  two-device clamp holds it off outside both modes. The trim bench then
+  leaves 3.60% at tt, and the pd bench locks from +0.028 to -0.098 UI,
+  lock_offset 0.0979 UI (trim and pd bench runs at tt on the change that
+  became commit 5c502cd). One CAL gate's buffer device shifted by 10 mV
+  moves its CAL charge by 0.023 fC, a fourteenth of a trim step (hand-run
+  CAL decks at tt on the same change).
+
+Nominal detector locked early by its REF windows
+------------------------------------------------
+
+* Failure. With ideal 2 : 3 weighting of its ERR and REF outputs, the
+  nominal detector locked at -0.039, -0.052 and -0.034 UI against CKI at
+  tt, ss_hot and ff_cold, against 0.02 UI, with REF pulses 0.947, 0.920 and
+  0.955 UI wide (nominal detector deck of the pd bench at the three corners
+  on the change that became commit 5c502cd).
+* Cause. Each REF pulse passes two AND gates, W3 and REF, and each shortens
+  it. Moving W2's edges cannot widen REF on average, because each W2 edge
+  opens one W3 window and closes another.
+* Attempts. Swapping the inputs of W31 and W33 moved tt to -0.026 UI. A
+  resistor of 3 kohm before the closing input of W33 centred the three
+  corners within 0.013 UI, but it follows rscale, and the passive crossings
+  moved to -0.037 and +0.027 UI. A resistor of 6 kohm overshot to +0.032 UI
+  at tt, and a PMOS pass device of two fins to +0.025 UI.
+* Fix. Two PMOS pass devices of four fins, gates at VSS, delay the closing
+  input of W33 by about 5 ps at tt. They follow the transistors, as the
+  offset does. The nominal detector then locks at -0.0049, +0.0005 and
+  -0.0088 UI against CKI, worst of CKI and CKQ 0.0095 UI, with W33 still
+  falling 10 to 12 ps before Xk can fall. Only REF3 grows, so the lock point
+  rests on the four paths sharing the transitions, as PRBS data does.
+* Not fixed. At ss with fast passives the nominal lock is -0.021 UI, at ff
+  and 105 C -0.045 UI, and at ss and -40 C -0.17 UI, where the gates
+  collapse (review K8). W31 falls only 1.6 ps before X1 can, so REF1 is cut
+  short when the bit after a transition repeats.
+* Solver. The nominal deck found no operating point at ff_cold, with any
+  pivot threshold. ``rshunt=1e11`` and ``itl1=1000``, about 7 pA a node,
+  let it converge at all three corners with the same figures at tt and
+  ss_hot.
+
+Enable converters with no operating point at ff_cold
+----------------------------------------------------
+
+* Failure. Every CAL deck of the trim and pd benches at ff_cold failed its
+  operating point at each pivot threshold, and the gm bench at ff_cold ran
+  past its 20 minutes (trim, pd and gm benches at ff_cold on the change that
+  became commit 5c502cd).
+* Cause. Outside CAL the converters that clock the enable flops have no
+  tail current, so their mirror nodes rest on leakage alone, which at -40 C
+  leaves the matrix nearly singular, and the flops' clocks undefined.
+* Fix. One-fin PMOS devices, off in CAL, hold both mirror nodes at VDD
+  outside it, so the converter's output and the flops' clocks rest high.
+  The nominal CAL deck at ff_cold then found its operating point by gmin
+  stepping (CAL deck of the trim bench at ff_cold, run by hand on the same
+  change).

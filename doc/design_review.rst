@@ -840,33 +840,44 @@ work, the row says which, and the item stands in ``signoff/pending``.
        stage 3.95 and 5.39 points away from data at tt and ff_cold, a lock
        shift of +0.056 and +0.077 UI.
      - serious
-     - CAL on all four paths at half rate, paths 0 and 2 in even ring periods
-       and 1 and 3 in odd ones, with a CAL window of 4096 WCLK. Not built yet.
-       It is the next part of the work, the lock point.
-     - lock_offset, which stands in ``signoff/pending``.
+     - Built. Each of the four CAL paths pulses every other ring period,
+       paths 0 and 2 in one and 1 and 3 in the next, and rx_updn_cal's window
+       is 4096 WCLK. Split runs on the trim bench's decks found the push and
+       pull mirrors then move CAL and the data pattern alike, within 0.5
+       point. The CAL and PD steering pairs, which moved the two readings
+       apart by up to 2.3 points, are now one pair a path (design notes).
+     - lock_offset and charge_mismatch, both still open in
+       ``signoff/pending`` at ss_hot.
    * - K3
      - The trim bench reads the mismatch at CAL's density, so charge_mismatch
        cannot see K2.
      - serious
-     - The trim bench reads each seed's PD mismatch at its code with ERR and
-       REF pulses in a data pattern. Not built yet (the lock point).
-     - charge_mismatch, still read at CAL's density.
+     - Built. The trim bench reads each seed's PD mismatch at its code with
+       one ERR and one REF pulse for each transition of the detector's 16-bit
+       pattern, and prints CAL's own reading beside it.
+     - charge_mismatch, on the data pattern.
    * - K4
      - The CAL imbalance is a mirror current times a resistor, and reverses to
        -0.87% at ss with fast passives.
      - serious at a crossing
-     - CAL gate loads that follow the transistors, or a tail current from a
-       resistor reference, with ERR and REF CAL pairs at equal current
-       density. Not built yet (the lock point).
-     - crossed_cal_imbalance in ``signoff/pending``.
+     - Built. A swing reference sets every CAL gate's and slicer's tail so
+       that a replica drops 0.3 / 0.7 of VDD across a resistor of the load's
+       kind, and the ERR CAL pair runs at the REF pair's density. A static
+       deck of one gate gives 0.23 to 0.32 V and steering within 0.5% at the
+       three corners and three crossings. The crossed gm run is not repeated
+       yet.
+     - The gm bench's own row cal_imbalance (0.3 to 0.7 of a step) at every
+       corner, and crossed_cal_imbalance in ``signoff/pending`` until the
+       crossed run.
    * - K5
      - The nominal detector with ideal 2 : 3 weighting locks at -0.021, -0.041
        and -0.010 UI, half of the lock point's budget.
      - moderate
-     - Re-centre the data path's delay against the windows, and print the
-       nominal detector's lock point in the pd bench. Not built yet (the lock
-       point).
-     - lock_offset.
+     - Built. Two PMOS pass devices delay the closing input of W33, which
+       lengthens REF3 and brings the mean REF width from 0.92 to 0.95 UI at
+       ss_hot. The pd bench prints the nominal detector's lock point.
+     - The pd bench's own row detector_centring (at most 0.02 UI) at every
+       corner.
    * - K6
      - The retimer makes 36 errors in 128 bits at ss, 105 C with fast
        passives, with 1.1 to 1.7 ps of hold margin.
@@ -968,9 +979,11 @@ work, the row says which, and the item stands in ``signoff/pending``.
      - A common reset of four CAL enable dividers gives all four paths in one
        period, a misread of 1.06 points.
      - moderate
-     - One divider makes every enable, inverted for paths 1 and 3 and retimed
-       to each closing phase. Not built yet (the lock point).
-     - lock_offset.
+     - Built. One divider on the 45 degree edge makes every enable. Each path
+       retimes it on its own closing edge, paths 1 and 3 take its inverse,
+       and path 0 retimes path 2's enable, so the stagger holds from any
+       state. The flops reset outside CAL.
+     - The trim and pd benches' CAL decks, which start from the reset.
    * - J5
      - R3's last latch is open while L3 still regenerates, so R3 shows a wrong
        level for about 0.5 UI in one group of four.

@@ -400,10 +400,10 @@ Trim search
 ~~~~~~~~~~~
 
 Each step of CAL holds the capacitor at VREF in HOLD with lfrst high for
-4096 WCLK, runs 2048 WCLK of CAL pulses with lfrst low, then holds for 4
-WCLK before it reads cmp. The hold lets the comparator's decision on the
-final capacitor voltage pass its synchroniser. A reading of 1 means that
-push won.
+4096 WCLK, runs 4096 WCLK of CAL pulses with lfrst low, each path pulsing
+every other ring period, then holds for 4 WCLK before it reads cmp. The hold
+lets the comparator's decision on the final capacitor voltage pass its
+synchroniser. A reading of 1 means that push won.
 
 * The search starts at code 4. If push wins there, it steps down one code a
   step until push loses and keeps the code above. Otherwise it steps up until

@@ -133,16 +133,16 @@ the front-end deck of the same bits agrees within 0.4%.
 | Buffer output for 150 mVppd at the pads | at least 300 mVppd | 390 mVppd | | | sim (buffer), commit 0c658ca | schematic |
 | Latch swing, clock to Q, wrong decisions | at least 0.3 V | 0.40 V, 7.6 ps, 0 of 127 | | | sim (latch), commit 0c658ca | schematic |
 
-lock_offset misses at ss_hot and ff_cold. The pull mirror weighs its pulses
-by their density, so CAL, which pulses every period, reads the stage and the
-mirror draws differently from data with half its bits changing. Seed 1 is the
-worst at every corner. Four recorded attempts failed (design notes): three
-on the mirrors moved the static error or the trim range instead, and CAL on
-two of the four paths lost the averaging of the CAL gates. CAL on all four
-paths in alternate ring periods, staggered between neighbours, would keep
-that averaging and show the mirrors the data's run lengths. It is not built
-yet. The row stands in `signoff/pending` with its best figure, as do the
-logic's flow, two of the four planted faults and the parts not yet built.
+lock_offset and charge_mismatch miss at ss_hot. CAL now pulses each of the
+four paths every other ring period from one divider, PD and CAL share one
+steering pair a path, a swing reference holds the CAL gates' swing, and the
+nominal detector locks within 0.0095 UI of the data centre (design notes).
+The pd bench then locks 0.085 and 0.107 UI from the data centre at tt and
+ss_hot, and the trim bench leaves 3.60% and 6.65% on the data pattern (pd
+and trim bench runs on the change that became commit 5c502cd). At ss_hot
+the data pattern reads about 3 points more push than CAL on average. Both
+rows stand in `signoff/pending` with their best figures, as do the logic's
+flow, two of the four planted faults and the parts not yet built.
 
 `doc/margins.rst` gives every row at each corner with 0.15 fF and with
 0.30 fF on every local net. At 0.30 fF the stream bench makes one error in
