@@ -378,24 +378,28 @@ let iholdua = -i(vdd) * 1e6
 echo supply_ua_hold = $&iholdua
 
 * FLL MODE
-* Pump currents at OUT = 0.35 V, and the leakage with neither FUP nor FDN.
+* Pump currents at OUT = 0.35 V, and the leakage with neither FUP nor FDN. At pivrel 0.2 KLU
+* lost the operating point with FDN at ff_cold, and 0.05 finds it.
 alterparam mode0 = 1
 alterparam mode1 = 0
 alterparam vout = 0.35
 alterparam fup = 1
 alterparam fdn = 0
 reset
+option pivrel=0.05
 op
 let fllup = i(vout) * 1e6
 echo fll_up_ua = $&fllup
 alterparam fup = 0
 alterparam fdn = 1
 reset
+option pivrel=0.05
 op
 let flldown = -i(vout) * 1e6
 echo fll_down_ua = $&flldown
 alterparam fdn = 0
 reset
+option pivrel=0.05
 op
 let fllidle = i(vout) * 1e9
 echo fll_idle_na = $&fllidle

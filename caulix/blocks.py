@@ -25,10 +25,11 @@ TRANSIENT = ".options klu method=trap pivrel=0.1"
 # Decks without the ring keep the default pivrel. With pivrel=0.1, which only the ring's
 # varactors need, the PD deck of one seed at ff_cold found no operating point.
 TRANSIENT_WITHOUT_RING = ".options klu method=trap"
-# The gm stage's CAL enable flops and converters leave nodes between two off devices, which at
-# ff_cold left the drawn stage's operating point singular at every pivot threshold. A shunt of
-# 1e11 ohm on every node, 7 pA at 0.7 V, lets it converge and moves a CAL or PD charge by under
-# 1e-20 C a period. Decks that read leakage keep their own options.
+# Shunt every node of the decks that draw the gm stage by 1e11 ohm, 7 pA at 0.7 V, which moves a
+# CAL or PD charge by under 1e-20 C a period. The first CAL enable flops left stack nodes between
+# two off devices, and the drawn stage's operating point at ff_cold failed at every pivot
+# threshold. The flops now drive every node, and the drawn seeds at ff_cold have not run without
+# the shunt since. Decks that read leakage keep their own options.
 GM_SHUNT = " rshunt=1e11"
 MAXIMUM_STEP = "2p"
 

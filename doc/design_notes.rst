@@ -1194,18 +1194,32 @@ Nominal detector locked early by its REF windows
   let it converge at all three corners with the same figures at tt and
   ss_hot.
 
-Enable converters with no operating point at ff_cold
-----------------------------------------------------
+Enable flops with no operating point at ff_cold
+-----------------------------------------------
 
 * Failure. Every CAL deck of the trim and pd benches at ff_cold failed its
-  operating point at each pivot threshold, and the gm bench at ff_cold ran
-  past its 20 minutes (trim, pd and gm benches at ff_cold on the change that
-  became commit 5c502cd).
-* Cause. Outside CAL the converters that clock the enable flops have no
-  tail current, so their mirror nodes rest on leakage alone, which at -40 C
-  leaves the matrix nearly singular, and the flops' clocks undefined.
-* Fix. One-fin PMOS devices, off in CAL, hold both mirror nodes at VDD
-  outside it, so the converter's output and the flops' clocks rest high.
-  The nominal CAL deck at ff_cold then found its operating point by gmin
-  stepping (CAL deck of the trim bench at ff_cold, run by hand on the same
-  change).
+  operating point at each pivot threshold, and the gm bench at ff_cold
+  failed the operating points of its PD transients as well (trim, pd and gm
+  benches at ff_cold on the change that became commit 5c502cd).
+* Cause. Outside CAL the converters that clock the enable flops had no tail
+  current, so their mirror nodes rested on leakage alone. One-fin PMOS
+  devices that hold them at VDD outside CAL let the nominal CAL deck
+  converge, but the drawn seeds and the gm bench still failed. A gm stage
+  with the flops replaced by fixed levels converged at ff_cold, and one with
+  the swing reference replaced did not, so the flops were the cause. Their
+  reset NAND and NOR and their clocked inverters left stack nodes between
+  two off devices, which at -40 C rest on leakage alone.
+* Fix. The flops feed back through transmission gates, and each reset
+  device overrides a one-fin inverter that already agrees with it, so every
+  node is driven in both clock phases. The gm stage's operating points at
+  ff_cold then converge in PD and HOLD with the figures of the stage with
+  fixed levels (operating points run by hand on the same change). The CAL,
+  PD and detector decks of the trim and pd benches and the block decks' CAL
+  deck also take a shunt of 1e11 ohm on every node, 7 pA at 0.7 V, which
+  moves no charge that they read by more than 1e-20 C a period. Decks that
+  read leakage keep their own options.
+* The gm bench's FLL operating point with FDN at ff_cold still failed at
+  pivrel 0.2 on the stage with the new flops, and converges at 0.05, which
+  the bench now sets for its FLL operating points (gm bench at ff_cold and
+  the same operating points run by hand on the change that became commit
+  5c502cd).

@@ -8,6 +8,8 @@ from caulix import blocks, model, sampler, spice
 from caulix.model import Blocks
 from caulix.waveform import MeasurementError
 
+import segments
+
 UNIT = 62.5e-12
 
 
@@ -593,22 +595,9 @@ def test_ideal_charge_of_missing_or_stuck_outputs_fails():
 def ideal_run(path, lock, early_q):
     """A nominal detector run: data as the segments, CKI 0.3 UI late in the first segment and CKQ
     early_q UI earlier, ERR pulses 1.5 UI wide plus the CKI phase less lock, REF pulses 1 UI."""
-    edge = 15e-12
     stop = blocks.detector_segments()[-1][3] + 2 * UNIT
     time = numpy.arange(0, stop, 0.5e-12)
-    points, level, index = [(0.0, -1.0)], -1.0, 0
-    for shift, bits, _, _ in blocks.detector_segments():
-        for bit in bits:
-            new = 1.0 if bit else -1.0
-            if new != level:
-                moment = blocks.DATA_START + shift + index * UNIT
-                points += [(moment - edge / 2, level), (moment + edge / 2, new)]
-                level = new
-            index += 1
-    data = numpy.interp(time, *zip(*points))
-    first = blocks.DATA_START + blocks.SHIFTS[0] + 0.8 * UNIT
-    clock_i = numpy.cos(numpy.pi * (time - first) / (2 * UNIT))
-    clock_q = numpy.cos(numpy.pi * (time - first - (1 - early_q) * UNIT) / (2 * UNIT))
+    data, clock_i, clock_q = segments.signals(time, early_q)
     outputs = [numpy.full_like(time, -0.15) for _ in range(8)]
     phases = []
     for shift, _, start, _ in blocks.detector_segments():

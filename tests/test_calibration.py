@@ -10,6 +10,8 @@ from caulix import blocks, calibration, mismatch, spice
 from caulix.calibration import CalibrationError
 from caulix.waveform import MeasurementError
 
+import segments
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RESULT = re.compile(r"^reading ([01]{8}) (?:code (\d) failed ([01])|unfinished)$", re.M)
 
@@ -482,22 +484,10 @@ def test_worst_clock_of_garbled_locks_fails(locks):
 def detector_run(path, early_q, lock, gain):
     """A detector run: data as the block decks' segments, CKI edges 0.3 UI late in the first
     segment, CKQ edges early_q UI earlier, and a net charge a transition of gain x (CKI phase - lock)."""
-    unit, edge = blocks.UNIT, 15e-12
+    unit = blocks.UNIT
     stop = blocks.detector_segments()[-1][3] + 2 * unit
     time = numpy.arange(0, stop, 0.2e-12)
-    points, level, index = [(0.0, -1.0)], -1.0, 0
-    for shift, bits, _, _ in blocks.detector_segments():
-        for bit in bits:
-            new = 1.0 if bit else -1.0
-            if new != level:
-                moment = blocks.DATA_START + shift + index * unit
-                points += [(moment - edge / 2, level), (moment + edge / 2, new)]
-                level = new
-            index += 1
-    data = numpy.interp(time, *zip(*points))
-    first = blocks.DATA_START + blocks.SHIFTS[0] + 0.8 * unit
-    clock_i = numpy.cos(numpy.pi * (time - first) / (2 * unit))
-    clock_q = numpy.cos(numpy.pi * (time - first - (1 - early_q) * unit) / (2 * unit))
+    data, clock_i, clock_q = segments.signals(time, early_q)
     current = numpy.zeros_like(time)
     for shift, _, start, end in blocks.detector_segments():
         phase = 0.3 + (blocks.SHIFTS[0] - shift) / unit
