@@ -133,13 +133,14 @@ the front-end deck of the same bits agrees within 0.4%.
 | Buffer output for 150 mVppd at the pads | at least 300 mVppd | 390 mVppd | | | sim (buffer), commit 0c658ca | schematic |
 | Latch swing, clock to Q, wrong decisions | at least 0.3 V | 0.40 V, 7.6 ps, 0 of 127 | | | sim (latch), commit 0c658ca | schematic |
 
-lock_offset and charge_mismatch miss at ss_hot. CAL now pulses each of the
+lock_offset misses at ss_hot and ff_cold, and charge_mismatch at ss_hot. CAL now pulses each of the
 four paths every other ring period from one divider, PD and CAL share one
 steering pair a path, a swing reference holds the CAL gates' swing, and the
 nominal detector locks within 0.0095 UI of the data centre (design notes).
-The pd bench then locks 0.085 and 0.107 UI from the data centre at tt and
-ss_hot, and the trim bench leaves 3.60% and 6.65% on the data pattern (pd
-and trim bench runs on the change that became commit 5c502cd). At ss_hot
+The pd bench then locks 0.085, 0.107 and 0.128 UI from the data centre at
+tt, ss_hot and ff_cold, and the trim bench leaves 3.60%, 6.65% and 4.19% on
+the data pattern (pd and trim bench runs on the change that became commit
+5c502cd). At ss_hot
 the data pattern reads about 3 points more push than CAL on average. Both
 rows stand in `signoff/pending` with their best figures, as do the logic's
 flow, two of the four planted faults and the parts not yet built.
