@@ -1223,3 +1223,30 @@ Enable flops with no operating point at ff_cold
   the bench now sets for its FLL operating points (gm bench at ff_cold and
   the same operating points run by hand on the change that became commit
   5c502cd).
+
+Data-pattern PD deck still settling
+-----------------------------------
+
+* Failure. The trim bench's PD deck settles one repeat of the 16-bit
+  pattern and measures the next. On seed 1 at code 4 at tt the figure still
+  moved 0.085 points in the following repeat and 0.22 points over the next
+  four, with a time constant of about 3.3 ns inside the stage, so each
+  reading carries about 0.3 point of settling (hand-run PD decks of the
+  trim bench at tt on the change that became commit 5c502cd).
+* Cause. Not isolated. VBN does not move, so the drift lies in the stage's
+  own bias nodes.
+* Not fixed. Each further settling repeat adds about half of the deck's CPU
+  time, and the deck already took the trim bench from 8.4 to 15.6 CPU
+  minutes at tt (calibration_cost in ``signoff/pending``). A 16 ps step
+  saved only 12%. The 0.3 point stands as a known error of charge_mismatch.
+
+Tests that passed a charge twice too large
+------------------------------------------
+
+* Failure. New tests of the nominal detector's charge and of the
+  data-pattern PD deck passed with the charge doubled, when the code was
+  broken on purpose to check them.
+* Cause. ``pytest.approx`` with only ``rel`` also allows an absolute error
+  of 1e-12, far more than a charge of a few fC.
+* Fix. Those tests compare in fC, or with ``abs=0``, and now fail on a
+  factor of 2, a swapped ERR and REF and a flipped sign.

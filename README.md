@@ -133,17 +133,16 @@ the front-end deck of the same bits agrees within 0.4%.
 | Buffer output for 150 mVppd at the pads | at least 300 mVppd | 390 mVppd | | | sim (buffer), commit 0c658ca | schematic |
 | Latch swing, clock to Q, wrong decisions | at least 0.3 V | 0.40 V, 7.6 ps, 0 of 127 | | | sim (latch), commit 0c658ca | schematic |
 
-lock_offset misses at ss_hot and ff_cold, and charge_mismatch at ss_hot. CAL now pulses each of the
-four paths every other ring period from one divider, PD and CAL share one
-steering pair a path, a swing reference holds the CAL gates' swing, and the
-nominal detector locks within 0.0095 UI of the data centre (design notes).
-The pd bench then locks 0.085, 0.107 and 0.128 UI from the data centre at
-tt, ss_hot and ff_cold, and the trim bench leaves 3.60%, 6.65% and 4.19% on
-the data pattern (pd and trim bench runs on the change that became commit
-5c502cd). At ss_hot
-the data pattern reads about 3 points more push than CAL on average. Both
-rows stand in `signoff/pending` with their best figures, as do the logic's
-flow, two of the four planted faults and the parts not yet built.
+lock_offset misses at every corner and charge_mismatch at ss_hot. CAL now
+pulses each of the four paths every other ring period from one divider, PD
+and CAL share one steering pair a path, a swing reference holds the CAL
+gates' swing, and the nominal detector locks within 0.0095 UI of the data
+centre (design notes). In the `.ci/run` of commit 116f908 the pd bench locks
+0.129 and 0.128 UI from the data centre at tt and ff_cold and fails at
+ss_hot on seed 5, and the trim bench leaves 4.38%, 14.31% and 4.19% on the
+data pattern. The rows stand in `signoff/pending` with their best figures,
+as do the logic's flow, two of the four planted faults and the parts not
+yet built.
 
 `doc/margins.rst` gives every row at each corner with 0.15 fF and with
 0.30 fF on every local net. At 0.30 fF the stream bench makes one error in
