@@ -1250,3 +1250,24 @@ Tests that passed a charge twice too large
   of 1e-12, far more than a charge of a few fC.
 * Fix. Those tests compare in fC, or with ``abs=0``, and now fail on a
   factor of 2, a swapped ERR and REF and a flipped sign.
+
+Seeds that CAL misreads at ss_hot with the final flops
+------------------------------------------------------
+
+* Failure. With the enable flops on transmission-gate feedback, the
+  converters on the swing reference and the node shunt, the trim bench at
+  ss_hot reads seeds 5 and 7 at 14.3% and 13.8% on the data pattern, where
+  CAL reads them at 3.4% and 2.1% with its imbalance, and seeds 2 and 8 end
+  at code 0. The pd bench locks seed 5 at -0.283 UI at ss_hot and at -0.129
+  and -0.128 UI at tt and ff_cold, and fails at ss_hot on its lock at
+  OUT = 0.20 V (``.ci/run`` of commit 116f908). On the same seeds the stage
+  before those changes left 6.65% at ss_hot and locked seed 5 at -0.087 UI
+  there (trim and pd bench runs on the change that became commit 5c502cd).
+* Cause. Not isolated. The CAL charges step evenly through the codes on
+  every seed, so the search reads them as it should. The flops' one-fin
+  devices carry draws of 20 mV, and a flop that misses its edge on one path
+  would leave that path pulsing at another rate in CAL alone.
+* Not fixed. The next step is the split by device group that found the
+  steering pairs, on seeds 5 and 7 at ss_hot, with the enables written out.
+  lock_offset, charge_mismatch and detector_centring stand in
+  ``signoff/pending``.
