@@ -999,8 +999,10 @@ CPU time of the benches
 Every bench runs every deck that its figures need, in its own folder, and
 nothing is copied between benches or from the whole run into a fault's run
 (K1). The table gives CPU minutes a corner in the ``.ci/run`` of commit
-1fade98 in a fresh clone with an empty HOME, on 8 cores with nothing else
-running, beside the architecture's budget. Each command bench prints its
+0d075fb in a fresh clone with an empty HOME, on 8 cores with nothing else
+running, beside the architecture's budget. In that of commit 1fade98, before
+CAL at half rate, the data-pattern PD decks and the enable flops, the trim,
+gm and pd benches took 58%, 42% and 31% less at tt. Each command bench prints its
 own ``cpu_minutes``: the lane and model benches count every child process,
 and the others their ngspice processes. The gm, ring and centring benches are
 plain decks that print no CPU time, so their wall time in the run, from the
@@ -1019,75 +1021,76 @@ are shared.
    * - lane (block and sampler decks, acquisition on the model, two probes,
        15 ns deck)
      - 15
-     - 19.8
-     - 18.4
-     - 25.5
+     - 25.6
+     - 20.5
+     - 30.5
    * - model (block and sampler decks, acquisition, jitter tolerance, sliding
        PRBS7 run)
      - 4
-     - 8.0
-     - 7.9
-     - 12.9
-   * - pd (10 seeds, band, CAL, comparator and detector decks, worst seed at
-       0.20 and 0.50 V)
-     - 8
-     - 16.7
-     - 16.5
-     - 17.8
-   * - trim (10 seeds, band, CAL, comparator and PD decks)
-     - 6
-     - 8.4
-     - 8.0
+     - 9.4
      - 8.9
+     - 16.2
+   * - pd (10 seeds, band, CAL, comparator and detector decks, nominal
+       detector, worst seed at 0.20 and 0.50 V)
+     - 8
+     - 24.3
+     - 22.9
+     - 26.2
+   * - trim (10 seeds, band, CAL, comparator and data-pattern PD decks)
+     - 6
+     - 20.1
+     - 19.6
+     - 21.3
    * - offset (30 seeds)
      - 3
-     - 3.7
-     - 3.5
-     - 3.7
-   * - stream (ring probes and data path)
-     - 4
-     - 4.8
-     - 4.6
-     - 5.7
-   * - leakage (five seeds)
-     -
-     - 2.3
-     - 2.6
-     - 6.5
-   * - gm, wall time
-     -
-     - 6.9
-     - 5.4
-     - 5.9
-   * - ring, wall time
-     -
      - 3.4
      - 3.3
-     - 3.6
+     - 2.9
+   * - stream (ring probes and data path)
+     - 4
+     - 4.0
+     - 4.0
+     - 4.7
+   * - leakage (five seeds)
+     -
+     - 3.0
+     - 3.4
+     - 11.8
+   * - gm, wall time
+     -
+     - 11.8
+     - 9.2
+     - 9.4
+   * - ring, wall time
+     -
+     - 2.9
+     - 3.2
+     - 3.8
    * - centring, wall time
      -
-     - 0.5
-     - 0.5
-     - 0.5
+     - 0.4
+     - 0.4
+     - 0.3
    * - logic (cases and the reset test, once)
      - 8
-     - 9.1
+     - 8.7
      -
      -
    * - channel (once)
      -
-     - 0.04
+     - 0.03
      -
      -
 
 The gm, leakage, ring and centring benches share a budget of 10 minutes a
-corner, and take 13.1, 11.8 and 16.5 at tt, ss_hot and ff_cold. The whole
-``.ci/run`` took 42.5 minutes (2552 s), of which 34.9 in the specification
-check and 5.8 in the planted faults, whose runs no longer copy decks. That of
-commit 6dffa42, with the same decks but for the gm bench's pulse sources,
-took 39.1 minutes (2343 s, spec 1931 s, faults 310 s) with every CPU figure
-4 to 10% lower. Its gm bench at ff_cold failed an operating point with
-behavioural pulse sources, which commit 43d45f4 took back (design notes).
+corner, and take 18.1, 16.2 and 25.3 at tt, ss_hot and ff_cold. The
+whole ``.ci/run`` of commit 0d075fb took 55.1 minutes (3304 s), its
+specification check 2872 s and its planted faults 319 s. The check took
+2343 s in the run of commit 1fade98 and 1931 s in that of commit 6dffa42. CAL
+at half rate needs two ring periods a code, the trim bench's PD decks run the
+data pattern, and the gm bench reads its CAL imbalance from 5 ns transients.
+At ff_cold one leakage deck of seed 5 hung for about 12 minutes at pivrel 0.1
+before its retry at 0.2 passed in 25 s.
 
 Where the minutes went over the budget:
 
