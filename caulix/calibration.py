@@ -201,10 +201,10 @@ def nearest_band(hertz):
 # step every period that starts 0.1 ns or later lies within 0.003 fC of the next one.
 CAL_START = 0.9e-9
 CAL_SETTLE = 0.15e-9
-# The CAL pulses repeat every CAL_PERIODS ring periods, each path pulsing every other period, so a
-# window of that length holds each pulse once from whatever phase it starts. It starts when the
-# code has settled, with no wait for a ring crossing.
-CAL_PERIODS = 2
+# The CAL pulses repeat every CAL_PERIODS ring periods, as in the block decks, so a window of
+# that length holds each pulse once from whatever phase it starts. It starts when the code has
+# settled, with no wait for a ring crossing.
+CAL_PERIODS = blocks.CAL_PERIODS
 CAL_GUARD = 20e-12             # room for the CAL deck's ring to run 4% slower than the band deck's
 # A 4 ps step moved the CAL charge of seed 2 at tt by at most 0.007 fC a period from a 2 ps step,
 # at 60% of the CPU time. A 6 ps step moved that of seeds 1 and 2 by at most 0.017 fC more (a 33rd
