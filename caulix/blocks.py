@@ -557,7 +557,7 @@ PATHS = 4
 WINDOW_OUTPUTS = [f"v({gate}{index}P)-v({gate}{index}N)" for gate in "EF" for index in range(PATHS)]
 # Shunt every node with 100 Gohm and allow 1000 Newton iterations. At ff_cold the nominal deck
 # found no operating point with either alone, and the shunts add about 7 pA a node.
-NOMINAL_OPTIONS = TRANSIENT_WITHOUT_RING + " rshunt=1e11 itl1=1000"
+NOMINAL_OPTIONS = TRANSIENT_WITHOUT_RING + GM_SHUNT + " itl1=1000"
 
 
 def time_above(time, value, start, stop):

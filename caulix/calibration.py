@@ -363,7 +363,7 @@ def cpu_minutes(seconds):
 # random data, which lets the mirrors idle between bursts as data does. Each OUT level runs REF
 # alone and then both trains, PD_SETTLE repeats of the pattern to settle and PD_REPEATS to measure.
 PD_PATTERN = blocks.PATTERN
-PATHS = 4
+PATHS = blocks.PATHS
 REPEAT = len(PD_PATTERN) * blocks.UNIT
 TRAIN_START = 0.25 * blocks.UNIT   # keeps every edge off the window bounds
 # One repeat settles each slot. After it the mismatch of seed 1 at code 4 at tt still moves by
