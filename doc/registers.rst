@@ -451,9 +451,18 @@ cover process and supply.
 * crst is high in RESET alone. VFINE then holds through BAND, CAL and FLL,
   because no pulse is sent before TRACK.
 
-One pulse moves VFINE by about 0.3 mV, which is 300 kHz (75 ppm) of the ring at
-1 GHz/V. The decisions therefore follow a drift of up to 580 MHz a millisecond,
-and they return the capacitor from half a band step (150 MHz) in about 256 us.
+One pulse moves VFINE by at most 0.154, 0.154 and 0.160 mV at tt, ss_hot and
+ff_cold. These are the largest steps that the centring bench reads over pulses
+of 1.1 and 2.5 ns from VFINE at 0.10, 0.35 and 0.60 V (``.ci/run`` of commit
+1fade98 in a fresh clone, schematic). At one decision every 256 WCLK, the
+decisions move VFINE by at most 0.30, 0.30 and 0.31 V a millisecond. The ring
+bench of the same run reads band steps of at most 81, 70 and 87 MHz
+(schematic), so half a band step is at most 40.5, 35 and 43.5 MHz.
+
+The ring frequency that one pulse moves, the drift that the decisions follow
+and the time to return from half a band step all scale with the ring's fine
+gain about VREF. The ring bench prints that gain, but no run on record holds
+its figure, so this note states none of the three.
 
 Restarts and time-outs
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -496,9 +505,6 @@ counting a restart.
    * - Centring decision interval
      - 256
      - 0.51 us
-   * - Return from half a band step
-     - about 128000
-     - 256 us
 
 Clocks and reset
 ----------------
