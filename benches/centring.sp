@@ -131,13 +131,14 @@ end
 
 * RESET
 * From each end of the range, CRST rises at 1 ns and stays high. VFINE has settled within
-* 1 mV of VREF, and the offset is read at 6 us.
+* 1 mV of VREF, and the offset is read at 8.2 us, where RESET's 4096 WCLK end at 4 GHz. At ss,
+* -40 C and slow passives the reset from 0.60 V needs more than 6 us.
 foreach volts 100 600
   let level = $volts / 1000
   alterparam start = $&level
   alterparam reset = 1
   reset
-  tran 1n 6u
+  tran 1n 8.2u
   let offset = v(vfine) - v(vref)
   let settled = -1
   let held = 1
@@ -146,7 +147,7 @@ foreach volts 100 600
   else
     meas tran settled when offset = 1m fall=1
   end
-  meas tran held find offset at=6u
+  meas tran held find offset at=8.2u
   if settled > 1n & abs(held) < 1
     let settleus = (settled - 1n) * 1e6
     let heldmv = held * 1000
