@@ -13,7 +13,10 @@ VCTRL = 0.35
 VFINE = 0.35            # the fine control at its midpoint, as after reset
 BANDS = 3               # probes allowed to find the band nearest 4 GHz
 PROBE = 3.0e-9
-SETTLE = 2.0e-9         # the first whole word reaches DOUT at about 1.5 ns
+# Compare words from 2.5 ns on. The sampling latches' clock pairs, coupled through 40 fF and
+# 40 kohm, settle from the defined start over the first nanosecond, and L0 missed a bit at
+# 0.79 ns at ss_hot that a word sampled at 2.4 ns carried.
+SETTLE = 2.5e-9
 WORDS = 8               # whole words after settling, for at least 128 bits
 LEAST_BITS = 128
 SWING = 0.075           # each side, 0.3 Vppd against the input buffer's 0.39 Vppd at tt
