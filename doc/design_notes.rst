@@ -1271,3 +1271,58 @@ Seeds that CAL misreads at ss_hot with the final flops
   steering pairs, on seeds 5 and 7 at ss_hot, with the enables written out.
   lock_offset, charge_mismatch and detector_centring stand in
   ``signoff/pending``.
+
+Retimer losing bits with fast passives
+--------------------------------------
+
+* Failure. The retimer bench made 36 errors in 128 bits at ss, 105 C with
+  fast passives, all in paths 2 and 3 (``make crossed`` on commits 7bca437
+  and 3dfbd29).
+* Cause. Six of the eight-latch retimer's handovers closed a latch on the
+  edge that opened its source. X01, X11, X21 and X31 closed as L0 to L3
+  began to track new data, and X02 and X12 closed as X01 and X11 opened on
+  bits already held at full swing. The hold margin was then a race of latch
+  delay against an RC of passives, 11.5 to 11.9 ps at ss_hot and 1.1 to
+  1.7 ps with fast passives, and the 40 fF on S01 and S11 covered only the
+  second kind.
+* Fix. Ten latches, each clocked one phase after its source (four, three,
+  two and one on paths 0 to 3, all ending on CK0), and no hold capacitor.
+  Every handover now holds for a clock phase. R3 settles about 1 UI after
+  R0 to R2, so the dividers take the ring's C180 phase, which puts the
+  CLK2G edges near the middle of the window that the four share. Dummy
+  capacitors keep each clock pin 8.6 fF above its former load, so that the
+  four phases keep their skews. The retimer bench makes no error at the
+  three corners and four crossings (``make crossed`` on commit 20d059c and
+  sim at tt). The stream bench prints the demux's setup and hold margins to
+  R3 and to R0 to R2, 85 to 100 ps at ss_hot, ff_cold and the two crossings
+  where the ring reaches 4 GHz (``make crossed`` on commit 37380c0).
+
+Stream bench erring on a bit decided at the start
+-------------------------------------------------
+
+* Failure. With the ten-latch retimer the stream bench made one error in
+  144 bits at ss_hot and at ss, -40 C, both in DOUT 0 (``make crossed`` on
+  commit 20d059c).
+* Cause. The wrong bit was sent at 0.79 ns, and L0 decided it wrongly with
+  its input at +147 mV, 27.7 ps after the data's crossing. From 1.28 ns on,
+  L0 decided every bit of that run correctly with as little as 19.7 ps. The
+  latches' clock pairs are coupled through 40 fF and 40 kohm and settle from
+  the defined start over the first nanosecond. The new retimer's shorter
+  latency brought that early bit into the first compared word.
+* Fix. The bench compares words sampled from 2.5 ns on, whose bits were
+  sent after about 1.8 ns. Both corners then give no error in 144 and 160
+  bits (``make crossed`` on commit 37380c0).
+
+Centring bench stopping at ss, -40 C
+------------------------------------
+
+* Failure. At ss, -40 C and slow passives the centring bench stopped,
+  because the reset from 0.60 V left VFINE 2.04 mV from VREF at 6 us, where
+  the bench read it (``make crossed`` on commits 7bca437 and 3dfbd29).
+* Cause. The bench ended the reset 2.2 us before RESET does. The reset
+  switch's RVT and SRAM devices see about 0.33 V of gate drive near VREF,
+  close to their threshold at ss and -40 C.
+* Fix. The bench reads the reset at 8.2 us, where RESET's 4096 WCLK end
+  with the ring at 4 GHz. VFINE settles within 1 mV in 6.99 us there, and
+  the bench finishes with centring_step at 0.117 mV (``make crossed`` on
+  commit bc53ea1).

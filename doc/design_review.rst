@@ -214,8 +214,9 @@ L4, L6 and L7 in the plan.
        bits, all in streams 0 and 1.
      - serious
      - A hold race in rx_retimer, where X01 and X11 open on the edge that
-       closes X02 and X12. 40 fF a side on S01 and S11 moves their crossings
-       about 31 ps past the clock crossing.
+       closes X02 and X12. 40 fF a side on S01 and S11 moved their crossings
+       about 31 ps past the clock crossing. The ten-latch retimer of K6 later
+       replaced both the race and the capacitors.
      - stream bench (own row stream_errors, the data path on the real
        ring's clocks): 0 errors in 144 bits at every corner, and 29 errors
        at ss_hot without the fix. The retimer bench, with 60 ps clock edges,
@@ -312,14 +313,9 @@ The locked corners pair slow transistors with 105 C, the low supply and slow
 passives, and fast transistors with -40 C, the high supply and fast passives.
 The specification's ranges (0.7 V within 5%, -40 to 105 C, resistors within
 15% and capacitors within 10%) also allow the four crossings below. We ran
-each block's shortest bench once at each crossing, outside CI, on the
-schematics of commit 7bca437, and at the locked corner of the same process
-for comparison. All figures are from the schematics. The ring, centring,
-offset and data-path benches ran before commit 7bca437, on cells that it
-leaves unchanged, since it changes rx_gm_stage alone. The gm and leakage
-benches ran again on commit 133ce90, after the 45-fin ERR tail, and their
-rows below, with the locked corners beside them, come from those runs and
-the ``.ci/run`` of the same commit.
+each block's shortest bench and the stream bench once at each crossing,
+outside CI, and at ss_hot and ff_cold for comparison, all on commit 37380c0.
+All figures are from the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -369,18 +365,20 @@ process. The runs therefore use a development configuration that includes
 the project's configuration and adds the four corners. It stays outside
 ``signoff/`` and the repository, and the Makefile target ``crossed``
 (``make -j2 crossed``) writes it and reruns every bench run of the table.
+The run of commit 37380c0 took 21.3 minutes and 125 CPU minutes on 8 cores.
 
 Results
 ~~~~~~~
 
-Each figure comes from the run of the Makefile target ``crossed`` on the
-commit that the text above names. A row of the project or the
-specification is named with its limit. Elsewhere the figures are those that
-the bench prints to show the block working.
+Each figure comes from the run of the Makefile target ``crossed`` on commit
+37380c0. A row of the project or the specification is named with its limit.
+Elsewhere the figures are those that the bench prints to show the block
+working. The first record, on the cells of commit 7bca437 with the gm and
+leakage benches of commit 133ce90, differs only where this text says so.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 9 12 22 20 15 12
+   :widths: 12 9 12 24 20 15
 
    * - Block
      - Bench
@@ -388,343 +386,318 @@ the bench prints to show the block working.
      - Figure
      - Locked corner
      - Verdict
-     - Run
    * - rx_input_buffer
      - buffer
      - ss_cold
      - 9.99 dB, 455 mVppd
      - 7.65 dB, 363 mVppd
      - works
-     - cells of commit 7bca437
    * - rx_input_buffer
      - buffer
      - ss_fast_passives
      - 5.21 dB, 240 mVppd
      - 7.65 dB, 363 mVppd
      - works, worse
-     - cells of commit 7bca437
    * - rx_input_buffer
      - buffer
      - ff_hot
      - 7.08 dB, 293 mVppd
      - 9.97 dB, 392 mVppd
      - works, worse
-     - cells of commit 7bca437
    * - rx_input_buffer
      - buffer
      - ff_slow_passives
      - 12.36 dB, 579 mVppd, 40.1 GHz
      - 9.97 dB, 392 mVppd, 53.0 GHz
      - works
-     - cells of commit 7bca437
    * - rx_latch
      - latch
      - ss_cold
      - swing 0.398 V, track gain 1.28, 0 wrong of 127
      - 0.331 V, 1.24, 0 of 127
      - works
-     - cells of commit 7bca437
    * - rx_latch
      - latch
      - ss_fast_passives
      - swing 0.240 V, track gain 0.93, 0 wrong of 127
      - 0.331 V, 1.24, 0 of 127
      - works, swing under 0.3 V
-     - cells of commit 7bca437
    * - rx_latch
      - latch
      - ff_hot
      - swing 0.351 V, track gain 1.10, 0 wrong of 127
      - 0.451 V, 1.33, 0 of 127
      - works, worse
-     - cells of commit 7bca437
    * - rx_latch
      - latch
      - ff_slow_passives
      - swing 0.481 V, track gain 1.72, 0 wrong of 127
      - 0.451 V, 1.33, 0 of 127
      - works
-     - cells of commit 7bca437
    * - rx_retimer
      - retimer
      - ss_cold
-     - 0 wrong of 128, 322 mV worst
-     - 0 of 128, 252 mV
+     - 0 wrong of 128, 373 mV worst, R3 last edge 37.5 ps after CKI
+     - 0 of 128, 307 mV, 40.9 ps
      - works
-     - cells of commit 7bca437
    * - rx_retimer
      - retimer
      - ss_fast_passives
-     - 36 wrong of 128, all in paths 2 and 3
-     - 0 of 128
-     - fails
-     - cells of commit 7bca437
+     - 0 wrong of 128, 212 mV worst, R3 last edge 38.2 ps after CKI
+     - 0 of 128, 307 mV, 40.9 ps
+     - works, worse
    * - rx_retimer
      - retimer
      - ff_hot
-     - 0 wrong of 128, 277 mV worst
-     - 0 of 128, 372 mV
+     - 0 wrong of 128, 331 mV worst, R3 last edge 36.2 ps after CKI
+     - 0 of 128, 431 mV, 34.3 ps
      - works, worse
-     - cells of commit 7bca437
    * - rx_retimer
      - retimer
      - ff_slow_passives
-     - 0 wrong of 128, 439 mV worst
-     - 0 of 128, 372 mV
+     - 0 wrong of 128, 469 mV worst, R3 last edge 36.4 ps after CKI
+     - 0 of 128, 431 mV, 34.3 ps
      - works
-     - cells of commit 7bca437
+   * - data path from the latches to DOUT
+     - stream
+     - ss_cold
+     - 0 errors of 144, demux margin 92.6 ps, ring 4.10 GHz
+     - 0 of 160, 85.3 ps, 4.06 GHz
+     - rows met
+   * - data path from the latches to DOUT
+     - stream
+     - ss_fast_passives
+     - 13 errors of 144, demux margin 3.9 ps, ring 4.78 GHz
+     - 0 of 160, 85.3 ps, 4.06 GHz
+     - fails, the ring cannot reach 4 GHz
+   * - data path from the latches to DOUT
+     - stream
+     - ff_hot
+     - 0 errors of 144, demux margin 97.3 ps, ring 4.10 GHz
+     - 0 of 144, 100.0 ps, 3.96 GHz
+     - rows met
+   * - data path from the latches to DOUT
+     - stream
+     - ff_slow_passives
+     - operating point fails, ring 3.30 GHz in band 6
+     - 0 of 144, 100.0 ps, 3.96 GHz
+     - bench does not finish, the ring cannot reach 4 GHz
    * - rx_divider
      - divider
      - ss_cold
      - divides 7.2 and 2.2 GHz, duty 48.4%
      - duty 48.1%
      - works
-     - cells of commit 7bca437
    * - rx_divider
      - divider
      - ss_fast_passives
      - divides 7.2 and 2.2 GHz, duty 48.2%
      - duty 48.1%
      - works
-     - cells of commit 7bca437
    * - rx_divider
      - divider
      - ff_hot
      - divides 7.2 and 2.2 GHz, duty 48.9%
      - duty 49.3%
      - works
-     - cells of commit 7bca437
    * - rx_divider
      - divider
      - ff_slow_passives
      - divides 7.2 and 2.2 GHz, duty 49.2%
      - duty 49.3%
      - works
-     - cells of commit 7bca437
    * - rx_demux
      - demux
      - ss_cold
      - 0 errors of 160, window 234 ps
      - 0 of 160, 219 ps
      - works
-     - cells of commit 7bca437
    * - rx_demux
      - demux
      - ss_fast_passives
      - 0 errors of 160, window 219 ps
      - 0 of 160, 219 ps
      - works
-     - cells of commit 7bca437
    * - rx_demux
      - demux
      - ff_hot
      - 0 errors of 160, window 219 ps
      - 0 of 160, 234 ps
      - works, worse
-     - cells of commit 7bca437
    * - rx_demux
      - demux
      - ff_slow_passives
      - 0 errors of 160, window 234 ps
      - 0 of 160, 234 ps
      - works
-     - cells of commit 7bca437
    * - rx_xor, rx_and
      - xor_and
      - ss_cold
      - XOR pulse 0.092 V, AND 0.092 V
-     - 0.222 V, 0.283 V
+     - 0.222 V, 0.281 V
      - fails
-     - commit 7bca437
    * - rx_xor, rx_and
      - xor_and
      - ss_fast_passives
-     - XOR pulse 0.237 V, AND 0.283 V
-     - 0.222 V, 0.283 V
+     - XOR pulse 0.237 V, AND 0.281 V
+     - 0.222 V, 0.281 V
      - as ss_hot
-     - commit 7bca437
    * - rx_xor, rx_and
      - xor_and
      - ff_hot
      - XOR pulse 0.334 V, AND 0.358 V
      - 0.305 V, 0.318 V
      - works
-     - commit 7bca437
    * - rx_xor, rx_and
      - xor_and
      - ff_slow_passives
      - XOR pulse 0.298 V, AND 0.318 V
      - 0.305 V, 0.318 V
      - works
-     - commit 7bca437
    * - rx_clock_buffer
      - clock_buffer
      - ss_cold
-     - swing 0.345 V, W3 window 0.855 UI
-     - 0.322 V, 0.977 UI
+     - swing 0.339 V, W3 window 0.865 UI
+     - 0.317 V, 1.008 UI
      - works, W3 worse
-     - cells of commit 7bca437
    * - rx_clock_buffer
      - clock_buffer
      - ss_fast_passives
-     - swing 0.251 V, W3 window 0.980 UI
-     - 0.322 V, 0.977 UI
+     - swing 0.246 V, W3 window 1.012 UI
+     - 0.317 V, 1.008 UI
      - works, swing worse
-     - cells of commit 7bca437
    * - rx_clock_buffer
      - clock_buffer
      - ff_hot
-     - swing 0.272 V, W3 window 0.990 UI
-     - 0.284 V, 0.989 UI
+     - swing 0.267 V, W3 window 1.016 UI
+     - 0.278 V, 1.008 UI
      - works
-     - cells of commit 7bca437
    * - rx_clock_buffer
      - clock_buffer
      - ff_slow_passives
-     - swing 0.377 V, W3 window 0.981 UI
-     - 0.284 V, 0.989 UI
+     - swing 0.369 V, W3 window 0.995 UI
+     - 0.278 V, 1.008 UI
      - works
-     - cells of commit 7bca437
    * - rx_gm_stage
      - gm
      - ss_cold
-     - gm_ratio_spread (1%) 0.185%, CAL imbalance 0.50 step
-     - 0.689%, 0.44 step
-     - row met
-     - commit 133ce90
+     - gm_ratio_spread (1%) 0.188%, cal_imbalance (0.3 to 0.7 step) 0.450 step
+     - 0.692%, 0.358 step
+     - rows met
    * - rx_gm_stage
      - gm
      - ss_fast_passives
-     - gm_ratio_spread 0.875%, CAL imbalance -0.23 step
-     - 0.689%, 0.44 step
-     - row met, worse, CAL imbalance reversed
-     - commit 133ce90
+     - gm_ratio_spread 0.879%, cal_imbalance -0.001 step
+     - 0.692%, 0.358 step
+     - cal_imbalance missed
    * - rx_gm_stage
      - gm
      - ff_hot
-     - gm_ratio_spread 0.113%, CAL imbalance 0.31 step
-     - 0.570%, 0.48 step
-     - row met, CAL imbalance smaller
-     - commit 133ce90
+     - gm_ratio_spread 0.114%, cal_imbalance 0.421 step
+     - 0.655%, 0.440 step
+     - rows met
    * - rx_gm_stage
      - gm
      - ff_slow_passives
-     - gm_ratio_spread 0.430%, CAL imbalance 0.49 step
-     - 0.570%, 0.48 step
-     - row met
-     - commit 133ce90
+     - gm_ratio_spread 0.392%, cal_imbalance 0.436 step
+     - 0.655%, 0.440 step
+     - rows met
    * - rx_centring
      - centring
      - ss_cold
-     - centring_step (0.3 mV) 0.117 mV printed, reset leaves 2.04 mV at 6 us
-     - 0.154 mV, reset within 1 mV in 5.04 us
-     - bench does not finish
-     - cells of commit 7bca437
+     - centring_step (0.3 mV) 0.117 mV, reset within 1 mV in 6.99 us
+     - 0.154 mV
+     - row met
    * - rx_centring
      - centring
      - ss_fast_passives
      - centring_step 0.238 mV
      - 0.154 mV
      - row met, worse
-     - cells of commit 7bca437
    * - rx_centring
      - centring
      - ff_hot
      - centring_step 0.210 mV
      - 0.160 mV
      - row met, worse
-     - cells of commit 7bca437
    * - rx_centring
      - centring
      - ff_slow_passives
      - centring_step 0.100 mV
      - 0.160 mV
      - row met
-     - cells of commit 7bca437
    * - rx_input_buffer, rx_latch
      - offset
      - ss_cold
-     - input_offset (20 mV) 8.71 mV
-     - 11.49 mV
+     - input_offset (20 mV) 8.70 mV
+     - 11.57 mV
      - row met
-     - cells of commit 7bca437
    * - rx_input_buffer, rx_latch
      - offset
      - ss_fast_passives
-     - input_offset 17.77 mV
-     - 11.49 mV
+     - input_offset 17.76 mV
+     - 11.57 mV
      - row met, worse
-     - cells of commit 7bca437
    * - rx_input_buffer, rx_latch
      - offset
      - ff_hot
-     - input_offset 12.09 mV
-     - 8.44 mV
+     - input_offset 12.06 mV
+     - 8.45 mV
      - row met, worse
-     - cells of commit 7bca437
    * - rx_input_buffer, rx_latch
      - offset
      - ff_slow_passives
-     - input_offset 6.95 mV
-     - 8.44 mV
+     - input_offset 7.16 mV
+     - 8.45 mV
      - row met
-     - cells of commit 7bca437
    * - rx_gm_stage, rx_loop_filter, rx_comparator, rx_centring
      - leakage
      - ss_cold
      - the operating point of seed 1 at -40 C fails
-     - gm_leakage 0.191 nA, fine_leakage 0.044 step
+     - gm_leakage 0.189 nA, fine_leakage 0.044 step
      - bench does not finish
-     - commit 133ce90
    * - rx_gm_stage, rx_loop_filter, rx_comparator, rx_centring
      - leakage
      - ss_fast_passives
-     - gm_leakage (0.25 nA) 0.191 nA, fine_leakage (0.1 step) 0.034 step
-     - 0.191 nA, 0.044 step
+     - gm_leakage (0.25 nA) 0.188 nA, fine_leakage (0.1 step) 0.034 step
+     - 0.189 nA, 0.044 step
      - rows met
-     - commit 133ce90
    * - rx_gm_stage, rx_loop_filter, rx_comparator, rx_centring
      - leakage
      - ff_hot
-     - gm_leakage 0.321 nA, fine_leakage 0.063 step
+     - gm_leakage 0.318 nA, fine_leakage 0.062 step
      - 0.095 nA, 0.010 step
      - gm_leakage missed
-     - commit 133ce90
    * - rx_gm_stage, rx_loop_filter, rx_comparator, rx_centring
      - leakage
      - ff_slow_passives
-     - gm_leakage 0.096 nA, fine_leakage 0.014 step
+     - gm_leakage 0.095 nA, fine_leakage 0.013 step
      - 0.095 nA, 0.010 step
      - rows met
-     - commit 133ce90
    * - rx_ring
      - ring
      - ss_cold
-     - coverage 3.72 to 4.62 GHz, ring_gain_ratio (2) 1.84, fine_range_use (83%) 33%
-     - 3.69 to 4.54 GHz, 1.46, 33%
+     - coverage 3.72 to 4.63 GHz, ring_gain_ratio (2) 1.80, fine_range_use (83%) 34%
+     - 3.69 to 4.54 GHz, 1.29, 34%
      - rows met, gain ratio worse
-     - commit 7e365f6
    * - rx_ring
      - ring
      - ss_fast_passives
-     - coverage 4.41 to 5.43 GHz, fine_range_use 148%
-     - 3.69 to 4.54 GHz, 33%
+     - coverage 4.41 to 5.43 GHz, fine_range_use 147%
+     - 3.69 to 4.54 GHz, 34%
      - fails, ring_low and fine_range_use missed
-     - commit 7e365f6
    * - rx_ring
      - ring
      - ff_hot
-     - coverage 3.56 to 4.67 GHz, ring_gain_ratio 1.54, fine_range_use 15%
-     - 3.31 to 4.30 GHz, 1.55, 13%
+     - coverage 3.56 to 4.68 GHz, ring_gain_ratio 1.42, fine_range_use 14%
+     - 3.32 to 4.30 GHz, 1.48, 13%
      - rows met
-     - commit 7e365f6
    * - rx_ring
      - ring
      - ff_slow_passives
-     - coverage 2.75 to 3.63 GHz, 3.77 GHz at most, two temperature cases without a frequency
-     - 3.31 to 4.30 GHz
+     - coverage 2.76 to 3.63 GHz, 3.78 GHz at most, fine_range_use 315%
+     - 3.32 to 4.30 GHz, 13%
      - fails, 4 GHz out of reach
-     - commit 7e365f6
 
 Failures
 ~~~~~~~~
@@ -735,75 +708,62 @@ Failures
   resistors follow rscale. The locked corners pair ss with slow resistors and
   ff with fast ones, which cancel. At a fixed process the resistors alone
   move the coverage by about 20% (ss 3.69 to 4.54 GHz against 4.41 to
-  5.43 GHz, ff 3.31 to 4.30 GHz against 2.75 to 3.63 GHz), more than the
-  bands and VCTRL cover.
-* rx_retimer makes 36 errors in 128 bits at ss_fast_passives, all in paths
-  2 and 3. The same deck with every stage written (retimer bench at
-  ss_fast_passives and ss_hot on commit 7bca437) shows the
-  sampling latches moving 1.1 to 1.7 ps after the edge that closes the
-  first retimer latch, against 11.5 to 11.9 ps at ss_hot. The fast passives
-  shorten the latch outputs' RC while the slow transistors close the retimer
-  latches no sooner. Only the passives differ from ss_hot, and ff_cold, with
-  the same passives and fast transistors, makes no error. X02 and X12,
-  slowed by their 40 fF, keep 17.8 ps (34.4 ps at ss_hot). Paths 0 and 1
-  still decide correctly at 1.2 to 1.7 ps, and paths 2 and 3 do not at 1.1
-  to 1.4 ps.
-* rx_xor and rx_and swing 0.092 V at ss_cold, and the XOR supply falls from
-  0.347 to 0.227 mA. Their lower pairs have no tail and take their current
-  from the followers' level. At the operating point the on follower sits at
-  0.374 V against 0.419 V at ss_hot, because the weak-inversion drop, which
-  was sized to fall with heat at ss_hot, grows in the cold while the lower
-  pair's threshold rises with it. The W3 windows of rx_clock_buffer, which
-  come from two levels of rx_and gates, are 0.855 UI wide there against
-  0.977 UI.
-* gm_leakage is missed at ff_hot with 0.321 nA (HOLD, OUT = 0.50 V,
-  seed 4), of which 0.279 nA is the gm stage's (0.329 nA in commit
-  97dc146). The row is held at the locked corners and at tt at 105 C, none
-  of which pairs fast transistors with 105 C. An extra run of commit 97dc146
-  at ff, 105 C and 0.735 V (leakage bench at ff_cold with
-  ``--at temp=105``) gave 0.132 nA, so the low supply makes
-  the difference.
-* The gm stage's CAL imbalance reverses to -0.26 step at ss_fast_passives
-  and falls to 0.31 step at ff_hot, against 0.44 to 0.48 step at the
-  locked corners. The imbalance is read from operating points, where
-  capacitors do not act, so at ss_fast_passives the resistors set it. With
-  -0.26 step the search rule of S5 leaves up to 1.26 steps (about 5.0%) of
-  mismatch in place of half a step, before any device mismatch.
+  5.43 GHz, ff 3.32 to 4.30 GHz against 2.76 to 3.63 GHz), more than the
+  bands and VCTRL cover. The stream bench follows it there. At
+  ss_fast_passives it runs the ring at 4.78 GHz, where the CLK2G edges sit
+  3.9 ps from the edges of R0 to R2 and 13 of 144 bits are wrong. At
+  ff_slow_passives the ring reaches only 3.30 GHz, and the operating point
+  of the whole deck fails.
+* rx_xor and rx_and swing 0.092 V at ss_cold. Their lower pairs have no
+  tail and take their current from the followers' level. At the operating
+  point the on follower sits at 0.374 V against 0.419 V at ss_hot, because
+  the weak-inversion drop, which was sized to fall with heat at ss_hot,
+  grows in the cold while the lower pair's threshold rises with it (first
+  record). The W3 windows of rx_clock_buffer, which come from two levels of
+  rx_and gates, are 0.865 UI wide there against 1.008 UI.
+* gm_leakage is missed at ff_hot with 0.318 nA (HOLD, OUT = 0.50 V). In the
+  first record 0.279 of 0.321 nA was the gm stage's. The row is held at the
+  locked corners and at tt at 105 C, none of which pairs fast transistors
+  with 105 C. An extra run of commit 97dc146 at ff, 105 C and 0.735 V
+  (leakage bench at ff_cold with ``--at temp=105``) gave 0.132 nA, so the
+  low supply makes the difference.
+* cal_imbalance reads -0.001 step at ss_fast_passives against 0.36 to 0.45
+  step at the locked corners and the other crossings. In the first record,
+  before the swing reference, it read -0.23 step there. With no imbalance
+  the search rule of S5 can leave up to a whole step (about 4%) of mismatch
+  in place of half a step, before any device mismatch. The cause is not
+  isolated.
+
+The first record's retimer failure is mended. The eight-latch retimer made
+36 errors in 128 bits at ss_fast_passives, all in paths 2 and 3, where the
+sampling latches moved 1.1 to 1.7 ps after the edge that closed the first
+retimer latch, against 11.5 to 11.9 ps at ss_hot. The ten-latch retimer
+clocks each latch one phase after its source, so that every handover holds
+for a clock phase, and makes no error at any point of the table (design
+notes). The centring bench, which stopped at ss_cold because it read the
+reset at 6 us, now reads it at the end of RESET and finishes.
 
 Benches that do not finish
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-* The centring bench at ss_cold stops because the reset from 0.60 V leaves
-  VFINE 2.04 mV from VREF at 6 us, so the settling measure finds nothing. At
-  ss_hot it settles within 1 mV in 5.04 us. Near VREF the reset path's RVT
-  and SRAM devices see about 0.33 V of gate drive, close to their
-  threshold, which rises at ss and -40 C. RESET lasts 8.2 us, which this
-  bench does not reach.
 * The leakage bench at ss_cold stops at an operating point at -40 C
-  (seed 1, case 3, in commits 7bca437 and 133ce90, and seed 2 in commit
-  97dc146), which fails although it starts from its own 25 C point and runs
-  again at pivrel 0.2 and 0.05. In commit 97dc146 seed 1
-  finished every case, with at most 0.050 nA onto the loop capacitor.
-* The leakage bench at the locked ff_cold corner does not finish in commit
-  7bca437. The 25 C operating point of seed 3, from which the -40 C cases
-  start, stays in its transient operating point after gmin and source
-  stepping fail, until the bench's 20 minutes run out. An extra run at
-  105 C sat at the same point for 5 minutes before it was stopped. Commit
-  97dc146 finished at ff_cold with 0.095 nA. A shunt on every node of the
-  leakage decks moved the stall to other seeds and corners and was not kept
-  (design notes).
-* The gm bench of commit 97dc146 stopped at ss_cold on the HOLD operating
-  point at OUT = 0.20 V. Commit 7bca437 finishes there.
+  (seed 1, case 0), which fails although it starts from its own 25 C point
+  and runs again at pivrel 0.2 and 0.05. In the first record seed 1, case 3
+  failed there.
+* The stream bench at ff_slow_passives stops at the operating point of its
+  whole deck, with the ring in band 6 at 3.30 GHz, below the band that the
+  slice would need.
 
 Not run
 ~~~~~~~
 
-The lane, model, pd, trim, stream and comparator benches were not run at
-the crossings. Nor were the other points that the ranges allow, such as ss
-at 0.735 V or ff at 105 C and 0.735 V, except the single leakage run above.
-The pd bench would show what the narrow W3 window and the collapsed XOR
-pulses at ss_cold do to the lock point, and the stream bench what the
-retimer's errors at ss_fast_passives do to the data path.
+The lane, model, pd, trim and comparator benches were not run at the
+crossings, and the stream bench gives no figure at 4 GHz at the two passive
+crossings, where the ring cannot reach it. Nor were the other points that
+the ranges allow, such as ss at 0.735 V or ff at 105 C and 0.735 V, except
+the single leakage run above, or the ring's two supply extremes. The pd bench
+would show what the narrow W3 window and the collapsed XOR pulses at ss_cold
+do to the lock point.
 
 Findings of the review of the corners
 -------------------------------------
@@ -864,11 +824,11 @@ work, the row says which, and the item stands in ``signoff/pending``.
        that a replica drops 0.3 / 0.7 of VDD across a resistor of the load's
        kind, and the ERR CAL pair runs at the REF pair's density. A static
        deck of one gate gives 0.23 to 0.32 V and steering within 0.5% at the
-       three corners and three crossings. The crossed gm run is not repeated
-       yet.
+       three corners and three crossings. The crossed gm run of commit
+       37380c0 reads 0.42 to 0.45 step at three crossings and -0.001 step at
+       ss with fast passives.
      - The gm bench's own row cal_imbalance (0.3 to 0.7 of a step) at every
-       corner, and crossed_cal_imbalance in ``signoff/pending`` until the
-       crossed run.
+       corner, and crossed_cal_imbalance in ``signoff/pending``.
    * - K5
      - The nominal detector with ideal 2 : 3 weighting locks at -0.021, -0.041
        and -0.010 UI, half of the lock point's budget.
@@ -882,10 +842,14 @@ work, the row says which, and the item stands in ``signoff/pending``.
      - The retimer makes 36 errors in 128 bits at ss, 105 C with fast
        passives, with 1.1 to 1.7 ps of hold margin.
      - serious
-     - A quarter period at every handover, 4, 3, 2 and 1 latches on paths 0 to
-       3. Not built yet. It is the part of the work on the data path at the
-       crossings.
-     - crossed_retimer in ``signoff/pending``.
+     - Built. Each latch is clocked one phase after its source, four, three,
+       two and one on paths 0 to 3, all ending on CK0, with no hold
+       capacitor. Dummy capacitors keep every clock pin 8.6 fF above its
+       former load.
+     - The retimer bench makes no error in 128 bits at the three corners and
+       four crossings, and the stream bench none in 144 or 160 at tt, ss_hot,
+       ff_cold and the two crossings where the ring reaches 4 GHz
+       (``make crossed`` on commit 37380c0, and sim at tt).
    * - K7
      - The ring cannot reach 4 GHz at ss with fast passives or at ff with slow
        passives, because its loads follow rscale and its varactors the
@@ -988,10 +952,16 @@ work, the row says which, and the item stands in ``signoff/pending``.
      - R3's last latch is open while L3 still regenerates, so R3 shows a wrong
        level for about 0.5 UI in one group of four.
      - moderate
-     - Drive the stream and demux benches from the sampling latches and place
-       the CLK2G edge inside R3's window. Not built yet (the data path at the
-       crossings).
-     - The demux window row of that part.
+     - Built in the stream bench, which drives the demux from the sampling
+       latches on the ring's clocks. The dividers take the ring's C180 phase,
+       which puts every CLK2G edge about 3 UI after CKI rises, inside the
+       window that R3 shares with R0 to R2. The demux bench still drives its
+       four streams together.
+     - The stream bench's own row demux_margin (at least 10 ps), the least
+       time between a stream's transition and a CLK2G edge. It prints the
+       setup and hold to R3 and to R0 to R2 apart, 100.8 ps least at tt and
+       85.3 and 100.0 ps at ss_hot and ff_cold (sim at tt and
+       ``make crossed`` on commit 37380c0).
 
 CPU time of the benches
 -----------------------
