@@ -192,7 +192,7 @@ and writes `doc/margins.rst` and `doc/margins.png` from the two runs.
 `make -j2 crossed` runs each block's shortest bench and the stream bench at
 the four crossings of process, supply, temperature and passives that the
 specification's ranges allow, and at ss_hot and ff_cold, outside CI. Its
-record and failures are in `doc/design_review.rst` under Crossed corners.
+record and failures are in the design review, section Crossed corners.
 `make logic` runs the logic bench and the reset test, `make lint` reads the
 logic with Verilator and Yosys and fails on any warning, and `make plots`
 renews the plots in `doc/`. `python3 benches/logic.py --all` runs the whole
