@@ -1326,3 +1326,23 @@ Centring bench stopping at ss, -40 C
   with the ring at 4 GHz. VFINE settles within 1 mV in 6.99 us there, and
   the bench finishes with centring_step at 0.117 mV (``make crossed`` on
   commit bc53ea1).
+
+Leakage bench stopping at ss, -40 C
+-----------------------------------
+
+* Failure. At ss, -40 C and slow passives the operating point of seed 1,
+  case 0 fails, so the leakage bench stops (``make crossed`` on commits
+  7bca437, 3dfbd29 and 37380c0).
+* Cause. The point exists. A temperature sweep from the 25 C point in 1 C
+  steps converged down to -39 C, with no node moving more than 0.75 mV a
+  degree, and KLU converged at -40 C by Newton alone within 0.94 mV of the
+  -39 C point (hand-run decks of the bench on commit 3dfbd29). ngspice's
+  default Sparse solver fails it at every pivrel, with gmin and source
+  stepping. The idle tail and stack nodes of the gm stage hang on off
+  devices only, and Sparse keeps the pivot order that it chose while the
+  nodeset held every node.
+* Not fixed. KLU on every deck started from 25 C passed case 0 but failed
+  case 1 at the same point, and failed seed 2, case 3 at ff, -40 C with slow
+  passives, where Sparse passes (``make crossed`` on that change). The bench
+  keeps Sparse, and the point stands in ``signoff/pending`` under
+  crossed_unfinished.

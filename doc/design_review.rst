@@ -749,7 +749,8 @@ Benches that do not finish
 * The leakage bench at ss_cold stops at an operating point at -40 C
   (seed 1, case 0), which fails although it starts from its own 25 C point
   and runs again at pivrel 0.2 and 0.05. In the first record seed 1, case 3
-  failed there.
+  failed there. KLU converges that point but failed the next case and a
+  point at ff_slow_passives, where Sparse passes (design notes).
 * The stream bench at ff_slow_passives stops at the operating point of its
   whole deck, with the ring in band 6 at 3.30 GHz, below the band that the
   slice would need.
