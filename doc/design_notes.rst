@@ -1339,10 +1339,11 @@ Leakage bench stopping at ss, -40 C
   -39 C point (hand-run decks of the bench on commit 3dfbd29). ngspice's
   default Sparse solver fails it at every pivrel, with gmin and source
   stepping. The idle tail and stack nodes of the gm stage hang on off
-  devices only, and Sparse keeps the pivot order that it chose while the
-  nodeset held every node.
+  devices only. Sparse probably keeps the pivot order that it chose while
+  the nodeset held every node, which we did not confirm.
 * Not fixed. KLU on every deck started from 25 C passed case 0 but failed
   case 1 at the same point, and failed seed 2, case 3 at ff, -40 C with slow
-  passives, where Sparse passes (``make crossed`` on that change). The bench
+  passives, where Sparse passes (``make crossed`` on that change, which was
+  not kept). The bench
   keeps Sparse, and the point stands in ``signoff/pending`` under
   crossed_unfinished.
