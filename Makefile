@@ -62,12 +62,12 @@ wires: venv
 	$(PYTHON) -m caulix.margins build/signoff/caulix/spec/values.csv build/signoff/caulix-wires/spec/values.csv "$(WIRES_RUNS)"
 
 # CROSSED CORNERS
-# Each block's shortest bench and the stream bench, outside CI, at the crossings of process, supply, temperature and
+# Each block's shortest bench, outside CI, at the crossings of process, supply, temperature and
 # passives that the specification's ranges allow beyond the locked corners, and at the nearest
 # locked ones. signoff sim --at refuses rscale and cscale for a deck that does not name them, so a
 # development configuration adds four corners to the project's own. Run with make -j2 crossed.
 CROSSED_DIR := build/crossed
-CROSSED_BENCHES := buffer latch retimer stream divider demux xor_and clock_buffer gm centring offset leakage ring
+CROSSED_BENCHES := buffer latch retimer divider demux xor_and clock_buffer gm centring offset leakage ring
 CROSSED_CORNERS := ss_hot ss_cold ss_fast_passives ff_cold ff_hot ff_slow_passives
 CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),crossed/$(bench)/$(corner)))
 

@@ -179,10 +179,10 @@ def deck(seed):
              "* The A input of one XOR gate, the B input of another, and the retimer's first latch.",
              "Xxor0 QP QN Q1P Q1N X0P X0N VBN VDD 0 rx_xor",
              "Xxor3 Q3P Q3N QP QN X3P X3N VBN VDD 0 rx_xor",
-             "Xretimer QP QN CKQP CKQN S01P S01N VBN VDD 0 rx_latch",
+             "Xretimer QP QN CKIN CKIP R0P R0N VBN VDD 0 rx_latch",
              "* DEFINED START",
              ".ic v(QP)={vdd} v(QN)={vdd-0.4} v(Q1P)={vdd} v(Q1N)={vdd-0.4}",
-             ".ic v(Q2P)={vdd} v(Q2N)={vdd-0.4} v(Q3P)={vdd} v(Q3N)={vdd-0.4} v(S01P)={vdd} v(S01N)={vdd-0.4}",
+             ".ic v(Q2P)={vdd} v(Q2N)={vdd-0.4} v(Q3P)={vdd} v(Q3N)={vdd-0.4} v(R0P)={vdd} v(R0N)={vdd-0.4}",
              "* SEARCH", blocks.TRANSIENT, ".control", f"set low = {-LIMIT:.6g}", f"set high = {LIMIT:.6g}"]
     lines += search(0)
     lines += [f"let bound = $low - {WINDOW:.6g}", 'set low = "$&bound"',

@@ -115,10 +115,9 @@ echo "converter_ma = $&converter_ma"
 echo "total_ma = $&total_ma"
 
 * RETIMED BITS
-* Group j holds bits 1+4j to 4+4j. It shows on R0 to R2 from the CKI rising edge at
-* 250p + j x 250p and on R3 once L3 has decided at 312.5p + j x 250p. Sample each R
-* 3.5 UI after that CKI edge, where all four hold, and compare it with the bit sent at
-* the centre of its UI.
+* Group j holds bits 1+4j to 4+4j and shows on R0 to R3 from the CKQ rising edge at
+* 312.5p + j x 250p. Sample each R 2.5 UI after that edge, clear of the CKQ falling edge,
+* and compare it with the bit sent at the centre of its UI.
 let bits_compared = 0
 let wrong_bits = 0
 let worst_mv = 1000
@@ -154,10 +153,9 @@ echo "bits_compared = $&bits_compared"
 echo "wrong_bits = $&wrong_bits"
 echo "worst_r_mv = $&worst_mv"
 
-* OUTPUT EDGES
+* COMMON EDGE
 * Every crossing of R0 to R3 after 1 ns, as a phase in [-125p, 125p) of the 250 ps clock,
-* against the rising crossing of CKI at the latch pins. R0 to R2 share one edge. R3 follows
-* L3 while it regenerates, so its latest edge starts the window that the four share.
+* against the rising crossing of CKI at the latch pins.
 let n = length(time)
 let t0 = time[1000,n-2]
 let edges = 0
@@ -194,28 +192,18 @@ while lane lt 5
   let count = mean(crossing) * length(crossing)
   if lane eq 0
     let clock_phase = mean(phase * crossing) * length(crossing) / count
-  end
-  if lane eq 4
-    let r3_edges = count
-    let r3_latest = vecmax(phase * crossing - (1 - crossing))
-  end
-  if lane gt 0
-    if lane lt 4
-      let edges = edges + count
-      let phase_sum = phase_sum + mean(phase * crossing) * length(crossing)
-      let phase_max = max(phase_max, vecmax(phase * crossing - (1 - crossing)))
-      let phase_min = min(phase_min, vecmin(phase * crossing + (1 - crossing)))
-    end
+  else
+    let edges = edges + count
+    let phase_sum = phase_sum + mean(phase * crossing) * length(crossing)
+    let phase_max = max(phase_max, vecmax(phase * crossing - (1 - crossing)))
+    let phase_min = min(phase_min, vecmin(phase * crossing + (1 - crossing)))
   end
   let lane = lane + 1
 end
 let edge_ps = 1e12 * (phase_sum / edges - clock_phase)
 let edge_spread_ps = 1e12 * (phase_max - phase_min)
-let r3_latest_ps = 1e12 * (r3_latest - clock_phase)
 echo "r_edges = $&edges"
 echo "edge_after_cki_ps = $&edge_ps"
 echo "edge_spread_ps = $&edge_spread_ps"
-echo "r3_edges = $&r3_edges"
-echo "r3_latest_after_cki_ps = $&r3_latest_ps"
 .endc
 .end

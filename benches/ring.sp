@@ -26,14 +26,13 @@ Xring VCTRL VFINE BAND0 BAND1 BAND2 C0P C0N C45P C45N C90P C90N C135P C135N VBN 
 
 * LOADS
 * Clock buffer on C0 and C90. Its outputs carry the clock pins of the latches they drive
-* (CKI eight and CKQ six, 1.63 fF a CKP pin and 3.46 fF a CKN pin), the retimer's dummy
-* loads and the window pins of the AND gates.
+* (CKI five and CKQ seven, 2.5 fF a pin on average) and the window pins of the AND gates.
 Xclock C0P C0N C90P C90N CKIP CKIN CKQP CKQN W2IP W2IN W2QP W2QN W30P W30N W31P W31N
 + W32P W32N W33P W33N VBN VDDX 0 rx_clock_buffer
-CCKIP CKIP 0 {20.3f*cscale}
-CCKIN CKIN 0 {22.2f*cscale}
-CCKQP CKQP 0 {23.6f*cscale}
-CCKQN CKQN 0 {29.1f*cscale}
+CCKIP CKIP 0 {12f*cscale}
+CCKIN CKIN 0 {12f*cscale}
+CCKQP CKQP 0 {18f*cscale}
+CCKQN CKQN 0 {18f*cscale}
 CW2IP W2IP 0 {5f*cscale}
 CW2IN W2IN 0 {5f*cscale}
 CW2QP W2QP 0 {5f*cscale}
@@ -55,8 +54,8 @@ CCAL90P C90P 0 {1f*cscale}
 CCAL90N C90N 0 {1f*cscale}
 CCAL135P C135P 0 {1f*cscale}
 CCAL135N C135N 0 {1f*cscale}
-* Converter to the dividers on C180, with 1 fF for the divider clock input.
-Xconvert C0N C0P CLK VBN VDDX 0 rx_cml_to_cmos
+* Converter to the dividers, with 1 fF for the divider clock input.
+Xconvert C0P C0N CLK VBN VDDX 0 rx_cml_to_cmos
 CDIVIDER CLK 0 {1f*cscale}
 
 * START-UP

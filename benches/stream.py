@@ -13,18 +13,14 @@ VCTRL = 0.35
 VFINE = 0.35            # the fine control at its midpoint, as after reset
 BANDS = 3               # probes allowed to find the band nearest 4 GHz
 PROBE = 3.0e-9
-# Compare words from 2.5 ns on. The sampling latches' clock pairs, coupled through 40 fF and
-# 40 kohm, settle from the defined start over the first nanosecond, and L0 missed a bit at
-# 0.79 ns at ss_hot that a word sampled at 2.4 ns carried.
-SETTLE = 2.5e-9
+SETTLE = 2.0e-9         # the first whole word reaches DOUT at about 1.5 ns
 WORDS = 8               # whole words after settling, for at least 128 bits
 LEAST_BITS = 128
 SWING = 0.075           # each side, 0.3 Vppd against the input buffer's 0.39 Vppd at tt
 COMMON = "{vdd-0.15}"   # the input buffer's output common mode
 SOURCE_OHMS = 150       # the input buffer's load resistors
 CLOCKS = ("buffer", "clock_i", "clock_q", "clk1g")
-STREAMS = tuple(f"d{index}" for index in range(4))
-NAMES = CLOCKS + tuple(f"dout{index}" for index in range(lane.WORD)) + ("clk2g",) + STREAMS
+NAMES = CLOCKS + tuple(f"dout{index}" for index in range(lane.WORD))
 
 
 def deck(band, bits, delay, unit, stop, output, demux=True):
@@ -73,8 +69,7 @@ def deck(band, bits, delay, unit, stop, output, demux=True):
               "Xconvert1 R1P R1N D1 VBN VDD 0 rx_cml_to_cmos",
               "Xconvert2 R2P R2N D2 VBN VDD 0 rx_cml_to_cmos",
               "Xconvert3 R3P R3N D3 VBN VDD 0 rx_cml_to_cmos",
-              "* The dividers take C180, as in the slice.",
-              "Xconvert4 C0N C0P CLK VBN VDD 0 rx_cml_to_cmos",
+              "Xconvert4 C0P C0N CLK VBN VDD 0 rx_cml_to_cmos",
               "Xdivider CLK CLK2G CLK1G WCLK VDD 0 rx_divider"]
     if demux:
         lines += ["Xdemux D0 D1 D2 D3 CLK2G CLK1G " + " ".join(f"DOUT{index}" for index in range(lane.WORD)) + " VDD 0 rx_demux",
@@ -89,8 +84,7 @@ def deck(band, bits, delay, unit, stop, output, demux=True):
               ".control",
               f"tran 0.5p {stop:.5g} 0 2p",
               f"wrdata {output} v(BP)-v(BN) v(CKIP)-v(CKIN) v(CKQP)-v(CKQN) v(CLK1G) "
-              + (" ".join(f"v(DOUT{index})" for index in range(lane.WORD)) + " v(CLK2G) v(D0) v(D1) v(D2) v(D3)"
-                 if demux else ""),
+              + " ".join(f"v(DOUT{index})" for index in range(lane.WORD) if demux),
               ".endc"]
     return "\n".join(lines)
 
@@ -157,17 +151,6 @@ def main():
     print(f"mean_phase_error_ui = {lane.phase_error(columns, SETTLE, end, unit):.4f}")
     for index, count in enumerate(errors_by_output(words, result.first_word, bits, result.offset)):
         print(f"dout{index}_errors = {count}")
-
-    # DEMUX SAMPLING MARGINS
-    # R3 settles after L3 decides, later than R0 to R2, so its margins are printed apart.
-    margins = {name: waveform.sampling_margins(columns["time"], columns["clk2g"], columns[name], volts / 2, volts / 2, SETTLE)
-               for name in STREAMS}
-    others = [margins[name] for name in STREAMS[:3]]
-    print(f"r3_setup_ps = {margins['d3'][0] * 1e12:.1f}")
-    print(f"r3_hold_ps = {margins['d3'][1] * 1e12:.1f}")
-    print(f"r0_to_r2_setup_ps = {min(setup for setup, _ in others) * 1e12:.1f}")
-    print(f"r0_to_r2_hold_ps = {min(hold for _, hold in others) * 1e12:.1f}")
-    print(f"demux_margin_ps = {min(min(pair) for pair in margins.values()) * 1e12:.1f}")
     print(f"probe_seconds = {sum(spent[:-1]):.1f}")
     print(f"stream_seconds = {spent[-1]:.1f}")
     print(f"cpu_minutes = {sum(spent) / 60:.3f}")

@@ -253,18 +253,17 @@ def ring_load(cal_inputs=True):
     """The ring's load in the slice: clock buffer with its latch and window pins, the gm stage's CAL
     gates as outside CAL, converter."""
     lines = ["* RING LOAD",
-             "* Clock buffer on C0 and C90, with the clock pins of the latches it drives (CKI eight and",
-             "* CKQ six, 1.63 fF a CKP pin and 3.46 fF a CKN pin), the retimer's dummy loads and the",
-             "* window pins of the AND gates.",
+             "* Clock buffer on C0 and C90, with the clock pins of the latches it drives (CKI five and",
+             "* CKQ seven, 2.5 fF a pin) and the window pins of the AND gates.",
              "Xclock C0P C0N C90P C90N CKIP CKIN CKQP CKQN W2IP W2IN W2QP W2QN W30P W30N W31P W31N",
              "+ W32P W32N W33P W33N VBN VDD 0 rx_clock_buffer"]
-    pins = {"CKIP": 20.3, "CKIN": 22.2, "CKQP": 23.6, "CKQN": 29.1, "W2IP": 5, "W2IN": 5, "W2QP": 5, "W2QN": 5}
+    pins = {"CKIP": 12, "CKIN": 12, "CKQP": 18, "CKQN": 18, "W2IP": 5, "W2IN": 5, "W2QP": 5, "W2QN": 5}
     pins |= {f"W3{index}{side}": 3 for index in range(4) for side in "PN"}
     lines += [f"C{pin} {pin} 0 {{{femto}f*cscale}}" for pin, femto in pins.items()]
     if cal_inputs:
         lines.append(CAL_INPUTS)
     lines += ["* Converter to the dividers, with the divider's clock input",
-              "Xconvert C0N C0P CLK VBN VDD 0 rx_cml_to_cmos",
+              "Xconvert C0P C0N CLK VBN VDD 0 rx_cml_to_cmos",
               "CDIVIDER CLK 0 {1f*cscale}"]
     return "\n".join(lines)
 

@@ -59,14 +59,13 @@ def transmitter(bits, delay, amplitude=SWING / 2, unit=UNIT, reference="0"):
 def defined_start(prefix="xslice.", comparator=True, demux=True):
     """Initial conditions that leave no state-holding block at its metastable midpoint.
 
-    The ring's first stage starts low, so CLK, which the converter takes from C180, is high.
-    Each divider stage then starts with its master low and its slave high, which keeps
-    CLK2G, CLK1G and WCLK high, the
+    The ring's first stage starts high, so CLK is high. Each divider stage then starts
+    with its master low and its slave high, which keeps CLK2G, CLK1G and WCLK high, the
     comparator starts with OUTB high in its evaluation phase, and every demux latch that
     holds while its clocks are high starts low. The blocks carry their instance names
     of rx_slice under prefix.
     """
-    values = {f"{prefix}c0p": "{vdd-0.3}", f"{prefix}c0n": "{vdd}"}
+    values = {f"{prefix}c0p": "{vdd}", f"{prefix}c0n": "{vdd-0.3}"}
     for stage in DIVIDER_STAGES:
         values[f"{prefix}xdivider.m{stage}a"] = "0"
         values[f"{prefix}xdivider.s{stage}a"] = "{vdd}"

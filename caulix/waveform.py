@@ -1,4 +1,4 @@
-"""Measurements on simulated waveforms: swing, pulse response, eye width, sampling margins and energy."""
+"""Measurements on simulated waveforms: swing, pulse response, eye width and energy."""
 
 import numpy
 
@@ -59,24 +59,6 @@ def eye_width(time, value, unit, start, stop, level=0.0):
     offset = (phase - centre + numpy.pi) % (2 * numpy.pi) - numpy.pi
     spread = (offset.max() - offset.min()) / (2 * numpy.pi)
     return 1.0 - spread, (centre / (2 * numpy.pi)) % 1.0
-
-
-def sampling_margins(time, clock, data, clock_level, data_level, start):
-    """Least time from a data transition to the next clock edge, and from a clock edge to the next transition.
-
-    Every clock edge after start samples, in both directions, as the demux's first level does.
-    An edge counts where the data has a transition both before and after it.
-    """
-    edges = crossings(time, clock, clock_level)
-    transitions = crossings(time, data, data_level)
-    edges = edges[edges > start]
-    transitions = transitions[transitions > start]
-    before = numpy.searchsorted(transitions, edges, side="right") - 1
-    counted = (before >= 0) & (before + 1 < transitions.size)
-    if not numpy.any(counted):
-        raise MeasurementError(f"no clock edge after {start:g} s lies between two data transitions")
-    edges, before = edges[counted], before[counted]
-    return (edges - transitions[before]).min(), (transitions[before + 1] - edges).min()
 
 
 def energy_per_bit(time, current, volts, start, stop, bits):

@@ -44,9 +44,7 @@ Xconvert0 R0P R0N D0 VBN VDD VSS rx_cml_to_cmos
 Xconvert1 R1P R1N D1 VBN VDD VSS rx_cml_to_cmos
 Xconvert2 R2P R2N D2 VBN VDD VSS rx_cml_to_cmos
 Xconvert3 R3P R3N D3 VBN VDD VSS rx_cml_to_cmos
-* The dividers take the ring's C180 phase, which puts every CLK2G edge about 3 UI after CKI
-* rises, inside the window that R3 shares with R0 to R2.
-Xconvert4 C0N C0P CLK VBN VDD VSS rx_cml_to_cmos
+Xconvert4 C0P C0N CLK VBN VDD VSS rx_cml_to_cmos
 Xdivider CLK CLK2G CLK1G WCLK VDD VSS rx_divider
 Xdemux D0 D1 D2 D3 CLK2G CLK1G DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11
 + DOUT12 DOUT13 DOUT14 DOUT15 VDD VSS rx_demux

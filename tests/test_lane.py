@@ -125,8 +125,6 @@ def test_defined_start_sets_every_state_holding_block():
     text = lane.defined_start()
     assert "v(xslice.xdivider.m1a)=0" in text and "v(xslice.xdivider.s3a)={vdd}" in text
     assert "v(xslice.xcomparator.resetb)=0" in text and "v(xslice.xcomparator.outb)={vdd}" in text
-    # CLK comes from C180, so it starts high with the ring's first stage low
-    assert "v(xslice.c0p)={vdd-0.3}" in text and "v(xslice.c0n)={vdd}" in text
     assert text.count("xslice.xdemux.") == 24
     assert all(line.startswith(".ic ") for line in text.splitlines())
     bare = lane.defined_start(prefix="", comparator=False)

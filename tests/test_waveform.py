@@ -86,38 +86,3 @@ def test_pulse_through_a_single_pole():
     expected = expected - numpy.where(time > 1.5e-9, 1 - numpy.exp(-(time - 1.5e-9) / tau), 0)
     assert numpy.max(numpy.abs(result - expected)) < 0.03
     assert result.max() == pytest.approx(1.0, abs=0.03)
-
-
-def test_sampling_margins_of_known_edges():
-    time = numpy.arange(0, 2e-9, 0.1e-12)
-    clock = square(time, numpy.arange(200e-12, 2e-9, 250e-12))
-    # transitions 40 ps before and 210 ps after each clock edge, the third 30 ps late
-    transitions = numpy.arange(160e-12, 2e-9, 250e-12)
-    transitions[2] += 30e-12
-    setup, hold = waveform.sampling_margins(time, clock, square(time, transitions), 0.0, 0.0, 0.1e-9)
-    assert setup == pytest.approx(10e-12, abs=0.2e-12)
-    assert hold == pytest.approx(210e-12, abs=0.2e-12)
-
-
-def test_sampling_margins_take_the_worst_of_either_stream():
-    time = numpy.arange(0, 2e-9, 0.1e-12)
-    clock = square(time, numpy.arange(200e-12, 2e-9, 250e-12))
-    early = square(time, numpy.arange(120e-12, 2e-9, 250e-12))
-    late = square(time, numpy.arange(170e-12, 2e-9, 250e-12))
-    found = [waveform.sampling_margins(time, clock, data, 0.0, 0.0, 0.1e-9) for data in (early, late)]
-    assert found[0] == pytest.approx((80e-12, 170e-12), abs=0.2e-12)
-    assert found[1] == pytest.approx((30e-12, 220e-12), abs=0.2e-12)
-    found = [waveform.sampling_margins(time, clock, data, 0.0, 0.0, 0.1e-9) for data in (late, early)]
-    assert found[0] == pytest.approx((30e-12, 220e-12), abs=0.2e-12)
-
-
-def test_sampling_margins_need_transitions_around_an_edge():
-    time = numpy.arange(0, 1e-9, 0.1e-12)
-    clock = square(time, [200e-12, 450e-12, 700e-12])
-    with pytest.raises(MeasurementError):
-        waveform.sampling_margins(time, clock, numpy.full_like(time, 0.15), 0.0, 0.0, 0.0)
-    # one transition gives no edge with a transition on both sides
-    with pytest.raises(MeasurementError):
-        waveform.sampling_margins(time, clock, square(time, [300e-12]), 0.0, 0.0, 0.0)
-    with pytest.raises(MeasurementError):
-        waveform.sampling_margins(time, clock[:-1], square(time, [100e-12, 500e-12]), 0.0, 0.0, 0.0)
