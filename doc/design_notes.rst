@@ -1275,43 +1275,40 @@ Seeds that CAL misreads at ss_hot with the final flops
 Retimer losing bits with fast passives
 --------------------------------------
 
-* Failure. The retimer bench made 36 errors in 128 bits at ss, 105 C with
+* Failure. The retimer bench makes 36 errors in 128 bits at ss, 105 C with
   fast passives, all in paths 2 and 3 (``make crossed`` on commits 7bca437
   and 3dfbd29).
-* Cause. Six of the eight-latch retimer's handovers closed a latch on the
-  edge that opened its source. X01, X11, X21 and X31 closed as L0 to L3
-  began to track new data, and X02 and X12 closed as X01 and X11 opened on
-  bits already held at full swing. The hold margin was then a race of latch
-  delay against an RC of passives, 11.5 to 11.9 ps at ss_hot and 1.1 to
-  1.7 ps with fast passives, and the 40 fF on S01 and S11 covered only the
-  second kind.
-* Fix. Ten latches, each clocked one phase after its source (four, three,
-  two and one on paths 0 to 3, all ending on CK0), and no hold capacitor.
-  Every handover now holds for a clock phase. R3 settles about 1 UI after
-  R0 to R2, so the dividers take the ring's C180 phase, which puts the
-  CLK2G edges near the middle of the window that the four share. Dummy
-  capacitors keep each clock pin 8.6 fF above its former load, so that the
-  four phases keep their skews. The retimer bench makes no error at the
-  three corners and four crossings (``make crossed`` on commit 20d059c and
-  sim at tt). The stream bench prints the demux's setup and hold margins to
-  R3 and to R0 to R2, 85 to 100 ps at ss_hot, ff_cold and the two crossings
-  where the ring reaches 4 GHz (``make crossed`` on commit 37380c0).
-
-Stream bench erring on a bit decided at the start
--------------------------------------------------
-
-* Failure. With the ten-latch retimer the stream bench made one error in
-  144 bits at ss_hot and at ss, -40 C, both in DOUT 0 (``make crossed`` on
-  commit 20d059c).
-* Cause. The wrong bit was sent at 0.79 ns, and L0 decided it wrongly with
-  its input at +147 mV, 27.7 ps after the data's crossing. From 1.28 ns on,
-  L0 decided every bit of that run correctly with as little as 19.7 ps. The
-  latches' clock pairs are coupled through 40 fF and 40 kohm and settle from
-  the defined start over the first nanosecond. The new retimer's shorter
-  latency brought that early bit into the first compared word.
-* Fix. The bench compares words sampled from 2.5 ns on, whose bits were
-  sent after about 1.8 ns. Both corners then give no error in 144 and 160
-  bits (``make crossed`` on commit 37380c0).
+* Cause. Six of the eight latches' handovers close a latch on the edge that
+  opens its source. X01, X11, X21 and X31 close as L0 to L3 begin to track
+  new data, and X02 and X12 close as X01 and X11 open on bits already held
+  at full swing. The hold margin is then a race of latch delay against an RC
+  of passives, 11.5 to 11.9 ps at ss_hot and 1.1 to 1.7 ps with fast
+  passives, and the 40 fF on S01 and S11 covers only the second kind.
+* Attempt, not kept. Ten latches, each clocked one phase after its source
+  (four, three, two and one on paths 0 to 3, all ending on CK0), no hold
+  capacitor, the dividers on the ring's C180 phase so that the CLK2G edges
+  fall inside the window that R3 shares with R0 to R2, and dummy capacitors
+  that kept each clock pin 8.6 fF above its former load. The retimer bench
+  made no error at the three corners and four crossings, and the stream
+  bench none at tt, ss_hot, ff_cold and the two crossings where the ring
+  reaches 4 GHz, with 85 to 101 ps between a stream's transition and a
+  CLK2G edge (``make crossed`` on commit 37380c0, and sim at tt). The stream
+  bench first needed its compared words moved from 2.0 to 2.5 ns, because
+  the shorter latency brought in a bit that L0 decided at 0.79 ns, before
+  the latches' AC-coupled clock pairs had settled from the defined start.
+  The whole run then missed sampling_margin with 0.0504 UI at ss_hot against
+  0.05, and read 0.0499 UI at ff_cold (``.ci/run`` of commit 3806321). At
+  ss_hot the transistors' first early error fell at -0.446 UI, against
+  -0.400 UI in the sign-off run of commit 1fade98, while the model, with a
+  setup of 0.114 UI, still erred at the decision at -0.395 UI, which a run
+  of seven equal bits leaves 0.05 UI from the next. The latch phases also spread from within 0.005 UI
+  of the ideal quarters to within 0.0065 UI at tt, so the dummies did not
+  keep the skews, and stat_eye fell from 0.4815 to 0.4745 UI there (sim at
+  tt on commits 3dfbd29 and 37380c0).
+* Not fixed. The retimer is back to eight latches, and crossed_retimer
+  stands in ``signoff/pending``. A second attempt needs dummy loads that
+  hold the latch phases and a model whose setup follows the sliding run at
+  ss_hot and ff_cold.
 
 Centring bench stopping at ss, -40 C
 ------------------------------------

@@ -214,9 +214,8 @@ L4, L6 and L7 in the plan.
        bits, all in streams 0 and 1.
      - serious
      - A hold race in rx_retimer, where X01 and X11 open on the edge that
-       closes X02 and X12. 40 fF a side on S01 and S11 moved their crossings
-       about 31 ps past the clock crossing. The ten-latch retimer of K6 later
-       replaced both the race and the capacitors.
+       closes X02 and X12. 40 fF a side on S01 and S11 moves their crossings
+       about 31 ps past the clock crossing.
      - stream bench (own row stream_errors, the data path on the real
        ring's clocks): 0 errors in 144 bits at every corner, and 29 errors
        at ss_hot without the fix. The retimer bench, with 60 ps clock edges,
@@ -313,9 +312,10 @@ The locked corners pair slow transistors with 105 C, the low supply and slow
 passives, and fast transistors with -40 C, the high supply and fast passives.
 The specification's ranges (0.7 V within 5%, -40 to 105 C, resistors within
 15% and capacitors within 10%) also allow the four crossings below. We ran
-each block's shortest bench and the stream bench once at each crossing,
-outside CI, and at ss_hot and ff_cold for comparison, all on commit 37380c0.
-All figures are from the schematics.
+each block's shortest bench once at each crossing, outside CI, and at
+ss_hot and ff_cold for comparison, on commit 3dfbd29. The centring bench ran
+again on commit bc53ea1, which changes that bench alone. All figures are from
+the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -365,15 +365,15 @@ process. The runs therefore use a development configuration that includes
 the project's configuration and adds the four corners. It stays outside
 ``signoff/`` and the repository, and the Makefile target ``crossed``
 (``make -j2 crossed``) writes it and reruns every bench run of the table.
-The run of commit 37380c0 took 21.3 minutes and 125 CPU minutes on 8 cores.
+The run of commit 3dfbd29 took 15.8 minutes and 102 CPU minutes on 8 cores.
 
 Results
 ~~~~~~~
 
 Each figure comes from the run of the Makefile target ``crossed`` on commit
-37380c0. A row of the project or the specification is named with its limit.
-Elsewhere the figures are those that the bench prints to show the block
-working. The first record, on the cells of commit 7bca437 with the gm and
+3dfbd29, or on commit bc53ea1 where the table says so. A row of the project
+or the specification is named with its limit. Elsewhere the figures are
+those that the bench prints to show the block working. The first record, on the cells of commit 7bca437 with the gm and
 leakage benches of commit 133ce90, differs only where this text says so.
 
 .. list-table::
@@ -437,51 +437,27 @@ leakage benches of commit 133ce90, differs only where this text says so.
    * - rx_retimer
      - retimer
      - ss_cold
-     - 0 wrong of 128, 373 mV worst, R3 last edge 37.5 ps after CKI
-     - 0 of 128, 307 mV, 40.9 ps
+     - 0 wrong of 128, 322 mV worst
+     - 0 of 128, 252 mV
      - works
    * - rx_retimer
      - retimer
      - ss_fast_passives
-     - 0 wrong of 128, 212 mV worst, R3 last edge 38.2 ps after CKI
-     - 0 of 128, 307 mV, 40.9 ps
-     - works, worse
+     - 36 wrong of 128, all in paths 2 and 3
+     - 0 of 128, 252 mV
+     - fails
    * - rx_retimer
      - retimer
      - ff_hot
-     - 0 wrong of 128, 331 mV worst, R3 last edge 36.2 ps after CKI
-     - 0 of 128, 431 mV, 34.3 ps
+     - 0 wrong of 128, 277 mV worst
+     - 0 of 128, 372 mV
      - works, worse
    * - rx_retimer
      - retimer
      - ff_slow_passives
-     - 0 wrong of 128, 469 mV worst, R3 last edge 36.4 ps after CKI
-     - 0 of 128, 431 mV, 34.3 ps
+     - 0 wrong of 128, 439 mV worst
+     - 0 of 128, 372 mV
      - works
-   * - data path from the latches to DOUT
-     - stream
-     - ss_cold
-     - 0 errors of 144, demux margin 92.6 ps, ring 4.10 GHz
-     - 0 of 160, 85.3 ps, 4.06 GHz
-     - rows met
-   * - data path from the latches to DOUT
-     - stream
-     - ss_fast_passives
-     - 13 errors of 144, demux margin 3.9 ps, ring 4.78 GHz
-     - 0 of 160, 85.3 ps, 4.06 GHz
-     - fails, the ring cannot reach 4 GHz
-   * - data path from the latches to DOUT
-     - stream
-     - ff_hot
-     - 0 errors of 144, demux margin 97.3 ps, ring 4.10 GHz
-     - 0 of 144, 100.0 ps, 3.96 GHz
-     - rows met
-   * - data path from the latches to DOUT
-     - stream
-     - ff_slow_passives
-     - operating point fails, ring 3.30 GHz in band 6
-     - 0 of 144, 100.0 ps, 3.96 GHz
-     - bench does not finish, the ring cannot reach 4 GHz
    * - rx_divider
      - divider
      - ss_cold
@@ -557,26 +533,26 @@ leakage benches of commit 133ce90, differs only where this text says so.
    * - rx_clock_buffer
      - clock_buffer
      - ss_cold
-     - swing 0.339 V, W3 window 0.865 UI
-     - 0.317 V, 1.008 UI
+     - swing 0.345 V, W3 window 0.869 UI
+     - 0.322 V, 1.008 UI
      - works, W3 worse
    * - rx_clock_buffer
      - clock_buffer
      - ss_fast_passives
-     - swing 0.246 V, W3 window 1.012 UI
-     - 0.317 V, 1.008 UI
+     - swing 0.251 V, W3 window 1.013 UI
+     - 0.322 V, 1.008 UI
      - works, swing worse
    * - rx_clock_buffer
      - clock_buffer
      - ff_hot
-     - swing 0.267 V, W3 window 1.016 UI
-     - 0.278 V, 1.008 UI
+     - swing 0.272 V, W3 window 1.017 UI
+     - 0.284 V, 1.006 UI
      - works
    * - rx_clock_buffer
      - clock_buffer
      - ff_slow_passives
-     - swing 0.369 V, W3 window 0.995 UI
-     - 0.278 V, 1.008 UI
+     - swing 0.377 V, W3 window 0.997 UI
+     - 0.284 V, 1.006 UI
      - works
    * - rx_gm_stage
      - gm
@@ -605,7 +581,7 @@ leakage benches of commit 133ce90, differs only where this text says so.
    * - rx_centring
      - centring
      - ss_cold
-     - centring_step (0.3 mV) 0.117 mV, reset within 1 mV in 6.99 us
+     - centring_step (0.3 mV) 0.117 mV, reset within 1 mV in 6.99 us (commit bc53ea1)
      - 0.154 mV
      - row met
    * - rx_centring
@@ -629,26 +605,26 @@ leakage benches of commit 133ce90, differs only where this text says so.
    * - rx_input_buffer, rx_latch
      - offset
      - ss_cold
-     - input_offset (20 mV) 8.70 mV
-     - 11.57 mV
+     - input_offset (20 mV) 8.71 mV
+     - 11.49 mV
      - row met
    * - rx_input_buffer, rx_latch
      - offset
      - ss_fast_passives
-     - input_offset 17.76 mV
-     - 11.57 mV
+     - input_offset 17.77 mV
+     - 11.49 mV
      - row met, worse
    * - rx_input_buffer, rx_latch
      - offset
      - ff_hot
-     - input_offset 12.06 mV
-     - 8.45 mV
+     - input_offset 12.09 mV
+     - 8.44 mV
      - row met, worse
    * - rx_input_buffer, rx_latch
      - offset
      - ff_slow_passives
-     - input_offset 7.16 mV
-     - 8.45 mV
+     - input_offset 6.95 mV
+     - 8.44 mV
      - row met
    * - rx_gm_stage, rx_loop_filter, rx_comparator, rx_centring
      - leakage
@@ -677,26 +653,26 @@ leakage benches of commit 133ce90, differs only where this text says so.
    * - rx_ring
      - ring
      - ss_cold
-     - coverage 3.72 to 4.63 GHz, ring_gain_ratio (2) 1.80, fine_range_use (83%) 34%
-     - 3.69 to 4.54 GHz, 1.29, 34%
+     - coverage 3.72 to 4.62 GHz, ring_gain_ratio (2) 1.79, fine_range_use (83%) 35%
+     - 3.69 to 4.54 GHz, 1.28, 35%
      - rows met, gain ratio worse
    * - rx_ring
      - ring
      - ss_fast_passives
-     - coverage 4.41 to 5.43 GHz, fine_range_use 147%
-     - 3.69 to 4.54 GHz, 34%
+     - coverage 4.41 to 5.43 GHz, fine_range_use 146%
+     - 3.69 to 4.54 GHz, 35%
      - fails, ring_low and fine_range_use missed
    * - rx_ring
      - ring
      - ff_hot
-     - coverage 3.56 to 4.68 GHz, ring_gain_ratio 1.42, fine_range_use 14%
-     - 3.32 to 4.30 GHz, 1.48, 13%
+     - coverage 3.56 to 4.67 GHz, ring_gain_ratio 1.40, fine_range_use 14%
+     - 3.31 to 4.30 GHz, 1.48, 13%
      - rows met
    * - rx_ring
      - ring
      - ff_slow_passives
-     - coverage 2.76 to 3.63 GHz, 3.78 GHz at most, fine_range_use 315%
-     - 3.32 to 4.30 GHz, 13%
+     - coverage 2.75 to 3.63 GHz, 3.78 GHz at most, fine_range_use 292%
+     - 3.31 to 4.30 GHz, 13%
      - fails, 4 GHz out of reach
 
 Failures
@@ -708,19 +684,24 @@ Failures
   resistors follow rscale. The locked corners pair ss with slow resistors and
   ff with fast ones, which cancel. At a fixed process the resistors alone
   move the coverage by about 20% (ss 3.69 to 4.54 GHz against 4.41 to
-  5.43 GHz, ff 3.32 to 4.30 GHz against 2.76 to 3.63 GHz), more than the
-  bands and VCTRL cover. The stream bench follows it there. At
-  ss_fast_passives it runs the ring at 4.78 GHz, where the CLK2G edges sit
-  3.9 ps from the edges of R0 to R2 and 13 of 144 bits are wrong. At
-  ff_slow_passives the ring reaches only 3.30 GHz, and the operating point
-  of the whole deck fails.
+  5.43 GHz, ff 3.31 to 4.30 GHz against 2.75 to 3.63 GHz), more than the
+  bands and VCTRL cover.
+* rx_retimer makes 36 errors in 128 bits at ss_fast_passives, all in paths
+  2 and 3. The same deck with every stage written (retimer bench at
+  ss_fast_passives and ss_hot on commit 7bca437) shows the sampling latches
+  moving 1.1 to 1.7 ps after the edge that closes the first retimer latch,
+  against 11.5 to 11.9 ps at ss_hot. The fast passives shorten the latch
+  outputs' RC while the slow transistors close the retimer latches no
+  sooner. A ten-latch retimer with a clock phase at every handover made no
+  error at any corner or crossing, but moved sampling_margin over its limit
+  at ss_hot and was not kept (design notes).
 * rx_xor and rx_and swing 0.092 V at ss_cold. Their lower pairs have no
   tail and take their current from the followers' level. At the operating
   point the on follower sits at 0.374 V against 0.419 V at ss_hot, because
   the weak-inversion drop, which was sized to fall with heat at ss_hot,
   grows in the cold while the lower pair's threshold rises with it (first
   record). The W3 windows of rx_clock_buffer, which come from two levels of
-  rx_and gates, are 0.865 UI wide there against 1.008 UI.
+  rx_and gates, are 0.869 UI wide there against 1.008 UI.
 * gm_leakage is missed at ff_hot with 0.318 nA (HOLD, OUT = 0.50 V). In the
   first record 0.279 of 0.321 nA was the gm stage's. The row is held at the
   locked corners and at tt at 105 C, none of which pairs fast transistors
@@ -734,14 +715,8 @@ Failures
   in place of half a step, before any device mismatch. The cause is not
   isolated.
 
-The first record's retimer failure is mended. The eight-latch retimer made
-36 errors in 128 bits at ss_fast_passives, all in paths 2 and 3, where the
-sampling latches moved 1.1 to 1.7 ps after the edge that closed the first
-retimer latch, against 11.5 to 11.9 ps at ss_hot. The ten-latch retimer
-clocks each latch one phase after its source, so that every handover holds
-for a clock phase, and makes no error at any point of the table (design
-notes). The centring bench, which stopped at ss_cold because it read the
-reset at 6 us, now reads it at the end of RESET and finishes.
+The centring bench, which stopped at ss_cold because it read the reset at
+6 us, now reads it at the end of RESET and finishes.
 
 Benches that do not finish
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -751,20 +726,17 @@ Benches that do not finish
   and runs again at pivrel 0.2 and 0.05. In the first record seed 1, case 3
   failed there. KLU converges that point but failed the next case and a
   point at ff_slow_passives, where Sparse passes (design notes).
-* The stream bench at ff_slow_passives stops at the operating point of its
-  whole deck, with the ring in band 6 at 3.30 GHz, below the band that the
-  slice would need.
 
 Not run
 ~~~~~~~
 
-The lane, model, pd, trim and comparator benches were not run at the
-crossings, and the stream bench gives no figure at 4 GHz at the two passive
-crossings, where the ring cannot reach it. Nor were the other points that
+The lane, model, pd, trim, stream and comparator benches were not run at
+the crossings. Nor were the other points that
 the ranges allow, such as ss at 0.735 V or ff at 105 C and 0.735 V, except
 the single leakage run above, or the ring's two supply extremes. The pd bench
 would show what the narrow W3 window and the collapsed XOR pulses at ss_cold
-do to the lock point.
+do to the lock point, and the stream bench what the retimer's errors at
+ss_fast_passives do to the data path.
 
 Findings of the review of the corners
 -------------------------------------
@@ -826,7 +798,7 @@ work, the row says which, and the item stands in ``signoff/pending``.
        kind, and the ERR CAL pair runs at the REF pair's density. A static
        deck of one gate gives 0.23 to 0.32 V and steering within 0.5% at the
        three corners and three crossings. The crossed gm run of commit
-       37380c0 reads 0.42 to 0.45 step at three crossings and -0.001 step at
+       3dfbd29 reads 0.42 to 0.45 step at three crossings and -0.001 step at
        ss with fast passives.
      - The gm bench's own row cal_imbalance (0.3 to 0.7 of a step) at every
        corner, and crossed_cal_imbalance in ``signoff/pending``.
@@ -843,14 +815,11 @@ work, the row says which, and the item stands in ``signoff/pending``.
      - The retimer makes 36 errors in 128 bits at ss, 105 C with fast
        passives, with 1.1 to 1.7 ps of hold margin.
      - serious
-     - Built. Each latch is clocked one phase after its source, four, three,
-       two and one on paths 0 to 3, all ending on CK0, with no hold
-       capacitor. Dummy capacitors keep every clock pin 8.6 fF above its
-       former load.
-     - The retimer bench makes no error in 128 bits at the three corners and
-       four crossings, and the stream bench none in 144 or 160 at tt, ss_hot,
-       ff_cold and the two crossings where the ring reaches 4 GHz
-       (``make crossed`` on commit 37380c0, and sim at tt).
+     - A quarter period at every handover, 4, 3, 2 and 1 latches on paths 0 to
+       3. Not built yet. A first attempt made no error at any corner or
+       crossing but moved sampling_margin to 0.0504 UI at ss_hot, and was
+       not kept (design notes).
+     - crossed_retimer in ``signoff/pending``.
    * - K7
      - The ring cannot reach 4 GHz at ss with fast passives or at ff with slow
        passives, because its loads follow rscale and its varactors the
@@ -953,16 +922,10 @@ work, the row says which, and the item stands in ``signoff/pending``.
      - R3's last latch is open while L3 still regenerates, so R3 shows a wrong
        level for about 0.5 UI in one group of four.
      - moderate
-     - Built in the stream bench, which drives the demux from the sampling
-       latches on the ring's clocks. The dividers take the ring's C180 phase,
-       which puts every CLK2G edge about 3 UI after CKI rises, inside the
-       window that R3 shares with R0 to R2. The demux bench still drives its
-       four streams together.
-     - The stream bench's own row demux_margin (at least 10 ps), the least
-       time between a stream's transition and a CLK2G edge. It prints the
-       setup and hold to R3 and to R0 to R2 apart, 100.8 ps least at tt and
-       85.3 and 100.0 ps at ss_hot and ff_cold (sim at tt and
-       ``make crossed`` on commit 37380c0).
+     - Drive the stream and demux benches from the sampling latches and place
+       the CLK2G edge inside R3's window. Not built yet (the data path at the
+       crossings).
+     - The demux window row of that part.
 
 CPU time of the benches
 -----------------------

@@ -15,7 +15,7 @@ schematic or from the channel model, and nothing analog is drawn.
 ```
  PADP/PADN        +-------+   +--------+   4x CML latch   +-----------+
  --channel--150f--| term  |---| inbuf  |---+--L0..L3--+---| retime    |--c2c--demux 4:16--> DOUT[15:0] @1 GHz
-                  | 2x50R |   | CML    |              |   | to CK0    |
+                  | 2x50R |   | CML    |              |   | to CK90   |
                   +-------+   +--------+   XOR(Qk,Qk+1)  +-----------+
                                            AND windows -> ERR[3:0] REF[3:0]
                                                  |
@@ -123,9 +123,7 @@ the front-end deck of the same bits agrees within 0.4%.
 | Channel loss at 8 GHz | at least 4 dB | 6.49 dB | | | sign-off (channel) | channel model |
 | Nyquist swing at the pad | at most 152 mVppd | 146.7 mVppd | | | sign-off (channel) | channel model |
 | Ladder pulse response against the inverse FFT of S21 | | 0.04% | | | sign-off (channel) | channel model |
-| Retimer wrong bits, clocks with 60 ps edges | 0 | 0 of 128 | 0 of 128 | 0 of 128 | sim (retimer) at tt and `make crossed`, commit 37380c0 | schematic |
-| Retimer and converter current | 8.5 mA in the plan | 8.38 mA | 7.11 mA | 9.98 mA | sim (retimer) at tt and `make crossed`, commit 37380c0 | schematic |
-| Demux margin, least time between a stream's transition and a CLK2G edge (own row) | at least 10 ps | 100.8 ps | 85.3 ps | 100.0 ps | sim (stream) at tt and `make crossed`, commit 37380c0 | schematic |
+| Retimer wrong bits, clocks with 60 ps edges | 0 | 0 of 128 | 0 of 128 | 0 of 128 | sim (retimer), commit 8fbf639 | schematic |
 | gm stage mismatch at trim code 4, OUT 0.20 / 0.35 / 0.50 V | | +2.6 / +1.0 / -0.4% | +7.8 / +3.6 / -1.9% | -0.3 / -1.3 / -2.2% | sim (gm), commit 8fbf639 | schematic |
 | gm stage leakage into OUT in HOLD, OUT 0.20 / 0.35 / 0.50 V | | -0.002 / -0.017 / -0.060 nA | +0.002 / -0.016 / -0.157 nA | -0.003 / -0.023 / -0.082 nA | sim (gm), commit 8fbf639 | schematic |
 | Divider from a 7.2 GHz clock | divides | yes, CLK2G duty 49.1% | | | sim (divider), commit 0c658ca | schematic |
@@ -147,10 +145,9 @@ as do the logic's flow, two of the four planted faults and the parts not
 yet built.
 
 `doc/margins.rst` gives every row at each corner with 0.15 fF and with
-0.30 fF on every local net. At 0.30 fF the stream bench made one error in
-144 bits at ss_hot with the eight-latch retimer, so stream_errors is missed
-there, which also stands in `signoff/pending`. That margin run has not been
-repeated on the ten-latch retimer.
+0.30 fF on every local net. At 0.30 fF the stream bench makes one error in
+144 bits at ss_hot, so stream_errors is missed there, which also stands in
+`signoff/pending`.
 The two planted circuit faults (`tests/faults/`) are caught in the sign-off
 run: the fine capacitor written 2.4 pF moves centring_step, and one buffer
 load written 1500 ohm moves the model's jitter tolerance.
@@ -189,10 +186,10 @@ configuration in `signoff/`, and print the open items:
 benches run one bench at the typical corner. After `make signoff`,
 `make wires` runs the sign-off's rows again with 0.30 fF on every local net
 and writes `doc/margins.rst` and `doc/margins.png` from the two runs.
-`make -j2 crossed` runs each block's shortest bench and the stream bench at
-the four crossings of process, supply, temperature and passives that the
-specification's ranges allow, and at ss_hot and ff_cold, outside CI. Its
-record and failures are in the design review, section Crossed corners.
+`make -j2 crossed` runs each block's shortest bench at the four crossings of
+process, supply, temperature and passives that the specification's ranges
+allow, and at ss_hot and ff_cold, outside CI. Its record and failures are
+in the design review, section Crossed corners.
 `make logic` runs the logic bench and the reset test, `make lint` reads the
 logic with Verilator and Yosys and fails on any warning, and `make plots`
 renews the plots in `doc/`. `python3 benches/logic.py --all` runs the whole
