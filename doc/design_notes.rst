@@ -1301,9 +1301,9 @@ Retimer losing bits with fast passives
   ss_hot the transistors' first early error fell at -0.446 UI, against
   -0.400 UI in the sign-off run of commit 1fade98, while the model, with a
   setup of 0.114 UI, still erred at the decision at -0.395 UI, which a run
-  of seven equal bits leaves 0.05 UI from the next. The latch phases also spread from within 0.005 UI
-  of the ideal quarters to within 0.0065 UI at tt, so the dummies did not
-  keep the skews, and stat_eye fell from 0.4815 to 0.4745 UI there (sim at
+  of seven equal bits leaves 0.05 UI from the next. The latch phases also
+  spread from within 0.005 UI of the ideal quarters to within 0.0065 UI at
+  tt, so the dummies did not keep the skews, and stat_eye fell from 0.4815 to 0.4745 UI there (sim at
   tt on commits 3dfbd29 and 37380c0).
 * Not fixed. The retimer is back to eight latches, and crossed_retimer
   stands in ``signoff/pending``. A second attempt needs dummy loads that
@@ -1329,7 +1329,7 @@ Leakage bench stopping at ss, -40 C
 
 * Failure. At ss, -40 C and slow passives the operating point of seed 1,
   case 0 fails, so the leakage bench stops (``make crossed`` on commits
-  7bca437, 3dfbd29 and 37380c0).
+  3dfbd29 and 37380c0). On commit 7bca437 seed 1, case 3 failed there.
 * Cause. The point exists. A temperature sweep from the 25 C point in 1 C
   steps converged down to -39 C, with no node moving more than 0.75 mV a
   degree, and KLU converged at -40 C by Newton alone within 0.94 mV of the
@@ -1341,6 +1341,5 @@ Leakage bench stopping at ss, -40 C
 * Not fixed. KLU on every deck started from 25 C passed case 0 but failed
   case 1 at the same point, and failed seed 2, case 3 at ff, -40 C with slow
   passives, where Sparse passes (``make crossed`` on that change, which was
-  not kept). The bench
-  keeps Sparse, and the point stands in ``signoff/pending`` under
-  crossed_unfinished.
+  not kept). The bench keeps Sparse, and the point stands in
+  ``signoff/pending`` under crossed_unfinished.

@@ -373,8 +373,9 @@ Results
 Each figure comes from the run of the Makefile target ``crossed`` on commit
 3dfbd29, or on commit bc53ea1 where the table says so. A row of the project
 or the specification is named with its limit. Elsewhere the figures are
-those that the bench prints to show the block working. The first record, on the cells of commit 7bca437 with the gm and
-leakage benches of commit 133ce90, differs only where this text says so.
+those that the bench prints to show the block working. The first record, on
+the cells of commit 7bca437 with the gm and leakage benches of commit
+133ce90, differs only where this text says so.
 
 .. list-table::
    :header-rows: 1
