@@ -1054,3 +1054,107 @@ Where the minutes went over the budget:
 The sum of the budgets is about 210 CPU minutes with the faults. The run
 above used about 250, and ci_time stays in ``signoff/pending`` while a
 fresh-clone run takes more than 30 minutes.
+
+Runs on the crossed record's machine
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``.ci/run`` of commit 3dfbd29 and that of commit e2462cc ran one after
+the other in fresh clones with an empty HOME, on 8 cores of the machine of
+the crossed record. The second changes only the centring bench's reset,
+from 6 to 8.2 us, and the documents. Most of its benches read 12 to 23%
+more CPU on the same decks, and the stream and leakage benches about the
+same, so the machine's own spread is of that size, and the centring bench's
+change is lost in it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - 3dfbd29 tt
+     - ss_hot
+     - ff_cold
+     - e2462cc tt
+     - ss_hot
+     - ff_cold
+   * - lane
+     - 10.38
+     - 8.05
+     - 11.67
+     - 12.27
+     - 9.42
+     - 14.11
+   * - model
+     - 3.40
+     - 3.17
+     - 5.72
+     - 3.90
+     - 3.64
+     - 6.42
+   * - pd
+     - 9.44
+     - 9.03
+     - 10.16
+     - 11.52
+     - 10.86
+     - 12.25
+   * - trim
+     - 7.60
+     - 7.24
+     - 7.68
+     - 9.33
+     - 8.86
+     - 8.63
+   * - offset
+     - 1.25
+     - 1.17
+     - 1.26
+     - 1.46
+     - 1.35
+     - 1.41
+   * - stream
+     - 1.69
+     - 1.72
+     - 2.10
+     - 1.72
+     - 1.74
+     - 2.09
+   * - leakage
+     - 1.08
+     - 1.30
+     - 5.73
+     - 1.33
+     - 1.41
+     - 5.64
+   * - gm, wall time
+     - 3.8
+     - 3.6
+     - 3.7
+     - 4.7
+     - 3.8
+     - 4.0
+   * - ring, wall time
+     - 1.1
+     - 1.1
+     - 1.2
+     - 1.3
+     - 1.3
+     - 1.6
+   * - centring, wall time
+     - 0.2
+     - 0.2
+     - 0.2
+     - 0.2
+     - 0.2
+     - 0.2
+   * - logic, once
+     - 2.78
+     - -
+     - -
+     - 3.11
+     - -
+     - -
+
+The run of commit 3dfbd29 took 23.0 minutes and 134 CPU minutes (user plus
+system, 8027 s), its specification check 1162 s and its planted faults
+177 s. That of commit e2462cc took 25.7 minutes and 155 CPU minutes
+(9312 s), 1298 s and 192 s.
